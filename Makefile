@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/temra.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conv law sixteen s11 bandwidth stability startup noise iip3
 DECODER := build/rtl/temra_decoder_cosim.vvp
 
@@ -18,9 +19,11 @@ $(DECODER): benches/cosim/temra_decoder_cosim.sv rtl/temra_decoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 
-# The pending list is printed whatever the verdict, and the verdict is kept.
+# Every configuration runs whatever the verdict of the one before. The pending list is printed
+# at the end, and the worst exit status is kept.
 test: unit rtl
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit:
 	tclsh tests/trim.test

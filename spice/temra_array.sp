@@ -11,16 +11,20 @@
 + rot_48 rot_49 rot_50 rot_51 rot_52 rot_53 rot_54 rot_55 rot_56 rot_57 rot_58 rot_59 rot_60 rot_61 rot_62 rot_63
 + bb_ip bb_qp bb_in bb_qn vdd vss
 
-* input DC block, 15 pF as six 2.5 pF plates
-* 7 ohm in series at 1.5 GHz, which S11 at fast_hot needs. rf_g is the gate bus and rf_fb the
-* return bus of the sixteen feedback resistors. The core joins them, and the stability bench
-* breaks the loop there.
-xcin0 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcin1 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcin2 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcin3 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcin4 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcin5 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* input DC block, 15 pF as nine 1.67 pF plates
+* 7 ohm in series at 1.5 GHz, which S11 at fast_hot needs. The kit's MIM generator draws no
+* side over 30 um, so the plates are 28.71 um. rf_g is the gate bus and rf_fb the return bus
+* of the sixteen feedback resistors. The core joins them, and the stability bench breaks the
+* loop there.
+xcin0 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
+xcin1 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
+xcin2 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
+xcin3 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
+xcin4 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
+xcin5 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
+xcin6 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
+xcin7 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
+xcin8 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
 
 * wire estimate, input bus along the row
 cw_rf_g rf_g vss 100f
