@@ -82,3 +82,88 @@ table and the simulation budget note name.
      - 120 fF of LO line in the wire estimates, and the LO driver sized for sixteen switch
        gates, the line and its own load.
      - power at tt (conv bench).
+
+Second review: layout, model, logic and budget
+----------------------------------------------
+
+The plan's later sections (benches, simulation budget, layout of the array, model, logic and
+datasheet) were reviewed the same way, by reading and hand calculation, with the built
+netlists at hand. Five faults were shown (S1 to S5), and three cases from a further reading of
+the plan are kept with them (C1 to C3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The kit's MIM generator draws no side over 30 um and only warns when it clamps one, so
+       the 35.2 um plates of Cin would be drawn as 10.9 pF against 15.0 pF in the schematic,
+       far outside what LVS allows.
+     - Blocks LVS of the array
+     - Cin is nine plates of 28.71 um (15.0 pF) in the schematic, changed before drawing, with
+       their met3 plates on rf_g.
+     - LVS of temra_array; s11 at fast_hot and 1.5 GHz on the schematic with the nine plates
+       and on the extracted array.
+   * - S2
+     - A model that takes Y = 2 I_N / (Y_A + Y_L) reads 6.02 dB high with the complex held
+       current and 6.02 dB low with one node's real current.
+     - Blocks model agreement
+     - Y = I_y / (Y_A + Y_L) with I_y the +10 MHz term of the complex held current and Y_A from
+       a quadrature probe on all four nodes.
+     - Not built yet: the model and the known-answer test of its parameter extraction.
+   * - S3
+     - With the baseband nodes held at 0 V the held currents follow the ideal law exactly, so
+       the code-dependent loading must live in Y_A, not in the current.
+     - Model wrong away from code 0
+     - Y_A(m) = Y_s + Y_c (a^2 + b^2)/256, from probes at codes 0 and 2.
+     - Not built yet: the model and its sixteen-code comparison.
+   * - S4
+     - A decoder bench that reads the model bench's parameter file finds none on a clean clone,
+       because benches share no results, so the logic fault would be caught for the wrong
+       reason.
+     - Voids the logic fault
+     - The model takes its parameter file by plusarg, and the decoder bench uses a typical
+       file kept with its generator in the tests.
+     - Not built yet: the decoder bench and the model's tests of bad parameter files.
+   * - S5
+     - At the measured schematic rate the new items would take the run to 26 to 28 minutes of
+       benches before extraction slows it, past the 30-minute aim once faults and LVS are
+       added.
+     - Misses the CI aim
+     - The aim stays 30 minutes. Settling is cut to a measured step response, the tone figures
+       use a least-squares estimate over a shorter window, and a longer measured time is
+       written down as a missed aim.
+     - doc/simulation_budget.md, with the CI wall time and CPU time of the sign-off run.
+   * - C1
+     - Bandwidth was measured at code 0 only, though the array's load on the baseband falls
+       about 10% at 45 degrees, so 34 MHz at code 0 could be 30.7 MHz at code 2.
+     - Hides a bandwidth miss
+     - The bandwidth bench measures the chosen word at codes 0 and 2 and reports the value
+       farther from 40 MHz.
+     - bandwidth at every corner; tests/measure.test picks the farther value in both orders.
+   * - C2
+     - No configuration held the binding rows to the extracted array.
+     - Rows judged on the schematic only
+     - temra_array has its layout key in signoff/temra.toml, so every bench simulates it
+       extracted, and signoff/temra_array.toml adds its DRC, LVS, extraction and own row.
+     - The sign-off run of both configurations.
+   * - C3
+     - A Tian probe inside one slice's feedback loop leaves the other fifteen loops closed and
+       reads (T/16)/(1 + 15T/16), so an unstable array can show ample margin.
+     - Stability row can pass on an unstable array
+     - The array brings out its gate bus (rf_g) and feedback bus (rf_fb) as separate pins,
+       drawn apart along the row, and temra_core joins them. The stability bench puts its
+       probe between the two pins, which breaks all sixteen loops at once.
+     - stability at every corner, on the extracted array.
+
+Points that held on the second reading: the rotation algebra and the factor 16 x 2/pi^2 of
+the upconversion, an R_eff at DC of 180 ohm at tt, a drawn input node near 1 pF, a few fF more
+on each slice RF node, at most 0.1 pF more on each LO line, about 1 ps of LO delay along each
+half of the row, bandwidth at code 2 about 4% under code 0, sixteen distinct registers from
+the nested rotation groups, known reset outputs with unknown inputs and no clock, and the
+models configuration accepting the array's layout key.
