@@ -5,8 +5,10 @@ CONFIG  := signoff/temra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conv law sixteen s11 bandwidth stability startup noise iip3
 DECODER := build/rtl/temra_decoder_cosim.vvp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ARRAY   := build/layout/temra_array.gds
 
-.PHONY: element rtl test unit clean
+.PHONY: element rtl layout test unit clean
 
 # element at tt, its table
 element: rtl
@@ -18,6 +20,15 @@ rtl: $(DECODER)
 $(DECODER): benches/cosim/temra_decoder_cosim.sv rtl/temra_decoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# Magic ends a script at its first error and still exits with 0, so the
+# log and the written GDS are checked instead.
+layout:
+	mkdir -p $(dir $(ARRAY))
+	rm -f $(ARRAY)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/temra_array.tcl < /dev/null > build/layout/temra_array.log 2>&1
+	@if grep -q '^Error' build/layout/temra_array.log || ! test -s $(ARRAY); then \
+		tail -20 build/layout/temra_array.log; echo "layout: $(ARRAY) not written"; exit 1; fi
 
 # Every configuration runs whatever the verdict of the one before. The pending list is printed
 # at the end, and the worst exit status is kept.

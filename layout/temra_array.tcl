@@ -1,0 +1,280 @@
+# Temra vector-modulator array, drawn in Magic from the sky130 device generators
+
+drc off
+snap internal
+
+# Every coordinate is in um and is rounded to the 5 nm grid.
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc centred {x y width height} {
+    box values [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]] \
+        [um [expr {$x + $width / 2.0}]] [um [expr {$y + $height / 2.0}]]
+}
+
+proc via1 {x y {width 0.26} {height 0.26}} { centred $x $y $width $height; sky130::via1_draw }
+proc via2 {x y {width 0.28} {height 0.28}} { centred $x $y $width $height; sky130::via2_draw }
+proc via3 {x y {width 0.32} {height 0.32}} { centred $x $y $width $height; sky130::via3_draw }
+proc mcon {x y} { centred $x $y 0.17 0.17; paint mcon }
+
+# The generator places a new instance by its corner. It is moved so that
+# the device's own origin lands on (x, y).
+proc device {name generator x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$args
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+proc label_on {layer text x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $text center $layer
+}
+
+# Floorplan
+set pitch 25.4
+set sites 18
+set row_x 96.0
+set row_end [expr {$row_x + $sites * $pitch}]
+
+# rotator columns, one for each mixer output m_k
+set column {2.6 8.9 15.2 21.5}
+set rotation_x {5.75 12.05 18.35 24.65}
+set row_y {1.0 9.0 17.0 25.0}
+set baseband {bb_ip bb_qp bb_in bb_qn}
+
+# LO lines between a vss line on each side
+set vss_low {33.3 34.3}
+set vss_high {39.8 40.8}
+set lod_y {35.25 36.45 37.65 38.85}
+
+set mixer_y 42.3
+set rf_s_y {43.9 44.5}
+set cac_origin {12.7 56.3}
+set vss_inv_y {68.2 69.2}
+set out_y {70.0 70.6}
+set pfet_origin {6.0 79.2}
+set nfet_origin {9.5 83.22}
+set rf_origin {14.0 80.885}
+set rf_g_y {88.5 89.1}
+set rf_fb_y {89.9 90.5}
+set vdd_y {92.2 94.2}
+
+# Devices of one slice
+proc slice_devices {} {
+    global column mixer_y row_y cac_origin pfet_origin nfet_origin rf_origin
+
+    device xmp sky130_fd_pr__pfet_01v8_lvt {*}$pfet_origin w 16 l 0.35 guard 1 topc 1 botc 0
+    device xmn sky130_fd_pr__nfet_01v8_lvt {*}$nfet_origin w 8 l 0.15 guard 1 topc 1 botc 0
+    device xrf sky130_fd_pr__res_high_po_1p41 {*}$rf_origin l 17.87 guard 0
+    device xcac sky130_fd_pr__cap_mim_m3_1 {*}$cac_origin w 22.2 l 22.2
+
+    for {set k 0} {$k < 4} {incr k} {
+        set x [lindex $column $k]
+        device xsw$k sky130_fd_pr__nfet_01v8 [expr {$x - 0.5}] $mixer_y w 1.5 l 0.15 guard 0 topc 0 botc 1
+        for {set n 0} {$n < 4} {incr n} {
+            set y [expr {[lindex $row_y $n] + 4.6}]
+            device xr${n}m$k sky130_fd_pr__nfet_01v8 $x $y w 3 l 0.15 guard 0 topc 0 botc 1
+        }
+    }
+
+    # substrate tap along the left edge
+    centred 0.6 22.5 0.17 43.8
+    sky130::subconn_draw
+    paint mcon
+    rect metal1 0.3 0.6 0.9 44.4
+}
+
+# Wiring inside a slice that the dummy keeps as well
+proc slice_local {} {
+    global column mixer_y rf_s_y cac_origin out_y pfet_origin nfet_origin rf_origin
+
+    # mixer drains to rf_s, then up to the Cac bottom plate
+    lassign $rf_s_y low high
+    set middle [expr {($low + $high) / 2}]
+    rect metal2 1.5 $low 21.1 $high
+    rect metal3 1.5 43.8 21.1 45.0
+    foreach x $column {
+        set drain [expr {$x - 0.75}]
+        rect metal1 [expr {$drain - 0.085}] [expr {$mixer_y + 0.8}] [expr {$drain + 0.145}] $high
+        via1 $drain $middle
+    }
+    foreach x {5.5 11.8 18.1} {
+        via2 $x $middle
+    }
+
+    # inverter drains and the Rf foot to out
+    lassign $out_y low high
+    set middle [expr {($low + $high) / 2}]
+    lassign $pfet_origin xp yp
+    lassign $nfet_origin xn yn
+    lassign $rf_origin xr yr
+    rect metal2 5.5 $low 14.7 $high
+    rect metal1 [expr {$xp - 0.435}] $low [expr {$xp - 0.205}] [expr {$yp - 8.0}]
+    via1 [expr {$xp - 0.32}] $middle
+    rect metal1 [expr {$xn - 0.335}] $low [expr {$xn - 0.105}] [expr {$yn - 4.0}]
+    via1 [expr {$xn - 0.25}] $middle
+    via1 $xr $middle
+
+    # out up to the Cac top plate on metal4
+    via2 11.5 70.3
+    rect metal3 11.0 69.4 12.0 70.6
+    via3 11.5 69.7
+    rect metal4 11.0 67.0 12.0 69.86
+}
+
+# Wiring of a working slice onto the buses
+proc slice_buses {} {
+    global column rotation_x row_y lod_y vss_low vss_high mixer_y
+    global pfet_origin nfet_origin rf_origin rf_g_y rf_fb_y vdd_y vss_inv_y
+
+    # tap to both vss lines of the LO group
+    foreach line [list $vss_low $vss_high] {
+        via1 0.6 [expr {([lindex $line 0] + [lindex $line 1]) / 2}] 0.26 0.6
+    }
+
+    for {set k 0} {$k < 4} {incr k} {
+        set x [lindex $column $k]
+        set m [expr {$x - 0.25}]
+
+        # mixer gate down to its LO line, source onto m_k
+        set xm [expr {$x - 0.5}]
+        set lo [lindex $lod_y $k]
+        rect metal1 [expr {$xm - 0.15}] [expr {$lo - 0.13}] [expr {$xm + 0.15}] [expr {$mixer_y - 0.755}]
+        via1 $xm $lo
+        via1 $m [expr {$mixer_y + 0.155}]
+        via2 $m [expr {$mixer_y + 0.155}]
+
+        # m_k runs down the column over every rotator drain
+        rect metal3 [expr {$m - 0.25}] 5.3 [expr {$m + 0.25}] 42.7
+
+        for {set n 0} {$n < 4} {incr n} {
+            set base [lindex $row_y $n]
+            set y [expr {$base + 4.6}]
+            via1 $m [expr {$y + 0.155}]
+            via2 $m [expr {$y + 0.155}]
+
+            # source up onto the baseband bus of this row
+            set bus [expr {$base + 7.2}]
+            rect metal1 [expr {$x + 0.105}] [expr {$y + 1.5}] [expr {$x + 0.335}] $bus
+            via1 [expr {$x + 0.25}] $bus
+
+            # Each column has its own level below the row, so that the four
+            # gate stubs of a row can cross to their rotation lines.
+            set r [expr {($n - $k + 4) % 4}]
+            set level [expr {$base + 0.4 + 0.7 * $k}]
+            set xr [lindex $rotation_x $r]
+            rect metal1 [expr {$x - 0.15}] [expr {$level - 0.13}] [expr {$x + 0.15}] [expr {$y - 1.505}]
+            via1 $x $level
+            rect metal2 [expr {min($x, $xr) - 0.13}] [expr {$level - 0.18}] [expr {max($x, $xr) + 0.14}] [expr {$level + 0.18}]
+            via2 $xr $level
+        }
+    }
+
+    # rotation lines down to the bottom edge
+    foreach xr $rotation_x {
+        rect metal3 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 27.8
+    }
+
+    # inverter gates onto rf_g
+    lassign $pfet_origin xp yp
+    lassign $nfet_origin xn yn
+    set gate [expr {([lindex $rf_g_y 0] + [lindex $rf_g_y 1]) / 2}]
+    foreach x [list $xp $xn] {
+        rect metal1 [expr {$x - 0.15}] [expr {$yp + 8.1}] [expr {$x + 0.15}] [expr {$gate + 0.13}]
+        via1 $x $gate
+    }
+
+    # The pfet source steps right before it rises, because the gate contact
+    # leaves only 0.05 um beside the source strip. It ties the nwell ring to
+    # vdd where it crosses the ring.
+    rect metal1 [expr {$xp + 0.205}] [expr {$yp + 7.4}] [expr {$xp + 0.9}] [expr {$yp + 7.82}]
+    rect metal1 [expr {$xp + 0.6}] [expr {$yp + 7.4}] [expr {$xp + 0.9}] [expr {[lindex $vdd_y 0] + 0.1}]
+    mcon [expr {$xp + 0.75}] [expr {$yp + 8.655}]
+
+    # nfet source down to vss, tying its ring on the way
+    rect metal1 [expr {$xn + 0.105}] [lindex $vss_inv_y 0] [expr {$xn + 0.335}] [expr {$yn - 4.0}]
+    mcon [expr {$xn + 0.22}] [expr {$yn - 4.63}]
+
+    # Rf head onto rf_fb
+    lassign $rf_origin xr yr
+    via1 $xr [expr {([lindex $rf_fb_y 0] + [lindex $rf_fb_y 1]) / 2}]
+}
+
+# A dummy ties every terminal of every device to vss
+proc dummy_ties {} {
+    global column row_y mixer_y vss_low vss_high pfet_origin nfet_origin rf_origin vss_inv_y
+
+    foreach line [list $vss_low $vss_high] {
+        via1 0.6 [expr {([lindex $line 0] + [lindex $line 1]) / 2}] 0.26 0.6
+    }
+
+    foreach x $column {
+        set xm [expr {$x - 0.5}]
+        rect metal1 [expr {$xm - 0.45}] [expr {$mixer_y - 1.05}] [expr {$xm + 0.45}] [expr {$mixer_y + 0.95}]
+        foreach base $row_y {
+            set y [expr {$base + 4.6}]
+            rect metal1 [expr {$x - 0.45}] [expr {$y - 1.8}] [expr {$x + 0.45}] [expr {$y + 1.72}]
+        }
+    }
+    rect metal1 0.3 [expr {$mixer_y - 0.2}] 21.5 [expr {$mixer_y + 0.2}]
+    foreach base $row_y {
+        set y [expr {$base + 4.6}]
+        rect metal1 0.3 [expr {$y - 0.2}] 22.0 [expr {$y + 0.2}]
+    }
+
+    lassign $pfet_origin xp yp
+    lassign $nfet_origin xn yn
+    lassign $rf_origin xr yr
+    rect metal1 [expr {$xp - 0.5}] [expr {$yp - 8.8}] [expr {$xp + 0.5}] [expr {$yp + 8.3}]
+    mcon $xp [expr {$yp - 8.655}]
+    rect metal1 [expr {$xn - 0.45}] [lindex $vss_inv_y 0] [expr {$xn + 0.45}] [expr {$yn + 4.28}]
+    mcon $xn [expr {$yn - 4.63}]
+    rect metal1 [expr {$xr - 0.655}] [expr {$yr - 10.985}] [expr {$xr + 0.655}] [expr {$yr + 10.985}]
+    rect metal1 [expr {$xp - 0.5}] 75.0 [expr {$xr + 0.655}] 75.5
+}
+
+# Slice and dummy cells
+load temra_slice
+slice_devices
+slice_local
+slice_buses
+
+load temra_dummy
+slice_devices
+slice_local
+dummy_ties
+
+# Row of sites, slice s at site s + 1
+load temra_array
+for {set site 0} {$site < $sites} {incr site} {
+    set x [expr {$row_x + $site * $pitch}]
+    box values [um $x] 0 [um $x] 0
+    if {$site == 0 || $site == $sites - 1} {
+        getcell temra_dummy child 0 0 parent [um $x] 0
+    } else {
+        getcell temra_slice child 0 0 parent [um $x] 0
+    }
+}
+select clear
+
+# The last site needs a tap on its far side as well, since its rightmost
+# diffusion would otherwise sit 20 um from the nearest tap.
+centred [expr {$row_end + 0.6}] 22.5 0.17 43.8
+sky130::subconn_draw
+paint mcon
+rect metal1 [expr {$row_end + 0.3}] 0.6 [expr {$row_end + 0.9}] 44.4
+
+gds write build/layout/temra_array.gds
+quit -noprompt
