@@ -1,0 +1,64 @@
+# Layout of the array
+
+temra_array is drawn by layout/temra_array.tcl, a Magic script that places the kit's device generators (magic::gencell on the sky130 procedures) and draws straight wires. `make layout` runs it in batch mode and writes build/layout/temra_array.gds. Every device keeps the schematic's size and is drawn as one finger.
+
+## Floorplan
+
+The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and about 94 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
+
+The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 um wide metal3 plate, and Magic's rule capm.11 keeps the capm of one slice 1.34 um from the metal3 of the next, which gives at least 25.2 um. The slice is stacked from the RF side at the top to the baseband side at the bottom:
+
+| y (um) | contents |
+|---|---|
+| 92.2 to 94.2 | vdd |
+| 88.5 to 90.5 | rf_g and rf_fb |
+| 70 to 88 | inverter (pfet in its nwell ring, nfet in its substrate ring) and Rf, standing upright |
+| 68.2 to 70.6 | vss of the inverters, and the out strip that joins both drains and the foot of Rf |
+| 45 to 67.6 | Cac, top plate on out, metal3 plate on the slice RF node |
+| 41.3 to 44.5 | the four mixer switches and the rf_s strip under the Cac plate |
+| 33.3 to 40.8 | vss, lod_0 to lod_3, vss |
+| 1 to 33 | four rows of four rotator switches, each row under its baseband bus |
+| 0 | the four rotation pins of the slice |
+
+The rotator is arranged by output. Row n holds the four switches that drive baseband node n, and their sources rise straight onto bus n above the row. Column k holds the four switches fed by mixer output m_k, and m_k runs down the column on metal3 over their drains. The gate of the switch in row n and column k takes rotation (n - k) mod 4, so each row has its four gates on four short metal2 stubs, one level per column, that cross to the four vertical rotation lines. A slice therefore sees no rotation line of another slice, and the decoder's interleaved order keeps each rotation group's centroid at the middle of the row.
+
+A substrate tap runs up the left edge of every site and ties to both vss lines of the LO group. One more tap stands right of site 17, because Magic's rule LU.2 allows no n-diffusion farther than 15 um from a tap.
+
+## Buses
+
+| bus | layer | width (um) | runs |
+|---|---|---|---|
+| rf_g | metal2 | 0.6 | from the Cin plates to the end of the row |
+| rf_fb | metal2 | 0.6 | along the row, 0.8 um above rf_g |
+| vdd | metal1 | 2.0 | along the row, inverter sources and pfet rings only |
+| vss | metal1 | 1.0 | along the row under the inverters, joined at the output end to the two LO-group lines |
+| lod_0 to lod_3 | metal2 | 0.5 | along the row at a pitch of 1.2 um, between two 1.0 um vss lines |
+| bb_ip, bb_qp, bb_in, bb_qn | metal2 | 0.8 | along the row, one above each rotator row |
+| m_k, rotation lines | metal3 | 0.5, 0.4 | up and down inside one slice |
+
+rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench breaks all sixteen Rf loops between them. Cin's nine plates form one metal3 sheet on rf_g, with their met4 top plates joined by a metal4 bar along the bottom edge to the rf_in pin.
+
+## Ports
+
+| port | layer | place |
+|---|---|---|
+| rf_in | metal4 | left end of the bar under the Cin plates |
+| rf_g, rf_fb | metal2 | left end of each bus, at x = 96 um |
+| lod_0 to lod_3 | metal2 | middle of the row, x = 324.6 um |
+| rot_(4s + r) | metal3 | bottom edge, four in the pitch of slice s |
+| bb_ip, bb_qp, bb_in, bb_qn | metal2 | right end of each bus |
+| vdd, vss | metal1 | right end of each bus |
+
+## Wiring capacitance
+
+The estimate below was worked out from the planned geometry before the buses were drawn. The layer values are those of Magic's extraction rules in the kit's sky130A.tech (area to substrate in aF/um^2 and fringe in aF/um): metal1 25.78 and 40.57, metal2 17.5 and 37.76, metal3 12.37 and 40.99, metal4 8.42 and 36.68. Crossings use its overlap values (metal2 over metal1 133.86, metal3 over metal2 86.19 aF/um^2), and coupling between parallel wires its sidewall values, as Magic applies them (metal2: 50 aF divided by the spacing plus 0.3 um). A bus of 457 um is the row of 18 sites.
+
+| node | what adds to it | estimate (fF) |
+|---|---|---|
+| rf_g | Cin metal3 sheet of 91.7 by 88.3 um (115 fF), metal2 bus (40 fF), 32 gate risers (5 fF) | 160 to vss, and 21 to rf_fb |
+| rf_in | metal4 bar of 92 by 1.2 um | 8 to vss, and 13 to rf_g beside the plates |
+| each slice RF node | Cac metal3 plate of 24.06 by 22.6 um (10.6 fF), its tab and the rf_s strip (2 fF) | 13 to vss, and 1 to each neighbour |
+| each LO line | metal2 line (39 fF), its neighbours at 0.7 um (46 fF), sixteen gate risers (4 to 9 fF) | 91 (lod_3) to 96 (lod_0) |
+| each baseband bus | metal2 line (41 fF), 64 source risers (7 fF), metal3 crossings (3 to 5 fF) | 51 to 53 |
+
+The schematic carried 100 fF on rf_g and 10 fF on each slice RF node, so the drawn array adds about 60 fF to the input node and 3 fF to each RF node. The gate risers differ in length between the LO phases, which leaves lod_0 about 5 fF heavier than lod_3.
