@@ -269,12 +269,79 @@ for {set site 0} {$site < $sites} {incr site} {
 }
 select clear
 
+# Cin, nine plates on one metal3 sheet (rf_g) left of the row
+set cin_x {16.285 46.855 77.425}
+set cin_y {16.555 46.155 75.755}
+set number 0
+foreach x $cin_x {
+    foreach y $cin_y {
+        device xcin$number sky130_fd_pr__cap_mim_m3_1 $x $y w 28.71 l 28.71
+        incr number
+    }
+}
+rect metal3 1.0 2.0 92.71 90.31
+
+# top plates joined down each column to a metal4 bar that carries rf_in
+foreach x $cin_x {
+    rect metal4 [expr {$x - 2}] 1.0 [expr {$x + 2}] [expr {[lindex $cin_y 2] - 14.0}]
+}
+rect metal4 0.3 0.2 92.0 1.4
+label_on metal4 rf_in 0.3 0.2 1.3 1.4
+
+# sheet onto rf_g
+lassign $rf_g_y low high
+rect metal3 92.5 [expr {$low - 0.6}] 93.8 [expr {$high + 0.6}]
+via2 93.25 [expr {($low + $high) / 2}] 0.7 0.28
+
+# RF buses
+set pin_x [expr {$row_end + 1.8}]
+rect metal2 92.8 [lindex $rf_g_y 0] $row_end [lindex $rf_g_y 1]
+label_on metal2 rf_g $row_x [lindex $rf_g_y 0] [expr {$row_x + 0.6}] [lindex $rf_g_y 1]
+rect metal2 $row_x [lindex $rf_fb_y 0] $row_end [lindex $rf_fb_y 1]
+label_on metal2 rf_fb $row_x [lindex $rf_fb_y 0] [expr {$row_x + 0.6}] [lindex $rf_fb_y 1]
+
+# LO lines, pins at the middle of the row
+set middle [expr {$row_x + $sites * $pitch / 2}]
+for {set k 0} {$k < 4} {incr k} {
+    set y [lindex $lod_y $k]
+    rect metal2 $row_x [expr {$y - 0.25}] $row_end [expr {$y + 0.25}]
+    label_on metal2 lod_$k [expr {$middle - 0.3}] [expr {$y - 0.25}] [expr {$middle + 0.3}] [expr {$y + 0.25}]
+}
+
+# baseband buses, pins at the output end
+for {set n 0} {$n < 4} {incr n} {
+    set y [expr {[lindex $row_y $n] + 6.8}]
+    rect metal2 $row_x $y $pin_x [expr {$y + 0.8}]
+    label_on metal2 [lindex $baseband $n] [expr {$pin_x - 0.6}] $y $pin_x [expr {$y + 0.8}]
+}
+
+# supplies
+rect metal1 $row_x [lindex $vdd_y 0] $pin_x [lindex $vdd_y 1]
+label_on metal1 vdd [expr {$pin_x - 0.6}] [lindex $vdd_y 0] $pin_x [lindex $vdd_y 1]
+rect metal1 $row_x [lindex $vss_inv_y 0] $pin_x [lindex $vss_inv_y 1]
+label_on metal1 vss [expr {$pin_x - 0.6}] [lindex $vss_inv_y 0] $pin_x [lindex $vss_inv_y 1]
+set tie [expr {$row_end + 0.8}]
+foreach line [list $vss_low $vss_high] {
+    rect metal2 $row_x [lindex $line 0] [expr {$tie + 0.5}] [lindex $line 1]
+    via1 $tie [expr {([lindex $line 0] + [lindex $line 1]) / 2}] 0.26 0.6
+}
+
 # The last site needs a tap on its far side as well, since its rightmost
-# diffusion would otherwise sit 20 um from the nearest tap.
-centred [expr {$row_end + 0.6}] 22.5 0.17 43.8
+# diffusion would otherwise sit 20 um from the nearest tap. Its metal1
+# joins the vss lines of the LO group to the vss of the inverters.
+centred $tie 22.5 0.17 43.8
 sky130::subconn_draw
 paint mcon
-rect metal1 [expr {$row_end + 0.3}] 0.6 [expr {$row_end + 0.9}] 44.4
+rect metal1 [expr {$tie - 0.3}] 0.6 [expr {$tie + 0.3}] [lindex $vss_inv_y 1]
+
+# rotation pins at the bottom edge
+for {set slice 0} {$slice < 16} {incr slice} {
+    set x [expr {$row_x + ($slice + 1) * $pitch}]
+    for {set r 0} {$r < 4} {incr r} {
+        set xr [expr {$x + [lindex $rotation_x $r]}]
+        label_on metal3 rot_[expr {4 * $slice + $r}] [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 0.4
+    }
+}
 
 gds write build/layout/temra_array.gds
 quit -noprompt
