@@ -7,8 +7,9 @@ BENCHES := conv law sixteen s11 bandwidth stability startup noise iip3
 DECODER := build/rtl/temra_decoder_cosim.vvp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY   := build/layout/temra_array.gds
+PYTHON_EXE ?= python3
 
-.PHONY: element rtl layout test unit clean
+.PHONY: element rtl layout layout-png test unit clean
 
 # element at tt, its table
 element: rtl
@@ -29,6 +30,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/temra_array.tcl < /dev/null > build/layout/temra_array.log 2>&1
 	@if grep -q '^Error' build/layout/temra_array.log || ! test -s $(ARRAY); then \
 		tail -20 build/layout/temra_array.log; echo "layout: $(ARRAY) not written"; exit 1; fi
+
+# picture of the drawn array for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/temra_array_png.py $(ARRAY) doc/temra_array.png
 
 # Every configuration runs whatever the verdict of the one before. The pending list is printed
 # at the end, and the worst exit status is kept.

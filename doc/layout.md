@@ -53,12 +53,32 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 
 The estimate below was worked out from the planned geometry before the buses were drawn. The layer values are those of Magic's extraction rules in the kit's sky130A.tech (area to substrate in aF/um^2 and fringe in aF/um): metal1 25.78 and 40.57, metal2 17.5 and 37.76, metal3 12.37 and 40.99, metal4 8.42 and 36.68. Crossings use its overlap values (metal2 over metal1 133.86, metal3 over metal2 86.19 aF/um^2), and coupling between parallel wires its sidewall values, as Magic applies them (metal2: 50 aF divided by the spacing plus 0.3 um). A bus of 457 um is the row of 18 sites.
 
-| node | what adds to it | estimate (fF) |
-|---|---|---|
-| rf_g | Cin metal3 sheet of 91.7 by 88.3 um (115 fF), metal2 bus (40 fF), 32 gate risers (5 fF) | 160 to vss, and 21 to rf_fb |
-| rf_in | metal4 bar of 92 by 1.2 um | 8 to vss, and 13 to rf_g beside the plates |
-| each slice RF node | Cac metal3 plate of 24.06 by 22.6 um (10.6 fF), its tab and the rf_s strip (2 fF) | 13 to vss, and 1 to each neighbour |
-| each LO line | metal2 line (39 fF), its neighbours at 0.7 um (46 fF), sixteen gate risers (4 to 9 fF) | 91 (lod_3) to 96 (lod_0) |
-| each baseband bus | metal2 line (41 fF), 64 source risers (7 fF), metal3 crossings (3 to 5 fF) | 51 to 53 |
+The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit 55bc895. It is the same netlist that the run `signoff run signoff/temra_array.toml --only drc,lvs,pex` wrote at that commit.
 
-The schematic carried 100 fF on rf_g and 10 fF on each slice RF node, so the drawn array adds about 60 fF to the input node and 3 fF to each RF node. The gate risers differ in length between the LO phases, which leaves lod_0 about 5 fF heavier than lod_3.
+| node | what adds to it | estimate (fF) | extracted (fF) |
+|---|---|---|---|
+| rf_g | Cin metal3 sheet of 91.7 by 88.3 um (115 fF), metal2 bus (40 fF), 32 gate risers (5 fF) | 160 to vss, and 21 to rf_fb | 152 to vss, 15 to vdd, 21 to rf_fb |
+| rf_in | metal4 bar of 92 by 1.2 um | 8 to vss, and 13 to rf_g beside the plates | 11 to vss, and 681 to rf_g (see below) |
+| each slice RF node | Cac metal3 plate of 24.06 by 22.6 um (10.6 fF), its tab and the rf_s strip (2 fF) | 13 to vss, and 1 to each neighbour | 12.4 to vss (13.5 and 14.4 in slices 0 and 15), 1.1 to each neighbour, and 44.7 to out (see below) |
+| each LO line | metal2 line (39 fF), its neighbours at 0.7 um (46 fF), sixteen gate risers (4 to 9 fF) | 91 (lod_3) to 96 (lod_0) | 80 (lod_3) to 86 (lod_0), of which 25 to each neighbouring LO line |
+| each baseband bus | metal2 line (41 fF), 64 source risers (7 fF), metal3 crossings (3 to 5 fF) | 51 to 53 | 45 to 66 to vss, and 56 to 86 to the rotation and m_k lines |
+
+The drawn array puts about 167 fF on the input node (rf_g to vss and vdd), where the schematic carried a 100 fF estimate, and about 2.4 fF more on each slice RF node than the 10 fF estimate. The estimate missed most of the baseband buses' coupling to the rotation nets. The gate stubs of the row above run parallel to each bus at 0.62 um for up to 19 um, and they add about 1 fF per stub. Those nets are static in operation, and the baseband nodes carry 15 to 20 pF, so it does not matter.
+
+Magic also puts its metal4-over-metal3 value (84.03 aF/um^2) between the two plates of every MIM over the capm area, in parallel with the MIM device: 681 fF across Cin and 44.7 fF across each Cac, about 4.5% of each capacitor. The capm layer lies between the top plate's metal4 and the bottom plate, so we read this as counted twice. The simulated netlist carries it, which makes Cac about 1.045 pF and Cin about 15.7 pF in every bench on the extracted array.
+
+## Extracted netlist
+
+The netlist holds 441 devices and 1866 capacitors (3614 fF in all, 389 of them under 0.1 fF). The devices are the schematic's 393 and the 48 of the two dummy slices, which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (122 and 227 um^2), which join vss to vss and carry nothing.
+
+## Checks
+
+At commit 55bc895, `signoff run signoff/temra_array.toml --only drc,lvs,pex` passed all three checks in 39 s of wall time on this machine. DRC found no violation in the kit's KLayout deck or in Magic's full rules (36 s), LVS matched 393 devices and 77 ports (15 s), and the extraction wrote 3614 fF of wiring with no resistors (14 s). The drawn area is 52 253 um^2.
+
+The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via that takes each rotator source onto its baseband bus to the drain side of the gate. DRC still passes on the patched layout, and LVS fails with every baseband port short of its 64 rotator sources.
+
+## Picture
+
+![temra_array](temra_array.png)
+
+doc/temra_array.png is generated by `make layout-png` (layout/temra_array_png.py) from the layout drawn at commit 55bc895, and its PNG comment names that commit. It shows diffusion, poly, li, metal1 to metal4, capm and nwell, with the Cin plates on the left, the Cac plates in the middle band and the rotator rows at the bottom.
