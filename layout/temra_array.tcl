@@ -43,6 +43,11 @@ proc label_on {layer text x1 y1 x2 y2} {
 }
 
 # Floorplan
+# The Cac plate sets the pitch. Rule capm.11 keeps its capm 1.34 um from the
+# metal3 of the next slice, which needs 25.2 um at least.
+# Offsets from a device's origin below are those of the generator's drawing,
+# for example the source strip of a 3 um switch lies 0.105 to 0.335 um right
+# of its gate.
 set pitch 25.4
 set sites 18
 set row_x 96.0
@@ -270,6 +275,8 @@ for {set site 0} {$site < $sites} {incr site} {
 select clear
 
 # Cin, nine plates on one metal3 sheet (rf_g) left of the row
+# The rows are 29.6 um apart to keep 0.84 um between capm (capm.2a), and
+# the columns abut, since every bottom plate is rf_g.
 set cin_x {16.285 46.855 77.425}
 set cin_y {16.555 46.155 75.755}
 set number 0
