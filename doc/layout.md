@@ -36,7 +36,7 @@ A substrate tap runs up the left edge of every site and ties to both vss lines o
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | 0.8 | along the row, one above each rotator row |
 | m_k, rotation lines | metal3 | 0.5, 0.4 | up and down inside one slice |
 
-rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench breaks all sixteen Rf loops between them. Cin's nine plates form one metal3 sheet on rf_g, with their met4 top plates joined by a metal4 bar along the bottom edge to the rf_in pin.
+rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench breaks all sixteen Rf loops between them. Cin's nine plates form one metal3 sheet on rf_g, with their metal4 top plates joined by a metal4 bar along the bottom edge to the rf_in pin.
 
 ## Ports
 
@@ -51,7 +51,7 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 
 ## Wiring capacitance
 
-The estimate below was worked out from the planned geometry before the buses were drawn. The layer values are those of Magic's extraction rules in the kit's sky130A.tech (area to substrate in aF/um^2 and fringe in aF/um): metal1 25.78 and 40.57, metal2 17.5 and 37.76, metal3 12.37 and 40.99, metal4 8.42 and 36.68. Crossings use its overlap values (metal2 over metal1 133.86, metal3 over metal2 86.19 aF/um^2), and coupling between parallel wires its sidewall values, as Magic applies them (metal2: 50 aF divided by the spacing plus 0.3 um). A bus of 457 um is the row of 18 sites.
+The estimate below was worked out from the planned geometry before the buses were drawn. The layer values are those of Magic's extraction rules in the kit's sky130A.tech (area to substrate in aF/um^2 and fringe in aF/um): metal1 25.78 and 40.57, metal2 17.5 and 37.76, metal3 12.37 and 40.99, metal4 8.42 and 36.68. Crossings use its overlap values (metal2 over metal1 133.86, metal3 over metal2 86.19 aF/um^2), and coupling between parallel wires its sidewall values, as Magic applies them (for metal2, 50 aF for each um of length divided by the spacing plus 0.3 um). A bus of 457 um is the row of 18 sites.
 
 The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit 55bc895. It is the same netlist that the run `signoff run signoff/temra_array.toml --only drc,lvs,pex` wrote at that commit.
 
@@ -65,11 +65,24 @@ The extracted column is from build/extracted/temra_array.spice, the capacitance-
 
 The drawn array puts about 167 fF on the input node (rf_g to vss and vdd), where the schematic carried a 100 fF estimate, and about 2.4 fF more on each slice RF node than the 10 fF estimate. The estimate missed most of the baseband buses' coupling to the rotation nets. The gate stubs of the row above run parallel to each bus at 0.62 um for up to 19 um, and they add about 1 fF per stub. Those nets are static in operation, and the baseband nodes carry 15 to 20 pF, so it does not matter.
 
-Magic also puts its metal4-over-metal3 value (84.03 aF/um^2) between the two plates of every MIM over the capm area, in parallel with the MIM device: 681 fF across Cin and 44.7 fF across each Cac, about 4.5% of each capacitor. The capm layer lies between the top plate's metal4 and the bottom plate, so we read this as counted twice. The simulated netlist carries it, which makes Cac about 1.045 pF and Cin about 15.7 pF in every bench on the extracted array.
+Magic also puts its metal4-over-metal3 value (84.03 aF/um^2) between the two plates of every MIM over the capm area, in parallel with the MIM device. That is 681 fF across Cin and 44.7 fF across each Cac, about 4.5% of each capacitor. The capm layer lies between the top plate's metal4 and the bottom plate, so we read this as counted twice. The simulated netlist carries it, which makes Cac about 1.045 pF and Cin about 15.7 pF in every bench on the extracted array.
 
 ## Extracted netlist
 
 The netlist holds 441 devices and 1866 capacitors (3614 fF in all, 389 of them under 0.1 fF). The devices are the schematic's 393 and the 48 of the two dummy slices, which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (122 and 227 um^2), which join vss to vss and carry nothing.
+
+## Simulation cost
+
+The conv bench at tt was run on the extracted array and on the schematic with `signoff sim signoff/temra_array.toml conv --corner tt --samples 0` (with and without --schematic, layout of commit 55bc895). Copies of the two decks were then run by ngspice by hand with the configuration's xtrtol=7, two at a time on a machine shared with other runs, so these rates hold to about 10%.
+
+| netlist of the array | ms per time point |
+|---|---|
+| schematic | 9.2 |
+| extracted | 12.4 |
+| extracted, the 48 dummy devices taken out | 12.2 |
+| extracted, all 1866 wiring capacitors taken out | 10.8 |
+
+The extracted array costs about a third more per time point than the schematic. The dummies account for about 2% and the wiring capacitors for about 15%.
 
 ## Checks
 
