@@ -25,16 +25,17 @@ xlo lo_0 lo_90 lo_180 lo_270 lod_0 lod_1 lod_2 lod_3 vdd vss temra_lo_driver
 * baseband load
 xbb bb_ip bb_qp bb_in bb_qn trim_0 trim_1 trim_2 trim_3 vss temra_bb_load
 
-* wire estimates, LO lines along a row of 18 slice pitches
-cw_lod_0 lod_0 vss 120f
-cw_lod_1 lod_1 vss 120f
-cw_lod_2 lod_2 vss 120f
-cw_lod_3 lod_3 vss 120f
-
-* wire estimates, baseband buses
-cw_bb_ip bb_ip vss 120f
-cw_bb_qp bb_qp vss 120f
-cw_bb_in bb_in vss 120f
-cw_bb_qn bb_qn vss 120f
+* wire estimates outside the array
+* The drawn array's extraction carries the LO lines and baseband buses along the row. What is
+* left is an LO run of about 100 um of metal2 from the driver to the LO pins at the middle of
+* the row, and a baseband run of about 100 um from the row's end to the load.
+cw_lod_0 lod_0 vss 20f
+cw_lod_1 lod_1 vss 20f
+cw_lod_2 lod_2 vss 20f
+cw_lod_3 lod_3 vss 20f
+cw_bb_ip bb_ip vss 15f
+cw_bb_qp bb_qp vss 15f
+cw_bb_in bb_in vss 15f
+cw_bb_qn bb_qn vss 15f
 
 .ends temra_core
