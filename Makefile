@@ -11,10 +11,21 @@ PYTHON_EXE ?= python3
 
 .PHONY: element rtl layout layout-png test unit clean
 
-# element at tt, its table
-element: rtl
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
-	@cat build/typical/spec/table.md
+# element at tt
+# The benches run side by side, each prints its figures as it finishes, and the table of all of
+# them comes last.
+element: rtl layout
+	@rm -rf build/typical && mkdir -p build/typical
+	@echo "element at tt: $(BENCHES), with the array extracted"
+	@for bench in $(BENCHES); do \
+	    ( $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench \
+	        > build/typical/$$bench.log 2>&1; \
+	      echo $$? > build/typical/$$bench.status; \
+	      grep -v '^Not a sign-off' build/typical/$$bench.log ) & \
+	done; wait
+	@echo
+	@awk 'FNR <= 2 && NR > 2 { next } { print }' $(BENCHES:%=build/typical/%/spec/table.md)
+	@! grep -qv '^0$$' $(BENCHES:%=build/typical/%.status)
 
 rtl: $(DECODER)
 
@@ -37,7 +48,7 @@ layout-png: layout
 
 # Every configuration runs whatever the verdict of the one before. The pending list is printed
 # at the end, and the worst exit status is kept.
-test: unit rtl
+test: unit rtl layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
