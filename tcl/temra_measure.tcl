@@ -5,12 +5,22 @@ package require Tcl 8.6
 
 namespace eval temra::measure {
     variable v_inc 0.01
-    variable window 100e-9
-    variable s11_window 40e-9
-    variable settling 10e-9
     variable tone 10e6
     variable second_tone 40e6
     variable reference_ohm 50.0
+
+    # tone figures, after a code step
+    variable settling 25e-9
+    variable window 50e-9
+
+    # S11, tone 25 MHz below the LO
+    variable s11_settling 15e-9
+    variable s11_window 20e-9
+    variable s11_offset 25e6
+
+    # Fourier windows of whole periods, for iip3 and the agreement check
+    variable fourier_window 100e-9
+    variable s11_fourier_window 40e-9
 
     # A code run shorter than this is a bridge edge, not a setting, and its samples count as
     # settling time of the code that follows.
@@ -146,7 +156,7 @@ proc temra::measure::ns {wave index} {
     return [format %.3f [expr {([dict get $wave start] + $index * [dict get $wave step]) * 1e9}]]
 }
 
-# Fourier term
+# Tone terms
 
 # (1/N) times the sum of (re + j im) exp(-j 2 pi f t) over N samples from sample first, with t
 # counted from the start of the run. Returns {real imaginary}.
@@ -176,6 +186,140 @@ proc temra::measure::fourier {wave frequency first re {im {}}} {
         incr n
     }
     return [list [expr {$sum_re / $count}] [expr {$sum_im / $count}]]
+}
+
+# Least-squares fit of (re + j im) over N samples from sample first to the sum of
+# c_k exp(j 2 pi f_k t), t counted from the start of the run. Returns the c_k as {real
+# imaginary} in the order of frequencies. For one term alone this is the Fourier term above.
+#
+# The window need not hold whole periods, but it must be at least half a period of the
+# difference of every two terms, because closer terms cannot be told apart in it.
+proc temra::measure::least_squares {wave frequencies first re {im {}}} {
+    variable pi
+    set file [dict get $wave file]
+    set step [dict get $wave step]
+    set count [llength $re]
+    set size [llength $frequencies]
+    set length [expr {$count * $step}]
+    if {$size == 0 || $count < 4 * $size} {
+        fail "$file: a window of $count samples is too short for $size terms"
+    }
+    set sorted [lsort -real $frequencies]
+    foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+        if {($high - $low) * $length < 0.5 - 1e-9} {
+            fail "$file: a window of [format %.3f [expr {$length * 1e9}]] ns cannot tell terms at\
+                [format %.6g $low] and [format %.6g $high] Hz apart (it needs\
+                [format %.3f [expr {0.5e9 / max($high - $low, 1e-300)}]] ns)"
+        }
+    }
+    if {[llength $im] == 0} {
+        set im [lrepeat $count 0.0]
+    }
+
+    # normal equations, G c = r with G Hermitian
+    set omegas [lmap f $frequencies {expr {2 * $pi * $f}}]
+    for {set k 0} {$k < $size} {incr k} {
+        set r_re($k) 0.0
+        set r_im($k) 0.0
+        for {set l $k} {$l < $size} {incr l} {
+            set g_re($k,$l) 0.0
+            set g_im($k,$l) 0.0
+        }
+    }
+    set start [expr {[dict get $wave start] + $first * $step}]
+    set n 0
+    foreach a $re b $im {
+        set time [expr {$start + $n * $step}]
+        set k 0
+        foreach omega $omegas {
+            set c($k) [expr {cos($omega * $time)}]
+            set s($k) [expr {sin($omega * $time)}]
+            incr k
+        }
+        for {set k 0} {$k < $size} {incr k} {
+            set ck $c($k)
+            set sk $s($k)
+            set r_re($k) [expr {$r_re($k) + $ck * $a + $sk * $b}]
+            set r_im($k) [expr {$r_im($k) + $ck * $b - $sk * $a}]
+            for {set l $k} {$l < $size} {incr l} {
+                set g_re($k,$l) [expr {$g_re($k,$l) + $ck * $c($l) + $sk * $s($l)}]
+                set g_im($k,$l) [expr {$g_im($k,$l) + $ck * $s($l) - $sk * $c($l)}]
+            }
+        }
+        incr n
+    }
+    for {set k 0} {$k < $size} {incr k} {
+        for {set l 0} {$l < $k} {incr l} {
+            set g_re($k,$l) $g_re($l,$k)
+            set g_im($k,$l) [expr {-$g_im($l,$k)}]
+        }
+    }
+
+    # elimination with partial pivoting
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {hypot($g_re($i,$k), $g_im($i,$k)) > hypot($g_re($pivot,$k), $g_im($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {hypot($g_re($pivot,$k), $g_im($pivot,$k)) < 1e-9 * $count} {
+            fail "$file: the terms at [join $frequencies {, }] Hz cannot be told apart in this window"
+        }
+        if {$pivot != $k} {
+            for {set l 0} {$l < $size} {incr l} {
+                lassign [list $g_re($k,$l) $g_im($k,$l)] swap_re swap_im
+                set g_re($k,$l) $g_re($pivot,$l)
+                set g_im($k,$l) $g_im($pivot,$l)
+                set g_re($pivot,$l) $swap_re
+                set g_im($pivot,$l) $swap_im
+            }
+            lassign [list $r_re($k) $r_im($k)] swap_re swap_im
+            set r_re($k) $r_re($pivot)
+            set r_im($k) $r_im($pivot)
+            set r_re($pivot) $swap_re
+            set r_im($pivot) $swap_im
+        }
+        set size_kk [expr {$g_re($k,$k) ** 2 + $g_im($k,$k) ** 2}]
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            # factor = G(i,k) / G(k,k)
+            set f_re [expr {($g_re($i,$k) * $g_re($k,$k) + $g_im($i,$k) * $g_im($k,$k)) / $size_kk}]
+            set f_im [expr {($g_im($i,$k) * $g_re($k,$k) - $g_re($i,$k) * $g_im($k,$k)) / $size_kk}]
+            for {set l $k} {$l < $size} {incr l} {
+                set g_re($i,$l) [expr {$g_re($i,$l) - $f_re * $g_re($k,$l) + $f_im * $g_im($k,$l)}]
+                set g_im($i,$l) [expr {$g_im($i,$l) - $f_re * $g_im($k,$l) - $f_im * $g_re($k,$l)}]
+            }
+            set r_re($i) [expr {$r_re($i) - $f_re * $r_re($k) + $f_im * $r_im($k)}]
+            set r_im($i) [expr {$r_im($i) - $f_re * $r_im($k) - $f_im * $r_re($k)}]
+        }
+    }
+
+    # back substitution
+    for {set k [expr {$size - 1}]} {$k >= 0} {incr k -1} {
+        set sum_re $r_re($k)
+        set sum_im $r_im($k)
+        for {set l [expr {$k + 1}]} {$l < $size} {incr l} {
+            set sum_re [expr {$sum_re - $g_re($k,$l) * $x_re($l) + $g_im($k,$l) * $x_im($l)}]
+            set sum_im [expr {$sum_im - $g_re($k,$l) * $x_im($l) - $g_im($k,$l) * $x_re($l)}]
+        }
+        set size_kk [expr {$g_re($k,$k) ** 2 + $g_im($k,$k) ** 2}]
+        set x_re($k) [expr {($sum_re * $g_re($k,$k) + $sum_im * $g_im($k,$k)) / $size_kk}]
+        set x_im($k) [expr {($sum_im * $g_re($k,$k) - $sum_re * $g_im($k,$k)) / $size_kk}]
+    }
+    set terms {}
+    for {set k 0} {$k < $size} {incr k} {
+        lappend terms [list $x_re($k) $x_im($k)]
+    }
+    return $terms
+}
+
+# Term at frequency from a least-squares fit over the given frequencies, which must hold it.
+proc temra::measure::term {terms frequencies frequency} {
+    set index [lsearch -real -exact $frequencies $frequency]
+    if {$index < 0} {
+        fail "no term at [format %.6g $frequency] Hz in the fit"
+    }
+    return [lindex $terms $index]
 }
 
 proc temra::measure::magnitude {z} {
@@ -289,17 +433,12 @@ proc temra::measure::segments {wave vdd} {
     return $segments
 }
 
-# Returns {first count} of the last seconds of a segment, after checking its length.
-proc temra::measure::window {wave segment seconds} {
-    variable settling
+# Returns {first count} of the last seconds of a segment, after checking that the segment
+# also holds the settling time ahead of them.
+proc temra::measure::window {wave segment seconds settling} {
     set file [dict get $wave file]
     set step [dict get $wave step]
-    set samples [expr {$seconds / $step}]
-    if {abs($samples - round($samples)) > 1e-6 * $samples} {
-        fail "$file: a window of [format %.6g $seconds] s is not a whole number of samples\
-            of [format %.6g $step] s"
-    }
-    set samples [expr {int(round($samples))}]
+    set samples [samples $wave $seconds]
     dict with segment {}
     set length [expr {($end - $first) * $step}]
     if {$length < $seconds + $settling - 1e-3 * $step} {
@@ -308,6 +447,37 @@ proc temra::measure::window {wave segment seconds} {
             [format %.0f [expr {($seconds + $settling) * 1e9}]] ns of window and settling"
     }
     return [list [expr {$end - $samples}] $samples]
+}
+
+# Returns {first count} of the window that starts settling after the start of a segment.
+# Only the agreement check uses it, to place a short window on a long run as a short run
+# would have it.
+proc temra::measure::window_after {wave segment settling seconds} {
+    set step [dict get $wave step]
+    set samples [samples $wave $seconds]
+    set lead [samples $wave $settling]
+    dict with segment {}
+    if {$first + $lead + $samples > $end} {
+        fail "[dict get $wave file]: the segment of code $code from [ns $wave $first] to\
+            [ns $wave $end] ns is too short for [format %.0f [expr {$settling * 1e9}]] ns of\
+            settling and a [format %.0f [expr {$seconds * 1e9}]] ns window"
+    }
+    return [list [expr {$first + $lead}] $samples]
+}
+
+proc temra::measure::samples {wave seconds} {
+    set step [dict get $wave step]
+    set samples [expr {$seconds / $step}]
+    if {abs($samples - round($samples)) > 1e-6 * $samples} {
+        fail "[dict get $wave file]: a window of [format %.6g $seconds] s is not a whole number of\
+            samples of [format %.6g $step] s"
+    }
+    return [expr {int(round($samples))}]
+}
+
+# The whole run as one segment, for a deck that holds its code with static lines.
+proc temra::measure::whole_run {wave} {
+    return [dict create code held first 0 end [dict get $wave count]]
 }
 
 proc temra::measure::by_code {segments} {
@@ -323,8 +493,8 @@ proc temra::measure::find_code {wave segments code} {
     fail "[dict get $wave file]: no segment at code $code"
 }
 
-# The complex baseband term at frequency over a window, y = (ip - in) + j (qp - qn).
-proc temra::measure::baseband {wave frequency first count} {
+# The complex baseband signal y = (ip - in) + j (qp - qn) over a window, as {re im}.
+proc temra::measure::baseband_signal {wave first count} {
     variable bb_columns
     set last [expr {$first + $count - 1}]
     foreach name $bb_columns {
@@ -333,7 +503,27 @@ proc temra::measure::baseband {wave frequency first count} {
     lassign $slices ip in qp qn
     set re [lmap a $ip b $in {expr {$a - $b}}]
     set im [lmap a $qp b $qn {expr {$a - $b}}]
+    return [list $re $im]
+}
+
+# Fourier term of y at frequency over a window of whole periods.
+proc temra::measure::baseband {wave frequency first count} {
+    lassign [baseband_signal $wave $first $count] re im
     return [fourier $wave $frequency $first $re $im]
+}
+
+# Least-squares terms of y at the given frequencies.
+proc temra::measure::baseband_terms {wave frequencies first count} {
+    lassign [baseband_signal $wave $first $count] re im
+    return [least_squares $wave $frequencies $first $re $im]
+}
+
+# The +10 MHz term of y from a fit with DC and the image, which would otherwise leak into a
+# window of half a tone period. The outputs carry a DC offset of their own.
+proc temra::measure::tone_term {wave first count} {
+    variable tone
+    set frequencies [list 0.0 $tone -$tone]
+    return [term [baseband_terms $wave $frequencies $first $count] $frequencies $tone]
 }
 
 # Options
@@ -373,26 +563,18 @@ proc temra::measure::bb_names {} {
 
 # Figures
 
-# The window of code 0 in a file: {wave first count}, with the wave and its segments read.
-proc temra::measure::code_zero {file names vdd} {
-    variable window
-    set wave [read_wave $file $names]
-    set segments [segments $wave $vdd]
-    lassign [window $wave [find_code $wave $segments 0] $window] first count
-    return [list $wave $segments $first $count]
-}
-
 proc temra::measure::conv {file args} {
     variable v_inc
     variable window
-    variable tone
+    variable settling
     set option [options $args [dict create v_inc $v_inc vdd {}] {v_inc vdd}]
-    lassign [code_zero $file [concat [bb_names] v(vdd) i(vvdd)] [dict get $option vdd]] \
-        wave segments first count
-    set y [baseband $wave $tone $first $count]
+    set wave [read_wave $file [concat [bb_names] v(vdd) i(vvdd)]]
+    set segments [segments $wave [dict get $option vdd]]
+    lassign [window $wave [find_code $wave $segments 0] $window $settling] first count
+    set y [tone_term $wave $first $count]
     set gain [db [expr {[magnitude $y] / [dict get $option v_inc]}] "the +10 MHz term at code 0"]
 
-    lassign [window $wave [lindex $segments 0] $window] first count
+    lassign [window $wave [lindex $segments 0] $window $settling] first count
     set power [mean_power $wave $first $count]
     return [dict create gain_db $gain power_mw [expr {$power * 1e3}]]
 }
@@ -420,25 +602,31 @@ proc temra::measure::ideal_law_db {code} {
 proc temra::measure::law {file args} {
     variable v_inc
     variable window
-    variable tone
+    variable settling
     set option [options $args [dict create v_inc $v_inc vdd {}] {v_inc vdd}]
     set wave [read_wave $file [bb_names]]
     set segments [segments $wave [dict get $option vdd]]
     find_code $wave $segments 0
-
-    # gain and phase at each setting
-    set codes {}
+    set terms {}
     foreach segment [by_code $segments] {
-        set code [dict get $segment code]
-        lassign [window $wave $segment $window] first count
-        set y [baseband $wave $tone $first $count]
-        set gain($code) [db [expr {[magnitude $y] / [dict get $option v_inc]}] \
-            "the +10 MHz term at code $code"]
+        lassign [window $wave $segment $window $settling] first count
+        dict set terms [dict get $segment code] [tone_term $wave $first $count]
+    }
+    return [law_figures $terms [dict get $option v_inc]]
+}
+
+# Law deviation and phase error from the +10 MHz term of each code, a dict of code to {re im}.
+proc temra::measure::law_figures {terms v_inc} {
+    if {![dict exists $terms 0]} {
+        fail "no term at code 0"
+    }
+    set codes [lsort -integer [dict keys $terms]]
+    foreach code $codes {
+        set y [dict get $terms $code]
+        set gain($code) [db [expr {[magnitude $y] / $v_inc}] "the +10 MHz term at code $code"]
         set phase($code) [angle_deg $y]
-        lappend codes $code
     }
 
-    # law deviation and phase error
     set deviations {}
     set sum 0.0
     foreach code $codes {
@@ -469,31 +657,58 @@ proc temra::measure::law {file args} {
     return $result
 }
 
+# S11 terms: the RF tone with DC and the LO's first three harmonics, which a window of 20 ns
+# does not hold whole periods of.
+proc temra::measure::s11_frequencies {f_rf f_lo} {
+    return [list 0.0 $f_rf -$f_rf $f_lo -$f_lo [expr {2 * $f_lo}] [expr {-2 * $f_lo}] \
+        [expr {3 * $f_lo}] [expr {-3 * $f_lo}]]
+}
+
+# Voltage and current into the port at the RF tone over a window, as {{re im} {re im}}.
+proc temra::measure::port_terms {wave first count frequencies f_rf} {
+    set last [expr {$first + $count - 1}]
+    set voltage [lrange [column $wave v(rf_in)] $first $last]
+    set current [lmap i [lrange [column $wave i(vrf)] $first $last] {expr {-$i}}]
+    if {[llength $frequencies] == 1} {
+        return [list [fourier $wave $f_rf $first $voltage] [fourier $wave $f_rf $first $current]]
+    }
+    set v [term [least_squares $wave $frequencies $first $voltage] $frequencies $f_rf]
+    set i [term [least_squares $wave $frequencies $first $current] $frequencies $f_rf]
+    return [list $v $i]
+}
+
 proc temra::measure::s11 {file args} {
     variable s11_window
+    variable s11_settling
+    variable s11_offset
     variable reference_ohm
     variable code_columns
-    set option [options $args [dict create f_rf {} vdd {}] {f_rf vdd} {f_rf}]
-    set frequency [dict get $option f_rf]
+    set option [options $args [dict create f_rf {} f_off $s11_offset vdd {}] {f_rf f_off vdd} {f_rf}]
+    set f_rf [dict get $option f_rf]
+    set frequencies [s11_frequencies $f_rf [expr {$f_rf + [dict get $option f_off]}]]
     set wave [read_wave $file [concat v(rf_in) i(vrf) $code_columns ?v(vdd)]]
     set segments [segments $wave [dict get $option vdd]]
 
-    set worst ""
-    set per_code {}
+    set values {}
     foreach segment [by_code $segments] {
         set code [dict get $segment code]
-        lassign [window $wave $segment $s11_window] first count
-        set last [expr {$first + $count - 1}]
-        set voltage [fourier $wave $frequency $first [lrange [column $wave v(rf_in)] $first $last]]
-        set current [fourier $wave $frequency $first \
-            [lmap i [lrange [column $wave i(vrf)] $first $last] {expr {-$i}}]]
-        set s11 [reflection_db $voltage $current $reference_ohm "code $code in [dict get $wave file]"]
-        dict set per_code s11_db_$code $s11
-        if {$worst eq "" || $s11 > $worst} {
-            set worst $s11
-        }
+        lassign [window $wave $segment $s11_window $s11_settling] first count
+        lassign [port_terms $wave $first $count $frequencies $f_rf] voltage current
+        dict set values $code [reflection_db $voltage $current $reference_ohm "code $code in $file"]
     }
-    return [dict merge [dict create s11_db $worst] $per_code]
+    set result [dict create s11_db [worst_of [dict values $values] max]]
+    dict for {code value} $values {
+        dict set result s11_db_$code $value
+    }
+    return $result
+}
+
+# The largest (max) or smallest (min) of a list of numbers.
+proc temra::measure::worst_of {values sense} {
+    if {[llength $values] == 0} {
+        fail "nothing to take the worst of"
+    }
+    return [tcl::mathfunc::$sense {*}$values]
 }
 
 # 20 log10 abs((Z - R) / (Z + R)) for Z = V / I, with V and I as {re im}.
@@ -530,19 +745,69 @@ proc temra::measure::pole_mhz {h10 h40} {
     return [expr {sqrt((1600.0 - 100.0 * $r) / ($r - 1.0))}]
 }
 
+# The value farthest from target, the first of equals.
+proc temra::measure::farthest_from {values target} {
+    if {[llength $values] == 0} {
+        fail "no values to compare with [format %.6g $target]"
+    }
+    set farthest [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {abs($value - $target) > abs($farthest - $target)} {
+            set farthest $value
+        }
+    }
+    return $farthest
+}
+
+# Bandwidth of each code in the run, from the +10 and +40 MHz terms of y. The run must apply
+# exactly the listed codes. bw_mhz is the one farthest from 40 MHz.
 proc temra::measure::bandwidth {file args} {
     variable v_inc
     variable tone
     variable second_tone
-    set option [options $args [dict create v_inc $v_inc vdd {}] {v_inc vdd}]
-    lassign [code_zero $file [bb_names] [dict get $option vdd]] wave segments first count
-    set h10 [magnitude [baseband $wave $tone $first $count]]
-    set h40 [magnitude [baseband $wave $second_tone $first $count]]
+    variable window
+    variable settling
+    set option [options $args [dict create v_inc $v_inc vdd {} codes 0] {v_inc vdd}]
+    set codes [code_list [dict get $option codes]]
+    set wave [read_wave $file [bb_names]]
+    set segments [by_code [segments $wave [dict get $option vdd]]]
+    set applied [lmap segment $segments {dict get $segment code}]
+    if {$applied ne $codes} {
+        fail "$file: the run applies codes [join $applied {, }], not [join $codes {, }]"
+    }
+
+    set frequencies [list 0.0 $tone -$tone $second_tone -$second_tone]
     set reference [dict get $option v_inc]
-    return [dict create \
-        bw_mhz [pole_mhz $h10 $h40] \
-        h10_db [db [expr {$h10 / $reference}] "the +10 MHz term"] \
-        h40_db [db [expr {$h40 / $reference}] "the +40 MHz term"]]
+    set bandwidths {}
+    set levels {}
+    foreach segment $segments {
+        set code [dict get $segment code]
+        lassign [window $wave $segment $window $settling] first count
+        set terms [baseband_terms $wave $frequencies $first $count]
+        set h10 [magnitude [term $terms $frequencies $tone]]
+        set h40 [magnitude [term $terms $frequencies $second_tone]]
+        dict set bandwidths bw_code${code}_mhz [pole_mhz $h10 $h40]
+        dict set levels h10_db_$code [db [expr {$h10 / $reference}] "the +10 MHz term at code $code"]
+        dict set levels h40_db_$code [db [expr {$h40 / $reference}] "the +40 MHz term at code $code"]
+    }
+    set farthest [farthest_from [dict values $bandwidths] 40.0]
+    return [dict merge [dict create bw_mhz $farthest] $bandwidths $levels]
+}
+
+proc temra::measure::code_list {text} {
+    if {[catch {llength $text} size] || $size == 0} {
+        fail "option --codes must list phase codes, not '$text'"
+    }
+    foreach code $text {
+        if {![regexp {^[0-9]{1,2}$} $code] || [scan $code %d] > 15} {
+            fail "option --codes must list phase codes from 0 to 15, not '$text'"
+        }
+        lappend codes [scan $code %d]
+    }
+    if {[llength [lsort -unique $codes]] != [llength $codes]} {
+        fail "option --codes lists a code twice: '$text'"
+    }
+    return [lsort -integer $codes]
 }
 
 proc temra::measure::startup {file args} {
@@ -690,39 +955,104 @@ proc temra::measure::stability {file args} {
     return [dict merge [dict create phase_margin_deg $worst] $result]
 }
 
-# Noise figure of the element against a lone 50 ohm resistor at the same temperature: the
-# element's input-referred noise over the resistor's own, at each frequency of the table. The
-# worst frequency is the figure.
+# Noise figure estimate, RF part and baseband part.
+#
+# The RF part is the .noise run with the LO held in phase 0: the element's input-referred
+# noise over a lone 50 ohm resistor's own, at each frequency of the table.
+#
+# The baseband part comes from a transient of the same deck at code 0 with the LO running. Its
+# +10 MHz term gives the conversion gain G, and a quadrature probe current of i_probe a node at
+# +f_probe gives the wanted-mode admittance g + jb of the baseband nodes. Every part of g
+# (R_BB, the switches and the array's own output) is counted as thermal noise at the node, so
+# y holds 2 * 4kT Re(Z) at +10 MHz, where Z = 1 / (g + jb * 10 MHz / f_probe). Referred to the
+# source through G^2 / 2, and over the source's 4kT * 50 ohm, that is 4 Re(Z) / (50 G^2).
 proc temra::measure::noise {file args} {
-    set option [options $args [dict create source {}] {} {source}]
+    variable v_inc
+    variable tone
+    variable window
+    variable settling
+    variable reference_ohm
+    variable bb_columns
+    set option [options $args [dict create source {} baseband {} i_probe {} f_probe {} v_inc $v_inc] \
+        {i_probe f_probe v_inc} {source baseband i_probe f_probe}]
+
+    # RF part
     set element [read_table $file frequency {element}]
     set source [read_table [dict get $option source] frequency {source}]
     set frequencies [dict get $element scale]
     if {$frequencies ne [dict get $source scale]} {
         fail "$file and [dict get $option source] hold different frequencies"
     }
-    set worst ""
+    set rf_factor ""
     foreach f $frequencies total [dict get $element columns element] own [dict get $source columns source] {
         if {!($own > 0) || !($total > 0)} {
             fail "$file: a noise density of zero at [format %.6g $f] Hz"
         }
-        set figure [expr {20.0 * log10($total / $own)}]
-        if {$worst eq "" || $figure > $worst} {
-            set worst $figure
+        set factor [expr {($total / $own) ** 2}]
+        if {$rf_factor eq "" || $factor > $rf_factor} {
+            set rf_factor $factor
         }
     }
-    return [dict create nf_db $worst]
+
+    # baseband part
+    set wave [read_wave [dict get $option baseband] $bb_columns]
+    lassign [window $wave [whole_run $wave] $window $settling] first count
+    set f_probe [dict get $option f_probe]
+    set probe_frequencies [list 0.0 $tone -$tone $f_probe -$f_probe]
+    set terms [baseband_terms $wave $probe_frequencies $first $count]
+    set signal [side_term $wave $terms $probe_frequencies $tone "signal"]
+    set probe [side_term $wave $terms $probe_frequencies $f_probe "probe"]
+    set gain [expr {[magnitude $signal] / [dict get $option v_inc]}]
+
+    # admittance from Z = y / (2 i_probe)
+    lassign $probe y_re y_im
+    set scale [expr {2.0 * [dict get $option i_probe]}]
+    set size [expr {$y_re ** 2 + $y_im ** 2}]
+    set conductance [expr {$scale * $y_re / $size}]
+    set susceptance [expr {-$scale * $y_im / $size}]
+    if {$conductance <= 0} {
+        fail "[dict get $wave file]: the probe sees a conductance of [format %.4g $conductance] S,\
+            so its sign or phase is wrong"
+    }
+    set susceptance [expr {$susceptance * $tone / $f_probe}]
+    set resistance [expr {$conductance / ($conductance ** 2 + $susceptance ** 2)}]
+    set bb_factor [expr {4.0 * $resistance / ($reference_ohm * $gain ** 2)}]
+
+    return [dict create \
+        nf_db [expr {10.0 * log10($rf_factor + $bb_factor)}] \
+        nf_rf_db [expr {10.0 * log10($rf_factor)}] \
+        nf_bb_db [expr {10.0 * log10($bb_factor)}] \
+        gain_db [expr {20.0 * log10($gain)}] \
+        bb_ohm $resistance]
+}
+
+# The term at +frequency, which must outweigh its image at -frequency, or else I and Q are
+# swapped or the tone is missing.
+proc temra::measure::side_term {wave terms frequencies frequency what} {
+    set wanted [term $terms $frequencies $frequency]
+    set image [term $terms $frequencies -$frequency]
+    if {!([magnitude $wanted] > 10.0 * [magnitude $image])} {
+        fail "[dict get $wave file]: the $what term at [format %.6g $frequency] Hz is\
+            [format %.3g [magnitude $wanted]] V against [format %.3g [magnitude $image]] V at its\
+            image, so I and Q are swapped or the $what is missing"
+    }
+    return $wanted
 }
 
 # Out-of-band IIP3 from one transient at code 0: two blockers of incident amplitude v_b whose
 # third-order product lands at +10 MHz in y, and a reference tone of v_ref at -10 MHz for the
 # in-band gain. The product is referred to the input through that gain, and
-# IIP3 = P_b + (P_b - P_im3) / 2 with powers into 50 ohm.
+# IIP3 = P_b + (P_b - P_im3) / 2 with powers into 50 ohm. Its many products are taken as
+# Fourier terms over 100 ns of whole periods.
 proc temra::measure::iip3 {file args} {
     variable tone
     variable reference_ohm
+    variable fourier_window
+    variable settling
     set option [options $args [dict create v_b 0.0316228 v_ref 0.01 vdd {}] {v_b v_ref vdd}]
-    lassign [code_zero $file [bb_names] [dict get $option vdd]] wave segments first count
+    set wave [read_wave $file [bb_names]]
+    set segments [segments $wave [dict get $option vdd]]
+    lassign [window $wave [find_code $wave $segments 0] $fourier_window $settling] first count
     set reference [magnitude [baseband $wave -$tone $first $count]]
     set product [magnitude [baseband $wave $tone $first $count]]
     set gain [expr {$reference / [dict get $option v_ref]}]
@@ -741,15 +1071,148 @@ proc temra::measure::iip3 {file args} {
         im3_dbc [expr {$p_im3 - $p_b}] gain_ref_db [expr {20.0 * log10($gain)}]]
 }
 
+# Agreement check
+
+# The least-squares window against the Fourier window of whole periods, on one waveform of a
+# bench run with its longer earlier settings (130 ns a code, or 70 ns for S11). The Fourier
+# term takes the last 100 ns (40 ns) of each code, as those benches did. The least-squares
+# window is placed as a short run would have it, settling after the code step. Kind law also
+# reads conv files, and bandwidth reads code 0 only.
+proc temra::measure::agreement {file args} {
+    variable v_inc
+    variable tone
+    variable second_tone
+    variable window
+    variable settling
+    variable s11_window
+    variable s11_settling
+    variable s11_offset
+    variable fourier_window
+    variable s11_fourier_window
+    variable reference_ohm
+    variable code_columns
+    set option [options $args \
+        [dict create kind {} settling {} f_rf {} f_off $s11_offset v_inc $v_inc vdd {}] \
+        {settling f_rf f_off v_inc vdd} {kind}]
+    set kind [dict get $option kind]
+    if {$kind ni {law s11 bandwidth}} {
+        fail "option --kind must be law, s11 or bandwidth, not '$kind'"
+    }
+    if {$kind eq "s11"} {
+        if {[dict get $option f_rf] eq ""} {
+            fail "option --f_rf is required with --kind s11"
+        }
+        set long $s11_fourier_window
+        set short $s11_window
+        set lead $s11_settling
+    } else {
+        set long $fourier_window
+        set short $window
+        set lead $settling
+    }
+    if {[dict get $option settling] ne ""} {
+        set lead [dict get $option settling]
+    }
+
+    if {$kind eq "s11"} {
+        set wave [read_wave $file [concat v(rf_in) i(vrf) $code_columns ?v(vdd)]]
+    } else {
+        set wave [read_wave $file [concat [bb_names] ?i(vvdd)]]
+    }
+    set segments [by_code [segments $wave [dict get $option vdd]]]
+    set result [dict create]
+    switch -- $kind {
+        law {
+            foreach segment $segments {
+                set code [dict get $segment code]
+                lassign [window $wave $segment $long 0.0] first count
+                dict set fourier $code [baseband $wave $tone $first $count]
+                lassign [window_after $wave $segment $lead $short] first count
+                dict set fitted $code [tone_term $wave $first $count]
+            }
+            set gains {}
+            set phases {}
+            foreach code [dict keys $fourier] {
+                set a [dict get $fourier $code]
+                set b [dict get $fitted $code]
+                set gain [expr {20.0 * log10([magnitude $b] / [magnitude $a])}]
+                set phase [wrap_deg [expr {[angle_deg $b] - [angle_deg $a]}]]
+                dict set result gain_diff_db_$code $gain
+                dict set result phase_diff_deg_$code $phase
+                lappend gains $gain
+                lappend phases $phase
+            }
+            set v [dict get $option v_inc]
+            set old [law_figures $fourier $v]
+            set new [law_figures $fitted $v]
+            set result [dict merge [dict create \
+                worst_gain_diff_db [farthest_from $gains 0.0] \
+                worst_phase_diff_deg [farthest_from $phases 0.0] \
+                law_pp_db_fourier [dict get $old law_pp_db] \
+                law_pp_db_lsq [dict get $new law_pp_db] \
+                phase_rms_deg_fourier [dict get $old phase_rms_deg] \
+                phase_rms_deg_lsq [dict get $new phase_rms_deg]] $result]
+            if {[has_column $wave i(vvdd)] && [has_column $wave v(vdd)]} {
+                set segment [lindex $segments 0]
+                lassign [window $wave $segment $long 0.0] first count
+                dict set result power_mw_fourier [expr {[mean_power $wave $first $count] * 1e3}]
+                lassign [window_after $wave $segment $lead $short] first count
+                dict set result power_mw_lsq [expr {[mean_power $wave $first $count] * 1e3}]
+            }
+        }
+        s11 {
+            set f_rf [dict get $option f_rf]
+            set frequencies [s11_frequencies $f_rf [expr {$f_rf + [dict get $option f_off]}]]
+            set differences {}
+            set old {}
+            set new {}
+            foreach segment $segments {
+                set code [dict get $segment code]
+                set where "code $code in $file"
+                lassign [window $wave $segment $long 0.0] first count
+                set a [reflection_db {*}[port_terms $wave $first $count [list $f_rf] $f_rf] $reference_ohm $where]
+                lassign [window_after $wave $segment $lead $short] first count
+                set b [reflection_db {*}[port_terms $wave $first $count $frequencies $f_rf] $reference_ohm $where]
+                dict set result s11_diff_db_$code [expr {$b - $a}]
+                lappend differences [expr {$b - $a}]
+                lappend old $a
+                lappend new $b
+            }
+            set result [dict merge [dict create \
+                worst_s11_diff_db [farthest_from $differences 0.0] \
+                s11_db_fourier [worst_of $old max] \
+                s11_db_lsq [worst_of $new max]] $result]
+        }
+        bandwidth {
+            set segment [find_code $wave $segments 0]
+            set frequencies [list 0.0 $tone -$tone $second_tone -$second_tone]
+            lassign [window $wave $segment $long 0.0] first count
+            set a10 [magnitude [baseband $wave $tone $first $count]]
+            set a40 [magnitude [baseband $wave $second_tone $first $count]]
+            lassign [window_after $wave $segment $lead $short] first count
+            set terms [baseband_terms $wave $frequencies $first $count]
+            set b10 [magnitude [term $terms $frequencies $tone]]
+            set b40 [magnitude [term $terms $frequencies $second_tone]]
+            set result [dict create \
+                bw_mhz_fourier [pole_mhz $a10 $a40] \
+                bw_mhz_lsq [pole_mhz $b10 $b40] \
+                h10_diff_db [expr {20.0 * log10($b10 / $a10)}] \
+                h40_diff_db [expr {20.0 * log10($b40 / $a40)}]]
+        }
+    }
+    return $result
+}
+
 # Command line
 
 proc temra::measure::main {arguments} {
-    set usage "usage: temra_measure.tcl conv|law|s11|bandwidth|startup|stability|noise|iip3 FILE ?--option value ...?"
+    set modes {conv law s11 bandwidth startup stability noise iip3 agreement}
+    set usage "usage: temra_measure.tcl [join $modes |] FILE ?--option value ...?"
     if {[llength $arguments] < 2} {
         fail $usage
     }
     set arguments [lassign $arguments mode file]
-    if {$mode ni {conv law s11 bandwidth startup stability noise iip3}} {
+    if {$mode ni $modes} {
         fail "unknown mode '$mode'; $usage"
     }
     set figures [$mode $file {*}$arguments]
