@@ -657,11 +657,18 @@ proc temra::measure::law_figures {terms v_inc} {
     return $result
 }
 
-# S11 terms: the RF tone with DC and the LO's first three harmonics, which a window of 20 ns
-# does not hold whole periods of.
+# S11 terms: DC, the tone, the LO, and the mixer's three strongest products at the port. These
+# are the signal on the LO's third and fifth harmonics (3 f_lo + f_off, 5 f_lo - f_off) and the
+# kick of the switching at 4 f_lo, at 1.5 GHz and slow_cold 6%, 5% and 16% of the tone's
+# voltage. The four phases cancel the LO's second and third harmonics to under 1e-6 of it.
 proc temra::measure::s11_frequencies {f_rf f_lo} {
-    return [list 0.0 $f_rf -$f_rf $f_lo -$f_lo [expr {2 * $f_lo}] [expr {-2 * $f_lo}] \
-        [expr {3 * $f_lo}] [expr {-3 * $f_lo}]]
+    set offset [expr {$f_lo - $f_rf}]
+    set frequencies [list 0.0]
+    foreach frequency [list $f_rf $f_lo [expr {3 * $f_lo + $offset}] [expr {4 * $f_lo}] \
+            [expr {5 * $f_lo - $offset}]] {
+        lappend frequencies $frequency [expr {-$frequency}]
+    }
+    return $frequencies
 }
 
 # Voltage and current into the port at the RF tone over a window, as {{re im} {re im}}.
