@@ -13,6 +13,9 @@ namespace eval temra::measure {
     variable settling 25e-9
     variable window 50e-9
 
+    # The bandwidth bench reads word 15 at fast_hot, a 28 MHz pole, which needs 5 ns more.
+    variable bandwidth_settling 30e-9
+
     # S11, tone 25 MHz below the LO
     variable s11_settling 15e-9
     variable s11_window 20e-9
@@ -773,7 +776,7 @@ proc temra::measure::bandwidth {file args} {
     variable tone
     variable second_tone
     variable window
-    variable settling
+    variable bandwidth_settling
     set option [options $args [dict create v_inc $v_inc vdd {} codes 0] {v_inc vdd}]
     set codes [code_list [dict get $option codes]]
     set wave [read_wave $file [bb_names]]
@@ -789,7 +792,7 @@ proc temra::measure::bandwidth {file args} {
     set levels {}
     foreach segment $segments {
         set code [dict get $segment code]
-        lassign [window $wave $segment $window $settling] first count
+        lassign [window $wave $segment $window $bandwidth_settling] first count
         set terms [baseband_terms $wave $frequencies $first $count]
         set h10 [magnitude [term $terms $frequencies $tone]]
         set h40 [magnitude [term $terms $frequencies $second_tone]]
@@ -1091,6 +1094,7 @@ proc temra::measure::agreement {file args} {
     variable second_tone
     variable window
     variable settling
+    variable bandwidth_settling
     variable s11_window
     variable s11_settling
     variable s11_offset
@@ -1115,7 +1119,7 @@ proc temra::measure::agreement {file args} {
     } else {
         set long $fourier_window
         set short $window
-        set lead $settling
+        set lead [expr {$kind eq "bandwidth" ? $bandwidth_settling : $settling}]
     }
     if {[dict get $option settling] ne ""} {
         set lead [dict get $option settling]
