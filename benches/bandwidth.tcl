@@ -40,8 +40,9 @@ proc deck_text {path folder {title 1}} {
     return $text
 }
 
-# One run of the response deck at a trim word. Room conditions override the corner's
-# temperature and supply; the last .temp and .param win.
+# One run of the response deck at a trim word. The readings hold code 0 at room conditions,
+# which override the corner's temperature and supply (the last .temp and .param win). The run
+# at the corner steps code 0 then code 2. Returns the measured figures.
 proc response {word room} {
     set folder [setting SIGNOFF_DIR]
     set tag [expr {$room ? "room_$word" : "corner_$word"}]
@@ -56,6 +57,8 @@ proc response {word room} {
     if {$room} {
         puts $channel ".temp 27"
         puts $channel ".param vdd=1.8"
+    } else {
+        puts $channel ".param t_step=80n code_step=2 t_run=160n"
     }
     puts $channel ".end"
     close $channel
@@ -72,23 +75,27 @@ proc response {word room} {
     }
     file rename -force [file join $folder bandwidth.txt] [file join $folder bandwidth_$tag.txt]
     set vdd [expr {$room ? 1.8 : [setting SIGNOFF_VDD]}]
-    return [dict get [temra::measure::bandwidth [file join $folder bandwidth_$tag.txt] --vdd $vdd] bw_mhz]
+    set codes [expr {$room ? 0 : {0 2}}]
+    return [temra::measure::bandwidth [file join $folder bandwidth_$tag.txt] --vdd $vdd --codes $codes]
 }
 
 if {[catch {
     # readings at room conditions
     set readings {}
     foreach word $reading_words {
-        set bandwidth [response $word 1]
+        set bandwidth [dict get [response $word 1] bw_mhz]
         puts "bw_word${word}_mhz = [format %.4f $bandwidth]"
         lappend readings $word [expr {$bandwidth * 1e6}]
     }
 
-    # trim word, then the corner
+    # trim word, then the corner at codes 0 and 2
     lassign [temra::trim::solve {*}$readings] word clamped
     puts "trim_code = $word"
     puts "trim_clamped = $clamped"
-    puts "bw_mhz = [format %.4f [response $word 0]]"
+    set figures [response $word 0]
+    foreach name {bw_mhz bw_code0_mhz bw_code2_mhz} {
+        puts "$name = [format %.4f [dict get $figures $name]]"
+    }
 } message]} {
     puts "Error: $message"
     exit 1

@@ -7,7 +7,7 @@
 * A deck sets its own values after this include, and the last .param wins.
 .param vdd=1.8 f_lo=1.2e9 trim=7
 .param v_inc=0.01 f_off=10e6 v_inc2=0 f_off2=40e6 v_inc3=0 f_off3=-10e6
-.param t_step=1 v_start=1 t_ramp=1p
+.param t_step=1 code_step=1 v_start=1 t_ramp=1p
 
 * supply
 * The start-up bench ramps it from v_start*vdd, every other bench holds it.
@@ -32,14 +32,16 @@ rlo3 lo_270_s lo_270 50
 
 * phase code, one step every t_step
 * Bit k toggles every 2^k steps, so the code counts up from 0. A t_step longer than the run holds code 0.
-vcode0 code_0 0 pulse(0 {vdd} {1*t_step} 100p 100p {1*t_step-100p} {2*t_step})
-vcode1 code_1 0 pulse(0 {vdd} {2*t_step} 100p 100p {2*t_step-100p} {4*t_step})
-vcode2 code_2 0 pulse(0 {vdd} {4*t_step} 100p 100p {4*t_step-100p} {8*t_step})
-vcode3 code_3 0 pulse(0 {vdd} {8*t_step} 100p 100p {8*t_step-100p} {16*t_step})
+* With code_step=2 the code counts 0, 2, 4 and on, and bit 0 stays low.
+vcode0 code_0 0 pulse(0 {vdd*(2-code_step)} {1*t_step/code_step} 100p 100p {1*t_step/code_step-100p} {2*t_step/code_step})
+vcode1 code_1 0 pulse(0 {vdd} {2*t_step/code_step} 100p 100p {2*t_step/code_step-100p} {4*t_step/code_step})
+vcode2 code_2 0 pulse(0 {vdd} {4*t_step/code_step} 100p 100p {4*t_step/code_step-100p} {8*t_step/code_step})
+vcode3 code_3 0 pulse(0 {vdd} {8*t_step/code_step} 100p 100p {8*t_step/code_step-100p} {16*t_step/code_step})
 
 * decoder clock and reset
-* Rising edges 1 ns after each 10 ns mark, so a code step is registered 1 ns after it is applied.
-vclk clk 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+* Rising edges 1 ns after each 5 ns mark, so a code step on a 5 ns mark (75 ns, 35 ns) is
+* registered 1 ns after it is applied.
+vclk clk 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
 xdec clk rst_n code_0 code_1 code_2 code_3
 + rot_0 rot_1 rot_2 rot_3 rot_4 rot_5 rot_6 rot_7 rot_8 rot_9 rot_10 rot_11 rot_12 rot_13 rot_14 rot_15

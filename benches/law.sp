@@ -2,15 +2,16 @@
 
 .include element.inc
 
-* 130 ns a code: 30 ns to settle and one 100 ns period of the 10 MHz output.
-.param f_lo=1.2e9 trim=7 t_step=130n
+* 75 ns a code: 25 ns to settle and a 50 ns window, half a period of the 10 MHz output, from
+* which the script fits DC and the terms at +10 and -10 MHz.
+.param f_lo=1.2e9 trim=7 t_step=75n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(code_0) v(code_1) v(code_2) v(code_3) v(vdd)
-tran 50p 520n
+tran 50p 300n
 linearize v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(code_0) v(code_1) v(code_2) v(code_3) v(vdd)
 wrdata law.txt v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(code_0) v(code_1) v(code_2) v(code_3) v(vdd)
 rusage tranpoints trantime

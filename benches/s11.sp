@@ -2,16 +2,16 @@
 
 .include element.inc
 
-* The tone sits 25 MHz below the LO, so a 40 ns window holds whole periods of the tone, the LO
-* and the baseband. 70 ns a code leaves 30 ns to settle. f_rf is set by the row.
-.param f_rf=1.25e9 f_off=25e6 f_lo={f_rf+25e6} trim=7 t_step=70n
+* The tone sits 25 MHz below the LO. 35 ns a code: 15 ns to settle and a 20 ns window, from which
+* the script fits DC, the tone and the LO's first three harmonics. f_rf is set by the row.
+.param f_rf=1.25e9 f_off=25e6 f_lo={f_rf+25e6} trim=7 t_step=35n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_in) i(vrf) v(vdd) v(code_0) v(code_1) v(code_2) v(code_3)
-tran 25p 1120n
+tran 25p 560n
 linearize v(rf_in) i(vrf) v(vdd) v(code_0) v(code_1) v(code_2) v(code_3)
 wrdata s11.txt v(rf_in) i(vrf) v(vdd) v(code_0) v(code_1) v(code_2) v(code_3)
 rusage tranpoints trantime
