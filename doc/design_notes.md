@@ -101,6 +101,58 @@ switches start to conduct. The LO driver's first stage is skewed (weak nfet, str
 each output stays above 0.45 V for 23 to 24% of the period with a gap of at least 6 ps between
 phases at every corner. The cost is a high time of 19 to 22% at VDD/2.
 
+## Bandwidth measured at code 0 only
+
+The bandwidth bench measured the trimmed word at code 0 alone, but the array's own load on
+the baseband nodes is smallest at 45 degrees (code 2), so the pole is lowest there. The two
+readings at 27 C and the trim search stay at code 0. The run at the corner now steps code 0
+then code 2 in one transient (code_step=2 in element.inc counts the code by two), and bw_mhz
+is the code farther from 40 MHz. Bandwidth bench of this change, schematic:
+
+| corner | trim word | code 0 | code 2 | bw_mhz |
+|---|---|---|---|---|
+| tt | 7 | 40.37 MHz | 38.77 MHz | 38.77 MHz |
+| slow_cold | 12 | 42.98 MHz | 41.18 MHz | 42.98 MHz |
+| fast_hot | 5 | 34.32 MHz | 33.31 MHz | 33.31 MHz |
+
+Code 2 sits 3 to 4% below code 0. At fast_hot that leaves 33.31 MHz against the 32 MHz limit
+of the specification, the smallest margin of the row, before the extracted array adds its own
+capacitance.
+
+## Noise estimate counted only the RF path
+
+The first noise bench was a .noise run with the LO held in phase 0, which sees the RF path and
+loads the baseband nodes with their capacitors, so R_BB's noise at 10 MHz and the array's own
+baseband output were not in it (3.85 dB at tt). The bench now adds a baseband part, taken from
+a transient in the same deck with the LO running and the code lines static:
+
+- the conversion gain G from the +10 MHz term of y, as in conv;
+- the wanted-mode admittance g + jb of the baseband nodes from a probe current of 100 uA a
+  node turning at +20 MHz in y (cos, sin, -cos and -sin on I+, Q+, I- and Q-), moved to
+  10 MHz as a parallel R and C;
+- the thermal noise of that conductance, 4kT Re(Z) on each node at 10 MHz, referred to the
+  source through G, which is 4 Re(Z) / (50 G^2) of the source's own noise.
+
+Noise bench of this change, schematic:
+
+| corner | nf_rf_db | Re(Z) at 10 MHz | gain | baseband part | nf_db |
+|---|---|---|---|---|---|
+| tt | 3.85 dB | 189 ohm | 12.78 dB | 0.80 of the source | 5.08 dB |
+| slow_cold | 5.21 dB | 185 ohm | 9.28 dB | 1.75 of the source | 7.05 dB |
+| fast_hot | 3.86 dB | 202 ohm | 13.35 dB | 0.75 of the source | 5.02 dB |
+
+The baseband part adds 1.2 to 1.8 dB, most at slow_cold, where the gain is lowest. Every part
+of the conductance is counted as thermal noise at the node: R_BB, the switches and the array's
+own output. R_BB alone, at its nominal 350 ohm, would give about 4kT times 109 ohm of the
+189 ohm at tt. The rest overlaps the RF part, which already holds the switches and the
+transconductor at the signal's own sideband, so the baseband part is an upper estimate, the
+safe side for a row with a maximum.
+
+The estimate still leaves out noise folded from the sidebands of the LO's odd harmonics (3, 5
+and 7 times the LO, 10 MHz off), which the 25% mixer brings down with weights of about 1/9,
+1/25 and 1/49, the 25% duty and the edges of the switches in the RF part, and the LO driver's
+own noise.
+
 ## Bench plumbing
 
 - The law deck first wrote no v(vdd) column, which the measurement script needs to read the
@@ -111,3 +163,9 @@ phases at every corner. The cost is a high time of 19 to 22% at VDD/2.
   the data file were in the wrong folder. It now runs ngspice in its run folder.
 - ngspice names the spectrum plot of a second .noise run noise2, not noise3 (a single-point
   run makes no integrated plot).
+- With the decoder clock at 10 ns, a code step on a 75 ns mark waited up to 6 ns for its clock
+  edge, so every other code would have had 6 ns less to settle. The clock now runs at 5 ns,
+  and every step on a 5 ns mark is registered 1 ns after it is applied.
+- The noise deck holds its LO in phase 0 for the .noise runs and runs it for the transient.
+  Phase 0's source starts high and falls at a quarter period, so the operating point is phase
+  0 with no alterparam between the analyses.

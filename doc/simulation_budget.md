@@ -3,17 +3,140 @@
 Almost all of the sign-off run is ngspice transients of the whole element: about 400 MOSFETs
 (sixteen slices of two inverter devices, four mixer switches and sixteen rotator switches, the
 LO drivers and the trim switches), the kit's resistor and MIM models, and the decoder
-co-simulated in Icarus. The LO edges set the step, so the cost grows with simulated time.
+co-simulated in Icarus. The LO edges set the step, so the cost grows with simulated time, at
+about 117 time points a nanosecond in every transient bench.
 
-## Rate on the schematic at tt
+## Transient of the sign-off run
 
-The law bench at tt was run alone on the machine (signoff sim, schematic, before the sign-off
-run): 520 ns of transient took 352.8 CPU-seconds in 60 321 time points. That is 68 CPU-seconds
-per simulated 100 ns, 116 time points per nanosecond (97 an LO period) and 5.8 ms a time
-point, about twice the 35 CPU-seconds per 100 ns that the plan allowed. In the sign-off run,
-with eight benches at once, the same bench took 337.6 CPU-seconds in 60 403 time points.
+The benches of signoff/temra.toml simulate 11.98 us of transient over their rows' corners and
+samples, against 21.8 us in the first sign-off run (commit 72c80bf). The totals below are
+computed from the decks.
 
-Things tried on the conv bench, each against the defaults (14 259 time points, 11.469 dB):
+| bench | runs | transient each | total | before |
+|---|---|---|---|---|
+| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 5 040 ns | 10 080 ns |
+| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 3 900 ns | 6 760 ns |
+| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 1 200 ns | 2 080 ns |
+| bandwidth | 3 corners, three ngspice runs each | 80 + 80 + 160 ns | 960 ns | 1 170 ns |
+| startup | 3 | 100 ns | 300 ns | 1 200 ns |
+| conv | 3 | 75 ns | 225 ns | 390 ns |
+| noise | 3 | 75 ns (new baseband part) | 225 ns | none |
+| iip3 | 1 | 130 ns | 130 ns | 130 ns |
+| all | | | 11 980 ns | 21 810 ns |
+
+The planted fault reruns conv at the three corners (225 ns), and signoff/temra_array.toml adds
+conv at the three corners (225 ns) once the array is drawn.
+
+## What was cut, and why
+
+The tone figures (conv, law, sixteen, bandwidth and the noise bench's gain) used to take the
++10 MHz Fourier term over one whole 100 ns period after 30 ns of settling. They now fit DC and
+the terms at +10 and -10 MHz by least squares to a 50 ns window, half a period, after 25 ns
+of settling. DC and the image must be in the fit, because over half a period they are not
+orthogonal to the wanted term. The outputs carry a DC offset of their own, and in the tests
+5 mV of it moves the plain +10 MHz term by 0.7 dB and 17 degrees.
+
+The 25 ns come from the step response. The agreement check (`temra_measure.tcl agreement`)
+was run on the law waveforms of commit a0f50d9 (130 ns a code) with the window placed at
+different settling times after each code step. The error falls by a factor of 2 to 4 for
+every 5 ns, a time constant of 4 to 7 ns that is longest at fast_hot, until it meets a floor
+of about 0.01 dB and 0.07 degree near 25 ns, where more settling no longer helps. Worst of
+codes 0 to 3, gain and phase:
+
+| settling | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 10 ns | 0.105 dB, 0.48 deg | 0.072 dB, 0.31 deg | 0.202 dB, 0.77 deg |
+| 15 ns | 0.030 dB, 0.17 deg | 0.019 dB, 0.16 deg | 0.082 dB, 0.32 deg |
+| 20 ns | 0.004 dB, 0.06 deg | 0.010 dB, 0.08 deg | 0.028 dB, 0.11 deg |
+| 25 ns | 0.009 dB, 0.07 deg | 0.003 dB, 0.05 deg | 0.007 dB, 0.05 deg |
+| 30 ns | 0.008 dB, 0.07 deg | 0.003 dB, 0.05 deg | 0.001 dB, 0.03 deg |
+
+The bandwidth bench keeps 30 ns of settling, 80 ns a code. Its reading at word 15 and 27 C
+puts the pole at 28 MHz at fast_hot (a 5.7 ns time constant), where 25 ns left the +10 MHz
+term 0.032 dB off and 30 ns left 0.008 dB.
+
+S11 used the Fourier terms of v(rf_in) and the source current over 40 ns, which hold whole
+periods of the tone and the LO 25 MHz above it. It now fits a 20 ns window after 15 ns of
+settling. A 20 ns window holds only half a period of the 25 MHz between tone and LO, and the
+port carries the mixer's products, so the fit holds DC, the tone, the LO and the three largest
+products. At 1.5 GHz and slow_cold these are, against the tone's 5.4 mV:
+
+| term | voltage at the port |
+|---|---|
+| 3 f_lo + 25 MHz, the signal on the LO's third harmonic | 0.34 mV |
+| 4 f_lo, the kick of the switching | 0.84 mV |
+| 5 f_lo - 25 MHz, the signal on the LO's fifth harmonic | 0.25 mV |
+| f_lo, 2 f_lo and 3 f_lo | under 3 nV, cancelled by the four phases |
+
+A fit with the LO's first three harmonics in place of these products agreed with the 40 ns
+term within 0.055 dB. With the products it agrees within 0.024 dB at every corner and
+settling from 15 to 30 ns.
+
+The start-up run is cut from 400 to 100 ns. The supply reaches 90% at 18 ns and every node
+settles 35 to 43 ns into the run at the corners, and settle_ns takes each node's final value
+from the end of the run. Cutting the
+400 ns waveforms of commit a0f50d9 to 100 ns moves settle_ns by at most 0.07 ns.
+
+The iip3 bench keeps its 130 ns run and 100 ns Fourier window, because its two blockers, the
+reference tone and their many products would all have to be in a fit. The decoder's clock
+went from 10 to 5 ns, so that code steps on the 75 ns and 35 ns marks are registered 1 ns
+after they are applied. It cost no measurable time points (116.7 a nanosecond in conv at tt
+against 116 before). The simulator options stay at the defaults with xtrtol=7.
+
+## Agreement on the same waveforms
+
+Each figure was taken both ways from one waveform of the benches of commit a0f50d9 (signoff
+sim, schematic, one run per corner): the Fourier term over the last 100 ns (40 ns for S11) of
+each code, and the least-squares fit over the window that a short run would have. The
+required agreement was 0.02 dB and 0.1 degree for the tone terms and 0.1 dB for S11.
+
+| bench | figure | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| law, codes 0 to 3 | worst gain difference | -0.0092 dB | 0.0032 dB | -0.0074 dB |
+| law, codes 0 to 3 | worst phase difference | 0.068 deg | 0.050 deg | -0.050 deg |
+| law | law_pp_db, Fourier / fit | 0.4829 / 0.4836 | 0.3924 / 0.3935 | 0.3809 / 0.3852 |
+| law | phase_rms_deg, Fourier / fit | 1.4266 / 1.4331 | 1.4471 / 1.4184 | 1.4287 / 1.4210 |
+| s11, 1.5 GHz, 16 codes | worst s11_db difference | -0.0174 dB | 0.0095 dB | -0.0240 dB |
+| s11, 1.5 GHz | s11_db, Fourier / fit | -11.956 / -11.954 | -14.754 / -14.747 | -8.860 / -8.859 |
+| bandwidth, trimmed word | +10 / +40 MHz term difference | 0.003 / 0.000 dB | 0.002 / 0.003 dB | 0.002 / -0.001 dB |
+| bandwidth, word 15 at 27 C | +10 / +40 MHz term difference | 0.003 / -0.003 dB | 0.003 / 0.000 dB | -0.008 / -0.001 dB |
+| conv | power_mw, Fourier / fit | 21.185 / 21.188 | | |
+
+The S11 rows are for 15 ns of settling, and 20 to 30 ns gave no larger difference. The
+bandwidth rows are for 30 ns of settling. The bandwidth figures themselves moved by at most
+0.08% at the trimmed word and 0.14% at word 15, and by up to 0.6% at word 0 (55.99 against
+55.67 MHz at tt), because a reading above 50 MHz hangs on a small ratio of the two terms.
+
+The short decks were then run once at each corner (commit of this change, schematic). They
+give law_pp_db of 0.4765, 0.3918 and 0.3897 dB and phase_rms_deg of 1.406, 1.429 and 1.413
+degrees at tt, slow_cold and fast_hot, sixteen gives 0.4807 dB and 16 codes in step at tt, and
+S11 at fast_hot and 1.5 GHz gives -8.857 dB against -8.860 dB from the 40 ns term.
+
+## Rate and minutes
+
+The law bench at tt was first run alone on the machine (signoff sim, schematic, commit
+72c80bf): 520 ns took 352.8 CPU-seconds in 60 321 time points, 68 CPU-seconds per 100 ns. The
+short decks were measured with the machine shared by four users (a load of 6 to 8 on 8
+cores), where the same work takes about 2.5 times the CPU time:
+
+| bench | slowest measured run | wall time | minutes set |
+|---|---|---|---|
+| sixteen | tt, 140 047 time points | 33 min | 70 |
+| s11 | fast_hot, 1.5 GHz, 72 925 time points | 17 min | 45 |
+| law | slow_cold, 35 307 time points | 8.1 min | 20 |
+| bandwidth | slow_cold, three runs, 35 473 time points | 8.8 min | 20 |
+| iip3 | tt, 15 091 time points | 3.4 min | 10 |
+| startup | fast_hot, 10 105 time points | 2.5 min | 5 |
+| conv | tt, 8 752 time points | 2.0 min | 5 |
+| noise | slow_cold, 8 503 time points and the .noise runs | 1.8 min | 5 |
+
+Minutes are twice the measured wall time, rounded up, for a machine twice as slow. The S11
+runs at tt were the slowest of the long runs (1.18 times fast_hot), so S11 gets 45 minutes.
+The first sign-off run (commit 72c80bf) took 29.0 minutes of wall time on 8 cores for 21.8 us
+in 218 CPU-minutes. The whole sign-off run has not been repeated with the short decks.
+
+Things tried on the conv bench, each against the defaults (14 259 time points, 11.469 dB, an
+earlier sizing of the element):
 
 | change | time points | gain | kept |
 |---|---|---|---|
@@ -26,26 +149,3 @@ Things tried on the conv bench, each against the defaults (14 259 time points, 1
 
 XSPICE would otherwise cut trtol to 1 for the whole circuit and double the steps, so the
 configuration sets xtrtol=7.
-
-## Sign-off run
-
-The sign-off run of commit 72c80bf (make test on a clean clone, 8 cores) took 29.0 minutes
-of wall time, of which the spec check took 27.9 and the planted fault (conv at three corners)
-1.0. Its ngspice runs simulated 21.8 us of transient in 218 CPU-minutes, 60 CPU-seconds per
-100 ns on average.
-
-| bench | runs | transient each | CPU-seconds, all runs |
-|---|---|---|---|
-| s11 | 9 (three corners, three frequencies) | 1120 ns | 5 940 |
-| law | 13 (three corners, ten mismatch samples at tt) | 520 ns | 4 157 |
-| sixteen | 1 | 2080 ns | 1 284 |
-| startup | 3 | 400 ns | 690 |
-| bandwidth | 9 (three words at each corner) | 130 ns | 634 |
-| conv | 3 | 130 ns | 300 |
-| iip3 | 1 | 130 ns | 62 |
-
-The windows are those of the plan: 130 ns a code (30 ns to settle and one 100 ns period of
-the 10 MHz output), 70 ns an S11 code (40 ns windows), and 400 ns of start-up. None was cut.
-S11 is the largest item. When the array is drawn, its extracted netlist will be slower still,
-so the first places to look are S11's 30 ns of settling, which the 4 ns baseband time constant
-does not need in full, and the number of S11 frequencies run at the extreme corners.
