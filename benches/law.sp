@@ -2,8 +2,8 @@
 
 .include element.inc
 
-* 75 ns a code: 25 ns to settle and a 50 ns window, half a period of the 10 MHz output, from
-* which the script fits DC and the terms at +10 and -10 MHz.
+* Each code lasts 75 ns, 25 ns to settle and a 50 ns window. The window is half a period of the
+* 10 MHz output, so the script fits DC and the terms at +10 and -10 MHz to it.
 .param f_lo=1.2e9 trim=7 t_step=75n
 
 .control

@@ -73,7 +73,7 @@ setplot noise2
 let source = onoise_spectrum
 wrdata noise_source.txt source
 
-* baseband part: 25 ns to settle and a 50 ns window
+* baseband part, 25 ns to settle and a 50 ns window
 save v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn)
 tran 50p 75n
 linearize v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn)

@@ -2,8 +2,8 @@
 
 .include element.inc
 
-* The tone sits 25 MHz below the LO. 35 ns a code: 15 ns to settle and a 20 ns window, from which
-* the script fits DC, the tone and the LO's first three harmonics. f_rf is set by the row.
+* The tone sits 25 MHz below the LO. Each code lasts 35 ns, 15 ns to settle and a 20 ns window,
+* to which the script fits DC, the tone, the LO and the mixer's products. f_rf is set by the row.
 .param f_rf=1.25e9 f_off=25e6 f_lo={f_rf+25e6} trim=7 t_step=35n
 
 .control

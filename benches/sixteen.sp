@@ -2,7 +2,7 @@
 
 .include element.inc
 
-* 75 ns a code: 25 ns to settle and a 50 ns window, as in the law bench.
+* Each code lasts 75 ns, 25 ns to settle and a 50 ns window, as in the law bench.
 .param f_lo=1.2e9 trim=7 t_step=75n
 
 .control

@@ -107,7 +107,7 @@ The bandwidth bench measured the trimmed word at code 0 alone, but the array's o
 the baseband nodes is smallest at 45 degrees (code 2), so the pole is lowest there. The two
 readings at 27 C and the trim search stay at code 0. The run at the corner now steps code 0
 then code 2 in one transient (code_step=2 in element.inc counts the code by two), and bw_mhz
-is the code farther from 40 MHz. Bandwidth bench of this change, schematic:
+is the code farther from 40 MHz. Bandwidth bench of commit f28c3f4, schematic:
 
 | corner | trim word | code 0 | code 2 | bw_mhz |
 |---|---|---|---|---|
@@ -126,14 +126,14 @@ loads the baseband nodes with their capacitors, so R_BB's noise at 10 MHz and th
 baseband output were not in it (3.85 dB at tt). The bench now adds a baseband part, taken from
 a transient in the same deck with the LO running and the code lines static:
 
-- the conversion gain G from the +10 MHz term of y, as in conv;
-- the wanted-mode admittance g + jb of the baseband nodes from a probe current of 100 uA a
-  node turning at +20 MHz in y (cos, sin, -cos and -sin on I+, Q+, I- and Q-), moved to
-  10 MHz as a parallel R and C;
-- the thermal noise of that conductance, 4kT Re(Z) on each node at 10 MHz, referred to the
-  source through G, which is 4 Re(Z) / (50 G^2) of the source's own noise.
+- The conversion gain G comes from the +10 MHz term of y, as in conv.
+- The wanted-mode admittance g + jb of the baseband nodes comes from a probe current of 100 uA
+  a node turning at +20 MHz in y (cos, sin, -cos and -sin on I+, Q+, I- and Q-), and is moved
+  to 10 MHz as a parallel R and C.
+- The thermal noise of that conductance, 4kT Re(Z) on each node at 10 MHz, is referred to the
+  source through G, which makes it 4 Re(Z) / (50 G^2) of the source's own noise.
 
-Noise bench of this change, schematic:
+Noise bench of commit f28c3f4, schematic:
 
 | corner | nf_rf_db | Re(Z) at 10 MHz | gain | baseband part | nf_db |
 |---|---|---|---|---|---|

@@ -36,8 +36,8 @@ of settling. DC and the image must be in the fit, because over half a period the
 orthogonal to the wanted term. The outputs carry a DC offset of their own, and in the tests
 5 mV of it moves the plain +10 MHz term by 0.7 dB and 17 degrees.
 
-The 25 ns come from the step response. The agreement check (`temra_measure.tcl agreement`)
-was run on the law waveforms of commit a0f50d9 (130 ns a code) with the window placed at
+The 25 ns come from the step response. The agreement check of commit 219a9fa
+(`temra_measure.tcl agreement`) was run on the law waveforms of commit a0f50d9 (130 ns a code) with the window placed at
 different settling times after each code step. The error falls by a factor of 2 to 4 for
 every 5 ns, a time constant of 4 to 7 ns that is longest at fast_hot, until it meets a floor
 of about 0.01 dB and 0.07 degree near 25 ns, where more settling no longer helps. Worst of
@@ -107,7 +107,7 @@ bandwidth rows are for 30 ns of settling. The bandwidth figures themselves moved
 0.08% at the trimmed word and 0.14% at word 15, and by up to 0.6% at word 0 (55.99 against
 55.67 MHz at tt), because a reading above 50 MHz hangs on a small ratio of the two terms.
 
-The short decks were then run once at each corner (commit of this change, schematic). They
+The short decks of commit f28c3f4 were then run once at each corner (schematic). They
 give law_pp_db of 0.4765, 0.3918 and 0.3897 dB and phase_rms_deg of 1.406, 1.429 and 1.413
 degrees at tt, slow_cold and fast_hot, sixteen gives 0.4807 dB and 16 codes in step at tt, and
 S11 at fast_hot and 1.5 GHz gives -8.857 dB against -8.860 dB from the 40 ns term.
