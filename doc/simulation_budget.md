@@ -4,7 +4,7 @@ Almost all of the sign-off run is ngspice transients of the whole element: about
 (sixteen slices of two inverter devices, four mixer switches and sixteen rotator switches, the
 LO drivers and the trim switches), the kit's resistor and MIM models, and the decoder
 co-simulated in Icarus. The LO edges set the step, so the cost grows with simulated time, at
-about 117 time points a nanosecond in every transient bench.
+104 to 130 time points a nanosecond in the transient benches.
 
 ## Transient of the sign-off run
 
@@ -80,8 +80,8 @@ from the end of the run. Cutting the
 The iip3 bench keeps its 130 ns run and 100 ns Fourier window, because its two blockers, the
 reference tone and their many products would all have to be in a fit. The decoder's clock
 went from 10 to 5 ns, so that code steps on the 75 ns and 35 ns marks are registered 1 ns
-after they are applied. It cost no measurable time points (116.7 a nanosecond in conv at tt
-against 116 before). The simulator options stay at the defaults with xtrtol=7.
+after they are applied. It cost no measurable time points (116.9 a nanosecond in the law bench
+at tt, against 116.0 with the 10 ns clock). The simulator options stay at the defaults with xtrtol=7.
 
 ## Agreement on the same waveforms
 
