@@ -37,11 +37,11 @@ orthogonal to the wanted term. The outputs carry a DC offset of their own, and i
 5 mV of it moves the plain +10 MHz term by 0.7 dB and 17 degrees.
 
 The 25 ns come from the step response. The agreement check of commit 219a9fa
-(`temra_measure.tcl agreement`) was run on the law waveforms of commit a0f50d9 (130 ns a code) with the window placed at
-different settling times after each code step. The error falls by a factor of 2 to 4 for
-every 5 ns, a time constant of 4 to 7 ns that is longest at fast_hot, until it meets a floor
-of about 0.01 dB and 0.07 degree near 25 ns, where more settling no longer helps. Worst of
-codes 0 to 3, gain and phase:
+(`temra_measure.tcl agreement`) was run on the law waveforms of commit a0f50d9 (130 ns a
+code) with the window placed at different settling times after each code step. The error
+falls by a factor of 2 to 4 for every 5 ns, a time constant of 4 to 7 ns that is longest at
+fast_hot, until it meets a floor of about 0.01 dB and 0.07 degree near 25 ns, where more
+settling no longer helps. Worst of codes 0 to 3, gain and phase:
 
 | settling | tt | slow_cold | fast_hot |
 |---|---|---|---|
