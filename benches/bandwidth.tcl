@@ -41,8 +41,9 @@ proc deck_text {path folder {title 1}} {
 }
 
 # One run of the response deck at a trim word. The readings hold code 0 at room conditions,
-# which override the corner's temperature and supply (the last .temp and .param win). The run
-# at the corner steps code 0 then code 2. Returns the measured figures.
+# and the run at the corner steps code 0 then code 2 at the corner's own. The last .temp and
+# .param win, so both are set after the deck, whose bench defaults would otherwise hold the
+# supply at 1.8 V at every corner. Returns the measured figures.
 proc response {word room} {
     set folder [setting SIGNOFF_DIR]
     set tag [expr {$room ? "room_$word" : "corner_$word"}]
@@ -58,6 +59,8 @@ proc response {word room} {
         puts $channel ".temp 27"
         puts $channel ".param vdd=1.8"
     } else {
+        puts $channel ".temp [setting SIGNOFF_TEMP]"
+        puts $channel ".param vdd=[setting SIGNOFF_VDD]"
         puts $channel ".param t_step=80n code_step=2 t_run=160n"
     }
     puts $channel ".end"
@@ -75,6 +78,13 @@ proc response {word room} {
     }
     file rename -force [file join $folder bandwidth.txt] [file join $folder bandwidth_$tag.txt]
     set vdd [expr {$room ? 1.8 : [setting SIGNOFF_VDD]}]
+
+    # supply as intended
+    set wave [temra::measure::read_wave [file join $folder bandwidth_$tag.txt] v(vdd)]
+    set supply [lindex [temra::measure::column $wave v(vdd)] end]
+    if {abs($supply - $vdd) > 1e-3} {
+        return -code error "$deck ran at $supply V, not at $vdd V"
+    }
     set codes [expr {$room ? 0 : {0 2}}]
     return [temra::measure::bandwidth [file join $folder bandwidth_$tag.txt] --vdd $vdd --codes $codes]
 }
