@@ -4,9 +4,17 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/temra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conv law sixteen s11 bandwidth stability startup noise iip3
+
+CROSSING_CONFIG  := crossings/temra_crossings.toml
+CROSSING_CORNERS := ss_cold_rc_high ss_low_hot ff_low_hot ff_high_cold sf fs
+CROSSING_BENCHES := s11 startup bandwidth conv stability
+CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner)/$(bench).log))
+comma := ,
+empty :=
+space := $(empty) $(empty)
 DECODER := build/rtl/temra_decoder_cosim.vvp
 
-.PHONY: element rtl test unit clean
+.PHONY: element rtl test unit crossings clean
 
 # element at tt, its table
 element: rtl
@@ -28,6 +36,31 @@ test: unit rtl
 unit:
 	tclsh tests/trim.test
 	tclsh tests/measure.test
+	tclsh tests/crossings.test
+
+# Each block's shortest bench at the crossed corners, one ngspice run a core on three cores,
+# then the table. Kept out of test, so out of CI.
+crossings: rtl
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with changes')"; \
+	  echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "processor $$(sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -1), $$(nproc) cores"; } \
+	  > build/crossings/run.txt
+	/usr/bin/time -a -o build/crossings/run.txt -f "ngspice and signoff: %e s wall, %U s user, %S s system" \
+	  $(MAKE) --no-print-directory -j 3 $(CROSSING_LOGS)
+	status=0; tclsh tcl/temra_crossings.tcl $(CROSSING_CONFIG) \
+	  --corners $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
+	  --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) \
+	  $(CROSSING_LOGS) > build/crossings/table.md || status=$$?; \
+	cat build/crossings/run.txt build/crossings/table.md; exit $$status
+
+# signoff sim exits 1 on a missed row, which the table reports, so the run goes on. A run that
+# stops early leaves no closing line, and the table fails on it.
+build/crossings/%.log:
+	mkdir -p $(@D)
+	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(notdir $*) --corner $(notdir $(@D)) --samples 0 -j 1 \
+	  $(if $(filter s11,$(notdir $*)),--at f_rf=1.5e9) --out build/crossings/$* > $@ 2>&1
 
 clean:
 	rm -rf build
