@@ -40,8 +40,9 @@ proc deck_text {path folder {title 1}} {
     return $text
 }
 
-# One run of the response deck at a trim word. Room conditions override the corner's
-# temperature and supply; the last .temp and .param win.
+# One run of the response deck at a trim word. The last .temp and .param win, so both are set
+# after the deck: room conditions for a reading, the corner's own for the held word. The
+# deck's bench defaults would otherwise hold the supply at 1.8 V at every corner.
 proc response {word room} {
     set folder [setting SIGNOFF_DIR]
     set tag [expr {$room ? "room_$word" : "corner_$word"}]
@@ -56,6 +57,9 @@ proc response {word room} {
     if {$room} {
         puts $channel ".temp 27"
         puts $channel ".param vdd=1.8"
+    } else {
+        puts $channel ".temp [setting SIGNOFF_TEMP]"
+        puts $channel ".param vdd=[setting SIGNOFF_VDD]"
     }
     puts $channel ".end"
     close $channel
@@ -72,6 +76,13 @@ proc response {word room} {
     }
     file rename -force [file join $folder bandwidth.txt] [file join $folder bandwidth_$tag.txt]
     set vdd [expr {$room ? 1.8 : [setting SIGNOFF_VDD]}]
+
+    # supply as intended
+    set wave [temra::measure::read_wave [file join $folder bandwidth_$tag.txt] v(vdd)]
+    set supply [lindex [temra::measure::column $wave v(vdd)] end]
+    if {abs($supply - $vdd) > 1e-3} {
+        return -code error "$deck ran at $supply V, not at $vdd V"
+    }
     return [dict get [temra::measure::bandwidth [file join $folder bandwidth_$tag.txt] --vdd $vdd] bw_mhz]
 }
 

@@ -24,8 +24,8 @@ proc temra::crossings::read_text {path} {
 # Rows of a configuration
 
 # Reads the [[spec]] rows of a signoff configuration and of the files it includes, keeping
-# name, figure, corners and samples. Only those keys are parsed, and only as basic strings,
-# arrays of them and integers; every other key is passed over.
+# name, figure, corners and samples. Only those four keys are parsed, as basic strings, arrays
+# of them or integers, and every other key is passed over.
 proc temra::crossings::rows {config {root .} {seen {}}} {
     set path [file join $root $config]
     if {[file normalize $path] in $seen} {
@@ -91,17 +91,19 @@ proc temra::crossings::finish_row {row config} {
     return [dict merge {corners {} samples 0} $row [dict create bench $bench quantity $figure]]
 }
 
+# A comment is cut after any closing quote or bracket, so a # inside a string stays.
 proc temra::crossings::strip_comment {value} {
     set value [string trim $value]
+    set start 0
     switch -- [string index $value 0] {
-        \" {set end [string first \" $value 1]}
-        \[ {set end [string first \] $value 1]}
-        default {set end [expr {[string first # $value] - 1}]}
+        \" {set start [string first \" $value 1]}
+        \[ {set start [string first \] $value 1]}
     }
-    if {$end < 0} {
-        set end [expr {[string first # $value] < 0 ? [string length $value] - 1 : [string first # $value] - 1}]
+    set hash [string first # $value [expr {max($start, 0)}]]
+    if {$hash >= 0} {
+        set value [string range $value 0 [expr {$hash - 1}]]
     }
-    return [string trim [string range $value 0 $end]]
+    return [string trim $value]
 }
 
 # A basic string or an array of them, as a Tcl list.
