@@ -61,6 +61,11 @@ make            # the element at tt: every bench at typical, then its table
 make test       # unit tests, then the whole sign-off run, then the list of open items
 ```
 
+`make crossings` runs each block's shortest bench at six crossed corners outside CI, about
+313 CPU-minutes and 110 minutes of wall time on three cores in its first run, and prints
+their table. Its results are kept in the document
+Crossed corners.
+
 `.ci/run` installs what is missing and calls `make test`. A whole run took 29 minutes on 8 cores,
 most of it ngspice (doc/simulation_budget.md).
 
@@ -88,12 +93,14 @@ run ends in SIGNOFF OPEN today: every item that is not met or not built yet stan
 |---|---|
 | spice/ | the blocks: temra_gm_slice, temra_mixer, temra_rotator, temra_array, temra_lo_driver, temra_bb_load, temra_core |
 | rtl/ | temra_decoder.sv |
-| tcl/ | the trim procedure and the measurement script |
+| tcl/ | the trim procedure, the measurement script and the table of the crossed corners |
 | benches/ | ngspice decks, the trim-search command, and the decoder's co-simulation harness |
 | signoff/ | the configuration, the locked limits and the list of open items |
+| crossings/ | the configuration of the crossed corners, which includes signoff/temra.toml |
 | tests/ | tcltest cases, and the planted fault in tests/faults/ |
-| doc/ | design review, design notes, gain budget and simulation budget |
+| doc/ | design review, design notes, gain budget, simulation budget and crossed corners |
 
 The design is explained in `doc/`: the review of the plan and how each finding is covered in
 `design_review.rst`, each failure met while designing in `design_notes.md`, the nodal gain
-budget in `gain_budget.md`, and the CPU cost of the benches in `simulation_budget.md`.
+budget in `gain_budget.md`, the CPU cost of the benches in `simulation_budget.md`, and the
+results at the crossed corners in `crossings.md`.

@@ -1,0 +1,177 @@
+# Crossed corners
+
+The locked corners move process, supply, temperature and the passives together: slow_cold
+is ss at 1.62 V and -40 C with resistors and capacitors low, and fast_hot is ff at 1.98 V and
+125 C with them high. The specification's ranges also allow the mixed cases, and some of them
+are harder on one block than either locked corner. A fast or slow process at 125 C on the
+lowest supply leaves the self-biased inverter and the switches with the least drive. A fast
+process at -40 C on the highest supply gives the most current and loop gain. Slow devices at
+-40 C with high resistors and capacitors put the passives' spread against the trim, and the
+skewed sf and fs processes move the inverter's self-bias point. We run each block's shortest
+bench once at six of these crossings before the corners are closed. These runs are outside
+CI, and every result is kept here, failures included.
+
+| corner | process | supply | temperature | res and cap |
+|---|---|---|---|---|
+| ss_cold_rc_high | ss | 1.62 V | -40 C | high |
+| ss_low_hot | ss | 1.62 V | 125 C | typical |
+| ff_low_hot | ff | 1.62 V | 125 C | typical |
+| ff_high_cold | ff | 1.98 V | -40 C | typical |
+| sf | sf | 1.80 V | 27 C | typical |
+| fs | fs | 1.80 V | 27 C | typical |
+
+## Running them
+
+`make crossings` runs the sweep. Its configuration, crossings/temra_crossings.toml, includes
+the element's own configuration (and through it the locked limits), so the cells, benches and
+rows are exactly those of CI, and it adds the six corners. Each bench runs as its own
+`signoff sim` at one corner with mismatch left out, three at a time, and writes its output to
+build/crossings/CORNER/BENCH.log with the run folder beside it. S11 runs at 1.5 GHz only,
+where the input capacitance costs the most. tcl/temra_crossings.tcl then reads the logs and
+prints one table. The verdicts in it are signoff's, each row judged at the crossing against
+the specification's limit. The specification sets power at typical only, so power is
+recorded here and not judged. Figures that no row holds are printed without a limit.
+
+| bench | blocks | row |
+|---|---|---|
+| conv | slices, mixers, rotators and LO driver | conv_gain (power recorded) |
+| s11 | input match | s11 |
+| bandwidth | baseband load and trim | bandwidth |
+| stability | self-bias loop | stability |
+| startup | self-bias loop | startup |
+
+The table script reads a log as signoff prints it. It stops with an error on a missing log, a
+line that it cannot read, a run that did not reach signoff's closing line, or a row whose
+value disagrees with its figure. A bench that failed shows as "run failed" and its rows count
+as failed.
+
+## Results
+
+The run is `make crossings` at commit 9fdfe05 on the schematic (no block is drawn yet),
+started 2026-12-21 02:03 UTC by the machine's clock, on an Intel Xeon Processor at 2.00 GHz
+with 8 cores shared with other users' runs. It took 6 601 s of wall time and 18 670
+CPU-seconds of user time plus 139 s of system time (313 CPU-minutes). Every row was met at
+every crossing, and no bench failed. The table is the script's output as printed.
+
+| Figure | Limit | ss_cold_rc_high | ss_low_hot | ff_low_hot | ff_high_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| s11.s11_db (f_rf=1500000000.0) | at most -7 | -11.838 met | -13.75 met | -10.375 met | -10.38 met | -11.415 met | -12.304 met |
+| s11.s11_db_0 (f_rf=1500000000.0) | none | -12.622 | -14.283 | -10.694 | -10.671 | -11.828 | -12.525 |
+| s11.s11_db_1 (f_rf=1500000000.0) | none | -11.954 | -13.841 | -10.418 | -10.442 | -11.484 | -12.354 |
+| s11.s11_db_2 (f_rf=1500000000.0) | none | -11.838 | -13.75 | -10.375 | -10.38 | -11.415 | -12.306 |
+| s11.s11_db_3 (f_rf=1500000000.0) | none | -11.955 | -13.843 | -10.42 | -10.443 | -11.485 | -12.35 |
+| s11.s11_db_4 (f_rf=1500000000.0) | none | -12.622 | -14.283 | -10.694 | -10.671 | -11.827 | -12.526 |
+| s11.s11_db_5 (f_rf=1500000000.0) | none | -11.954 | -13.845 | -10.418 | -10.442 | -11.484 | -12.351 |
+| s11.s11_db_6 (f_rf=1500000000.0) | none | -11.838 | -13.759 | -10.375 | -10.38 | -11.417 | -12.314 |
+| s11.s11_db_7 (f_rf=1500000000.0) | none | -11.955 | -13.82 | -10.42 | -10.443 | -11.488 | -12.357 |
+| s11.s11_db_8 (f_rf=1500000000.0) | none | -12.622 | -14.275 | -10.694 | -10.671 | -11.825 | -12.524 |
+| s11.s11_db_9 (f_rf=1500000000.0) | none | -11.954 | -13.841 | -10.418 | -10.442 | -11.485 | -12.348 |
+| s11.s11_db_10 (f_rf=1500000000.0) | none | -11.838 | -13.76 | -10.375 | -10.38 | -11.416 | -12.304 |
+| s11.s11_db_11 (f_rf=1500000000.0) | none | -11.955 | -13.844 | -10.42 | -10.443 | -11.49 | -12.351 |
+| s11.s11_db_12 (f_rf=1500000000.0) | none | -12.622 | -14.28 | -10.694 | -10.671 | -11.829 | -12.527 |
+| s11.s11_db_13 (f_rf=1500000000.0) | none | -11.954 | -13.835 | -10.418 | -10.442 | -11.488 | -12.349 |
+| s11.s11_db_14 (f_rf=1500000000.0) | none | -11.838 | -13.756 | -10.375 | -10.38 | -11.424 | -12.305 |
+| s11.s11_db_15 (f_rf=1500000000.0) | none | -11.955 | -13.84 | -10.42 | -10.443 | -11.488 | -12.348 |
+| startup.settle_ns | at most 1000 | 27.331 met | 22.628 met | 19.451 met | 16.809 met | 17.493 met | 19.968 met |
+| bandwidth.bw_mhz | at least 32, at most 48 | 39.599 met | 32.773 met | 32.451 met | 47.133 met | 39.523 met | 39.791 met |
+| bandwidth.bw_word0_mhz | none | 42.662 | 51.992 | 61.69 | 61.69 | 57.194 | 55.163 |
+| bandwidth.bw_word15_mhz | none | 23.368 | 28.612 | 33.472 | 33.472 | 31.207 | 30.267 |
+| bandwidth.trim_code | none | 1 | 6 | 10 | 10 | 8 | 7 |
+| bandwidth.trim_clamped | none | 0 | 0 | 0 | 0 | 0 | 0 |
+| conv.gain_db | at least 8 | 12.334 met | 9.8058 met | 11.027 met | 14.239 met | 12.909 met | 12.592 met |
+| conv.power_mw | at most 30, at tt only | 8.3021 recorded | 12.245 recorded | 19.219 recorded | 39.03 recorded | 19.056 recorded | 22.943 recorded |
+| stability.phase_margin_deg | at least 45 | 95.971 met | 104.3 met | 109.43 met | 112.16 met | 105.86 met | 108.85 met |
+| stability.pm_gap_deg | none | 127.15 | 131.88 | 138.87 | 144.93 | 129.7 | 131.53 |
+| stability.unity_gap_mhz | none | 1048.6 | 835.75 | 281.27 | 883.52 | 1316.4 | 1236.3 |
+| stability.pm_held_deg | none | 95.971 | 104.3 | 109.43 | 112.16 | 105.86 | 108.85 |
+| stability.unity_held_mhz | none | 139.91 | 154.13 | 144.79 | 210.77 | 190.06 | 194.57 |
+
+Verdicts: 30 met, 0 missed, 0 failed, 6 recorded.
+
+Bandwidth is the row with the least room. The held word gives 32.45 MHz at ff_low_hot and
+32.77 MHz at ss_low_hot against the 32 MHz floor, and 47.13 MHz at ff_high_cold against 48
+MHz. Gain is lowest at ss_low_hot (9.81 dB), S11 is worst at the two ff crossings (-10.4 dB),
+and the loop keeps at least 96 degrees of margin. Power reaches 39.0 mW at ff_high_cold, which
+the specification does not limit because it sets power at typical only.
+
+## Bandwidth at code 2
+
+The bandwidth bench at 9fdfe05 measures the held word at code 0 only. At code 2 (45 degrees)
+the array's own load on the baseband is smallest and the bandwidth is lower, and the bench is
+to take both codes and keep whichever is farther from 40 MHz. To see what that will show, we
+ran copies of the bench's held-word deck
+from this run with the phase code held static, and took the one-pole fit of the measurement
+script on that code's window (scratch runs in build/, not in the repository). The decks are
+the schematic with the ff models and trim word 10, the word chosen at ff_low_hot and at
+ff_high_cold, and with the ss models and word 6 at ss_low_hot.
+
+| condition | code 0 | code 2 |
+|---|---|---|
+| ff, 27 C, 1.8 V, word 10 | 39.22 MHz | 37.51 MHz |
+| ff, 125 C, 1.8 V, word 10 | 34.23 MHz | not run |
+| ff_low_hot (125 C, 1.62 V), word 10 | 32.45 MHz (the bench) | 31.44 MHz |
+| ff_high_cold (-40 C, 1.98 V), word 10 | 47.13 MHz (the bench) | not run |
+| ss_low_hot (125 C, 1.62 V), word 6 | 32.77 MHz (the bench) | 32.22 MHz |
+
+At ff_low_hot, code 2 gives 31.44 MHz, so the row will be missed there once the bench measures
+code 2. ss_low_hot keeps 0.22 MHz. A different trim target cannot mend this. At ff the held
+word moves the bandwidth from 0.80 times its room value (code 2, 125 C, 1.62 V) to 1.20 times
+(code 0, -40 C, 1.98 V), a ratio of 1.50, and the window of 32 to 48 MHz is a ratio of 1.50
+too, which leaves nothing for the trim's step of about 3.6%.
+
+The cause is the array's share of the baseband load. Each node sees R_BB in parallel with
+about 4.5 (R_out + R_s/16), and by a nodal estimate with the values below the array's part is
+about as large as R_BB's at ff, so the pole follows the switches' on-resistance and the
+inverter's transconductance. A scratch
+operating point of one mixer switch and one rotator switch (gate at the supply, source at 0 V,
+1 mV across) and of one self-biased inverter slice, with the ff models, gives these values.
+
+| ff | 27 C, 1.8 V | 125 C, 1.8 V | 125 C, 1.62 V | -40 C, 1.98 V |
+|---|---|---|---|---|
+| mixer switch (1.5 um) on-resistance | 469 ohm | 611 ohm | 673 ohm | 350 ohm |
+| rotator switch (3 um) on-resistance | 231 ohm | 300 ohm | 330 ohm | 172 ohm |
+| R_s of a slice | 700 ohm | 911 ohm | 1003 ohm | 523 ohm |
+| inverter gm of a slice | 5.80 mS | 4.92 mS | 4.48 mS | 7.09 mS |
+
+R_s rises by 43% from room to 125 C and 1.62 V and falls by 25% at -40 C and 1.98 V. In the
+same estimate, R_s carries about 70% of the change in the array's part, and the
+transconductance the rest. R_BB adds about 5% at 125 C through the kit's
+temperature coefficient of res_high_po (tc1 of 0.514e-3 per kelvin on the body).
+
+What would mend it is a series resistance that moves less with temperature and supply. R_s
+can be part switch and part res_high_po between Cac and the mixer. In the same estimate,
+moving half of R_s (350 ohm at ff and room) from the switches into res_high_po narrows the
+ratio from 1.50 to about 1.38, which leaves room for the trim step. Moving only the rotator's
+part is not enough. Rotator switches of 9 um (their gates are static, so they cost no LO
+power) with about 150 ohm of res_high_po reach only about 1.44, so the mixer switches must
+grow too (3 um halves their resistance), and the LO driver must then be checked against its
+8 mW budget. None of this has been simulated, and the gain, the gain law (which R_s holds)
+and S11 must be run again after such a change.
+
+## The trim word at a crossing with res and cap high
+
+The row asks for the trim word chosen at 27 C and 1.8 V for the corner's process, then held.
+At ss_cold_rc_high the bench did the following. The header of each of its decks holds the ss
+models and the kit's res_high and cap_high corner files, and each reading deck ends with
+`.temp 27` and `.param vdd=1.8` after the bench's own defaults, so the two readings ran at
+27 C and 1.8 V on the crossing's process, resistors and capacitors. They gave 42.66 MHz at
+word 0 and 23.37 MHz at word 15, against 51.99 and 28.61 MHz at ss_low_hot (the same process
+with typical resistors and capacitors), which is about 18% lower, as high resistors and
+capacitors should make them. The procedure chose word 1, not clamped, and the held word gave
+39.60 MHz at -40 C and 1.62 V.
+
+The same look found that the held-word deck did not get the corner's supply. The element's
+bench defaults set vdd=1.8 after the corner's header, and the held-word deck set nothing after
+them, so before commit 9fdfe05 the held word ran at 1.8 V at every corner. A run of the
+bandwidth bench at ss_cold_rc_high at commit d5d734f read 1.800 V on v(vdd) and gave
+43.93 MHz, against 39.60 MHz at 1.62 V. Commit 9fdfe05 ends the held-word deck with the
+corner's temperature and supply and fails any run whose v(vdd) is not the intended supply.
+With it, the locked corners give 39.16 MHz at slow_cold (word 12) and 36.12 MHz at fast_hot
+(word 5), from `signoff sim signoff/temra.toml bandwidth` at 9fdfe05 on the schematic, in
+place of the 43.0 and 34.4 MHz of the sign-off run of 72c80bf.
+
+## What was not run
+
+Only the five shortest benches ran at the crossings. The law, sixteen, noise and iip3 benches
+did not, S11 ran at 1.5 GHz only, no mismatch sample was drawn, and nothing ran on an
+extracted layout.
