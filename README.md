@@ -61,10 +61,9 @@ make            # the element at tt: every bench at typical, then its table
 make test       # unit tests, then the whole sign-off run, then the list of open items
 ```
 
-`make crossings` runs each block's shortest bench at six crossed corners outside CI, about
-313 CPU-minutes and 110 minutes of wall time on three cores in its first run, and prints
-their table. Its results are kept in the document
-Crossed corners.
+`make crossings` runs each block's shortest bench at six crossed corners, outside CI, and
+prints their table. Its first run took 313 CPU-minutes and 110 minutes of wall time on three
+cores. The results are kept in the document Crossed corners.
 
 `.ci/run` installs what is missing and calls `make test`. A whole run took 29 minutes on 8 cores,
 most of it ngspice (doc/simulation_budget.md).
