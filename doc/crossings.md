@@ -99,11 +99,10 @@ the specification does not limit because it sets power at typical only.
 The bandwidth bench at 9fdfe05 measures the held word at code 0 only. At code 2 (45 degrees)
 the array's own load on the baseband is smallest and the bandwidth is lower, and the bench is
 to take both codes and keep whichever is farther from 40 MHz. To see what that will show, we
-ran copies of the bench's held-word deck
-from this run with the phase code held static, and took the one-pole fit of the measurement
-script on that code's window (scratch runs in build/, not in the repository). The decks are
-the schematic with the ff models and trim word 10, the word chosen at ff_low_hot and at
-ff_high_cold, and with the ss models and word 6 at ss_low_hot.
+ran copies of the bench's held-word deck from this run with the phase code held static, and
+took the one-pole fit of the measurement script on that code's window (scratch runs in build/,
+not in the repository). The decks are the schematic with the ff models and trim word 10, the
+word chosen at ff_low_hot and at ff_high_cold, and with the ss models and word 6 at ss_low_hot.
 
 | condition | code 0 | code 2 |
 |---|---|---|
@@ -119,12 +118,12 @@ word moves the bandwidth from 0.80 times its room value (code 2, 125 C, 1.62 V) 
 (code 0, -40 C, 1.98 V), a ratio of 1.50, and the window of 32 to 48 MHz is a ratio of 1.50
 too, which leaves nothing for the trim's step of about 3.6%.
 
-The cause is the array's share of the baseband load. Each node sees R_BB in parallel with
-about 4.5 (R_out + R_s/16), and by a nodal estimate with the values below the array's part is
-about as large as R_BB's at ff, so the pole follows the switches' on-resistance and the
-inverter's transconductance. A scratch
-operating point of one mixer switch and one rotator switch (gate at the supply, source at 0 V,
-1 mV across) and of one self-biased inverter slice, with the ff models, gives these values.
+The cause is the array's share of the baseband load. Each node sees R_BB in parallel with about
+4.5 (R_out + R_s/16), and by a nodal estimate with the values below the array's part is about
+as large as R_BB's at ff, so the pole follows the switches' on-resistance and the inverter's
+transconductance. A scratch operating point of one mixer switch and one rotator switch (gate at
+the supply, source at 0 V, 1 mV across) and of one self-biased inverter slice, with the ff
+models, gives these values.
 
 | ff | 27 C, 1.8 V | 125 C, 1.8 V | 125 C, 1.62 V | -40 C, 1.98 V |
 |---|---|---|---|---|
@@ -173,5 +172,5 @@ place of the 43.0 and 34.4 MHz of the sign-off run of 72c80bf.
 ## What was not run
 
 Only the five shortest benches ran at the crossings. The law, sixteen, noise and iip3 benches
-did not, S11 ran at 1.5 GHz only, no mismatch sample was drawn, and nothing ran on an
-extracted layout.
+did not, S11 ran at 1.5 GHz only, no mismatch sample was drawn, and nothing ran on an extracted
+layout.
