@@ -153,6 +153,42 @@ and 7 times the LO, 10 MHz off), which the 25% mixer brings down with weights of
 1/25 and 1/49, the 25% duty and the edges of the switches in the RF part, and the LO driver's
 own noise.
 
+## Bandwidth bench held 1.8 V at every corner
+
+The bench's defaults set vdd = 1.8 after the corner's header, and the deck that the trim
+search writes for the held word set nothing after them, so the run at the corner was simulated
+at 1.8 V whatever the corner's supply (v(vdd) read 1.800 V at ss, 1.62 V and -40 C). The sweep
+of the crossed corners found it. The deck for the held word now ends with the corner's own
+temperature and supply, as the readings end with 27 C and 1.8 V, and a run whose v(vdd) is
+not the intended supply fails. On the schematic of commit a0f50d9 this moved slow_cold from
+43.0 to 39.2 MHz and fast_hot from 34.4 to 36.1 MHz at code 0.
+
+## Bandwidth under its floor when fast, hot and on a low supply
+
+The crossed corners run at ff, 1.62 V and 125 C gave 32.45 MHz at code 0 and 31.44 MHz at
+code 2 (schematic, commit 9fdfe05), under the 32 MHz floor. On the extracted array the same
+process and temperature at 1.62 V, with res and cap high, gave 31.92 MHz at code 2. The array
+supplies about half of each baseband node's conductance, through the slice's series
+resistance R_s, which was all switch channel (a 530 ohm mixer switch and a 260 ohm rotator
+switch). An operating-point run at ff put R_s at 700 ohm at 27 C and 1.8 V, 1003 ohm at
+125 C and 1.62 V, and 523 ohm at -40 C and 1.98 V. With the trim word held from 27 C the pole
+then spans 0.80 to 1.20 of its trimmed value at ff, a ratio of 1.50, which is exactly the
+ratio of the 32 to 48 MHz window and leaves nothing for the trim's step or for code 2. No
+choice of trim target can mend that.
+
+Fix: half of R_s is now poly. A 400 ohm res_high_po (w = 2.85 um, l = 2.25 um) sits between
+Cac and the mixer, the mixer switches are 3 um (265 ohm) and the rotator switches 6 um
+(130 ohm), so R_s stays near 0.8 kohm for the gain law while its drift over temperature and
+supply is about halved. The heavier mixer gates cut the gap between adjacent LO phases at
+0.45 V to 2.7 ps at ff, so the LO driver's weak first-stage nfet went from 4.5 to 4.2 um,
+which gives 5.3 ps at ff, 9.2 ps at tt and 12.6 ps at ss with the phases above 0.45 V for 23.5
+to 24.4% of the period (a scratch deck of the driver with sixteen 3 um gates and 105 fF a
+line). On the schematic of commit 240b27d the crossings then give 33.76 MHz at ff, 1.62 V and
+125 C (code 2) and 46.83 MHz at ff, 1.98 V and -40 C (code 0), a ratio of 1.39. The other rows
+moved little or for the better: conv at tt 13.15 dB and 20.03 mW, law at fast_hot 0.369 dB
+and 1.40 degrees, S11 at fast_hot and 1.5 GHz -8.97 dB. The low-supply case is kept as the
+project's row bandwidth_hot_low_supply (fast_hot's process and temperature at 1.62 V).
+
 ## Bench plumbing
 
 - The law deck first wrote no v(vdd) column, which the measurement script needs to read the
