@@ -40,8 +40,9 @@ table and the simulation budget note name.
      - At R_s of 200 ohm a slice, Zin rises from 70 to 90 ohm at 45 degrees and the gain sits
        0.8 to 1.0 dB above the law before mismatch.
      - Blocks gain_law
-     - The mixer and rotator switches are kept small, so each slice carries a non-rotating
-       series resistance of about 0.8 kohm.
+     - Each slice carries a non-rotating series resistance of about 0.8 kohm, half of it a
+       res_high_po ahead of the mixer and half the on-resistance of small mixer and rotator
+       switches, so that it also drifts little with temperature and supply.
      - law at every corner and its 10 mismatch samples; sixteen at tt.
    * - R4
      - At fast_hot, the 45 degree code and 1.5 GHz, with 0.8 pF on the input node, S11 is -5.8

@@ -13,8 +13,8 @@ of EMF 2 V_inc. Seen from the mixer, the stage is a Norton source
     I_sc  = (G - 1/Rf) * 2 V_inc * Rf / (Rf + 50)
     R_out = 1 / (g_ds + (1 + 50 G) / (Rf + 50))
 
-The mixer switch and the rotator switch of each slice are in series, so the sixteen slices add
-R_s/16 with R_s = R_on(mixer) + R_on(rotator). Each baseband node is connected through one
+The series resistor, the mixer switch and the rotator switch of each slice are in series, so the sixteen slices add
+R_s/16 with R_s = R_poly + R_on(mixer) + R_on(rotator). Each baseband node is connected through one
 closed switch for a quarter of the LO period, so it sees the Thevenin voltage I_sc R_out
 averaged over its window (sin(pi/4)/pi = 0.2251 of the amplitude for each node) through R_T =
 R_out + R_s/16 for a quarter of the time:
@@ -30,7 +30,9 @@ so the gain is 20 log10(2 v_node / V_inc).
 G, g_ds and the switch resistances are from operating-point runs of one slice's devices at
 each corner (kit models, the corner's supply and temperature), R_BB from an ac run of the
 baseband load, and C is trim word 7. The simulated gain is the conv bench in the sign-off run
-of commit 72c80bf, on the schematic.
+of commit 72c80bf, on the schematic. That design had R_s as switch channel alone (530 plus
+260 ohm at tt). Commit 240b27d moved half of it into a 400 ohm poly resistor with the same
+total at tt, and its conv bench on the schematic gave 13.15 dB at tt.
 
 | quantity | tt | slow_cold | fast_hot |
 |---|---|---|---|
