@@ -44,10 +44,12 @@ proc label_on {layer text x1 y1 x2 y2} {
 
 # Floorplan
 # The Cac plate sets the pitch. Rule capm.11 keeps its capm 1.34 um from the
-# metal3 of the next slice, which needs 25.2 um at least.
+# metal3 of the next slice, which needs 25.2 um at least. The 6 um rotator
+# switches and the 3 um mixer switches are single fingers standing upright,
+# so they make the slice taller and leave the pitch as it was.
 # Offsets from a device's origin below are those of the generator's drawing,
-# for example the source strip of a 3 um switch lies 0.105 to 0.335 um right
-# of its gate.
+# for example the source strip of a switch lies 0.105 to 0.335 um right of
+# its gate, and its gate contact ends 0.005 um below the channel.
 set pitch 25.4
 set sites 18
 set row_x 96.0
@@ -56,68 +58,78 @@ set row_end [expr {$row_x + $sites * $pitch}]
 # rotator columns, one for each mixer output m_k
 set column {2.6 8.9 15.2 21.5}
 set rotation_x {5.75 12.05 18.35 24.65}
-set row_y {1.0 9.0 17.0 25.0}
+set row_y {1.0 12.0 23.0 34.0}
 set baseband {bb_ip bb_qp bb_in bb_qn}
 
 # LO lines between a vss line on each side
-set vss_low {33.3 34.3}
-set vss_high {39.8 40.8}
-set lod_y {35.25 36.45 37.65 38.85}
+set vss_low {45.3 46.3}
+set vss_high {51.8 52.8}
+set lod_y {47.25 48.45 49.65 50.85}
 
-set mixer_y 42.3
-set rf_s_y {43.9 44.5}
-set cac_origin {12.7 56.3}
-set vss_inv_y {68.2 69.2}
-set out_y {70.0 70.6}
-set pfet_origin {6.0 79.2}
-set nfet_origin {9.5 83.22}
-set rf_origin {14.0 80.885}
-set rf_g_y {88.5 89.1}
-set rf_fb_y {89.9 90.5}
-set vdd_y {92.2 94.2}
+# The series resistor stands between the second and third mixer switches,
+# with its foot on the rf_m strip and its head under the Cac plate.
+set mixer_y 55.05
+set rf_m_y {56.95 57.55}
+set rs_origin {11.55 59.25}
+set cac_origin {12.7 73.3}
+set vss_inv_y {85.2 86.2}
+set out_y {87.0 87.6}
+set pfet_origin {6.0 96.2}
+set nfet_origin {9.5 100.22}
+set rf_origin {14.0 97.885}
+set rf_g_y {105.5 106.1}
+set rf_fb_y {106.9 107.5}
+set vdd_y {109.2 111.2}
 
 # Devices of one slice
 proc slice_devices {} {
-    global column mixer_y row_y cac_origin pfet_origin nfet_origin rf_origin
+    global column mixer_y row_y rs_origin cac_origin pfet_origin nfet_origin rf_origin
 
     device xmp sky130_fd_pr__pfet_01v8_lvt {*}$pfet_origin w 16 l 0.35 guard 1 topc 1 botc 0
     device xmn sky130_fd_pr__nfet_01v8_lvt {*}$nfet_origin w 8 l 0.15 guard 1 topc 1 botc 0
     device xrf sky130_fd_pr__res_high_po_1p41 {*}$rf_origin l 17.87 guard 0
     device xcac sky130_fd_pr__cap_mim_m3_1 {*}$cac_origin w 22.2 l 22.2
+    device xrs sky130_fd_pr__res_high_po_2p85 {*}$rs_origin l 2.25 guard 0
 
     for {set k 0} {$k < 4} {incr k} {
         set x [lindex $column $k]
-        device xsw$k sky130_fd_pr__nfet_01v8 [expr {$x - 0.5}] $mixer_y w 1.5 l 0.15 guard 0 topc 0 botc 1
+        device xsw$k sky130_fd_pr__nfet_01v8 [expr {$x - 0.5}] $mixer_y w 3 l 0.15 guard 0 topc 0 botc 1
         for {set n 0} {$n < 4} {incr n} {
-            set y [expr {[lindex $row_y $n] + 4.6}]
-            device xr${n}m$k sky130_fd_pr__nfet_01v8 $x $y w 3 l 0.15 guard 0 topc 0 botc 1
+            set y [expr {[lindex $row_y $n] + 6.1}]
+            device xr${n}m$k sky130_fd_pr__nfet_01v8 $x $y w 6 l 0.15 guard 0 topc 0 botc 1
         }
     }
 
     # substrate tap along the left edge
-    centred 0.6 22.5 0.17 43.8
+    centred 0.6 28.8 0.17 56.4
     sky130::subconn_draw
     paint mcon
-    rect metal1 0.3 0.6 0.9 44.4
+    rect metal1 0.3 0.6 0.9 57.0
 }
 
 # Wiring inside a slice that the dummy keeps as well
 proc slice_local {} {
-    global column mixer_y rf_s_y cac_origin out_y pfet_origin nfet_origin rf_origin
+    global column mixer_y rf_m_y rs_origin cac_origin out_y pfet_origin nfet_origin rf_origin
 
-    # mixer drains to rf_s, then up to the Cac bottom plate
-    lassign $rf_s_y low high
+    # mixer drains to rf_m
+    lassign $rf_m_y low high
     set middle [expr {($low + $high) / 2}]
     rect metal2 1.5 $low 21.1 $high
-    rect metal3 1.5 43.8 21.1 45.0
     foreach x $column {
         set drain [expr {$x - 0.75}]
-        rect metal1 [expr {$drain - 0.085}] [expr {$mixer_y + 0.8}] [expr {$drain + 0.145}] $high
+        rect metal1 [expr {$drain - 0.085}] [expr {$mixer_y + 1.5}] [expr {$drain + 0.145}] $high
         via1 $drain $middle
     }
-    foreach x {5.5 11.8 18.1} {
-        via2 $x $middle
+
+    # series resistor, foot on rf_m and head up to the Cac bottom plate
+    lassign $rs_origin xs ys
+    set head [expr {[lindex $cac_origin 1] - 11.75}]
+    foreach x [list [expr {$xs - 0.6}] [expr {$xs + 0.6}]] {
+        via1 $x $middle
+        via1 $x $head
+        via2 $x $head
     }
+    rect metal3 [expr {$xs - 0.8}] [expr {$head - 0.165}] [expr {$xs + 0.8}] [expr {$head + 0.6}]
 
     # inverter drains and the Rf foot to out
     lassign $out_y low high
@@ -133,10 +145,10 @@ proc slice_local {} {
     via1 $xr $middle
 
     # out up to the Cac top plate on metal4
-    via2 11.5 70.3
-    rect metal3 11.0 69.4 12.0 70.6
-    via3 11.5 69.7
-    rect metal4 11.0 67.0 12.0 69.86
+    via2 11.5 $middle
+    rect metal3 11.0 [expr {$low - 0.6}] 12.0 $high
+    via3 11.5 [expr {$low - 0.3}]
+    rect metal4 11.0 [expr {$low - 3.0}] 12.0 [expr {$low - 0.14}]
 }
 
 # Wiring of a working slice onto the buses
@@ -156,23 +168,23 @@ proc slice_buses {} {
         # mixer gate down to its LO line, source onto m_k
         set xm [expr {$x - 0.5}]
         set lo [lindex $lod_y $k]
-        rect metal1 [expr {$xm - 0.15}] [expr {$lo - 0.13}] [expr {$xm + 0.15}] [expr {$mixer_y - 0.755}]
+        rect metal1 [expr {$xm - 0.15}] [expr {$lo - 0.13}] [expr {$xm + 0.15}] [expr {$mixer_y - 1.505}]
         via1 $xm $lo
         via1 $m [expr {$mixer_y + 0.155}]
         via2 $m [expr {$mixer_y + 0.155}]
 
         # m_k runs down the column over every rotator drain
-        rect metal3 [expr {$m - 0.25}] 5.3 [expr {$m + 0.25}] 42.7
+        rect metal3 [expr {$m - 0.25}] [expr {[lindex $row_y 0] + 5.8}] [expr {$m + 0.25}] [expr {$mixer_y + 0.4}]
 
         for {set n 0} {$n < 4} {incr n} {
             set base [lindex $row_y $n]
-            set y [expr {$base + 4.6}]
+            set y [expr {$base + 6.1}]
             via1 $m [expr {$y + 0.155}]
             via2 $m [expr {$y + 0.155}]
 
             # source up onto the baseband bus of this row
-            set bus [expr {$base + 7.2}]
-            rect metal1 [expr {$x + 0.105}] [expr {$y + 1.5}] [expr {$x + 0.335}] $bus
+            set bus [expr {$base + 10.2}]
+            rect metal1 [expr {$x + 0.105}] [expr {$y + 3.0}] [expr {$x + 0.335}] $bus
             via1 [expr {$x + 0.25}] $bus
 
             # Each column has its own level below the row, so that the four
@@ -180,7 +192,7 @@ proc slice_buses {} {
             set r [expr {($n - $k + 4) % 4}]
             set level [expr {$base + 0.4 + 0.7 * $k}]
             set xr [lindex $rotation_x $r]
-            rect metal1 [expr {$x - 0.15}] [expr {$level - 0.13}] [expr {$x + 0.15}] [expr {$y - 1.505}]
+            rect metal1 [expr {$x - 0.15}] [expr {$level - 0.13}] [expr {$x + 0.15}] [expr {$y - 3.005}]
             via1 $x $level
             rect metal2 [expr {min($x, $xr) - 0.13}] [expr {$level - 0.18}] [expr {max($x, $xr) + 0.14}] [expr {$level + 0.18}]
             via2 $xr $level
@@ -189,7 +201,7 @@ proc slice_buses {} {
 
     # rotation lines down to the bottom edge
     foreach xr $rotation_x {
-        rect metal3 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 27.8
+        rect metal3 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] [expr {[lindex $row_y 3] + 2.8}]
     }
 
     # inverter gates onto rf_g
@@ -219,7 +231,7 @@ proc slice_buses {} {
 
 # A dummy ties every terminal of every device to vss
 proc dummy_ties {} {
-    global column row_y mixer_y vss_low vss_high pfet_origin nfet_origin rf_origin vss_inv_y
+    global column row_y mixer_y rs_origin vss_low vss_high pfet_origin nfet_origin rf_origin vss_inv_y
 
     foreach line [list $vss_low $vss_high] {
         via1 0.6 [expr {([lindex $line 0] + [lindex $line 1]) / 2}] 0.26 0.6
@@ -227,17 +239,21 @@ proc dummy_ties {} {
 
     foreach x $column {
         set xm [expr {$x - 0.5}]
-        rect metal1 [expr {$xm - 0.45}] [expr {$mixer_y - 1.05}] [expr {$xm + 0.45}] [expr {$mixer_y + 0.95}]
+        rect metal1 [expr {$xm - 0.45}] [expr {$mixer_y - 1.8}] [expr {$xm + 0.45}] [expr {$mixer_y + 1.72}]
         foreach base $row_y {
-            set y [expr {$base + 4.6}]
-            rect metal1 [expr {$x - 0.45}] [expr {$y - 1.8}] [expr {$x + 0.45}] [expr {$y + 1.72}]
+            set y [expr {$base + 6.1}]
+            rect metal1 [expr {$x - 0.45}] [expr {$y - 3.3}] [expr {$x + 0.45}] [expr {$y + 3.22}]
         }
     }
     rect metal1 0.3 [expr {$mixer_y - 0.2}] 21.5 [expr {$mixer_y + 0.2}]
     foreach base $row_y {
-        set y [expr {$base + 4.6}]
+        set y [expr {$base + 6.1}]
         rect metal1 0.3 [expr {$y - 0.2}] 22.0 [expr {$y + 0.2}]
     }
+
+    lassign $rs_origin xs ys
+    rect metal1 [expr {$xs - 1.405}] [expr {$ys - 3.145}] [expr {$xs + 1.405}] [expr {$ys + 3.145}]
+    rect metal1 [expr {$xs - 0.3}] $mixer_y [expr {$xs + 0.3}] [expr {$ys - 3.0}]
 
     lassign $pfet_origin xp yp
     lassign $nfet_origin xn yn
@@ -247,7 +263,7 @@ proc dummy_ties {} {
     rect metal1 [expr {$xn - 0.45}] [lindex $vss_inv_y 0] [expr {$xn + 0.45}] [expr {$yn + 4.28}]
     mcon $xn [expr {$yn - 4.63}]
     rect metal1 [expr {$xr - 0.655}] [expr {$yr - 10.985}] [expr {$xr + 0.655}] [expr {$yr + 10.985}]
-    rect metal1 [expr {$xp - 0.5}] 75.0 [expr {$xr + 0.655}] 75.5
+    rect metal1 [expr {$xp - 0.5}] [expr {$yp - 4.2}] [expr {$xr + 0.655}] [expr {$yp - 3.7}]
 }
 
 # Slice and dummy cells
@@ -276,9 +292,10 @@ select clear
 
 # Cin, nine plates on one metal3 sheet (rf_g) left of the row
 # The rows are 29.6 um apart to keep 0.84 um between capm (capm.2a), and
-# the columns abut, since every bottom plate is rf_g.
+# the columns abut, since every bottom plate is rf_g. The sheet's top edge
+# is level with rf_g, so the sheet joins it with no riser.
 set cin_x {16.285 46.855 77.425}
-set cin_y {16.555 46.155 75.755}
+set cin_y {33.555 63.155 92.755}
 set number 0
 foreach x $cin_x {
     foreach y $cin_y {
@@ -286,14 +303,14 @@ foreach x $cin_x {
         incr number
     }
 }
-rect metal3 1.0 2.0 92.71 90.31
+rect metal3 1.0 19.0 92.71 107.31
 
 # top plates joined down each column to a metal4 bar that carries rf_in
 foreach x $cin_x {
-    rect metal4 [expr {$x - 2}] 1.0 [expr {$x + 2}] [expr {[lindex $cin_y 2] - 14.0}]
+    rect metal4 [expr {$x - 2}] 18.0 [expr {$x + 2}] [expr {[lindex $cin_y 2] - 14.0}]
 }
-rect metal4 0.3 0.2 92.0 1.4
-label_on metal4 rf_in 0.3 0.2 1.3 1.4
+rect metal4 0.3 17.2 92.0 18.4
+label_on metal4 rf_in 0.3 17.2 1.3 18.4
 
 # sheet onto rf_g
 lassign $rf_g_y low high
@@ -317,7 +334,7 @@ for {set k 0} {$k < 4} {incr k} {
 
 # baseband buses, pins at the output end
 for {set n 0} {$n < 4} {incr n} {
-    set y [expr {[lindex $row_y $n] + 6.8}]
+    set y [expr {[lindex $row_y $n] + 9.8}]
     rect metal2 $row_x $y $pin_x [expr {$y + 0.8}]
     label_on metal2 [lindex $baseband $n] [expr {$pin_x - 0.6}] $y $pin_x [expr {$y + 0.8}]
 }
@@ -336,7 +353,7 @@ foreach line [list $vss_low $vss_high] {
 # The last site needs a tap on its far side as well, since its rightmost
 # diffusion would otherwise sit 20 um from the nearest tap. Its metal1
 # joins the vss lines of the LO group to the vss of the inverters.
-centred $tie 22.5 0.17 43.8
+centred $tie 28.8 0.17 56.4
 sky130::subconn_draw
 paint mcon
 rect metal1 [expr {$tie - 0.3}] 0.6 [expr {$tie + 0.3}] [lindex $vss_inv_y 1]
