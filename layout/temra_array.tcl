@@ -121,7 +121,9 @@ proc slice_local {} {
         via1 $drain $middle
     }
 
-    # series resistor, foot on rf_m and head up to the Cac bottom plate
+    # Series resistor, foot on rf_m and head up to the Cac bottom plate. The
+    # head's via2 sit below the plate's metal3 edge (11.3 um from its centre)
+    # and a metal3 tab joins them, to keep via2 out from under the capm.
     lassign $rs_origin xs ys
     set head [expr {[lindex $cac_origin 1] - 11.75}]
     foreach x [list [expr {$xs - 0.6}] [expr {$xs + 0.6}]] {
