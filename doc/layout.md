@@ -4,25 +4,28 @@ temra_array is drawn by layout/temra_array.tcl, a Magic script that places the k
 
 ## Floorplan
 
-The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and about 94 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
+The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and about 111 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0, with the top edge of their metal3 sheet level with rf_g. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
 
-The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 um wide metal3 plate, and Magic's rule capm.11 keeps the capm of one slice 1.34 um from the metal3 of the next, which gives at least 25.2 um. The slice is stacked from the RF side at the top to the baseband side at the bottom:
+The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 um wide metal3 plate, and Magic's rule capm.11 keeps the capm of one slice 1.34 um from the metal3 of the next, which gives at least 25.2 um. Every switch is a single finger standing upright, so the 3 um mixer switches and the 6 um rotator switches made the slice taller and left the pitch as it was. The series resistor (res_high_po, 2.85 um wide and 2.25 um long, as the generator draws it) fits between the second and third mixer switches. The slice is stacked from the RF side at the top to the baseband side at the bottom:
 
 | y (um) | contents |
 |---|---|
-| 92.2 to 94.2 | vdd |
-| 88.5 to 90.5 | rf_g and rf_fb |
-| 70 to 88 | inverter (pfet in its nwell ring, nfet in its substrate ring) and Rf, standing upright |
-| 68.2 to 70.6 | vss of the inverters, and the out strip that joins both drains and the foot of Rf |
-| 45 to 67.6 | Cac, top plate on out, metal3 plate on the slice RF node |
-| 41.3 to 44.5 | the four mixer switches and the rf_s strip under the Cac plate |
-| 33.3 to 40.8 | vss, lod_0 to lod_3, vss |
-| 1 to 33 | four rows of four rotator switches, each row under its baseband bus |
+| 109.2 to 111.2 | vdd |
+| 105.5 to 107.5 | rf_g and rf_fb |
+| 87 to 105 | inverter (pfet in its nwell ring, nfet in its substrate ring) and Rf, standing upright |
+| 85.2 to 87.6 | vss of the inverters, and the out strip that joins both drains and the foot of Rf |
+| 62 to 84.6 | Cac, top plate on out, metal3 plate on the slice RF node (rf_s) |
+| 55.8 to 62.7 | series resistor at x = 11.55 um, standing upright, its head joined by two via stacks and a metal3 tab to the Cac plate |
+| 53.3 to 57.6 | the four mixer switches, and the rf_m strip that joins their drains and the foot of the resistor |
+| 45.3 to 52.8 | vss, lod_0 to lod_3, vss |
+| 1 to 44.6 | four rows of four rotator switches, 11 um apart, each row under its baseband bus |
 | 0 | the four rotation pins of the slice |
+
+The rotator rows are 11 um apart, where they were 8 um with 3 um switches. The resistor and the taller mixer switches take 5 um more, so the array grew by 17 um in height, from 94.2 um to 111.2 um. Two fingers of 3 um would have kept the rows at 8 um, but their gate contacts alternate between the top and bottom ends at l = 0.15 um, and the top one would have needed its own path round the device to the rotation lines.
 
 The rotator is arranged by output. Row n holds the four switches that drive baseband node n, and their sources rise straight onto bus n above the row. Column k holds the four switches fed by mixer output m_k, and m_k runs down the column on metal3 over their drains. The gate of the switch in row n and column k takes rotation (n - k) mod 4, so each row has its four gates on four short metal2 stubs, one level per column, that cross to the four vertical rotation lines. A slice therefore sees no rotation line of another slice, and the decoder's interleaved order keeps each rotation group's centroid at the middle of the row.
 
-A substrate tap runs up the left edge of every site and ties to both vss lines of the LO group. One more tap stands right of site 17, because Magic's rule LU.2 allows no n-diffusion farther than 15 um from a tap.
+A substrate tap runs up the left edge of every site, from the rotation pins to the mixer switches, and ties to both vss lines of the LO group. One more tap stands right of site 17, because Magic's rule LU.2 allows no n-diffusion farther than 15 um from a tap.
 
 ## Buses
 
@@ -34,9 +37,10 @@ A substrate tap runs up the left edge of every site and ties to both vss lines o
 | vss | metal1 | 1.0 | along the row under the inverters, joined at the output end to the two LO-group lines |
 | lod_0 to lod_3 | metal2 | 0.5 | along the row at a pitch of 1.2 um, between two 1.0 um vss lines |
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | 0.8 | along the row, one above each rotator row |
+| rf_m | metal2 | 0.6 | across one slice, over the mixer drains and the foot of the resistor |
 | m_k, rotation lines | metal3 | 0.5, 0.4 | up and down inside one slice |
 
-rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench breaks all sixteen Rf loops between them. Cin's nine plates form one metal3 sheet on rf_g, with their metal4 top plates joined by a metal4 bar along the bottom edge to the rf_in pin.
+rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench breaks all sixteen Rf loops between them. Cin's nine plates form one metal3 sheet on rf_g, with their metal4 top plates joined by a metal4 bar under the lowest row of plates to the rf_in pin.
 
 ## Ports
 
@@ -53,23 +57,28 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 
 The estimate below was worked out from the planned geometry before the buses were drawn. The layer values are those of Magic's extraction rules in the kit's sky130A.tech (area to substrate in aF/um^2 and fringe in aF/um): metal1 25.78 and 40.57, metal2 17.5 and 37.76, metal3 12.37 and 40.99, metal4 8.42 and 36.68. Crossings use its overlap values (metal2 over metal1 133.86, metal3 over metal2 86.19 aF/um^2), and coupling between parallel wires its sidewall values, as Magic applies them (for metal2, 50 aF for each um of length divided by the spacing plus 0.3 um). A bus of 457 um is the row of 18 sites.
 
-The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit 55bc895. It is the same netlist that the run `signoff run signoff/temra_array.toml --only drc,lvs,pex` wrote at that commit.
+The estimate column is that of the first drawing, which had no series resistor and narrower switches. Before the resistor and the wider switches were drawn, their wiring was estimated from the same values. The slice RF node loses the tab and the rf_s strip (2 fF) and gains the resistor's head (poly of 2.85 by 2.08 um, with 106.13 aF/um^2 and 55.27 aF/um, 1.0 fF) and a metal3 tab (0.2 fF), which leaves about 12 fF to vss. The new node rf_m gets the 19.6 by 0.6 um metal2 strip (1.7 fF), the resistor's foot (1.0 fF) and four drain risers (0.3 fF), about 3 fF. The longer mixer gate risers add about 1 fF to each LO line and the longer m_k lines about 1 fF each, and the baseband buses keep their length.
+
+The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit 87aefe8. It is the same netlist that the run `signoff run signoff/temra_array.toml --only drc,lvs,pex,faults` wrote at that commit.
 
 | node | what adds to it | estimate (fF) | extracted (fF) |
 |---|---|---|---|
 | rf_g | Cin metal3 sheet of 91.7 by 88.3 um (115 fF), metal2 bus (40 fF), 32 gate risers (5 fF) | 160 to vss, and 21 to rf_fb | 152 to vss, 15 to vdd, 21 to rf_fb |
 | rf_in | metal4 bar of 92 by 1.2 um | 8 to vss, and 13 to rf_g beside the plates | 11 to vss, and 681 to rf_g (see below) |
-| each slice RF node | Cac metal3 plate of 24.06 by 22.6 um (10.6 fF), its tab and the rf_s strip (2 fF) | 13 to vss, and 1 to each neighbour | 12.4 to vss (13.5 and 14.4 in slices 0 and 15), 1.1 to each neighbour, and 44.7 to out (see below) |
-| each LO line | metal2 line (39 fF), its neighbours at 0.7 um (46 fF), sixteen gate risers (4 to 9 fF) | 91 (lod_3) to 96 (lod_0) | 80 (lod_3) to 86 (lod_0), of which 25 to each neighbouring LO line |
-| each baseband bus | metal2 line (41 fF), 64 source risers (7 fF), metal3 crossings (3 to 5 fF) | 51 to 53 | 45 to 66 to vss, and 56 to 86 to the rotation and m_k lines |
+| each slice RF node | Cac metal3 plate of 24.06 by 22.6 um (10.6 fF), its tab and the rf_s strip (2 fF) | 13 to vss, and 1 to each neighbour | 10.7 to vss (11.8 and 12.6 in slices 0 and 15), 1.1 to each neighbour, 0.2 to rf_m, and 44.2 to out (see below) |
+| each rf_m | metal2 strip of 19.6 by 0.6 um (1.7 fF), the resistor's foot (1.0 fF), four drain risers (0.3 fF) | 3 to vss | 3.6 to vss, and 2.7 to the four m_k lines of its slice |
+| each LO line | metal2 line (39 fF), its neighbours at 0.7 um (46 fF), sixteen gate risers (4 to 9 fF) | 91 (lod_3) to 96 (lod_0) | 80.5 (lod_3) to 86.9 (lod_0), of which 25 to each neighbouring LO line |
+| each baseband bus | metal2 line (41 fF), 64 source risers (7 fF), metal3 crossings (3 to 5 fF) | 51 to 53 | 62 to 82 to vss, and 91 to 121 to the rotation and m_k lines |
 
-The drawn array puts about 167 fF on the input node (rf_g to vss and vdd), where the schematic carried a 100 fF estimate, and about 2.4 fF more on each slice RF node than the 10 fF estimate. The estimate missed most of the baseband buses' coupling to the rotation nets. The gate stubs of the row above run parallel to each bus at 0.62 um for up to 19 um, and they add about 1 fF per stub. Those nets are static in operation, and the baseband nodes carry 15 to 20 pF, so it does not matter.
+The drawn array puts about 167 fF on the input node (rf_g to vss and vdd), where the schematic carried a 100 fF estimate. Each slice RF node carries 10.7 fF to vss, close to the schematic's 10 fF estimate and 1.7 fF less than in the first drawing, because the long strip to the mixer drains is now on rf_m.
 
-Magic also puts its metal4-over-metal3 value (84.03 aF/um^2) between the two plates of every MIM over the capm area, in parallel with the MIM device. That is 681 fF across Cin and 44.7 fF across each Cac, about 4.5% of each capacitor. The capm layer lies between the top plate's metal4 and the bottom plate, so we read this as counted twice. The simulated netlist carries it, which makes Cac about 1.045 pF and Cin about 15.7 pF in every bench on the extracted array.
+The estimate missed most of the baseband buses' coupling to the rotation and m_k nets. The gate stubs of the row above run parallel to each bus at 0.62 um for up to 19 um, and they add about 1 fF per stub. Each bus also couples 1.2 to 1.3 fF to every m_k line that crosses it, where it was 0.7 fF with 3 um rotator switches. Magic spreads the fringe of an edge over 8 um (sidehalo in sky130A.tech), which reaches the 6 um drain strips below each bus. The rotation lines are static in operation, the m_k lines reach the buses through the rotator switches anyway, and the baseband nodes carry 15 to 20 pF, so none of this matters.
+
+Magic also puts its metal4-over-metal3 value (84.03 aF/um^2) between the two plates of every MIM over the capm area, in parallel with the MIM device. That is 681 fF across Cin and 44.2 fF across each Cac, about 4.5% of each capacitor. The capm layer lies between the top plate's metal4 and the bottom plate, so we read this as counted twice. The simulated netlist carries it, which makes Cac about 1.044 pF and Cin about 15.7 pF in every bench on the extracted array.
 
 ## Extracted netlist
 
-The netlist holds 441 devices and 1866 capacitors (3614 fF in all, 389 of them under 0.1 fF). The devices are the schematic's 393 and the 48 of the two dummy slices, which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (122 and 227 um^2), which join vss to vss and carry nothing.
+The netlist holds 459 devices and 1943 capacitors (4017 fF in all, 434 of them under 0.1 fF). The devices are the schematic's 409 and the 50 of the two dummy slices, which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (185 and 268 um^2), which join vss to vss and carry nothing.
 
 ## Simulation cost
 
@@ -82,11 +91,11 @@ The conv bench at tt was run on the extracted array and on the schematic with `s
 | extracted, the 48 dummy devices taken out | 12.2 |
 | extracted, all 1866 wiring capacitors taken out | 10.8 |
 
-The extracted array costs about a third more per time point than the schematic. The dummies account for about 2% and the wiring capacitors for about 15%.
+The extracted array costs about a third more per time point than the schematic. The dummies account for about 2% and the wiring capacitors for about 15%. These rates were not measured again on the layout of commit 87aefe8.
 
 ## Checks
 
-At commit 55bc895, `signoff run signoff/temra_array.toml --only drc,lvs,pex` passed all three checks in 39 s of wall time on this machine. DRC found no violation in the kit's KLayout deck or in Magic's full rules (36 s), LVS matched 393 devices and 77 ports (15 s), and the extraction wrote 3614 fF of wiring with no resistors (14 s). The drawn area is 52 253 um^2.
+At commit 87aefe8, `signoff run signoff/temra_array.toml --only drc,lvs,pex,faults` passed all four checks in 53 s of wall time on this machine. DRC found no violation in the kit's KLayout deck or in Magic's full rules (34 s), LVS matched 409 devices and 77 ports (15 s), the extraction wrote 4017 fF of wiring with no resistors (14 s), and LVS caught the layout fault (16 s). The drawn area is 61 683 um^2 (554.7 by 111.2 um), where the first drawing took 52 253 um^2.
 
 The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via that takes each rotator source onto its baseband bus to the drain side of the gate. DRC still passes on the patched layout, and LVS fails with every baseband port short of its 64 rotator sources.
 
@@ -94,4 +103,4 @@ The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via t
 
 ![temra_array](temra_array.png)
 
-doc/temra_array.png is generated by `make layout-png` (layout/temra_array_png.py) from the layout drawn at commit 55bc895, and its PNG comment names that commit. It shows diffusion, poly, li, metal1 to metal4, capm and nwell, with the Cin plates on the left, the Cac plates in the middle band and the rotator rows at the bottom.
+doc/temra_array.png is generated by `make layout-png` (layout/temra_array_png.py) from the layout drawn at commit 87aefe8, and its PNG comment names that commit. It shows diffusion, poly, li, metal1 to metal4, capm and nwell, with the Cin plates on the left, the Cac plates in the middle band and the rotator rows at the bottom.
