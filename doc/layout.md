@@ -80,6 +80,8 @@ Magic also puts its metal4-over-metal3 value (84.03 aF/um^2) between the two pla
 
 The netlist holds 459 devices and 1943 capacitors (4017 fF in all, 434 of them under 0.1 fF). The devices are the schematic's 409 and the 50 of the two dummy slices, which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (185 and 268 um^2), which join vss to vss and carry nothing.
 
+Magic names each poly resistor by its width (res_high_po_2p85 for the series resistor, res_high_po_1p41 for Rf), and the kit's models of those names have their own head resistance. An ngspice operating point at tt and 27 C gives 425 ohm for the series resistor and 4.37 kohm for Rf in the extracted netlist, where the schematic's res_high_po gives 393 ohm and 4.30 kohm. The extracted array therefore carries about 30 ohm more series resistance in each slice than the schematic, about 4% of the slice's 0.8 kohm. LVS does not compare resistor bodies, so it does not see this.
+
 ## Simulation cost
 
 The conv bench at tt was run on the extracted array and on the schematic with `signoff sim signoff/temra_array.toml conv --corner tt --samples 0` (with and without --schematic, layout of commit 55bc895). Copies of the two decks were then run by ngspice by hand with the configuration's xtrtol=7, two at a time on a machine shared with other runs, so these rates hold to about 10%.
