@@ -147,6 +147,29 @@ grow too (3 um halves their resistance), and the LO driver must then be checked 
 8 mW budget. None of this has been simulated, and the gain, the gain law (which R_s holds)
 and S11 must be run again after such a change.
 
+## The fix, and the crossings run again
+
+Commit 240b27d makes that change. Each slice now has a 400 ohm res_high_po between Cac and
+the mixer, 3 um mixer switches and 6 um rotator switches, so R_s stays near 0.8 kohm and half
+of it is poly. The LO driver's weak first-stage nfet went from 4.5 to 4.2 um, because the
+heavier mixer gates had cut the gap between adjacent phases at ff to 2.7 ps. The bandwidth
+bench, which now takes codes 0 and 2, was run again at the four crossings where the bandwidth
+moves most, each with `signoff sim crossings/temra_crossings.toml bandwidth --corner C
+--schematic` at commit 240b27d on the schematic. The row's figure is the value farther from
+40 MHz.
+
+| crossing | trim word | code 0 | code 2 | bw_mhz | row |
+|---|---|---|---|---|---|
+| ff_low_hot | 9 | 34.82 MHz | 33.76 MHz | 33.76 MHz | met |
+| ss_low_hot | 6 | 34.59 MHz | 33.84 MHz | 33.84 MHz | met |
+| ff_high_cold | 9 | 46.83 MHz | 44.00 MHz | 46.83 MHz | met |
+
+At ff the held word now spans 33.76 to 46.83 MHz, a ratio of 1.39 in place of 1.50. The
+fast, hot, low-supply case is kept as the row bandwidth_hot_low_supply of the element's
+configuration (fast_hot's process, temperature, resistors and capacitors at 1.62 V), which
+every sign-off run holds on the extracted array. The other benches were not run again at
+the crossings after the change.
+
 ## The trim word at a crossing with res and cap high
 
 The row asks for the trim word chosen at 27 C and 1.8 V for the corner's process, then held.
@@ -173,4 +196,5 @@ place of the 43.0 and 34.4 MHz of the sign-off run of 72c80bf.
 
 Only the five shortest benches ran at the crossings. The law, sixteen, noise and iip3 benches
 did not, S11 ran at 1.5 GHz only, no mismatch sample was drawn, and nothing ran on an extracted
-layout.
+layout. After the change of commit 240b27d only the bandwidth bench was run again, at three
+crossings.
