@@ -72,9 +72,11 @@ table and the simulation budget note name.
      - About 384 MOSFETs with 40 ps LO edges force picosecond steps, so the transient budget
        fits 200 CPU-minutes only at 35 CPU-seconds per 100 ns or less.
      - Threatens CI time
-     - S11 tone 25 MHz below the LO (40 ns windows), start-up at most 400 ns, and the rate
-       measured and recorded. It is 68 CPU-seconds per 100 ns on the schematic, about twice
-       the plan's, and the whole run takes 29 minutes on 8 cores. No window was cut yet.
+     - S11 tone 25 MHz below the LO, start-up at most 400 ns, and the rate measured and
+       recorded. The first run measured 68 CPU-seconds per 100 ns on the schematic, about
+       twice the plan's. The windows were then cut to a measured step response: the tone
+       figures fit DC and +-10 MHz by least squares over 50 ns after 25 ns of settling, S11
+       fits 20 ns after 15 ns, and start-up runs 100 ns, which halved the simulated time.
      - doc/simulation_budget.md: the measured rate, the step count and the CI wall time.
    * - R8
      - The LO power counted only the mixer gates and 60 fF of wire, and the real load is 0.6 to
