@@ -22,57 +22,71 @@ through XSPICE d_cosim on Icarus, so the code steps during a transient as the ch
 it. The baseband capacitor trim is a Tcl procedure, `tcl/temra_trim.tcl`, and the figures are
 taken from the ngspice waveforms by `tcl/temra_measure.tcl`.
 
-## Results at typical
+## Results
 
-Every figure below is from the sign-off run (`make test`) of commit 72c80bf on a clean clone,
-simulated on the schematic (no block is drawn yet), with the kit's corner models. The run ended
-in SIGNOFF OPEN with every built row met; what is not built yet is listed in `signoff/pending`.
-The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors low)
-and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors high).
+Every figure below is from the sign-off run (`make test`, which runs signoff/temra.toml and
+signoff/temra_array.toml) of commit e589eaa on a clean clone. In every bench temra_array is
+the netlist extracted from its layout (capacitance only), while the LO driver, the baseband
+load and the wiring between the three blocks are schematic. signoff's own table labels such
+rows "met on the schematic", because two of the three blocks are not drawn. The corners are
+tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and fast_hot
+(ff, 1.98 V, 125 C, resistors and capacitors high). The run ended in SIGNOFF OPEN for the
+element, with every built row met and the parts not built yet listed in `signoff/pending`, and
+in SIGNOFF PASS for the drawn array.
 
 | Figure | Limit | tt | Worst over the corners | Netlist |
 |---|---|---|---|---|
-| Conversion gain, code 0, 1.2 GHz LO | at least 8 dB | 12.81 dB | 9.30 dB (slow_cold) | schematic |
-| Gain law deviation p-p, codes 0 to 3 | at most 1.0 dB | 0.48 dB | 0.48 dB (tt) | schematic |
-| Gain law deviation p-p, all 16 codes | at most 1.0 dB | 0.49 dB | tt only | schematic |
-| RMS phase error, codes 0 to 3 | at most 4 deg | 1.43 deg | 1.43 deg (tt) | schematic |
-| Codes in step, codes 0 to 3 | 4 of 4 | 4 | 4 (every corner) | schematic |
-| Codes in step, all 16 codes | 16 of 16 | 16 | tt only | schematic |
-| Gain law p-p under mismatch, 10 samples | at most 1.0 dB | 0.48 to 0.49 dB | 0.49 dB (sample 9) | schematic |
-| RMS phase error under mismatch, 10 samples | at most 4 deg | 1.41 to 1.44 deg | 1.44 deg (sample 10) | schematic |
-| S11, worst of 16 codes, 1.0 / 1.25 / 1.5 GHz | at most -7 dB | -12.3 / -12.2 / -12.0 dB | -8.86 dB (fast_hot, 1.5 GHz) | schematic |
-| Baseband bandwidth, trim chosen at 27 C | 32 to 48 MHz | 40.4 MHz (word 7) | 34.4 MHz (fast_hot, word 5) | schematic |
-| Total power, LO drivers included | at most 30 mW | 21.2 mW | tt only | schematic |
-| Phase margin of the Rf loop, worst LO state | at least 45 deg | 107.5 deg | 101.4 deg (slow_cold) | schematic |
-| Start-up settling, LO running | at most 1000 ns | 18.7 ns | 24.4 ns (fast_hot) | schematic |
-| Noise figure, estimate from .noise (stretch) | at most 8 dB | 3.85 dB | 5.21 dB (slow_cold) | schematic |
-| Out-of-band IIP3 (stretch) | at least -3 dBm | +1.90 dBm | tt only | schematic |
+| Conversion gain, code 0, 1.2 GHz LO | at least 8 dB | 12.74 dB | 9.43 dB (slow_cold) | array extracted |
+| Gain law deviation p-p, codes 0 to 3 | at most 1.0 dB | 0.378 dB | 0.378 dB (tt) | array extracted |
+| Gain law deviation p-p, all 16 codes | at most 1.0 dB | 0.381 dB | tt only | array extracted |
+| RMS phase error, codes 0 to 3 | at most 4 deg | 1.45 deg | 1.46 deg (slow_cold) | array extracted |
+| Codes in step, codes 0 to 3 | 4 of 4 | 4 | 4 (every corner) | array extracted |
+| Codes in step, all 16 codes | 16 of 16 | 16 | tt only | array extracted |
+| Gain law p-p under mismatch, 10 samples | at most 1.0 dB | 0.344 to 0.401 dB | 0.401 dB (sample 8) | array extracted |
+| RMS phase error under mismatch, 10 samples | at most 4 deg | 1.38 to 1.53 deg | 1.53 deg (sample 8) | array extracted |
+| S11, worst of 16 codes, 1.0 / 1.25 / 1.5 GHz | at most -7 dB | -12.0 / -11.8 / -11.5 dB | -8.42 dB (fast_hot, 1.5 GHz) | array extracted |
+| Baseband bandwidth, trim chosen at 27 C, codes 0 and 2 | 32 to 48 MHz | 38.6 MHz (word 8) | 37.1 MHz (fast_hot, word 4) | array extracted |
+| The same at fast_hot's process and temperature on 1.62 V | 32 to 48 MHz | | 34.2 MHz (word 4) | array extracted |
+| Total power, LO drivers included | at most 30 mW | 21.7 mW | tt only | array extracted |
+| Phase margin of the Rf loop, worst LO state | at least 45 deg | 106.1 deg | 98.5 deg (slow_cold) | array extracted |
+| Start-up settling, LO running | at most 1000 ns | 18.2 ns | 23.4 ns (fast_hot) | array extracted |
+| Noise figure, estimate from .noise, baseband part included (stretch) | at most 8 dB | 5.13 dB | 6.94 dB (slow_cold) | array extracted |
+| Out-of-band IIP3 (stretch) | at least -3 dBm | +6.40 dBm | tt only | array extracted |
+| Conversion gain, the drawn array's own row | at least 8 dB | 12.74 dB | 9.43 dB (slow_cold) | array extracted |
 | Model agreement, decoder bench and reset, decoder flow | see signoff/pending | not built yet |  |  |
 
-At slow_cold the trim search picks word 12 and gives 43.0 MHz. The trim word of every other
-bench is fixed at 7, the middle of the bank.
+The bandwidth row takes whichever of codes 0 and 2 lies farther from 40 MHz. At slow_cold the
+trim search picks word 12 and gives 39.9 MHz. The trim word of every other bench is fixed at
+7, the middle of the bank. The drawn array passes DRC (KLayout's deck and Magic's full rules)
+and LVS, and covers 61 683 um^2.
 
 ## Running it
 
 Two commands, from the repository's root:
 
 ```
-make            # the element at tt: every bench at typical, then its table
+make            # the element at tt: draws the array, runs every bench at typical, then its table
 make test       # unit tests, then the whole sign-off run, then the list of open items
 ```
+
+`make` prints each bench's figures as it finishes, and its table last. On a clean clone of
+commit e589eaa it took 40 minutes of wall time and 140 CPU-minutes on 8 cores, most of it the
+sixteen-code bench (1.2 us of transient), which finishes last.
 
 `make crossings` runs each block's shortest bench at six crossed corners, outside CI, and
 prints their table. Its first run took 313 CPU-minutes and 110 minutes of wall time on three
 cores. The results are kept in the document Crossed corners.
 
-`.ci/run` installs what is missing and calls `make test`. A whole run took 29 minutes on 8 cores,
-most of it ngspice (doc/simulation_budget.md).
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit e589eaa
+it passed in 70 minutes of wall time and 451 CPU-minutes on 8 cores (Intel Xeon Processor at
+2.00 GHz), against an aim of 30 minutes that is missed (doc/simulation_budget.md).
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, tclsh 8.6 with tcltest, GNU make
 and patch, and the sky130A PDK under `$PDK_ROOT`. The sign-off is `signoff run
-signoff/temra.toml`, and its last line is the verdict. Only SIGNOFF PASS is signed off. The
-run ends in SIGNOFF OPEN today: every item that is not met or not built yet stands in
+signoff/temra.toml` for the element and `signoff run signoff/temra_array.toml` for the drawn
+array, and each one's last line is its verdict. Only SIGNOFF PASS is signed off. The element
+ends in SIGNOFF OPEN today: every item that is not met or not built yet stands in
 `signoff/pending` with its reason.
 
 ## Core ports

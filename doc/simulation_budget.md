@@ -8,24 +8,29 @@ co-simulated in Icarus. The LO edges set the step, so the cost grows with simula
 
 ## Transient of the sign-off run
 
-The benches of signoff/temra.toml simulate 11.98 us of transient over their rows' corners and
+The benches of signoff/temra.toml simulate 12.30 us of transient over their rows' corners and
 samples, against 21.8 us in the first sign-off run (commit 72c80bf). The totals below are
-computed from the decks.
+computed from the decks. The cut windows gave 11.98 us. The row bandwidth_hot_low_supply,
+which the crossed corners added afterwards, runs the bandwidth bench once more (320 ns), and
+that takes the run 0.30 us past the 12 us aimed at. No further window was cut for it, because
+the tone windows already sit at the floor of the step response below, and the iip3 window
+would need every blocker product in its fit.
 
 | bench | runs | transient each | total | before |
 |---|---|---|---|---|
 | s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 5 040 ns | 10 080 ns |
 | law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 3 900 ns | 6 760 ns |
 | sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 1 200 ns | 2 080 ns |
-| bandwidth | 3 corners, three ngspice runs each | 80 + 80 + 160 ns | 960 ns | 1 170 ns |
+| bandwidth | 3 corners and fast_hot at 1.62 V, three ngspice runs each | 80 + 80 + 160 ns | 1 280 ns | 1 170 ns |
 | startup | 3 | 100 ns | 300 ns | 1 200 ns |
 | conv | 3 | 75 ns | 225 ns | 390 ns |
 | noise | 3 | 75 ns (new baseband part) | 225 ns | none |
 | iip3 | 1 | 130 ns | 130 ns | 130 ns |
-| all | | | 11 980 ns | 21 810 ns |
+| all | | | 12 300 ns | 21 810 ns |
 
-The planted fault reruns conv at the three corners (225 ns), and signoff/temra_array.toml adds
-conv at the three corners (225 ns) once the array is drawn.
+The planted circuit fault reruns conv at the three corners (225 ns), and
+signoff/temra_array.toml adds conv at the three corners (225 ns). Its layout fault needs LVS
+only.
 
 ## What was cut, and why
 
@@ -133,7 +138,9 @@ cores), where the same work takes about 2.5 times the CPU time:
 Minutes are twice the measured wall time, rounded up, for a machine twice as slow. The S11
 runs at tt were the slowest of the long runs (1.18 times fast_hot), so S11 gets 45 minutes.
 The first sign-off run (commit 72c80bf) took 29.0 minutes of wall time on 8 cores for 21.8 us
-in 218 CPU-minutes. The whole sign-off run has not been repeated with the short decks.
+in 218 CPU-minutes. The minutes set today are those of the configuration, raised once the array
+was simulated extracted (sixteen 90, s11 60, law and bandwidth 30, iip3 15, conv, startup and
+noise 10, stability 5).
 
 Things tried on the conv bench, each against the defaults (14 259 time points, 11.469 dB, an
 earlier sizing of the element):
@@ -149,3 +156,47 @@ earlier sizing of the element):
 
 XSPICE would otherwise cut trtol to 1 for the whole circuit and double the steps, so the
 configuration sets xtrtol=7.
+
+## Rate on the extracted array
+
+Once LVS passed, the conv bench at tt was run alone on an idle machine (`signoff sim
+signoff/temra.toml conv --corner tt --samples 0 -j 1`, commit e589eaa, Intel Xeon Processor at
+2.00 GHz, 8 cores): 75 ns took 160.2 CPU-seconds of ngspice in 7 559 time points, 214
+CPU-seconds per 100 ns and 21.2 ms a point. The schematic rate of the first run was 68
+CPU-seconds per 100 ns. The rise is in the cost of a time point, 21.2 ms against 5.9 ms in
+that first run (352.8 CPU-seconds for 60 321 points), while the points a nanosecond fell from
+116 to 101. doc/layout.md measured 12.4 ms a point on the extracted array against 9.2 ms on
+the schematic of the same design, two runs at a time on a shared machine, so the extraction
+accounts for a factor of about 1.35. The rest was not separated, because the present design's
+wider switches and series resistor were not timed on the schematic alone on an idle machine.
+Under the full load of the sign-off run the same run took 201.4 CPU-seconds (268 a 100 ns).
+
+## Sign-off run on the extracted array
+
+`.ci/run` on a clean clone of commit e589eaa, with an empty HOME, on an Intel Xeon Processor at
+2.00 GHz with 8 cores and nothing else running, passed in 70.4 minutes of wall time and 26 963
+CPU-seconds of user time plus 128 of system time (451 CPU-minutes, 641% of one core). The
+element's configuration ended in SIGNOFF OPEN with only the parts not built yet open (its spec
+check took 3 800 s, its planted fault 188 s), and the drawn array's in SIGNOFF PASS (DRC,
+LVS, extraction, its conv row in 181 s and its layout fault in 16 s). The ngspice analysis
+time of the element's spec check, from the runs' own logs:
+
+| bench | ngspice runs | time points | analysis CPU-seconds |
+|---|---|---|---|
+| s11 | 9 | 509 376 | 10 503 |
+| law | 13 | 391 548 | 8 637 |
+| sixteen | 1 | 120 167 | 2 590 |
+| bandwidth | 12 | 125 282 | 2 570 |
+| startup | 3 | 28 566 | 609 |
+| conv | 3 | 22 333 | 600 |
+| noise | 3 | 21 658 | 400 |
+| iip3 | 1 | 13 131 | 270 |
+| all | | 1 232 061 | 26 180 |
+
+CI aims at 30 minutes on 8 cores. This run took 70 minutes, so the aim is missed, and it
+stays. The simulated time was cut from 21.8 to 12.3 us, but every 100 ns of the extracted
+element costs about three times the first schematic's, so the CPU time rose from 218 to 451
+CPU-minutes. On a machine twice as slow with 2 cores the same run would need about 7.5 hours,
+far past CI's 120 minutes. The wall time also has a tail that the CPU total does not show: the
+bandwidth bench at fast_hot and 1.62 V runs its three ngspice runs one after another and
+started last, so the spec check ended with about ten minutes on one core.
