@@ -1,0 +1,143 @@
+#!/usr/bin/env tclsh
+# Decoder through the stock ORFS flow on sky130hd, then its slack and route figures
+
+proc read_report {path} {
+    if {![file isfile $path]} {
+        error "report $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Worst slack of each check at each corner, from the report that the timing session
+# writes: a corner line, then for each check its header and one slack for each path group.
+# Every non-blank line must be one of these.
+proc parse_timing {text} {
+    set slacks [dict create]
+    set corner ""
+    set check ""
+    set number {[-+]?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [regexp {^Group\s+Slack$} $line] || [regexp {^-+$} $line]} {
+            continue
+        }
+        if {[regexp {^corner (slow|fast) (setup|hold)$} $line -> corner check]} {
+            if {[dict exists $slacks "$check $corner"]} {
+                error "$check at $corner given twice"
+            }
+            dict set slacks "$check $corner" {}
+        } elseif {[regexp "^(\\S+)\\s+($number)\$" $line -> group value]} {
+            if {$corner eq ""} {
+                error "slack before any corner: $line"
+            }
+            dict lappend slacks "$check $corner" $value
+        } else {
+            error "unparsed timing line: $line"
+        }
+    }
+    foreach check {setup hold} {
+        foreach corner {slow fast} {
+            if {![dict exists $slacks "$check $corner"] || [dict get $slacks "$check $corner"] eq ""} {
+                error "no $check slack at $corner"
+            }
+        }
+    }
+    return $slacks
+}
+
+proc worst_slack {slacks check} {
+    return [tcl::mathfunc::min {*}[concat {*}[dict values [dict filter $slacks key "$check *"]]]]
+}
+
+# Detailed-route violations are the router's last count. Antenna violations are the
+# nets of the check_antennas run that follows detailed routing.
+proc parse_route {text} {
+    set routed [regexp -all -inline {\[INFO DRT-0199\]\s+Number of violations = ([0-9]+)\.} $text]
+    if {[llength $routed] == 0} {
+        error "no detailed-route violation count"
+    }
+    set after [string last {[INFO DRT-0199]} $text]
+    set antenna [regexp -all -inline {\[INFO ANT-0002\] Found ([0-9]+) net violations\.} \
+        [string range $text $after end]]
+    if {[llength $antenna] == 0} {
+        error "no antenna check after detailed routing"
+    }
+    return [dict create route [lindex $routed end] antenna [lindex $antenna end]]
+}
+
+# Timing session on the routed design, because the flow's own reports give only the
+# worst of the two corners
+set timing_session {
+define_corners slow fast
+read_liberty -corner slow @SLOW@
+read_liberty -corner fast @FAST@
+read_db @RESULTS@/6_final.odb
+read_spef @RESULTS@/6_final.spef
+read_sdc @RESULTS@/6_final.sdc
+set report [open @REPORT@ w]
+close $report
+foreach corner {slow fast} {
+    foreach {check delay} {setup max hold min} {
+        set report [open @REPORT@ a]
+        puts $report "corner $corner $check"
+        close $report
+        report_checks -path_delay $delay -scenes $corner -format slack_only -digits 3 >> @REPORT@
+    }
+}
+}
+
+proc main {} {
+    foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set flow_dir [file dirname [file normalize [info script]]]
+    set work [file join [file normalize $::env(SIGNOFF_DIR)] orfs]
+    file delete -force $work
+    file mkdir $work
+    set log [file join $work flow.log]
+
+    # stock flow, one core
+    if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $flow_dir config.mk] \
+            WORK_HOME=$work NUM_CORES=1 >& $log}]} {
+        error "ORFS failed, see $log"
+    }
+
+    set results [file join $work results sky130hd temra_decoder base]
+    set logs [file join $work logs sky130hd temra_decoder base]
+    foreach name {6_final.odb 6_final.spef 6_final.sdc} {
+        if {![file isfile [file join $results $name]]} {
+            error "flow wrote no $name"
+        }
+    }
+
+    # worst slack at each corner on the routed design
+    set timing [file join $work timing.rpt]
+    set library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+    set session [file join $work timing.tcl]
+    set channel [open $session w]
+    puts $channel [string map [list @SLOW@ $library/sky130_fd_sc_hd__ss_100C_1v60.lib \
+        @FAST@ $library/sky130_fd_sc_hd__ff_n40C_1v95.lib @RESULTS@ $results @REPORT@ $timing] \
+        $::timing_session]
+    close $channel
+    if {[catch {exec openroad -exit -no_init -threads 1 $session >& [file join $work timing.log]}]} {
+        error "timing session failed, see [file join $work timing.log]"
+    }
+    set slacks [parse_timing [read_report $timing]]
+    set route [parse_route [read_report [file join $logs 5_2_route.log]]]
+
+    puts "setup_slack_ns = [worst_slack $slacks setup]"
+    puts "hold_slack_ns = [worst_slack $slacks hold]"
+    puts "route_violations = [expr {[dict get $route route] + [dict get $route antenna]}]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "flow: $message"
+        exit 1
+    }
+}
