@@ -64,6 +64,7 @@ unit:
 	tclsh tests/trim.test
 	tclsh tests/measure.test
 	tclsh tests/crossings.test
+	tclsh tests/model.test
 
 # Each block's shortest bench at the crossed corners, one ngspice run a core on three cores,
 # then the table. Kept out of test, so out of CI.
