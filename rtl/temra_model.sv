@@ -1,14 +1,13 @@
 `timescale 1ns / 1ps
 
 // Timed real-number model of one Temra element at baseband. The array is a Norton current
-// I_y(m) with its own admittance Y_A(m) on the wanted mode of the four baseband nodes, and the
-// trimmed load Y_L(k, f) is a resistor and a capacitor, so y = bb_i + j bb_q sees one pole. At
-// every fixed step we count the slices at each rotation from the rot lines to form z = a + jb,
-// and advance y by the exact solution of C dy/dt + G y = (I_y(m) / v_inc) u for an input u that
-// is linear over the step. The parameters are read at time 0 from the file named by
-// +temra_params=PATH.
+// I_y(m) with its own admittance Y_A(m) on the wanted mode of the four baseband nodes, and with
+// the trimmed load Y_L(k, f) they make one pole on y = bb_i + j bb_q. At every fixed step we
+// count the slices at each rotation from the rot lines to form z = a + jb, and advance y by the
+// exact solution of C dy/dt + G y = (I_y(m) / v_inc) u for an input u that is linear over the
+// step. The parameters are read at time 0 from the file named by +temra_params=PATH.
 module temra_model #(
-    parameter real TIME_STEP = 100e-12
+    parameter real TIME_STEP = 100e-12  // seconds
 ) (
     input  real         rf_re,
     input  real         rf_im,
@@ -180,7 +179,7 @@ module temra_model #(
     if (!(f_lo > 0))
       $fatal(1, "temra_model: %s: f_lo must be above 0, not %g", where("f_lo"), f_lo);
 
-    // Y_A is linear in |z|^2, so the node's G and C are checked at |z| = 0 and 16 only.
+    // Y_A is linear in |z|^2, and the node's G and C are checked at its ends (|z| = 0 and 16).
     for (int full = 0; full <= 1; full++) begin
       if (!(ys_re + full * yc_re + 1.0 / r_bb > 0))
         $fatal(1, "temra_model: %s: Re(Y_A) + 1/r_bb is not above 0 at |z| = %0d",
@@ -258,7 +257,7 @@ module temra_model #(
     u_im = rf_im;
     last_time = $realtime;
 
-    // Counting is slow in Icarus, so it is redone only when a line has moved.
+    // Counting is slow in Icarus and is redone only when a line has moved.
     if (!started || rot !== last_rot || trim !== last_trim)
       load_coefficients();
     started = 1;

@@ -50,8 +50,9 @@ proc temra::model::compile {folder} {
     return $compiled
 }
 
-# One run at one tone. Returns the +tone terms of u and y as {{u_re u_im} {y_re y_im}}.
-proc temra::model::tone_run {compiled params code trim tone folder} {
+# One run at one tone, with any further plusargs for the harness. Returns the +tone terms of
+# u and y as {{u_re u_im} {y_re y_im}}.
+proc temra::model::tone_run {compiled params code trim tone folder args} {
     variable settling
     variable window
     variable settled
@@ -59,7 +60,7 @@ proc temra::model::tone_run {compiled params code trim tone folder} {
     file delete $samples
     set status [catch {
         exec vvp -n $compiled +temra_params=$params +code=$code +trim=$trim +tone=$tone \
-            +settling=$settling +window=[expr {2 * $window}] +samples=$samples 2>@1
+            +settling=$settling +window=[expr {2 * $window}] +samples=$samples {*}$args 2>@1
     } output]
     set problems [regexp -all -inline -line {^.*(?:FATAL|ERROR|Error|error).*$} $output]
     set where "code $code, trim word $trim, [format %.6g $tone] Hz"

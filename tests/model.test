@@ -205,6 +205,38 @@ test loading-3 {the pole at code 2 moves with Y_A(2)} -body {
     within [figure typical.params 2 7 bw_mhz] $expected [expr {0.01 * $expected}]
 } -result ok
 
+# broken rotation lines
+
+# Gain and phase at 10 MHz, code 0, with the given decoder lines inverted on their way to the model
+proc flipped {name mask} {
+    set folder [file join [temporaryDirectory] runs]
+    set compiled [temra::model::compile $folder]
+    lassign [temra::model::tone_run $compiled [file join $::cases $name] 0 7 10e6 $folder +flip=$mask] u y
+    return [list [expr {20 * log10([temra::measure::magnitude $y] / [temra::measure::magnitude $u])}] \
+        [temra::measure::angle_deg $y]]
+}
+
+# Slice 3 sits at rotation 0 on rot[12]. With rot[13] also high, or with rot[12] low, the slice
+# adds nothing and z = 15.
+test lines-1 {a slice with two lines high adds nothing} -body {
+    lassign [flipped no_loading.params 2000] gain phase
+    list [within [expr {$gain - [figure no_loading.params 0 7 gain_db]}] [expr {20 * log10(15 / 16.0)}] 0.01] \
+        [within [expr {$phase - [figure no_loading.params 0 7 phase_deg]}] 0.0 0.1]
+} -result {ok ok}
+
+test lines-2 {a slice with no line high adds nothing} -body {
+    lassign [flipped no_loading.params 1000] gain phase
+    list [within [expr {$gain - [figure no_loading.params 0 7 gain_db]}] [expr {20 * log10(15 / 16.0)}] 0.01] \
+        [within [expr {$phase - [figure no_loading.params 0 7 phase_deg]}] 0.0 0.1]
+} -result {ok ok}
+
+# Moved to rot[13] alone, slice 3 is at rotation 1 and z = 15 + j.
+test lines-3 {one slice moved to rotation 1} -body {
+    lassign [flipped no_loading.params 3000] gain phase
+    list [within [expr {$gain - [figure no_loading.params 0 7 gain_db]}] [expr {20 * log10(hypot(15, 1) / 16.0)}] 0.01] \
+        [within [expr {$phase - [figure no_loading.params 0 7 phase_deg]}] [expr {atan2(1, 15) * 180 / $pi}] 0.1]
+} -result {ok ok}
+
 # command line
 
 test command-1 {one line of figures} -body {

@@ -11,6 +11,7 @@ module temra_model_tb;
   logic [3:0]  code;
   logic [3:0]  trim;
   logic [63:0] rot;
+  logic [63:0] flip = '0;
   real         rf_re = 0.0;
   real         rf_im = 0.0;
   real         bb_i, bb_q;
@@ -19,7 +20,7 @@ module temra_model_tb;
   temra_decoder decoder (.clk(clk), .rst_n(rst_n), .code(code), .rot(rot));
 
   temra_model #(.TIME_STEP(TIME_STEP)) model (
-      .rf_re(rf_re), .rf_im(rf_im), .rot(rot), .trim(trim), .bb_i(bb_i), .bb_q(bb_q)
+      .rf_re(rf_re), .rf_im(rf_im), .rot(rot ^ flip), .trim(trim), .bb_i(bb_i), .bb_q(bb_q)
   );
 
   always #5 clk = !clk;
@@ -42,6 +43,10 @@ module temra_model_tb;
       $fatal(1, "temra_model_tb: +window=SECONDS is missing or not above 0");
     if (!$value$plusargs("samples=%s", samples))
       $fatal(1, "temra_model_tb: +samples=PATH is missing");
+
+    // decoder lines that reach the model inverted, for the tests of broken lines
+    if ($value$plusargs("flip=%h", flip) && $isunknown(flip))
+      $fatal(1, "temra_model_tb: +flip=HEX is garbled");
 
     code = code_value[3:0];
     trim = trim_value[3:0];
