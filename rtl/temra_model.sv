@@ -28,7 +28,8 @@ module temra_model #(
   real v_inc, iy_re, iy_im, ys_re, ys_im, yc_re, yc_im;
   real f_probe, r_bb, c_0, c_u, c_x, f_lo;
 
-  // held over the next step
+  // held over the next step, with z = a + jb
+  int a, b;
   real g_re, g_im, conductance, capacitance;
 
   logic [63:0] last_rot;
@@ -110,6 +111,8 @@ module temra_model #(
     foreach (lines[index])
       lines[index] = 0;
 
+    if (TIME_STEP < 1e-12)
+      $fatal(1, "temra_model: TIME_STEP of %g s is below the 1 ps resolution", TIME_STEP);
     if (!$value$plusargs("temra_params=%s", file))
       $fatal(1, "temra_model: no parameter file, +temra_params=PATH is not given");
     channel = $fopen(file, "r");
@@ -193,7 +196,7 @@ module temra_model #(
   // Slice counts, I_y(m), Y_A(m) and Y_L(k) as the node's G, C and drive g
   task automatic load_coefficients();
     int counts [4];
-    int a, b, k;
+    int k;
     real i_y_re, i_y_im, y_a_re, y_a_im, load, c_l;
 
     // slices at each rotation

@@ -50,6 +50,15 @@ proc temra::model::compile {folder} {
     return $compiled
 }
 
+# The +tone term of re + j im over count samples from first
+proc temra::model::term {wave tone first count re im} {
+    set last [expr {$first + $count - 1}]
+    set terms [temra::measure::least_squares $wave [list $tone] $first \
+        [lrange [temra::measure::column $wave $re] $first $last] \
+        [lrange [temra::measure::column $wave $im] $first $last]]
+    return [lindex $terms 0]
+}
+
 # One run at one tone, with any further plusargs for the harness. Returns the +tone terms of
 # u and y as {{u_re u_im} {y_re y_im}}.
 proc temra::model::tone_run {compiled params code trim tone folder args} {
@@ -78,25 +87,15 @@ proc temra::model::tone_run {compiled params code trim tone folder args} {
     if {$half < 100} {
         fail "$samples: $count samples, too few for two windows"
     }
-    set terms {}
-    foreach first [list 0 $half] {
-        set last [expr {$first + $half - 1}]
-        set y [temra::measure::least_squares $wave [list $tone] $first \
-            [lrange [temra::measure::column $wave bb_i] $first $last] \
-            [lrange [temra::measure::column $wave bb_q] $first $last]]
-        lappend terms [lindex $y 0]
-    }
-    lassign $terms early late
+    lassign [lmap first [list 0 $half] {term $wave $tone $first $half bb_i bb_q}] early late
     set change [expr {hypot([lindex $late 0] - [lindex $early 0], [lindex $late 1] - [lindex $early 1])}]
     set size [temra::measure::magnitude $late]
     if {!($size > 0) || $change > $settled * $size} {
         fail "model run at $where has not settled after [format %.0f [expr {$settling * 1e9}]] ns\
             (the two windows differ by [format %.3g [expr {$size > 0 ? $change / $size : 1}]] of the term)"
     }
-    set u [temra::measure::least_squares $wave [list $tone] $half \
-        [lrange [temra::measure::column $wave u_re] $half end] \
-        [lrange [temra::measure::column $wave u_im] $half end]]
-    return [list [lindex $u 0] $late]
+    set u [term $wave $tone $half $half u_re u_im]
+    return [list $u $late]
 }
 
 # The -3 dB frequency of one pole from its magnitude at two frequencies, in MHz:

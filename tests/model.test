@@ -322,6 +322,13 @@ test params-9 {Icarus exits non-zero on a bad file} -body {
     list [lindex $::errorCode 0] [regexp {unknown name r_load} $output]
 } -result {CHILDSTATUS 1}
 
+test params-10 {no parameter file named} -body {
+    set compiled [temra::model::compile [file join [temporaryDirectory] runs]]
+    catch {exec vvp -n $compiled +code=0 +trim=7 +tone=10e6 +settling=400e-9 +window=200e-9 \
+        +samples=[file join [temporaryDirectory] bad.txt] 2>@1} output
+    list [lindex $::errorCode 0] [regexp {temra_model: no parameter file, \+temra_params=PATH is not given} $output]
+} -result {CHILDSTATUS 1}
+
 # one-pole relation
 
 proc one_pole {frequency pole} {
