@@ -1,0 +1,265 @@
+`timescale 1ns / 1ps
+
+// Self-checking decoder bench, with the decoder driving the real-number model
+module temra_decoder_tb;
+
+  localparam real TIME_STEP = 100e-12;
+  localparam real STEP_NS = TIME_STEP * 1e9;
+  localparam real PI = 3.14159265358979323846;
+  localparam real TONE = 10e6;
+  localparam int TRIM = 7;
+
+  // A code's lines are taken 8 ns after the code moves, and the output is read over one
+  // tone period once the pole (about 4 ns) has settled for 60 ns.
+  localparam real SETTLING_NS = 60.0;
+  localparam int WINDOW_STEPS = 1000;
+
+  // A slice counted at the wrong rotation moves |z| by 0.78% at the least, at the 45 degree
+  // step where (8, 8) becomes (9, 7) or (7, 9), and a slice whose lines are not one-hot moves
+  // it by 6%. The model is exact arithmetic, so the measured ratio to code 0 must match the
+  // law with the model's own loading to 0.2% and 0.5 degree, which every such slip breaks.
+  localparam real MAGNITUDE_TOLERANCE = 0.002;
+  localparam real PHASE_TOLERANCE = 0.5;
+  localparam real HALF_STEP = 11.25;
+
+  // slices advanced by steps 0 to 3
+  function automatic int advance(input int value);
+    case (value % 4)
+      0: return 0;
+      1: return 5;
+      2: return 8;
+      default: return 11;
+    endcase
+  endfunction
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [3:0]  code = 4'd0;
+  logic [3:0]  trim = TRIM;
+  logic [63:0] rot;
+  real         rf_re = 0.0;
+  real         rf_im = 0.0;
+  real         bb_i, bb_q;
+
+  int          failures = 0;
+  int          changes = 0;
+  realtime     change_time;
+
+  temra_decoder decoder (.clk(clk), .rst_n(rst_n), .code(code), .rot(rot));
+
+  temra_model #(.TIME_STEP(TIME_STEP)) model (
+      .rf_re(rf_re), .rf_im(rf_im), .rot(rot), .trim(trim), .bb_i(bb_i), .bb_q(bb_q)
+  );
+
+  always #5 clk = !clk;
+
+  always @(rot) begin
+    changes++;
+    change_time = $realtime;
+  end
+
+  // tone u = v_inc exp(j 2 pi f t), from the model's first step after time 0
+  initial begin
+    int step;
+    real phase;
+
+    step = 0;
+    forever begin
+      #(STEP_NS);
+      step++;
+      phase = 2.0 * PI * TONE * step * TIME_STEP;
+      rf_re = model.v_inc * $cos(phase);
+      rf_im = model.v_inc * $sin(phase);
+    end
+  end
+
+  task automatic fail(input string text);
+    failures++;
+    $display("FAIL %s", text);
+  endtask
+
+  function automatic real wrap(input real degrees);
+    real value = degrees;
+    while (value > 180.0)
+      value -= 360.0;
+    while (value <= -180.0)
+      value += 360.0;
+    return value;
+  endfunction
+
+  function automatic real degrees_of(input real re, input real im);
+    return $atan2(im, re) * 180.0 / PI;
+  endfunction
+
+  // Slices at each rotation, and one-hot lines for every slice
+  task automatic check_lines(input int value, input string label);
+    int counts [4];
+    int wanted [4];
+    int quadrant = value / 4;
+    int advanced = advance(value);
+    logic [3:0] lines;
+
+    counts = '{0, 0, 0, 0};
+    for (int slice = 0; slice < 16; slice++) begin
+      lines = rot[4*slice +: 4];
+      if ($isunknown(lines) || $countones(lines) != 1)
+        fail($sformatf("%s: slice %0d lines %b are not one-hot", label, slice, lines));
+      else
+        for (int r = 0; r < 4; r++)
+          if (lines[r])
+            counts[r]++;
+    end
+
+    wanted = '{0, 0, 0, 0};
+    wanted[quadrant] += 16 - advanced;
+    wanted[(quadrant + 1) % 4] += advanced;
+    for (int r = 0; r < 4; r++)
+      if (counts[r] != wanted[r])
+        fail($sformatf("%s: %0d slices at rotation %0d, not %0d", label, counts[r], r, wanted[r]));
+  endtask
+
+  // +10 MHz term of y over one tone period, starting at a step instant. Each step's output is
+  // read halfway through the step, after the model has moved it.
+  task automatic measure(output real y_re, output real y_im);
+    int first = $rtoi($realtime / STEP_NS + 0.5);
+    real phase;
+
+    y_re = 0.0;
+    y_im = 0.0;
+    for (int step = 0; step < WINDOW_STEPS; step++) begin
+      #(STEP_NS / 2.0);
+      phase = 2.0 * PI * TONE * (first + step) * TIME_STEP;
+      y_re += bb_i * $cos(phase) + bb_q * $sin(phase);
+      y_im += bb_q * $cos(phase) - bb_i * $sin(phase);
+      #(STEP_NS / 2.0);
+    end
+    y_re /= WINDOW_STEPS;
+    y_im /= WINDOW_STEPS;
+  endtask
+
+  // Y_A(m, f) + Y_L(k, f) for code m, from the model's own parameters
+  task automatic node_admittance(input int value, output real re, output real im);
+    int advanced = advance(value);
+    real load = ((16 - advanced) ** 2 + advanced ** 2) / 256.0;
+
+    re = model.ys_re + model.yc_re * load + 1.0 / model.r_bb;
+    im = TONE / model.f_probe * (model.ys_im + model.yc_im * load)
+         + 2.0 * PI * TONE * (model.c_0 + TRIM * model.c_u + model.c_x);
+  endtask
+
+  // Y(m) / Y(0) against the law and against the law with the model's loading
+  task automatic check_output(input int value, input real y_re, input real y_im,
+                              input real zero_re, input real zero_im, input string label);
+    int quadrant = value / 4;
+    int advanced = advance(value);
+    real ratio_re, ratio_im, scale, law, phase;
+    real z_re, z_im, turned, node_re, node_im, zero_node_re, zero_node_im;
+    real load_re, load_im, want_re, want_im, magnitude_error, phase_error;
+
+    scale = zero_re ** 2 + zero_im ** 2;
+    ratio_re = (y_re * zero_re + y_im * zero_im) / scale;
+    ratio_im = (y_im * zero_re - y_re * zero_im) / scale;
+    phase = degrees_of(ratio_re, ratio_im);
+
+    if (!($abs(wrap(phase - 22.5 * value)) <= HALF_STEP))
+      fail($sformatf("%s: phase %.2f deg is not within %.2f deg of %.1f deg",
+                     label, phase, HALF_STEP, 22.5 * value));
+
+    // z / 16 turned by the quadrant, and D(0) / D(m)
+    z_re = (16 - advanced) / 16.0;
+    z_im = advanced / 16.0;
+    repeat (quadrant) begin
+      turned = z_re;
+      z_re = -z_im;
+      z_im = turned;
+    end
+    node_admittance(value, node_re, node_im);
+    node_admittance(0, zero_node_re, zero_node_im);
+    scale = node_re ** 2 + node_im ** 2;
+    load_re = (zero_node_re * node_re + zero_node_im * node_im) / scale;
+    load_im = (zero_node_im * node_re - zero_node_re * node_im) / scale;
+    want_re = z_re * load_re - z_im * load_im;
+    want_im = z_re * load_im + z_im * load_re;
+
+    law = $sqrt(z_re ** 2 + z_im ** 2);
+    magnitude_error = $sqrt((ratio_re ** 2 + ratio_im ** 2) / (want_re ** 2 + want_im ** 2)) - 1.0;
+    phase_error = wrap(phase - degrees_of(want_re, want_im));
+    if (!($abs(magnitude_error) <= MAGNITUDE_TOLERANCE))
+      fail($sformatf("%s: magnitude ratio %.5f, law %.5f with loading %.5f, off by %.3f%%",
+                     label, $sqrt(ratio_re ** 2 + ratio_im ** 2), law,
+                     $sqrt(want_re ** 2 + want_im ** 2), 100.0 * magnitude_error));
+    if (!($abs(phase_error) <= PHASE_TOLERANCE))
+      fail($sformatf("%s: phase %.3f deg, %.3f deg from the law with loading", label, phase,
+                     phase_error));
+
+    $display("%-12s phase %8.3f deg (law %7.2f)  ratio %.5f (law %.5f, with loading %.5f)",
+             label, phase, wrap(22.5 * value), $sqrt(ratio_re ** 2 + ratio_im ** 2), law,
+             $sqrt(want_re ** 2 + want_im ** 2));
+  endtask
+
+  initial begin
+    int codes [$];
+    int previous;
+    real zero_re, zero_im, y_re, y_im;
+    logic [63:0] held;
+    realtime edge_time;
+    string label;
+
+    // up through every code, both wrap-around steps, then down
+    for (int value = 1; value < 16; value++)
+      codes.push_back(value);
+    codes.push_back(0);
+    codes.push_back(15);
+    for (int value = 14; value >= 0; value--)
+      codes.push_back(value);
+
+    // code 0 out of reset is the reference
+    #12 rst_n = 1'b1;
+    @(posedge clk);
+    #0.1;
+    check_lines(0, "code 0 reset");
+    #(SETTLING_NS - 0.1);
+    measure(zero_re, zero_im);
+    if (!(zero_re ** 2 + zero_im ** 2 > 0.0))
+      fail("code 0 reset: no output");
+    else
+      check_output(0, zero_re, zero_im, zero_re, zero_im, "code 0 reset");
+
+    previous = 0;
+    foreach (codes[index]) begin
+      label = $sformatf("code %0d from %0d", codes[index], previous);
+
+      // code moves 2 ns after an edge
+      @(posedge clk);
+      #2;
+      held = rot;
+      code = codes[index];
+      changes = 0;
+
+      // nothing before the next edge, then one change exactly at it
+      #7.9;
+      if (changes != 0 || rot !== held)
+        fail($sformatf("%s: lines moved %0d times before the clock edge", label, changes));
+      @(posedge clk);
+      edge_time = $realtime;
+      #0.1;
+      if (changes != 1 || change_time != edge_time)
+        fail($sformatf("%s: lines moved %0d times, last at %.1f ns, not once at the edge at %.1f ns",
+                       label, changes, change_time, edge_time));
+      check_lines(codes[index], label);
+
+      #(SETTLING_NS - 0.1);
+      measure(y_re, y_im);
+      check_output(codes[index], y_re, y_im, zero_re, zero_im, label);
+
+      // the lines stay put while the code does
+      if (changes != 1)
+        fail($sformatf("%s: lines moved %0d times while the code was held", label, changes));
+      previous = codes[index];
+    end
+
+    $display("failures=%0d", failures);
+    $finish;
+  end
+
+endmodule
