@@ -89,6 +89,18 @@ foreach corner {slow fast} {
 }
 }
 
+# A variable as config.mk and the platform set it, so the timing session reads the
+# flow's own Liberty files
+proc flow_variable {make name} {
+    if {[catch {exec {*}$make -s print-$name 2>@1} output]} {
+        error "cannot read $name from the flow: $output"
+    }
+    if {![regexp "^$name: (\\S+)\$" [string trim $output] -> value] || ![file isfile $value]} {
+        error "$name is not one readable file: $output"
+    }
+    return $value
+}
+
 proc main {} {
     foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -102,8 +114,9 @@ proc main {} {
     set log [file join $work flow.log]
 
     # stock flow, one core
-    if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $flow_dir config.mk] \
-            WORK_HOME=$work NUM_CORES=1 >& $log}]} {
+    set make [list make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $flow_dir config.mk] \
+        WORK_HOME=$work NUM_CORES=1]
+    if {[catch {exec {*}$make >& $log}]} {
         error "ORFS failed, see $log"
     }
 
@@ -117,11 +130,10 @@ proc main {} {
 
     # worst slack at each corner on the routed design
     set timing [file join $work timing.rpt]
-    set library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
     set session [file join $work timing.tcl]
     set channel [open $session w]
-    puts $channel [string map [list @SLOW@ $library/sky130_fd_sc_hd__ss_100C_1v60.lib \
-        @FAST@ $library/sky130_fd_sc_hd__ff_n40C_1v95.lib @RESULTS@ $results @REPORT@ $timing] \
+    puts $channel [string map [list @SLOW@ [flow_variable $make SLOW_LIB_FILES] \
+        @FAST@ [flow_variable $make FAST_LIB_FILES] @RESULTS@ $results @REPORT@ $timing] \
         $::timing_session]
     close $channel
     if {[catch {exec openroad -exit -no_init -threads 1 $session >& [file join $work timing.log]}]} {

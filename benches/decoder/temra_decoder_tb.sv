@@ -9,8 +9,8 @@ module temra_decoder_tb;
   localparam real TONE = 10e6;
   localparam int TRIM = 7;
 
-  // A code's lines are taken 8 ns after the code moves, and the output is read over one
-  // tone period once the pole (about 4 ns) has settled for 60 ns.
+  // The code moves 2 ns after a clock edge, so its lines are due 8 ns later. The output is
+  // read over one tone period once the pole (about 4 ns) has settled for 60 ns.
   localparam real SETTLING_NS = 60.0;
   localparam int WINDOW_STEPS = 1000;
 
