@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # Decoder bench and reset test in Icarus
-#
-#   tclsh benches/decoder/run.tcl ?--params FILE? ?--decoder FILE?
 
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $bench_dir]]
