@@ -1,0 +1,302 @@
+# Known-answer tests of the model parameter extraction
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl temra_model_params.tcl]
+
+set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set scratch [file join $base temra_model_params_[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
+set pi [expr {acos(-1.0)}]
+set vdd 1.8
+set v_inc 0.01
+set f_lo 1.2e9
+set v_probe 4e-3
+
+# The circuit behind the synthetic files: a held current at +10 MHz, and an array that loads
+# the nodes with a conductance and a capacitance that fall at code 2, into R_BB || C.
+set iy0 {2.1e-4 -1.3e-4}
+set array {0 {2.7e-3 1.1e-12} 2 {2.45e-3 0.9e-12}}
+set r_bb 350.0
+set c_0 14.3e-12
+set c_u 0.766e-12
+set c_x 0.515e-12
+set word 7
+
+# The gain that the circuit above has at code 0 and word 7, 10 MHz.
+proc known_gain_db {} {
+    set w [expr {2 * $::pi * 10e6}]
+    lassign [dict get $::array 0] g c
+    set total_re [expr {$g + 1.0 / $::r_bb}]
+    set total_im [expr {$w * ($c + $::c_0 + $::word * $::c_u + $::c_x)}]
+    lassign $::iy0 re im
+    return [expr {20 * log10(hypot($re, $im) / hypot($total_re, $total_im) / $::v_inc)}]
+}
+
+proc multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+# Files as ngspice's wrdata writes them with wr_singlescale and wr_vecnames
+
+proc table_file {name names rows} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    set header [format " %-15s" [lindex $names 0]]
+    foreach column [lrange $names 1 end] {
+        append header [format " %-15s" $column]
+    }
+    puts $channel $header
+    foreach row $rows {
+        set line ""
+        foreach value $row {
+            append line [format "  %.10e" $value]
+        }
+        puts $channel $line
+    }
+    close $channel
+    return $path
+}
+
+# The held run: code 0 to 75 ns, code 2 after, 0.5 ns a sample. Options change the current
+# (current_scale), swap I and Q of the currents (swap), or turn the probe to -20 MHz (probe_sign).
+proc held_file {name args} {
+    set option [dict merge {current_scale 1.0 swap 0 probe_sign 1} $args]
+    set step 0.5e-9
+    set names {time i(vhold_ip) i(vhold_in) i(vhold_qp) i(vhold_qn)
+        v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(code_0) v(code_1) v(code_2) v(code_3) v(vdd)}
+    set rows {}
+    for {set n 0} {$n <= 302} {incr n} {
+        set t [expr {$n * $step}]
+        set code [expr {$t < 75e-9 ? 0 : 2}]
+        lassign [dict get $::array $code] g c
+
+        # wanted term, image, offset and probe response
+        set iy [expr {$code == 0 ? $::iy0 : [multiply $::iy0 {0.5 0.5}]}]
+        set tone [list [expr {cos(2 * $::pi * 10e6 * $t)}] [expr {sin(2 * $::pi * 10e6 * $t)}]]
+        set current [multiply $iy $tone]
+        set image [multiply {3e-5 1e-5} [list [expr {cos(2 * $::pi * 10e6 * $t)}] [expr {-sin(2 * $::pi * 10e6 * $t)}]]]
+        set angle [expr {[dict get $option probe_sign] * 2 * $::pi * 20e6 * $t}]
+        set probe [list [expr {$::v_probe * cos($angle)}] [expr {$::v_probe * sin($angle)}]]
+        set admittance [list $g [expr {2 * $::pi * 20e6 * $c}]]
+        set response [multiply $admittance $probe]
+        lassign $current re im
+        lassign $image image_re image_im
+        lassign $response response_re response_im
+        set re [expr {([dict get $option current_scale] * $re + $image_re - $response_re + 2e-5) }]
+        set im [expr {([dict get $option current_scale] * $im + $image_im - $response_im - 1e-5) }]
+        if {[dict get $option swap]} {
+            lassign [list $im $re] re im
+        }
+
+        # four nodes, with a common-mode current that the mode rejects
+        set common [expr {4e-5 + 1e-5 * sin(2 * $::pi * 30e6 * $t)}]
+        lassign $probe v_re v_im
+        set row [list $t [expr {$common + $re / 2}] [expr {$common - $re / 2}] \
+            [expr {$common + $im / 2}] [expr {$common - $im / 2}] \
+            [expr {$v_re / 2}] [expr {-$v_re / 2}] [expr {$v_im / 2}] [expr {-$v_im / 2}]]
+        lappend row 0.0 [expr {$code == 2 ? $::vdd : 0.0}] 0.0 0.0 $::vdd
+        lappend rows $row
+    }
+    return [table_file $name $names $rows]
+}
+
+# The load at every word, 10 MHz. A bump can be added to one word's capacitance.
+proc load_file {name {bump_word -1} {bump 0.0}} {
+    set names [list frequency]
+    set row [list 10e6]
+    for {set k 0} {$k < 16} {incr k} {
+        lappend names y_re_$k y_im_$k
+        set c [expr {$::c_0 + $k * $::c_u + ($k == $bump_word ? $bump : 0.0)}]
+        lappend row [expr {1.0 / $::r_bb}] [expr {2 * $::pi * 10e6 * $c}]
+    }
+    return [table_file $name $names [list $row]]
+}
+
+proc spice_file {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set core_text "cw_bb_ip bb_ip vss 15f\ncw_bb_qp bb_qp vss 15f\ncw_bb_in bb_in vss 15f\ncw_bb_qn bb_qn vss 15f\n"
+set element_text "cload_ip bb_ip 0 0.5p\ncload_qp bb_qp 0 0.5p\ncload_in bb_in 0 0.5p\ncload_qn bb_qn 0 0.5p\n"
+
+# The gain at code 0 and word 7 from a held file and a load file.
+proc extracted_gain_db {held_path load_path} {
+    set held [temra::model_params::held $held_path]
+    set load [temra::model_params::load $load_path]
+    set core [spice_file core.sp $::core_text]
+    set element [spice_file element.inc $::element_text]
+    set c_x [temra::model_params::fixed_capacitance $core $element]
+    set parameters [temra::model_params::parameters $held $load $c_x $::v_inc $::f_lo]
+    return [dict get [temra::model_params::response $parameters $::word 10e6] gain_db]
+}
+
+set held_good [held_file held_good.txt]
+set load_good [load_file load_good.txt]
+
+# Known answer
+
+test gain-known {the extracted gain is the circuit's within 0.01 dB} -body {
+    expr {abs([extracted_gain_db $held_good $load_good] - [known_gain_db]) < 0.01}
+} -result 1
+
+test gain-doubled {a doubled current reads 6.02 dB high, so the 0.01 dB check fails} -body {
+    set gain [extracted_gain_db [held_file held_double.txt current_scale 2.0] $load_good]
+    format %.2f [expr {$gain - [known_gain_db]}]
+} -result 6.02
+
+test gain-halved {a halved current reads 6.02 dB low} -body {
+    set gain [extracted_gain_db [held_file held_half.txt current_scale 0.5] $load_good]
+    format %.2f [expr {$gain - [known_gain_db]}]
+} -result -6.02
+
+test admittance-split {Y_s and Y_c from codes 0 and 2} -body {
+    set held [temra::model_params::held $held_good]
+    set load [temra::model_params::load $load_good]
+    set parameters [temra::model_params::parameters $held $load 0.0 $v_inc $f_lo]
+    set w [expr {2 * $pi * 20e6}]
+    list [format %.4f [expr {[dict get $parameters ys_re] * 1e3}]] \
+        [format %.4f [expr {[dict get $parameters yc_re] * 1e3}]] \
+        [format %.4f [expr {[dict get $parameters ys_im] / $w * 1e12}]] \
+        [format %.4f [expr {[dict get $parameters yc_im] / $w * 1e12}]]
+} -result {2.2000 0.5000 0.7000 0.4000}
+
+test probe-amplitude {the probe is read from the file} -body {
+    format %.6f [expr {[dict get [temra::model_params::held $held_good] v_probe] * 1e3}]
+} -result 4.000000
+
+# Wrong wiring
+
+test swapped-iq {I and Q of the currents swapped give a gain off by more than 1 dB} -body {
+    set gain [extracted_gain_db [held_file held_swapped.txt swap 1] $load_good]
+    expr {abs($gain - [known_gain_db]) > 1.0}
+} -result 1
+
+test probe-negative {a probe at -20 MHz is refused} -body {
+    temra::model_params::held [held_file held_negative.txt probe_sign -1]
+} -returnCodes error -match glob -result {*is not a +2e+07 Hz phasor in the wanted mode*}
+
+# Bad files
+
+test held-missing {a missing file fails} -body {
+    temra::model_params::held [file join [temporaryDirectory] nothing.txt]
+} -returnCodes error -match glob -result {*nothing.txt: no such file}
+
+test held-missing-column {a missing column fails} -body {
+    set channel [open $held_good r]
+    set text [read $channel]
+    close $channel
+    set path [spice_file held_column.txt [string map {i(vhold_qn) i(vhold_xx)} $text]]
+    temra::model_params::held $path
+} -returnCodes error -match glob -result {*missing column i(vhold_qn)}
+
+test held-garbled {a garbled number fails} -body {
+    set channel [open $held_good r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set row [lindex $lines 40]
+    lset lines 40 [regsub {\S+$} $row 1.8e+0x]
+    temra::model_params::held [spice_file held_garbled.txt [join $lines \n]]
+} -returnCodes error -match glob -result {*line 41: garbled number '1.8e+0x' in column v(vdd)}
+
+test load-missing {a missing load file fails} -body {
+    temra::model_params::load [file join [temporaryDirectory] nothing.txt]
+} -returnCodes error -match glob -result {*nothing.txt: no such file}
+
+test load-missing-column {a load file short of one word fails} -body {
+    set channel [open $load_good r]
+    set text [read $channel]
+    close $channel
+    temra::model_params::load [spice_file load_column.txt [string map {y_im_15 y_im_16} $text]]
+} -returnCodes error -match glob -result {*missing column y_im_15}
+
+test load-garbled {a garbled load value fails} -body {
+    set channel [open $load_good r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lset lines 1 [regsub {\S+$} [lindex $lines 1] nan]
+    temra::model_params::load [spice_file load_garbled.txt [join $lines \n]]
+} -returnCodes error -match glob -result {*garbled number 'nan' in column y_im_15}
+
+# Load line
+
+test load-line {R_BB, C_0 and C_u of a straight line} -body {
+    set load [temra::model_params::load $load_good]
+    list [format %.3f [dict get $load r_bb]] [format %.4f [expr {[dict get $load c_0] * 1e12}]] \
+        [format %.4f [expr {[dict get $load c_u] * 1e12}]] [format %.4f [expr {[dict get $load residual] * 1e12}]]
+} -result {350.000 14.3000 0.7660 0.0000}
+
+# A bump b at an end word leaves b (1 - 1/16 - 7.5^2/340) on the line, 0.1544 pF for 0.2 pF.
+test load-residual-first {a bump at word 0 is the worst residual} -body {
+    set load [temra::model_params::load [load_file load_first.txt 0 0.2e-12]]
+    format %.4f [expr {[dict get $load residual] * 1e12}]
+} -result 0.1544
+
+test load-residual-last {the same bump at word 15 reads the same} -body {
+    set load [temra::model_params::load [load_file load_last.txt 15 0.2e-12]]
+    format %.4f [expr {[dict get $load residual] * 1e12}]
+} -result 0.1544
+
+# Fixed capacitance
+
+test fixed-known {the wire estimate and the next stage add up} -body {
+    set core [spice_file core.sp $core_text]
+    set element [spice_file element.inc $element_text]
+    format %.4f [expr {[temra::model_params::fixed_capacitance $core $element] * 1e12}]
+} -result 0.5150
+
+test fixed-project {the project's own files are read} -body {
+    set value [temra::model_params::fixed_capacitance [file join $here .. spice temra_core.sp] \
+        [file join $here .. benches element.inc]]
+    expr {$value > 0 && $value < 10e-12}
+} -result 1
+
+test fixed-missing-card {a node without its card fails} -body {
+    set core [spice_file core_short.sp [string map {cw_bb_qn cw_bb_xx} $core_text]]
+    set element [spice_file element.inc $element_text]
+    temra::model_params::fixed_capacitance $core $element
+} -returnCodes error -match glob -result {*expected one card cw_bb_qn, found 0}
+
+test fixed-unequal {nodes with unequal cards fail} -body {
+    set core [spice_file core_unequal.sp [string map {"qp vss 15f" "qp vss 25f"} $core_text]]
+    set element [spice_file element.inc $element_text]
+    temra::model_params::fixed_capacitance $core $element
+} -returnCodes error -match glob -result {*differ*}
+
+test fixed-missing-file {a missing file fails} -body {
+    temra::model_params::fixed_capacitance [file join [temporaryDirectory] nothing.sp] \
+        [spice_file element.inc $element_text]
+} -returnCodes error -match glob -result {cannot read*nothing.sp*}
+
+test spice-value {scale letters} -body {
+    lmap text {15f 0.5p 1.2meg 3k 2 4.7nF} {format %.4g [temra::model_params::spice_value $text test]}
+} -result {1.5e-14 5e-13 1.2e+06 3000 2 4.7e-09}
+
+# Parameter file
+
+test write-all-names {the file holds the thirteen names once each} -body {
+    set held [temra::model_params::held $held_good]
+    set load [temra::model_params::load $load_good]
+    set parameters [temra::model_params::parameters $held $load $c_x $v_inc $f_lo]
+    set path [file join [temporaryDirectory] written.params]
+    temra::model_params::write $path $parameters {{a test}}
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [lindex $lines 0] [lsort [lmap line [lrange $lines 1 end] {lindex $line 0}]]
+} -result {{# a test} {c_0 c_u c_x f_lo f_probe iy_im iy_re r_bb v_inc yc_im yc_re ys_im ys_re}}
+
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+file delete -force $scratch
+exit $failed
