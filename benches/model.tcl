@@ -82,24 +82,24 @@ proc check_supply {file} {
     }
 }
 
-# The timed model in Icarus at code 0 and a trim word. Returns its gain and bandwidth.
-proc model_figures {params word} {
-    set folder [setting SIGNOFF_DIR]
-    set log [file join $folder model_run.log]
+# The timed model in Icarus at a code and trim word. Returns its gain, phase and bandwidth.
+proc model_figures {params code word folder} {
+    set log [file join $folder model_run_$code.log]
     set status [catch {exec -ignorestderr tclsh [file join $::root tcl temra_model_run.tcl] \
-        --params $params --code 0 --trim $word --dir [file join $folder model_run] >& $log} message]
+        --params $params --code $code --trim $word --out [file join $folder model_run] >& $log} message]
     set channel [open $log r]
     set output [read $channel]
     close $channel
     set figures {}
-    foreach {- name value} [regexp -all -inline -line {^\s*(gain_db|bw_mhz)\s*=\s*(\S+)\s*$} $output] {
+    foreach {- name value} [regexp -all -inline {\m(model_gain_db|model_phase_deg|model_bw_mhz)=(\S+)} $output] {
         if {![string is double -strict $value]} {
-            return -code error "the model printed $name = $value; see $log"
+            return -code error "the model printed $name=$value; see $log"
         }
         dict set figures $name $value
     }
-    if {$status || ![dict exists $figures gain_db] || ![dict exists $figures bw_mhz]} {
-        return -code error "the model run failed; see $log"
+    if {$status || [dict size $figures] != 3} {
+        set reason [lindex [split [string trim $output] \n] end]
+        return -code error "the model run at code $code failed: $reason; see $log"
     }
     return $figures
 }
@@ -107,6 +107,70 @@ proc model_figures {params word} {
 proc show {name value} {
     set text [format %.4f $value]
     puts "$name = [expr {$text eq {-0.0000} ? {0.0000} : $text}]"
+}
+
+# The model at every code against the sixteen bench's table, at its trim word. The phase of
+# each code is taken against code 0 of its own run.
+proc sixteen {params table folder} {
+    set wave [temra::measure::read_wave $table [temra::measure::bb_names]]
+    set segments [temra::measure::segments $wave {}]
+    set core {}
+    set model {}
+    foreach segment [temra::measure::by_code $segments] {
+        set code [dict get $segment code]
+        lassign [temra::measure::window $wave $segment $temra::measure::window \
+            $temra::measure::settling] first count
+        dict set core $code [temra::measure::tone_term $wave $first $count]
+        set figures [model_figures $params $code $::trim_word $folder]
+        set size [expr {$::v_inc * 10 ** ([dict get $figures model_gain_db] / 20.0)}]
+        set angle [expr {[dict get $figures model_phase_deg] * acos(-1.0) / 180}]
+        dict set model $code [list [expr {$size * cos($angle)}] [expr {$size * sin($angle)}]]
+    }
+    if {[dict size $core] != 16} {
+        return -code error "$table holds [dict size $core] codes, not 16"
+    }
+    set core_law [temra::measure::law_figures $core $::v_inc]
+    set model_law [temra::measure::law_figures $model $::v_inc]
+
+    puts [format "%4s %9s %9s %8s %9s %9s %8s %9s %9s" code core_db model_db diff_db \
+        core_deg model_deg diff_deg law_db phase_err]
+    set worst_gain 0.0
+    set worst_phase 0.0
+    foreach code [lsort -integer [dict keys $core]] {
+        set core_gain [dict get $core_law gain_db_$code]
+        set model_gain [dict get $model_law gain_db_$code]
+        set core_phase [temra::measure::wrap_deg [expr {[temra::measure::angle_deg [dict get $core $code]]
+            - [temra::measure::angle_deg [dict get $core 0]]}]]
+        set model_phase [temra::measure::wrap_deg [expr {[temra::measure::angle_deg [dict get $model $code]]
+            - [temra::measure::angle_deg [dict get $model 0]]}]]
+        set gain_difference [expr {$model_gain - $core_gain}]
+        set phase_difference [temra::measure::wrap_deg [expr {$model_phase - $core_phase}]]
+        set worst_gain [expr {max($worst_gain, abs($gain_difference))}]
+        set worst_phase [expr {max($worst_phase, abs($phase_difference))}]
+        puts [format "%4d %9.3f %9.3f %8.3f %9.2f %9.2f %8.2f %9.3f %9.2f" $code $core_gain \
+            $model_gain $gain_difference $core_phase $model_phase $phase_difference \
+            [dict get $model_law law_db_$code] [dict get $model_law phase_err_deg_$code]]
+    }
+    puts ""
+    foreach {name value} [list \
+            gain_difference_max_db $worst_gain phase_difference_max_deg $worst_phase \
+            model_law_pp_db [dict get $model_law law_pp_db] core_law_pp_db [dict get $core_law law_pp_db] \
+            model_phase_rms_deg [dict get $model_law phase_rms_deg] \
+            core_phase_rms_deg [dict get $core_law phase_rms_deg]] {
+        show $name $value
+    }
+}
+
+if {[lindex $argv 0] eq "sixteen"} {
+    if {[llength $argv] != 4} {
+        puts "Error: usage: model.tcl sixteen PARAMS SIXTEEN.txt FOLDER"
+        exit 1
+    }
+    if {[catch {sixteen {*}[lrange $argv 1 end]} message]} {
+        puts "Error: $message"
+        exit 1
+    }
+    exit 0
 }
 
 if {[catch {
@@ -127,15 +191,15 @@ if {[catch {
         "Temra model parameters at $vdd V and [setting SIGNOFF_TEMP] C, written by benches/model.tcl"]
 
     # model, then the core on transistors
-    set model [model_figures $params $trim_word]
+    set model [model_figures $params 0 $trim_word $folder]
     set conv_file [simulate model_conv conv.sp conv.txt]
     check_supply $conv_file
     set core_gain [dict get [temra::measure::conv $conv_file --vdd $vdd] gain_db]
 
-    show model_gain_db [dict get $model gain_db]
+    show model_gain_db [dict get $model model_gain_db]
     show core_gain_db $core_gain
-    show gain_error_db [expr {abs([dict get $model gain_db] - $core_gain)}]
-    show model_bw_mhz [dict get $model bw_mhz]
+    show gain_error_db [expr {abs([dict get $model model_gain_db] - $core_gain)}]
+    show model_bw_mhz [dict get $model model_bw_mhz]
     set formula [temra::model_params::response $parameters $trim_word 10e6]
     show formula_gain_db [dict get $formula gain_db]
     dict for {name value} [temra::model_params::figures $parameters $held $load] {
