@@ -84,6 +84,7 @@ proc check_supply {file} {
 
 # The timed model in Icarus at a code and trim word. Returns its gain, phase and bandwidth.
 proc model_figures {params code word folder} {
+    file mkdir $folder
     set log [file join $folder model_run_$code.log]
     set status [catch {exec -ignorestderr tclsh [file join $::root tcl temra_model_run.tcl] \
         --params $params --code $code --trim $word --out [file join $folder model_run] >& $log} message]
@@ -133,7 +134,7 @@ proc sixteen {params table folder} {
     set model_law [temra::measure::law_figures $model $::v_inc]
 
     puts [format "%4s %9s %9s %8s %9s %9s %8s %9s %9s" code core_db model_db diff_db \
-        core_deg model_deg diff_deg law_db phase_err]
+        core_deg model_deg diff_deg model_law model_err]
     set worst_gain 0.0
     set worst_phase 0.0
     foreach code [lsort -integer [dict keys $core]] {
