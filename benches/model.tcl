@@ -182,7 +182,7 @@ if {[catch {
     set held_file [simulate model_held model_array.sp model_held.txt]
     check_supply $held_file
     set load_file [simulate model_load model_load.sp model_load.txt]
-    set held [temra::model_params::held $held_file $vdd]
+    set held [temra::model_params::held $held_file $f_lo $vdd]
     set load [temra::model_params::load $load_file]
     set c_x [temra::model_params::fixed_capacitance [file join $root spice temra_core.sp] \
         [file join $root benches element.inc]]

@@ -1,13 +1,15 @@
 * Temra block run: the array and its LO drivers with the baseband nodes held at 0 V
 
 * Driven as the element's benches drive the core, with code 0 then code 2 (75 ns each). The
-* hold sources carry a 4 mV probe at +20 MHz in the wanted mode, so their currents give the
+* hold sources carry a small probe at +20 MHz in the wanted mode, so their currents give the
 * array's Norton current at +10 MHz and its admittance at +20 MHz. bb_in and bb_qn are
 * driven in antiphase with bb_ip and bb_qp, so the probe sees the same mode as the signal.
+* The probe is 20 mV in y, 10 mV a node, which is still under the nodes' swing in the core at
+* code 0. With 4 mV, Y_A moved by 10% as the window moved by a few ns.
 
 .include cosim/temra_decoder.inc
 
-.param vdd=1.8 f_lo=1.2e9 v_inc=0.01 f_off=10e6 v_probe=4m f_probe=20e6
+.param vdd=1.8 f_lo=1.2e9 v_inc=0.01 f_off=10e6 v_probe=20m f_probe=20e6
 .param t_step=75n code_step=2 t_run=151n
 .csparam t_stop={t_run}
 

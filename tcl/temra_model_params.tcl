@@ -57,6 +57,54 @@ proc temra::model_params::magnitude {a} {
 
 # Held currents
 
+# The number of samples in the shortest whole number of LO periods, at most ten periods.
+proc temra::model_params::lo_samples {wave f_lo} {
+    set step [dict get $wave step]
+    for {set periods 1} {$periods <= 10} {incr periods} {
+        set samples [expr {$periods / ($f_lo * $step)}]
+        if {abs($samples - round($samples)) < 1e-6 * $samples} {
+            return [expr {int(round($samples))}]
+        }
+    }
+    fail "[dict get $wave file]: no whole number of LO periods of [format %.6g $f_lo] Hz up to ten\
+        fits the step of [format %.6g $step] s"
+}
+
+# The columns averaged over a whole number of LO periods, as a wave that starts at sample
+# first. The held nodes pass the switching current at the LO and its harmonics straight
+# through, a hundred times the probe's response, and the fit over 50 ns leaks enough of it to
+# swing Y_A by its own size, so the average removes it first. Each averaged sample stands at
+# the middle of its span.
+proc temra::model_params::lo_average {wave columns first count span} {
+    set step [dict get $wave step]
+    set averaged [dict create]
+    foreach name $columns {
+        set values [lrange [temra::measure::column $wave $name] $first [expr {$first + $count + $span - 2}]]
+        set sum 0.0
+        foreach value [lrange $values 0 [expr {$span - 1}]] {
+            set sum [expr {$sum + $value}]
+        }
+        set out [list [expr {$sum / $span}]]
+        foreach old [lrange $values 0 end-$span] new [lrange $values $span end] {
+            set sum [expr {$sum + $new - $old}]
+            lappend out [expr {$sum / $span}]
+        }
+        dict set averaged $name $out
+    }
+    set start [expr {[dict get $wave start] + ($first + ($span - 1) / 2.0) * $step}]
+    return [dict create file [dict get $wave file] start $start step $step count $count columns $averaged]
+}
+
+# The gain of that average at a frequency, a real number because the span is centred.
+proc temra::model_params::average_gain {frequency step span} {
+    variable pi
+    set x [expr {$pi * $frequency * $step}]
+    if {$x == 0} {
+        return 1.0
+    }
+    return [expr {sin($span * $x) / ($span * sin($x))}]
+}
+
 # The fit terms of (ip - in) + j (qp - qn) for four columns over a window.
 proc temra::model_params::mode_terms {wave columns frequencies first count} {
     set last [expr {$first + $count - 1}]
@@ -71,8 +119,10 @@ proc temra::model_params::mode_terms {wave columns frequencies first count} {
 
 # Reads the transient of the array with its nodes held and returns I_y at code 0 and Y_A at
 # codes 0 and 2, each as {re im}. Y_A(m) is minus the +20 MHz current over the +20 MHz
-# voltage, both taken from the file, so a probe in the wrong mode is caught here.
-proc temra::model_params::held {file {vdd {}}} {
+# voltage, both taken from the file, so a probe in the wrong mode is caught here. The window
+# is the last 50 ns of each code after averaging, and the average reaches one span further
+# back into the settling time.
+proc temra::model_params::held {file f_lo {vdd {}}} {
     variable tone
     variable probe
     variable settling
@@ -84,13 +134,18 @@ proc temra::model_params::held {file {vdd {}}} {
     set wave [temra::measure::read_wave $file $names]
     set segments [temra::measure::segments $wave $vdd]
     set frequencies [list 0.0 $tone -$tone $probe -$probe]
+    set step [dict get $wave step]
+    set span [lo_samples $wave $f_lo]
 
     set result {}
     foreach code {0 2} {
         set segment [temra::measure::find_code $wave $segments $code]
-        lassign [temra::measure::window $wave $segment $window $settling] first count
-        set current [mode_terms $wave $held_columns $frequencies $first $count]
-        set voltage [mode_terms $wave $node_columns $frequencies $first $count]
+        lassign [temra::measure::window $wave $segment [expr {$window + $span * $step}] \
+            [expr {$settling - $span * $step}]] first count
+        set count [expr {$count - $span + 1}]
+        set averaged [lo_average $wave [concat $held_columns $node_columns] $first $count $span]
+        set current [mode_terms $averaged $held_columns $frequencies 0 $count]
+        set voltage [mode_terms $averaged $node_columns $frequencies 0 $count]
 
         # probe in the wanted mode
         set wanted [temra::measure::term $voltage $frequencies $probe]
@@ -103,8 +158,9 @@ proc temra::model_params::held {file {vdd {}}} {
         set admittance [scale [divide [temra::measure::term $current $frequencies $probe] $wanted] -1.0]
         dict set result ya$code $admittance
         if {$code == 0} {
-            dict set result iy [temra::measure::term $current $frequencies $tone]
-            dict set result v_probe [magnitude $wanted]
+            set term [temra::measure::term $current $frequencies $tone]
+            dict set result iy [scale $term [expr {1.0 / [average_gain $tone $step $span]}]]
+            dict set result v_probe [expr {[magnitude $wanted] / [average_gain $probe $step $span]}]
         }
     }
     if {[magnitude [dict get $result iy]] == 0} {
@@ -300,7 +356,7 @@ proc temra::model_params::main {arguments} {
     set option [temra::measure::options $arguments \
         [dict create core {} element {} v_inc {} f_lo {} out {} vdd {}] {v_inc f_lo vdd} \
         {core element v_inc f_lo out}]
-    set held [held $held_file [dict get $option vdd]]
+    set held [held $held_file [dict get $option f_lo] [dict get $option vdd]]
     set load [load $load_file]
     set c_x [fixed_capacitance [dict get $option core] [dict get $option element]]
     set parameters [parameters $held $load $c_x [dict get $option v_inc] [dict get $option f_lo]]
