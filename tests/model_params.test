@@ -64,7 +64,8 @@ proc table_file {name names rows} {
     return $path
 }
 
-# The held run: code 0 to 75 ns, code 2 after, 0.5 ns a sample. Options change the current
+# The held run: code 0 to 75 ns, code 2 after, 0.5 ns a sample. The currents carry a 1 mA
+# term at the LO, which the extraction must average away. Options change the current
 # (current_scale), swap I and Q of the currents (swap), or turn the probe to -20 MHz (probe_sign).
 proc held_file {name args} {
     set option [dict merge {current_scale 1.0 swap 0 probe_sign 1} $args]
@@ -89,8 +90,9 @@ proc held_file {name args} {
         lassign $current re im
         lassign $image image_re image_im
         lassign $response response_re response_im
-        set re [expr {([dict get $option current_scale] * $re + $image_re - $response_re + 2e-5) }]
-        set im [expr {([dict get $option current_scale] * $im + $image_im - $response_im - 1e-5) }]
+        set switching [expr {1e-3 * cos(2 * $::pi * $::f_lo * $t + 0.3)}]
+        set re [expr {[dict get $option current_scale] * $re + $image_re - $response_re + 2e-5 + $switching}]
+        set im [expr {[dict get $option current_scale] * $im + $image_im - $response_im - 1e-5 - $switching}]
         if {[dict get $option swap]} {
             lassign [list $im $re] re im
         }
@@ -132,7 +134,7 @@ set element_text "cload_ip bb_ip 0 0.5p\ncload_qp bb_qp 0 0.5p\ncload_in bb_in 0
 
 # The gain at code 0 and word 7 from a held file and a load file.
 proc extracted_gain_db {held_path load_path} {
-    set held [temra::model_params::held $held_path]
+    set held [temra::model_params::held $held_path $::f_lo]
     set load [temra::model_params::load $load_path]
     set core [spice_file core.sp $::core_text]
     set element [spice_file element.inc $::element_text]
@@ -161,7 +163,7 @@ test gain-halved {a halved current reads 6.02 dB low} -body {
 } -result -6.02
 
 test admittance-split {Y_s and Y_c from codes 0 and 2} -body {
-    set held [temra::model_params::held $held_good]
+    set held [temra::model_params::held $held_good $f_lo]
     set load [temra::model_params::load $load_good]
     set parameters [temra::model_params::parameters $held $load 0.0 $v_inc $f_lo]
     set w [expr {2 * $pi * 20e6}]
@@ -172,8 +174,29 @@ test admittance-split {Y_s and Y_c from codes 0 and 2} -body {
 } -result {2.2000 0.5000 0.7000 0.4000}
 
 test probe-amplitude {the probe is read from the file} -body {
-    format %.6f [expr {[dict get [temra::model_params::held $held_good] v_probe] * 1e3}]
+    format %.6f [expr {[dict get [temra::model_params::held $held_good $f_lo] v_probe] * 1e3}]
 } -result 4.000000
+
+test lo-span {three LO periods of 1.2 GHz are five samples of 0.5 ns} -body {
+    temra::model_params::lo_samples [dict create file test step 0.5e-9] $f_lo
+} -result 5
+
+test lo-span-none {a step that fits no whole number of LO periods fails} -body {
+    temra::model_params::lo_samples [dict create file test step 0.7e-9] $f_lo
+} -returnCodes error -match glob -result {test: no whole number of LO periods*}
+
+test lo-average {the LO term left after the average is under 1 nA} -body {
+    set names {time i(vhold_ip) i(vhold_in) i(vhold_qp) i(vhold_qn)}
+    set rows {}
+    for {set n 0} {$n < 40} {incr n} {
+        set t [expr {$n * 0.5e-9}]
+        set value [expr {1e-3 * cos(2 * $pi * $f_lo * $t + 0.3)}]
+        lappend rows [list $t $value [expr {-$value}] 0.0 0.0]
+    }
+    set wave [temra::measure::read_wave [table_file lo.txt $names $rows] [lrange $names 1 end]]
+    set averaged [temra::model_params::lo_average $wave {i(vhold_ip)} 0 36 5]
+    expr {[tcl::mathfunc::max {*}[lmap value [dict get $averaged columns i(vhold_ip)] {expr {abs($value)}}]] < 1e-9}
+} -result 1
 
 # Wrong wiring
 
@@ -183,13 +206,13 @@ test swapped-iq {I and Q of the currents swapped give a gain off by more than 1 
 } -result 1
 
 test probe-negative {a probe at -20 MHz is refused} -body {
-    temra::model_params::held [held_file held_negative.txt probe_sign -1]
+    temra::model_params::held [held_file held_negative.txt probe_sign -1] $f_lo
 } -returnCodes error -match glob -result {*is not a +2e+07 Hz phasor in the wanted mode*}
 
 # Bad files
 
 test held-missing {a missing file fails} -body {
-    temra::model_params::held [file join [temporaryDirectory] nothing.txt]
+    temra::model_params::held [file join [temporaryDirectory] nothing.txt] $f_lo
 } -returnCodes error -match glob -result {*nothing.txt: no such file}
 
 test held-missing-column {a missing column fails} -body {
@@ -197,7 +220,7 @@ test held-missing-column {a missing column fails} -body {
     set text [read $channel]
     close $channel
     set path [spice_file held_column.txt [string map {i(vhold_qn) i(vhold_xx)} $text]]
-    temra::model_params::held $path
+    temra::model_params::held $path $f_lo
 } -returnCodes error -match glob -result {*missing column i(vhold_qn)}
 
 test held-garbled {a garbled number fails} -body {
@@ -206,7 +229,7 @@ test held-garbled {a garbled number fails} -body {
     close $channel
     set row [lindex $lines 40]
     lset lines 40 [regsub {\S+$} $row 1.8e+0x]
-    temra::model_params::held [spice_file held_garbled.txt [join $lines \n]]
+    temra::model_params::held [spice_file held_garbled.txt [join $lines \n]] $f_lo
 } -returnCodes error -match glob -result {*line 41: garbled number '1.8e+0x' in column v(vdd)}
 
 test load-missing {a missing load file fails} -body {
@@ -285,7 +308,7 @@ test spice-value {scale letters} -body {
 # Parameter file
 
 test write-all-names {the file holds the thirteen names once each} -body {
-    set held [temra::model_params::held $held_good]
+    set held [temra::model_params::held $held_good $f_lo]
     set load [temra::model_params::load $load_good]
     set parameters [temra::model_params::parameters $held $load $c_x $v_inc $f_lo]
     set path [file join [temporaryDirectory] written.params]
