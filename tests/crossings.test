@@ -176,5 +176,7 @@ test command-4 {no corners} -body {
     command_line $config --benches conv $cases/hot_conv.log
 } -match glob -result {2 {Error: usage:*}}
 
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 file delete -force $scratch
+exit $failed
