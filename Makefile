@@ -17,7 +17,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY   := build/layout/temra_array.gds
 PYTHON_EXE ?= python3
 
-.PHONY: element rtl layout layout-png test unit crossings clean
+.PHONY: element rtl layout layout-png test unit crossings s11-sweep plots clean
 
 # element at tt
 # The benches run side by side, each prints its figures as it finishes, and the table of all of
@@ -64,6 +64,32 @@ unit:
 	tclsh tests/trim.test
 	tclsh tests/measure.test
 	tclsh tests/crossings.test
+
+# S11 at tt from 0.9 to 1.6 GHz, all sixteen codes a frequency, for the datasheet's plot.
+# About 20 CPU-minutes a frequency on the extracted array, two at a time. Kept out of CI.
+S11_SWEEP := 0.9e9,1.0e9,1.1e9,1.2e9,1.3e9,1.4e9,1.5e9,1.6e9
+
+s11-sweep: rtl layout
+	rm -rf build/s11_sweep
+	$(SIGNOFF) sim $(CONFIG) s11 --corner tt --samples 0 --at f_rf=$(S11_SWEEP) -j 2 --out build/s11_sweep
+	echo "make s11-sweep at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes'), array extracted" \
+	  > build/s11_sweep/run.txt
+
+# The datasheet's plots from a sign-off run, the S11 sweep and the model's parameter file at tt, for
+# example: make plots SIGNOFF_RUN=build/signoff/temra SIGNOFF_LABEL="the sign-off run of 1234abc"
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON): doc/plots_requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r doc/plots_requirements.txt
+
+plots: $(PLOT_PYTHON) layout-png
+	@test -n "$(SIGNOFF_RUN)" -a -n "$(SIGNOFF_LABEL)" || { echo "plots: set SIGNOFF_RUN and SIGNOFF_LABEL"; exit 1; }
+	@test -s build/s11_sweep/run.txt || { echo "plots: run make s11-sweep first"; exit 1; }
+	$(PLOT_PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --signoff-label "$(SIGNOFF_LABEL)" \
+	  --s11 build/s11_sweep --s11-label "$$(cat build/s11_sweep/run.txt)" \
+	  --params tests/cases/temra_model_tt.params --out doc
+
 
 # Each block's shortest bench at the crossed corners, one ngspice run a core on three cores,
 # then the table. Kept out of test, so out of CI.

@@ -16,6 +16,9 @@ bandwidth do not move with the code while the gain follows the ideal vector law.
  clk rst_n code[3:0] --> temra_decoder (registered) --> rot[63:0] (one-hot, 4 a slice)   trim[3:0]
 ```
 
+The datasheet, doc/datasheet.md, gives the ports, the electrical characteristics over the
+corners, the phase code and the trim procedure for an integrator.
+
 The circuit is hand-written SPICE on the kit's devices, one block a file in `spice/`. The
 decoder is synthesisable SystemVerilog in `rtl/`, and the benches run it inside ngspice
 through XSPICE d_cosim on Icarus, so the code steps during a transient as the chip would step
@@ -76,6 +79,11 @@ sixteen-code bench (1.2 us of transient), which finishes last.
 `make crossings` runs each block's shortest bench at six crossed corners, outside CI, and
 prints their table. Its first run took 313 CPU-minutes and 110 minutes of wall time on three
 cores. The results are kept in the document Crossed corners.
+
+`make s11-sweep` runs the S11 bench at tt from 0.9 to 1.6 GHz, outside CI, and `make plots
+SIGNOFF_RUN=... SIGNOFF_LABEL=...` draws the datasheet's plots from a sign-off run's folder,
+that sweep and the model's parameter file at tt. The plots need matplotlib and numpy, which
+the target installs into build/venv from PyPI, at the versions in doc/plots_requirements.txt.
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of commit e589eaa
 it passed in 70 minutes of wall time and 451 CPU-minutes on 8 cores (Intel Xeon Processor at

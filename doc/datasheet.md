@@ -1,0 +1,143 @@
+# Temra receiver element
+
+Temra is one element of a four-element phased-array receiver for 1.0 to 1.5 GHz, built as a
+hard macro in SKY130. It takes the antenna signal at a 50 ohm port, mixes it to zero IF with
+four 25% LO phases, and delivers differential I and Q across its own baseband resistors and
+trimmed capacitors. A 4-bit phase code rotates the output in 22.5 degree steps.
+
+The rotation is done by a constant-Gm vector modulator. Sixteen equal inverter slices
+share the RF input, and every slice stays on at every code. Each slice has its own passive
+mixer and a rotation switch matrix that routes its whole baseband current to the outputs at
+0, 90, 180 or 270 degrees. A code places some slices at one rotation and the rest at the next
+one, so the output is the vector sum a + jb of integer weights whose magnitudes add to
+sixteen. The input match, the supply current and the baseband bandwidth therefore stay the
+same at every code, and the gain follows the ideal law 20 log10(sqrt(a^2 + b^2)/16), which
+falls by about 3 dB halfway between the axes. A registered decoder maps the code to the 64
+rotation lines.
+
+The baseband pole is set by the load resistor and a binary MIM bank. A 4-bit trim word, a
+pin, moves the capacitor in steps of about 4%, so each die can be set to 40 MHz from two
+bandwidth readings.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | input | 50 ohm RF input, DC-blocked on chip |
+| lo_0, lo_90, lo_180, lo_270 | input | 25% non-overlapping LO phases, rail to rail, at 1.0 to 1.5 GHz |
+| clk | input | decoder clock, rising edge, up to 100 MHz |
+| rst_n | input | asynchronous reset of the decoder, active low, loads code 0 |
+| code[3:0] | input | phase code m, output phase +22.5 m degrees |
+| trim[3:0] | input | baseband capacitor trim word, static, trim[0] the LSB |
+| bb_ip, bb_in | output | I output, differential, 0 V common mode |
+| bb_qp, bb_qn | output | Q output, differential, 0 V common mode |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+Inside the macro the decoder drives the array through rot[63:0], where slice s is at rotation
+r when rot[4s + r] is high and its other three lines are low. Every figure below was taken
+with 0.5 pF on each output node for the next stage. The trim absorbs a different load, but a
+much heavier one lowers the bandwidth past the end of the bank.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.80 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| RF and LO frequency | 1.0 | 1.2 | 1.5 | GHz |
+| Decoder clock period | 10 | | | ns |
+
+## Electrical characteristics
+
+The figures come from the sign-off run (`make test`) of commit e589eaa on a clean clone. In
+every bench the array is the netlist extracted from its layout (capacitance only), and the LO
+driver, the baseband load and the wiring between the blocks are schematic. Typical is tt
+(1.80 V, 27 C). Min and max are the least and greatest of tt, slow_cold (ss, 1.62 V, -40 C,
+resistors and capacitors low) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors high).
+Conditions are code 0, trim word 7 and a 1.2 GHz LO unless a row says otherwise, and gain is
+referred to the incident wave of a 50 ohm source.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|---|
+| Conversion gain | RF 10 MHz below the LO | 9.43 | 12.74 | 13.11 | dB | at least 8 |
+| Gain law deviation, peak-to-peak | codes 0 to 3 | 0.306 | 0.378 | 0.378 | dB | at most 1.0 |
+| Gain law deviation, peak-to-peak | all 16 codes, tt only | | 0.381 | | dB | at most 1.0 |
+| RMS phase error | codes 0 to 3, quantisation included | 1.40 | 1.45 | 1.46 | deg | at most 4 |
+| Gain law deviation under mismatch | tt, 10 samples | 0.344 | | 0.401 | dB | at most 1.0 |
+| RMS phase error under mismatch | tt, 10 samples | 1.38 | | 1.53 | deg | at most 4 |
+| S11, worst of 16 codes | 1.0, 1.25 and 1.5 GHz | -13.48 | -11.46 | -8.42 | dB | at most -7 |
+| Baseband -3 dB bandwidth | trim word chosen at 27 C, worse of codes 0 and 2 | 37.10 | 38.60 | 39.88 | MHz | 32 to 48 |
+| Baseband -3 dB bandwidth | fast_hot process and temperature at 1.62 V, word 4 | | 34.24 | | MHz | 32 to 48 |
+| Supply power | LO drivers included | 8.65 | 21.67 | 39.42 | mW | at most 30 at tt |
+| Phase margin of the bias loop | worst LO state | 98.5 | 106.1 | 108.7 | deg | at least 45 |
+| Start-up settling | supply at 90% to every bias node within 10 mV | 16.0 | 18.2 | 23.4 | ns | at most 1000 |
+| Noise figure, estimate from .noise | baseband part included | 5.13 | 5.13 | 6.94 | dB | at most 8 (stretch) |
+| Out-of-band IIP3 | tt only | | +6.40 | | dBm | at least -3 (stretch) |
+
+The S11 typical is the worst of the three frequencies at tt. The bandwidth trim words were 8
+at tt, 12 at slow_cold and 4 at fast_hot. The noise figure is an estimate, because ngspice has
+no periodic noise analysis. Its RF part is a .noise run with the LO held in one phase, 3.93 dB
+at tt, and its baseband part is the thermal noise of the output conductance taken from a
+transient with the LO running. The power limit applies at tt, and the min and
+max are given for the other two corners.
+
+## Phase control
+
+The code is sampled on the rising edge of clk and reaches the rotation lines one clock later,
+straight from flip-flops. Code m = 4q + s puts b slices at rotation q + 1 and the other
+16 - b at rotation q, with b = 0, 5, 8 and 11 for s = 0 to 3. Integer weights cannot hit
+22.5 and 67.5 degrees exactly, so those codes carry about 1.9 degrees of quantisation error,
+which the phase rows include. The slices that advance are taken in a fixed interleaved order
+across the row, so a gradient along the array does not tilt one group against the other.
+Reset loads the lines of code 0.
+
+| s | Slices at q | Slices at q + 1 | Ideal phase in the quadrant (deg) | Ideal gain against s = 0 (dB) |
+|---|---|---|---|---|
+| 0 | 16 | 0 | 0 | 0 |
+| 1 | 11 | 5 | 24.4 | -2.44 |
+| 2 | 8 | 8 | 45.0 | -3.01 |
+| 3 | 5 | 11 | 65.6 | -2.44 |
+
+The decoder was taken through the kit's stock OpenROAD flow on sky130hd with a 10 ns clock.
+
+## Baseband trim
+
+A fixed word would not hold the 32 to 48 MHz window. In the sign-off run a straight line
+through the room-temperature readings puts word 8 at about 34 MHz on ff and 46 MHz on ss,
+which leaves no room for temperature and supply, so each die is trimmed once at room
+temperature. Measure the -3 dB bandwidth at trim words 0 and 15 at
+27 C and 1.8 V, then solve for the word with the trim procedure:
+
+```
+tclsh tcl/temra_trim.tcl 0 55.875e6 15 31.2686e6
+trim_code = 8
+trim_clamped = 0
+```
+
+The procedure fits 1/f as a straight line in the word, because the capacitor grows by one
+unit a step, and returns the word whose bandwidth is nearest 40 MHz. trim_clamped is 1 when
+40 MHz lies outside the range of the bank and the end word was returned. The example uses the
+readings of the sign-off run at tt. The word is then held over supply and temperature, and
+the bandwidth row above is measured that way. From Tcl, `source tcl/temra_trim.tcl` and call
+`temra::trim::solve word1 f1 word2 f2 ?target_hz?`.
+
+## Plots
+
+The plots are generated by `make plots` (doc/plots.py) from recorded runs, and each one names
+its run in its footer.
+
+![Sixteen codes at tt](constellation.png)
+
+![Law deviation and phase error against code](law_phase.png)
+
+![S11 against frequency at tt](s11.png)
+
+![Baseband response of the model at each trim word](baseband_trim.png)
+
+## Layout
+
+The array of sixteen slices with their input capacitor is drawn, and passes DRC and LVS. It
+is one row of 25.4 um slice sites with a dummy slice at each end, 554.7 by 111.2 um
+(61 683 um^2). The LO driver and the baseband load are not drawn yet.
+
+![temra_array](temra_array.png)
