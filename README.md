@@ -25,17 +25,23 @@ through XSPICE d_cosim on Icarus, so the code steps during a transient as the ch
 it. The baseband capacitor trim is a Tcl procedure, `tcl/temra_trim.tcl`, and the figures are
 taken from the ngspice waveforms by `tcl/temra_measure.tcl`.
 
+The timed real-number model, `rtl/temra_model.sv`, describes the element at baseband as a
+current I_y(m) into the array's own admittance Y_A(m) and the trimmed load, one pole in the
+wanted mode of the four outputs. Its parameters come from block runs at each corner
+(`benches/model.tcl`), and the model bench compares its gain at code 0 with the core on
+transistors. The decoder's own bench drives the model in Icarus, and `flow/run.tcl` takes the
+decoder through the kit's stock OpenROAD flow.
+
 ## Results
 
 Every figure below is from the sign-off run (`make test`, which runs signoff/temra.toml and
-signoff/temra_array.toml) of commit e589eaa on a clean clone. In every bench temra_array is
+signoff/temra_array.toml) of commit 6a46232 on a clean clone. In every bench temra_array is
 the netlist extracted from its layout (capacitance only), while the LO driver, the baseband
 load and the wiring between the three blocks are schematic. signoff's own table labels such
 rows "met on the schematic", because two of the three blocks are not drawn. The corners are
 tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and fast_hot
-(ff, 1.98 V, 125 C, resistors and capacitors high). The run ended in SIGNOFF OPEN for the
-element, with every built row met and the parts not built yet listed in `signoff/pending`, and
-in SIGNOFF PASS for the drawn array.
+(ff, 1.98 V, 125 C, resistors and capacitors high). The run ended in SIGNOFF PASS for the
+element and for the drawn array.
 
 | Figure | Limit | tt | Worst over the corners | Netlist |
 |---|---|---|---|---|
@@ -56,7 +62,12 @@ in SIGNOFF PASS for the drawn array.
 | Noise figure, estimate from .noise, baseband part included (stretch) | at most 8 dB | 5.13 dB | 6.94 dB (slow_cold) | array extracted |
 | Out-of-band IIP3 (stretch) | at least -3 dBm | +6.40 dBm | tt only | array extracted |
 | Conversion gain, the drawn array's own row | at least 8 dB | 12.74 dB | 9.43 dB (slow_cold) | array extracted |
-| Model agreement, decoder bench and reset, decoder flow | see signoff/pending | not built yet |  |  |
+| Model gain less core gain, code 0 | at most 0.5 dB | 0.047 dB | 0.064 dB (slow_cold) | array extracted, model from its block runs |
+| Decoder bench around the model, failed checks | 0 | 0 | no corners | RTL and model |
+| Decoder outputs unknown after reset | 0 | 0 | no corners | RTL |
+| Decoder setup slack, worse of the two libraries, 10 ns clock, 5% derate | at least 0 ns | | 5.273 ns | routed sky130hd |
+| Decoder hold slack, worse of the two libraries, 5% derate | at least 0 ns | | 1.437 ns | routed sky130hd |
+| Decoder route and antenna violations | 0 | | 0 | routed sky130hd |
 
 The bandwidth row takes whichever of codes 0 and 2 lies farther from 40 MHz. At slow_cold the
 trim search picks word 12 and gives 39.9 MHz. The trim word of every other bench is fixed at
@@ -74,7 +85,13 @@ make test       # unit tests, then the whole sign-off run, then the list of open
 
 `make` prints each bench's figures as it finishes, and its table last. On a clean clone of
 commit e589eaa it took 40 minutes of wall time and 140 CPU-minutes on 8 cores, most of it the
-sixteen-code bench (1.2 us of transient), which finishes last.
+sixteen-code bench (1.2 us of transient), which finishes last. It has since gained the model
+bench, the decoder bench and the flow, which run beside the sixteen-code bench, and it has
+not been timed again.
+
+`make typical-params` writes the model's parameter file at tt from the model bench's block
+runs into tests/cases/, where the decoder bench reads it. `make model-sixteen` compares the
+model with the sixteen-code bench at tt, outside CI, and its run is kept in doc/model_sixteen.md.
 
 `make crossings` runs each block's shortest bench at six crossed corners, outside CI, and
 prints their table. Its first run took 313 CPU-minutes and 110 minutes of wall time on three
@@ -91,11 +108,13 @@ it passed in 70 minutes of wall time and 451 CPU-minutes on 8 cores (Intel Xeon 
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, tclsh 8.6 with tcltest, GNU make
-and patch, and the sky130A PDK under `$PDK_ROOT`. The sign-off is `signoff run
+and patch, Magic, netgen and KLayout for the layout, Yosys and OpenROAD with the OpenROAD
+flow scripts under `$FLOW_HOME` for the decoder's flow, and the sky130A PDK under `$PDK_ROOT`.
+The sign-off is `signoff run
 signoff/temra.toml` for the element and `signoff run signoff/temra_array.toml` for the drawn
-array, and each one's last line is its verdict. Only SIGNOFF PASS is signed off. The element
-ends in SIGNOFF OPEN today: every item that is not met or not built yet stands in
-`signoff/pending` with its reason.
+array, and each one's last line is its verdict. Only SIGNOFF PASS is signed off. Any item
+that is not met or not built stands in `signoff/pending` with its reason, and the list is
+empty today.
 
 ## Core ports
 
@@ -122,14 +141,15 @@ floorplan, the buses and the extracted wiring.
 | path | contents |
 |---|---|
 | spice/ | the blocks: temra_gm_slice, temra_mixer, temra_rotator, temra_array, temra_lo_driver, temra_bb_load, temra_core |
-| rtl/ | temra_decoder.sv |
+| rtl/ | temra_decoder.sv, and temra_model.sv, the real-number model |
 | layout/ | the Magic script that draws temra_array, and the script of its picture |
-| tcl/ | the trim procedure, the measurement script and the table of the crossed corners |
-| benches/ | ngspice decks, the trim-search command, and the decoder's co-simulation harness |
+| tcl/ | the trim procedure, the measurement script, the table of the crossed corners, the model's parameter extraction and its runner |
+| benches/ | ngspice decks, the trim-search and model commands, the decoder's co-simulation harness, the model's harness and the decoder's bench |
+| flow/ | the decoder's ORFS configuration, constraints and the script that runs and reads the flow |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | crossings/ | the configuration of the crossed corners, which includes signoff/temra.toml |
-| tests/ | tcltest cases, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes, gain budget, simulation budget, layout note and crossed corners |
+| tests/ | tcltest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet and its plot script, design review, design notes, gain budget, simulation budget, layout note, crossed corners and the model at sixteen codes |
 
 The design is explained in `doc/`: the review of the plan and how each finding is covered in
 `design_review.rst`, each failure met while designing in `design_notes.md`, the nodal gain

@@ -49,7 +49,7 @@ much heavier one lowers the bandwidth past the end of the bank.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run (`make test`) of commit e589eaa on a clean clone. In
+The figures come from the sign-off run (`make test`) of commit 6a46232 on a clean clone. In
 every bench the array is the netlist extracted from its layout (capacitance only), and the LO
 driver, the baseband load and the wiring between the blocks are schematic. Typical is tt
 (1.80 V, 27 C). Min and max are the least and greatest of tt, slow_cold (ss, 1.62 V, -40 C,
@@ -98,7 +98,18 @@ Reset loads the lines of code 0.
 | 2 | 8 | 8 | 45.0 | -3.01 |
 | 3 | 5 | 11 | 65.6 | -2.44 |
 
-The decoder was taken through the kit's stock OpenROAD flow on sky130hd with a 10 ns clock.
+The decoder was taken through the kit's stock OpenROAD flow on sky130hd with a 10 ns clock
+and a 5% derate, in the same sign-off run. Each of the 64 lines comes from a flip-flop through
+one output buffer.
+
+| Figure | Corner | Value | Limit |
+|---|---|---|---|
+| Setup slack | worse of the slow (ss, 1.60 V, 100 C) and fast libraries | 5.273 ns | at least 0 |
+| Hold slack | worse of the slow and fast (ff, 1.95 V, -40 C) libraries | 1.437 ns | at least 0 |
+| Route and antenna violations | after detailed routing | 0 | 0 |
+
+The kit's standard-cell libraries stop at 100 C, so the slow corner of the flow is the
+hottest that the libraries offer, not the 125 C of the analog corners.
 
 ## Baseband trim
 
@@ -120,6 +131,40 @@ unit a step, and returns the word whose bandwidth is nearest 40 MHz. trim_clampe
 readings of the sign-off run at tt. The word is then held over supply and temperature, and
 the bandwidth row above is measured that way. From Tcl, `source tcl/temra_trim.tcl` and call
 `temra::trim::solve word1 f1 word2 f2 ?target_hz?`.
+
+## Model
+
+A timed real-number SystemVerilog model, rtl/temra_model.sv, stands in for the element in
+system simulation. It treats the element at baseband as a current into an admittance in the
+wanted mode of the four outputs, with y = (bb_ip - bb_in) + j (bb_qp - bb_qn):
+
+    Y(m, k, f) = I_y(m) / (Y_A(m) + Y_L(k, f))
+    I_y(m) = I_y(0) z(m) / 16,   Y_A(m) = Y_s + Y_c |z(m)|^2 / 256
+    Y_L(k, f) = 1/R_BB + j 2 pi f (C_0 + k C_u + C_x)
+
+Here z(m) = a + jb is the vector sum of the slices' rotations that the decoder's lines set,
+and k is the trim word. The model counts the slices on its 64 rotation lines, so it follows
+the decoder cycle by cycle, and it integrates the one-pole response exactly over each fixed
+time step. It reads its thirteen parameters at time 0 from the file named by the plusarg
++temra_params, and stops on a missing, repeated, unknown, garbled or out-of-range one. The RF
+input is the incident wave at the 50 ohm port as complex baseband in volts (rf_re, rf_im),
+and the outputs bb_i and bb_q are in volts.
+
+The parameters come from block runs at each corner: a transient of the drawn array and its LO
+drivers with the outputs held at 0 V, which gives I_y(0) and Y_A at codes 0 and 2, and AC runs
+of the load at every trim word. The model bench then compares the model with the core on
+transistors at code 0 and trim word 7. In the sign-off run of commit 6a46232:
+
+| Corner | Model gain (dB) | Core gain (dB) | Difference (dB) | Model bandwidth, word 7 (MHz) |
+|---|---|---|---|---|
+| tt | 12.787 | 12.741 | 0.047 | 42.39 |
+| slow_cold | 9.497 | 9.433 | 0.064 | 49.84 |
+| fast_hot | 13.136 | 13.110 | 0.027 | 34.90 |
+
+The limit on the difference is 0.5 dB. Against the sixteen-code bench at tt the model agrees
+within 0.06 dB and 0.74 degrees at every code (`make model-sixteen`, recorded in the document
+Model against the transistors at all sixteen codes). The model leaves out noise, distortion
+and the LO's harmonics. A parameter file at tt is kept in tests/cases/temra_model_tt.params.
 
 ## Plots
 

@@ -189,6 +189,39 @@ moved little or for the better: conv at tt 13.15 dB and 20.03 mW, law at fast_ho
 and 1.40 degrees, S11 at fast_hot and 1.5 GHz -8.97 dB. The low-supply case is kept as the
 project's row bandwidth_hot_low_supply (fast_hot's process and temperature at 1.62 V).
 
+## Model block run read the LO current as admittance
+
+The first model block run fitted the +20 MHz probe straight to the currents in the sources
+that hold the four baseband nodes. Those currents carry the mixers' switching current at the
+LO and its harmonics, which is far larger than the probe's response, and the fit took part of
+it as the probe. At tt Y_A(0) came out at -0.49 mS, a negative conductance, and the model's
+gain missed the core's by 5.9 dB.
+
+Fix: the held currents are averaged over three LO periods (2.5 ns at 1.2 GHz) before the fit,
+which removes the LO and its harmonics and keeps the baseband terms. The probe was also raised
+from 4 mV to 20 mV in the wanted mode (10 mV a node), because at 4 mV Y_A still moved by about
+10% when the 50 ns window was shifted by a few ns, and at 20 mV it moves by about 2%. The
+probe is still below the nodes' own swing in the core. At slow_cold a shift of the window by
+up to 5 ns moves Y_A by up to about 4.5% and |I_y| by about 2%, worth about 0.15 dB of model
+gain, so a longer window is the remedy if the agreement margin ever shrinks. After the fix the
+agreement is 0.047 dB at tt, 0.064 dB at slow_cold and 0.027 dB at fast_hot (one run a corner
+of `signoff sim signoff/temra.toml model`). The block run gives Y_A(0) = 2.28 mS at tt
+against the 2.69 mS that the design review estimated by hand, and 2.08 mS at code 2.
+
+## A failing crossings test passed CI
+
+tests/crossings.test ended with tcltest's cleanupTests alone, which prints the count of
+failures and exits with 0, so a failing case would not have stopped `make unit`. The other
+test files already exited 1 on a failure. Its ending is now the same as theirs. The cases
+passed before and after the change.
+
+## Icarus exits with 0 after a "sorry"
+
+Icarus prints "sorry" and exits with 0 when it leaves out a construct it does not support,
+and still writes its output. The decoder's build in the Makefile trusted the exit status
+alone. It now also searches the compiler's output and fails on "sorry", as the model's run
+script already did.
+
 ## Bench plumbing
 
 - The law deck first wrote no v(vdd) column, which the measurement script needs to read the
