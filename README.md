@@ -102,9 +102,10 @@ SIGNOFF_RUN=... SIGNOFF_LABEL=...` draws the datasheet's plots from a sign-off r
 that sweep and the model's parameter file at tt. The plots need matplotlib and numpy, which
 the target installs into build/venv from PyPI, at the versions in doc/plots_requirements.txt.
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit e589eaa
-it passed in 70 minutes of wall time and 451 CPU-minutes on 8 cores (Intel Xeon Processor at
-2.00 GHz), against an aim of 30 minutes that is missed (doc/simulation_budget.md).
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 6a46232
+it passed in 92 minutes of wall time and 497 CPU-minutes on 8 cores (Intel Xeon Processor at
+2.00 GHz), against an aim of 30 minutes that is missed (doc/simulation_budget.md). On a
+2-core machine it would not fit CI's 120 minutes.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, tclsh 8.6 with tcltest, GNU make

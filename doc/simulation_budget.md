@@ -200,3 +200,39 @@ CPU-minutes. On a machine twice as slow with 2 cores the same run would need abo
 far past CI's 120 minutes. The wall time also has a tail that the CPU total does not show: the
 bandwidth bench at fast_hot and 1.62 V runs its three ngspice runs one after another and
 started last, so the spec check ended with about ten minutes on one core.
+
+## Sign-off run with the model, the decoder and the flow
+
+`.ci/run` on a clean clone of commit 6a46232, with an empty HOME, on the same machine (Intel
+Xeon Processor at 2.00 GHz, 8 cores, nothing else running), passed in 91.8 minutes of wall
+time and 29 626 CPU-seconds of user time plus 180 of system time (497 CPU-minutes, 541% of one
+core). Both configurations ended in SIGNOFF PASS. The element's spec check took 4 333 s and
+its three planted faults 916 s, and the drawn array's checks took the same as before (spec
+186 s, fault 14 s). The figures of every bench that ran before are the same to the last
+printed digit. The ngspice analysis time of the element's spec check:
+
+| bench | ngspice runs | time points | analysis CPU-seconds |
+|---|---|---|---|
+| s11 | 9 | 509 376 | 11 947 |
+| law | 13 | 391 548 | 9 174 |
+| bandwidth | 12 | 125 282 | 3 088 |
+| sixteen | 1 | 120 167 | 2 855 |
+| model | 6 | 67 253 | 1 412 |
+| startup | 3 | 28 566 | 650 |
+| conv | 3 | 22 333 | 495 |
+| noise | 3 | 21 658 | 410 |
+| iip3 | 1 | 13 131 | 319 |
+| all | | 1 299 314 | 30 350 |
+
+The model bench adds 226 ns of transient a corner (the 151 ns block run and the 75 ns core at
+code 0), 0.68 us in the spec check and as much again in its planted fault, which ngspice ran
+in 1 376 CPU-seconds. The whole run now simulates 13.66 us of transient. The decoder bench
+runs in Icarus in a few seconds, and the flow took 165 s of one core when it was run alone.
+For the same time points, the benches that ran before took between 18% less (conv) and 20%
+more (bandwidth) CPU than in the run of e589eaa. Their circuit and decks are unchanged, so we
+put the spread down to the load on the machine while each one ran.
+
+The wall time grew by 21 minutes, more than the CPU (46 CPU-minutes), because the model bench
+is listed last and the faults start only after the spec check: the model's planted fault ran
+its three corners after every bench had finished. The 30-minute aim stays missed. On a machine
+twice as slow with 2 cores this run would need about 8.3 hours, far past CI's 120 minutes.
