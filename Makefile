@@ -71,6 +71,7 @@ unit:
 	tclsh tests/model_params.test
 	tclsh tests/decoder.test
 	tclsh tests/flow.test
+	tclsh tests/bench.test
 
 # S11 at tt from 0.9 to 1.6 GHz, all sixteen codes a frequency, for the datasheet's plot.
 # About 20 CPU-minutes a frequency on the extracted array, two at a time. Kept out of CI.

@@ -26,14 +26,16 @@ def fail(message):
     sys.exit(f"plots: {message}")
 
 
-def figures(path):
-    """name = value lines of a bench's post log, as floats."""
+def values_of(path, separator):
+    """name-value lines of a file as floats, with blank and # lines skipped."""
     if not os.path.isfile(path):
         fail(f"{path} is missing")
     values = {}
-    with open(path) as log:
-        for line in log:
-            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+    with open(path) as lines:
+        for line in lines:
+            if not line.strip() or line.lstrip().startswith("#"):
+                continue
+            match = re.fullmatch(rf"\s*(\w+){separator}(\S+)\s*", line)
             if not match:
                 fail(f"{path}: unparsed line: {line.rstrip()}")
             try:
@@ -41,6 +43,11 @@ def figures(path):
             except ValueError:
                 fail(f"{path}: {match[1]} is not a number")
     return values
+
+
+def figures(path):
+    """name = value lines of a bench's post log."""
+    return values_of(path, r"\s*=\s*")
 
 
 def per_code(values, name, path):
@@ -51,16 +58,7 @@ def per_code(values, name, path):
 
 
 def parameters(path):
-    if not os.path.isfile(path):
-        fail(f"{path} is missing")
-    values = {}
-    with open(path) as lines:
-        for line in lines:
-            line = line.strip()
-            if not line or line.startswith("#"):
-                continue
-            name, _, value = line.partition(" ")
-            values[name] = float(value)
+    values = values_of(path, r"\s+")
     absent = [name for name in PARAMETERS if name not in values]
     if absent:
         fail(f"{path}: {', '.join(absent)} missing")

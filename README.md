@@ -144,7 +144,7 @@ floorplan, the buses and the extracted wiring.
 | spice/ | the blocks: temra_gm_slice, temra_mixer, temra_rotator, temra_array, temra_lo_driver, temra_bb_load, temra_core |
 | rtl/ | temra_decoder.sv, and temra_model.sv, the real-number model |
 | layout/ | the Magic script that draws temra_array, and the script of its picture |
-| tcl/ | the trim procedure, the measurement script, the table of the crossed corners, the model's parameter extraction and its runner |
+| tcl/ | the trim procedure, the measurement script, the table of the crossed corners, the model's parameter extraction and its runner, and the ngspice run that the command benches share |
 | benches/ | ngspice decks, the trim-search and model commands, the decoder's co-simulation harness, the model's harness and the decoder's bench |
 | flow/ | the decoder's ORFS configuration, constraints and the script that runs and reads the flow |
 | signoff/ | the configuration, the locked limits and the list of open items |
