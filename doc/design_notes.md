@@ -204,8 +204,9 @@ from 4 mV to 20 mV in the wanted mode (10 mV a node), because at 4 mV Y_A still 
 probe is still below the nodes' own swing in the core. At slow_cold a shift of the window by
 up to 5 ns moves Y_A by up to about 4.5% and |I_y| by about 2%, worth about 0.15 dB of model
 gain, so a longer window is the remedy if the agreement margin ever shrinks. After the fix the
-agreement is 0.047 dB at tt, 0.064 dB at slow_cold and 0.027 dB at fast_hot (one run a corner
-of `signoff sim signoff/temra.toml model`). The block run gives Y_A(0) = 2.28 mS at tt
+agreement is 0.047 dB at tt, 0.064 dB at slow_cold and 0.027 dB at fast_hot with the array
+extracted (one run a corner of `signoff sim signoff/temra.toml model`, and the same in the
+sign-off run of commit 6a46232). The block run gives Y_A(0) = 2.28 mS at tt
 against the 2.69 mS that the design review estimated by hand, and 2.08 mS at code 2.
 
 ## A failing crossings test passed CI
