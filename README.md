@@ -35,7 +35,7 @@ decoder through the kit's stock OpenROAD flow.
 ## Results
 
 Every figure below is from the sign-off run (`make test`, which runs signoff/temra.toml and
-signoff/temra_array.toml) of commit 6a46232 on a clean clone. In every bench temra_array is
+signoff/temra_array.toml) of commit 392968d on a clean clone. In every bench temra_array is
 the netlist extracted from its layout (capacitance only), while the LO driver, the baseband
 load and the wiring between the three blocks are schematic. signoff's own table labels such
 rows "met on the schematic", because two of the three blocks are not drawn. The corners are
@@ -102,8 +102,8 @@ SIGNOFF_RUN=... SIGNOFF_LABEL=...` draws the datasheet's plots from a sign-off r
 that sweep and the model's parameter file at tt. The plots need matplotlib and numpy, which
 the target installs into build/venv from PyPI, at the versions in doc/plots_requirements.txt.
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 6a46232
-it passed in 92 minutes of wall time and 497 CPU-minutes on 8 cores (Intel Xeon Processor at
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 392968d
+it passed in 74 minutes of wall time and 468 CPU-minutes on 8 cores (Intel Xeon Processor at
 2.00 GHz), against an aim of 30 minutes that is missed (doc/simulation_budget.md). On a
 2-core machine it would not fit CI's 120 minutes.
 

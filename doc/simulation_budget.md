@@ -236,3 +236,15 @@ The wall time grew by 21 minutes, more than the CPU (46 CPU-minutes), because th
 is listed last and the faults start only after the spec check: the model's planted fault ran
 its three corners after every bench had finished. The 30-minute aim stays missed. On a machine
 twice as slow with 2 cores this run would need about 8.3 hours, far past CI's 120 minutes.
+
+## Last sign-off run
+
+`.ci/run` on a clean clone of commit 392968d, which moved the command benches' shared
+procedures into one file and changed no deck or circuit, passed on the same machine (Intel
+Xeon Processor at 2.00 GHz, 8 cores, nothing else running) in 74.3 minutes of wall time and
+27 923 CPU-seconds of user time plus 155 of system time (468 CPU-minutes, 629% of one core).
+Both configurations ended in SIGNOFF PASS, with the element's spec check in 3 678 s and its
+faults in 602 s. It simulated the same 13.66 us of transient, and every figure equals the run
+of 6a46232. The same 1 299 314 time points took 26 320 CPU-seconds of ngspice analysis against
+30 350 in that run (s11 10 542, law 8 011, bandwidth 2 627, sixteen 2 635, model 1 030), so
+the 17 minutes of wall time between the two runs are the machine's load, not the design.
