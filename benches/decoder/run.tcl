@@ -4,9 +4,21 @@
 set bench_dir [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $bench_dir]]
 
+# Icarus exits with 0 after a "sorry" about a construct that it left out, and still
+# writes the image, so its output is searched as well.
+proc check_sorry {text what} {
+    if {[regexp -nocase -line {^.*sorry.*$} $text line]} {
+        error "Icarus left out a construct in $what: $line"
+    }
+}
+
 proc compile {output sources} {
     if {[catch {exec iverilog -g2012 -o $output {*}$sources 2>@1} message]} {
         error "Icarus failed to compile [file tail $output]: $message"
+    }
+    if {[catch {check_sorry $message [file tail $output]} problem]} {
+        file delete $output
+        error $problem
     }
 }
 
@@ -18,6 +30,7 @@ proc simulate {image log args} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
+    check_sorry $text "the run of [file tail $image]"
     return $text
 }
 
@@ -35,20 +48,25 @@ proc parse_bench {text} {
     return [list $failures $lines]
 }
 
+# Unknown lines and known lines that are not code 0's, each figure with its lines
 proc parse_reset {text} {
-    set figures [regexp -all -inline -line {^reset_unknowns=([0-9]+)$} $text]
-    if {[llength $figures] != 2} {
-        error "reset test printed [expr {[llength $figures] / 2}] reset_unknowns lines, not one"
+    set counts {}
+    foreach {figure kind} {reset_unknowns unknown reset_mismatches mismatch} {
+        set figures [regexp -all -inline -line [format {^%s=([0-9]+)$} $figure] $text]
+        if {[llength $figures] != 2} {
+            error "reset test printed [expr {[llength $figures] / 2}] $figure lines, not one"
+        }
+        set count [lindex $figures 1]
+        set lines [regexp -all -inline -line [format {^%s rot\[[0-9]+\] .*$} $kind] $text]
+        if {[llength $lines] != $count} {
+            error "reset test counts $count $kind lines but printed [llength $lines]"
+        }
+        lappend counts $count $lines
     }
-    set unknowns [lindex $figures 1]
-    set lines [regexp -all -inline -line {^unknown rot\[[0-9]+\] .*$} $text]
-    if {[llength $lines] != $unknowns} {
-        error "reset test counts $unknowns unknown lines but printed [llength $lines]"
-    }
-    return $unknowns
+    return $counts
 }
 
-proc reset_unknowns {decoder work} {
+proc reset_figures {decoder work} {
     set image [file join $work temra_decoder_reset_tb.vvp]
     compile $image [list $decoder [file join $::bench_dir temra_decoder_reset_tb.sv]]
     return [parse_reset [simulate $image [file join $work reset.log]]]
@@ -82,13 +100,14 @@ proc main {arguments} {
     file mkdir $work
 
     lassign [bench_failures $decoder $params $work] failures lines
-    set unknowns [reset_unknowns $decoder $work]
+    lassign [reset_figures $decoder $work] unknowns unknown_lines mismatches mismatch_lines
 
-    foreach line $lines {
+    foreach line [concat $lines $unknown_lines $mismatch_lines] {
         puts $line
     }
     puts "failures = $failures"
     puts "reset_unknowns = $unknowns"
+    puts "reset_mismatches = $mismatches"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -22,6 +22,14 @@ module temra_decoder_tb;
   localparam real PHASE_TOLERANCE = 0.5;
   localparam real HALF_STEP = 11.25;
 
+  // Every rotation group must centre on the middle of the row, so that a gradient along it
+  // does not tilt one group against another.
+  localparam real MIDDLE = 7.5;
+  localparam real CENTROID_TOLERANCE = 0.25;
+
+  // reset asserted mid-run at this code, where every slice is away from rotation 0
+  localparam int RESET_CODE = 10;
+
   // slices advanced by steps 0 to 3
   function automatic int advance(input int value);
     case (value % 4)
@@ -32,9 +40,14 @@ module temra_decoder_tb;
     endcase
   endfunction
 
+  // Order in which the slices take rotation q + 1, typed from the design and not shared
+  // with the decoder. Groups of 5, 8 and 11 centre on 7.4, 7.5 and 7.55.
+  int order [16] = '{3, 12, 6, 9, 7, 8, 0, 15, 4, 5, 14, 1, 2, 10, 11, 13};
+
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic [3:0]  code = 4'd0;
+  logic        clock_enabled = 1'b1;
+  logic        rst_n;
+  logic [3:0]  code = RESET_CODE;
   logic [3:0]  trim = TRIM;
   logic [63:0] rot;
   real         rf_re = 0.0;
@@ -51,7 +64,10 @@ module temra_decoder_tb;
       .rf_re(rf_re), .rf_im(rf_im), .rot(rot), .trim(trim), .bb_i(bb_i), .bb_q(bb_q)
   );
 
-  always #5 clk = !clk;
+  // A stopped clock stays low, and restarts on the same 5 ns grid.
+  always #5
+    if (clock_enabled || clk)
+      clk = !clk;
 
   always @(rot) begin
     changes++;
@@ -91,31 +107,66 @@ module temra_decoder_tb;
     return $atan2(im, re) * 180.0 / PI;
   endfunction
 
-  // Slices at each rotation, and one-hot lines for every slice
+  // lines of every slice for one code, from the bench's own order
+  function automatic logic [63:0] expected_lines(input int value);
+    int advanced = advance(value);
+    int rotation;
+
+    expected_lines = '0;
+    for (int position = 0; position < 16; position++) begin
+      rotation = (value / 4 + (position < advanced ? 1 : 0)) % 4;
+      expected_lines[4 * order[position] + rotation] = 1'b1;
+    end
+  endfunction
+
+  // One-hot lines for every slice, the slices at each rotation and the centre of each
+  // group, then every line against the bench's own order
   task automatic check_lines(input int value, input string label);
     int counts [4];
+    int sums [4];
     int wanted [4];
     int quadrant = value / 4;
     int advanced = advance(value);
     logic [3:0] lines;
+    logic [63:0] expected;
+    real centroid;
+    string misplaced;
 
     counts = '{0, 0, 0, 0};
+    sums = '{0, 0, 0, 0};
     for (int slice = 0; slice < 16; slice++) begin
       lines = rot[4*slice +: 4];
       if ($isunknown(lines) || $countones(lines) != 1)
         fail($sformatf("%s: slice %0d lines %b are not one-hot", label, slice, lines));
       else
         for (int r = 0; r < 4; r++)
-          if (lines[r])
+          if (lines[r]) begin
             counts[r]++;
+            sums[r] += slice;
+          end
     end
 
     wanted = '{0, 0, 0, 0};
     wanted[quadrant] += 16 - advanced;
     wanted[(quadrant + 1) % 4] += advanced;
-    for (int r = 0; r < 4; r++)
+    for (int r = 0; r < 4; r++) begin
       if (counts[r] != wanted[r])
         fail($sformatf("%s: %0d slices at rotation %0d, not %0d", label, counts[r], r, wanted[r]));
+      if (counts[r] > 0) begin
+        centroid = real'(sums[r]) / counts[r];
+        if (!($abs(centroid - MIDDLE) <= CENTROID_TOLERANCE))
+          fail($sformatf("%s: slices at rotation %0d centre on %.3f, more than %.2f from %.1f",
+                         label, r, centroid, CENTROID_TOLERANCE, MIDDLE));
+      end
+    end
+
+    expected = expected_lines(value);
+    misplaced = "";
+    for (int slice = 0; slice < 16; slice++)
+      if (rot[4*slice +: 4] !== expected[4*slice +: 4])
+        misplaced = {misplaced, $sformatf(" %0d", slice)};
+    if (misplaced != "")
+      fail($sformatf("%s: slices out of the interleaved order:%s", label, misplaced));
   endtask
 
   // +10 MHz term of y over one tone period, starting at a step instant. Each step's output is
@@ -197,9 +248,59 @@ module temra_decoder_tb;
              $sqrt(want_re ** 2 + want_im ** 2));
   endtask
 
+  // Reset asserted at a code with the clock stopped must bring back code 0's lines at once,
+  // and they must then wait for the clock.
+  task automatic reset_with_clock_stopped(input int value, input real zero_re,
+                                          input real zero_im);
+    string label = $sformatf("reset at code %0d", value);
+    realtime reset_time, edge_time;
+    real y_re, y_im;
+
+    // clock stopped low after its next edge
+    @(posedge clk);
+    #2;
+    clock_enabled = 1'b0;
+    #10;
+
+    changes = 0;
+    reset_time = $realtime;
+    rst_n = 1'b0;
+    #0.01;
+    if (changes != 1 || change_time != reset_time)
+      fail($sformatf("%s: lines moved %0d times, last at %.2f ns, not once at the reset at %.2f ns",
+                     label, changes, change_time, reset_time));
+    check_lines(0, label);
+    #(SETTLING_NS - 0.01);
+    measure(y_re, y_im);
+    check_output(0, y_re, y_im, zero_re, zero_im, label);
+
+    // released with no clock
+    rst_n = 1'b1;
+    #10;
+    if (changes != 1)
+      fail($sformatf("%s: lines moved %0d times after the release with no clock", label,
+                     changes - 1));
+    check_lines(0, {label, ", released"});
+
+    // the next edge loads the code again
+    clock_enabled = 1'b1;
+    @(posedge clk);
+    edge_time = $realtime;
+    #0.1;
+    if (changes != 2 || change_time != edge_time)
+      fail($sformatf("%s: lines moved %0d times after the release, last at %.1f ns, not once at the edge at %.1f ns",
+                     label, changes - 1, change_time, edge_time));
+    label = {label, ", clock restarted"};
+    check_lines(value, label);
+    #(SETTLING_NS - 0.1);
+    measure(y_re, y_im);
+    check_output(value, y_re, y_im, zero_re, zero_im, label);
+  endtask
+
   initial begin
     int codes [$];
     int previous;
+    bit reset_done;
     real zero_re, zero_im, y_re, y_im;
     logic [63:0] held;
     realtime edge_time;
@@ -213,8 +314,21 @@ module temra_decoder_tb;
     for (int value = 14; value >= 0; value--)
       codes.push_back(value);
 
+    // Reset goes low 10 ps in, ahead of the model's first step at 100 ps. A value given at the
+    // declaration makes no edge in Icarus, so the lines would stay unknown up to the first clock.
+    #0.01 rst_n = 1'b0;
+
+    // reset held, before the first clock edge and at one with a non-zero code
+    #1;
+    check_lines(0, "reset held before the first clock");
+    @(posedge clk);
+    #0.1;
+    check_lines(0, $sformatf("reset held at a clock edge with code %0d", code));
+
     // code 0 out of reset is the reference
-    #12 rst_n = 1'b1;
+    #6.9;
+    code = 4'd0;
+    rst_n = 1'b1;
     @(posedge clk);
     #0.1;
     check_lines(0, "code 0 reset");
@@ -226,6 +340,7 @@ module temra_decoder_tb;
       check_output(0, zero_re, zero_im, zero_re, zero_im, "code 0 reset");
 
     previous = 0;
+    reset_done = 0;
     foreach (codes[index]) begin
       label = $sformatf("code %0d from %0d", codes[index], previous);
 
@@ -256,6 +371,11 @@ module temra_decoder_tb;
       if (changes != 1)
         fail($sformatf("%s: lines moved %0d times while the code was held", label, changes));
       previous = codes[index];
+
+      if (codes[index] == RESET_CODE && !reset_done) begin
+        reset_with_clock_stopped(RESET_CODE, zero_re, zero_im);
+        reset_done = 1;
+      end
     end
 
     $display("failures=%0d", failures);
