@@ -11,6 +11,9 @@ proc read_report {path} {
     return $text
 }
 
+# Library corners of the flow and of the timing session, as config.mk names them
+set corners {slow cold fast}
+
 # Worst slack of each check at each corner, from the report that the timing session
 # writes: a corner line, then for each check its header and one slack for each path group.
 # Every non-blank line must be one of these.
@@ -24,7 +27,9 @@ proc parse_timing {text} {
         if {$line eq "" || [regexp {^Group\s+Slack$} $line] || [regexp {^-+$} $line]} {
             continue
         }
-        if {[regexp {^corner (slow|fast) (setup|hold)$} $line -> corner check]} {
+        if {[regexp {^corner (\S+) (setup|hold)$} $line -> name kind] && $name in $::corners} {
+            set corner $name
+            set check $kind
             if {[dict exists $slacks "$check $corner"]} {
                 error "$check at $corner given twice"
             }
@@ -39,7 +44,7 @@ proc parse_timing {text} {
         }
     }
     foreach check {setup hold} {
-        foreach corner {slow fast} {
+        foreach corner $::corners {
             if {![dict exists $slacks "$check $corner"] || [dict get $slacks "$check $corner"] eq ""} {
                 error "no $check slack at $corner"
             }
@@ -48,8 +53,9 @@ proc parse_timing {text} {
     return $slacks
 }
 
-proc worst_slack {slacks check} {
-    return [tcl::mathfunc::min {*}[concat {*}[dict values [dict filter $slacks key "$check *"]]]]
+# Worst slack of one check over every corner, or at one corner
+proc worst_slack {slacks check {corner *}} {
+    return [tcl::mathfunc::min {*}[concat {*}[dict values [dict filter $slacks key "$check $corner"]]]]
 }
 
 # Detailed-route violations are the router's last count. Antenna violations are the
@@ -68,18 +74,44 @@ proc parse_route {text} {
     return [dict create route [lindex $routed end] antenna [lindex $antenna end]]
 }
 
+# The derate of the constraint file, as write_sdc gives it back in the flow's final
+# constraints. Any other derate line, for one delay kind or one object, is refused rather
+# than read, so the session never times with less than 5% either way.
+proc check_derate {text} {
+    set factors [dict create early {} late {}]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![regexp {^set_timing_derate\M} $line]} {
+            continue
+        }
+        if {![regexp {^set_timing_derate\s+-(early|late)\s+([0-9.]+)$} $line -> kind value]
+            || ![string is double -strict $value]} {
+            error "derate line not understood: $line"
+        }
+        dict lappend factors $kind $value
+    }
+    foreach {kind wanted} {early 0.95 late 1.05} {
+        set values [dict get $factors $kind]
+        if {[llength $values] != 1} {
+            error "[llength $values] $kind derate lines in the final constraints, not one"
+        }
+        if {abs([lindex $values 0] - $wanted) > 1e-6} {
+            error "$kind derate [lindex $values 0] in the final constraints, not $wanted"
+        }
+    }
+}
+
 # Timing session on the routed design, because the flow's own reports give only the
-# worst of the two corners
+# worst of its corners
 set timing_session {
-define_corners slow fast
-read_liberty -corner slow @SLOW@
-read_liberty -corner fast @FAST@
+define_corners @CORNERS@
+@LIBERTY@
 read_db @RESULTS@/6_final.odb
 read_spef @RESULTS@/6_final.spef
 read_sdc @RESULTS@/6_final.sdc
 set report [open @REPORT@ w]
 close $report
-foreach corner {slow fast} {
+foreach corner {@CORNERS@} {
     foreach {check delay} {setup max hold min} {
         set report [open @REPORT@ a]
         puts $report "corner $corner $check"
@@ -128,13 +160,22 @@ proc main {} {
         }
     }
 
+    # the derate that the session will read
+    check_derate [read_report [file join $results 6_final.sdc]]
+
     # worst slack at each corner on the routed design
     set timing [file join $work timing.rpt]
     set session [file join $work timing.tcl]
+    set liberty {}
+    set libraries {}
+    foreach corner $::corners {
+        set library [flow_variable $make [string toupper $corner]_LIB_FILES]
+        lappend liberty "read_liberty -corner $corner $library"
+        lappend libraries $corner [file rootname [file tail $library]]
+    }
     set channel [open $session w]
-    puts $channel [string map [list @SLOW@ [flow_variable $make SLOW_LIB_FILES] \
-        @FAST@ [flow_variable $make FAST_LIB_FILES] @RESULTS@ $results @REPORT@ $timing] \
-        $::timing_session]
+    puts $channel [string map [list @CORNERS@ $::corners @LIBERTY@ [join $liberty \n] \
+        @RESULTS@ $results @REPORT@ $timing] $::timing_session]
     close $channel
     if {[catch {exec openroad -exit -no_init -threads 1 $session >& [file join $work timing.log]}]} {
         error "timing session failed, see [file join $work timing.log]"
@@ -142,6 +183,10 @@ proc main {} {
     set slacks [parse_timing [read_report $timing]]
     set route [parse_route [read_report [file join $logs 5_2_route.log]]]
 
+    foreach {corner library} $libraries {
+        puts [format "%-5s %-30s setup %7.3f ns  hold %7.3f ns" $corner $library \
+            [worst_slack $slacks setup $corner] [worst_slack $slacks hold $corner]]
+    }
     puts "setup_slack_ns = [worst_slack $slacks setup]"
     puts "hold_slack_ns = [worst_slack $slacks hold]"
     puts "route_violations = [expr {[dict get $route route] + [dict get $route antenna]}]"

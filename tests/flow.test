@@ -14,21 +14,31 @@ proc slacks_of {name} {
 
 # known answers
 
-# Setup is worst at slow in the clk group (5.273) and hold is worst at slow in the
-# asynchronous group (removal, 1.437), not at fast (1.784).
+# Setup is worst at cold in the clk group (4.712, the second corner) and hold is worst at
+# slow in the asynchronous group (removal, 1.437, the first corner), not at fast (1.784).
 test timing-1 {worst over groups and corners} -body {
     slacks_of timing.rpt
-} -result {5.273 1.437}
+} -result {4.712 1.437}
+
+# the other order: setup worst at slow, hold worst at cold
+test timing-2 {worst at the first slow corner} -body {
+    slacks_of timing_slow_worst.rpt
+} -result {3.918 0.842}
 
 # The same picks with the worst at fast, and a negative slack kept negative
-test timing-2 {worst at the fast corner} -body {
+test timing-3 {worst at the fast corner} -body {
     slacks_of timing_fast_worst.rpt
 } -result {-0.250 0.031}
 
-test timing-3 {worst slack of either order} -body {
-    list [worst_slack {{setup slow} {1.5 2.5} {setup fast} 0.5} setup] \
-        [worst_slack {{setup slow} 0.5 {setup fast} {1.5 2.5}} setup]
+test timing-4 {worst slack of either order} -body {
+    list [worst_slack {{setup slow} {1.5 2.5} {setup cold} 0.5} setup] \
+        [worst_slack {{setup slow} 0.5 {setup cold} {1.5 2.5}} setup]
 } -result {0.5 0.5}
+
+test timing-5 {worst slack at one corner} -body {
+    set slacks [parse_timing [read_report [file join $cases timing.rpt]]]
+    lmap corner {slow cold fast} {worst_slack $slacks setup $corner}
+} -result {5.273 4.712 7.126}
 
 test route-1 {last router count plus antenna nets after it} -body {
     parse_route [read_report [file join $cases route.log]]
@@ -48,9 +58,18 @@ test bad-3 {slack line with a trailing word} -body {
     slacks_of timing_garbled.rpt
 } -returnCodes error -match glob -result {unparsed timing line: clk *5.273 (MET)}
 
-test bad-4 {corner missing} -body {
-    parse_timing "corner slow setup\nclk 1.0\ncorner slow hold\nclk 1.0\ncorner fast setup\nclk 1.0\n"
+test bad-4 {check missing at one corner} -body {
+    parse_timing "corner slow setup\nclk 1.0\ncorner slow hold\nclk 1.0\ncorner cold setup\nclk 1.0\ncorner cold hold\nclk 1.0\ncorner fast setup\nclk 1.0\n"
 } -returnCodes error -result {no hold slack at fast}
+
+# the report of a session that timed only the hot slow library and the fast one
+test bad-8 {cold corner missing} -body {
+    slacks_of timing_no_cold.rpt
+} -returnCodes error -result {no setup slack at cold}
+
+test bad-9 {a corner that the flow does not time} -body {
+    parse_timing "corner typical setup\nclk 1.0\n"
+} -returnCodes error -result {unparsed timing line: corner typical setup}
 
 test bad-5 {corner given twice} -body {
     parse_timing "corner slow setup\nclk 1.0\ncorner slow setup\nclk 2.0\n"
@@ -63,6 +82,36 @@ test bad-6 {antenna check only before detailed routing} -body {
 test bad-7 {no router count} -body {
     parse_route "\[INFO ANT-0002\] Found 0 net violations.\n"
 } -returnCodes error -result {no detailed-route violation count}
+
+# derate in the final constraints
+
+test derate-1 {both factors as write_sdc gives them} -body {
+    check_derate [read_report [file join $cases final.sdc]]
+} -result {}
+
+test derate-2 {late derate lost} -body {
+    check_derate [read_report [file join $cases final_no_late_derate.sdc]]
+} -returnCodes error -result {0 late derate lines in the final constraints, not one}
+
+test derate-3 {early derate eased} -body {
+    check_derate [read_report [file join $cases final_derate_eased.sdc]]
+} -returnCodes error -result {early derate 1.0000 in the final constraints, not 0.95}
+
+test derate-4 {factors exchanged} -body {
+    check_derate "set_timing_derate -early 1.0500\nset_timing_derate -late 0.9500\n"
+} -returnCodes error -result {early derate 1.0500 in the final constraints, not 0.95}
+
+test derate-5 {a derate for cell delays alone} -body {
+    check_derate [read_report [file join $cases final_derate_split.sdc]]
+} -returnCodes error -result {derate line not understood: set_timing_derate -cell_delay -early 1.0000}
+
+test derate-6 {an early derate given twice} -body {
+    check_derate "set_timing_derate -early 0.9500\nset_timing_derate -early 0.9000\nset_timing_derate -late 1.0500\n"
+} -returnCodes error -result {2 early derate lines in the final constraints, not one}
+
+test derate-7 {garbled factor} -body {
+    check_derate "set_timing_derate -early 0.9.5\nset_timing_derate -late 1.0500\n"
+} -returnCodes error -result {derate line not understood: set_timing_derate -early 0.9.5}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
