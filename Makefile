@@ -139,21 +139,36 @@ typical-params: rtl layout
 	  grep -v '^#' build/typical-params/spec/model/tt/temra_model.params; } > $(TYPICAL_PARAMS)
 
 # model against the transistors at all 16 codes, tt, trim word 7
-# Outside CI. The sixteen bench takes about 40 minutes of one core, and a run already in the
-# folder is kept, so remove build/model_sixteen to start afresh.
+# Outside CI. The sixteen bench takes about 40 minutes of one core. Each run is kept until
+# something it reads changes, so remove build/model_sixteen to start afresh.
 MODEL_SIXTEEN := build/model_sixteen
 SIXTEEN_PARAMS := $(MODEL_SIXTEEN)/model/spec/model/tt/temra_model.params
 SIXTEEN_TABLE := $(MODEL_SIXTEEN)/sixteen/spec/sixteen/tt/sixteen.txt
 
-model-sixteen: rtl layout $(SIXTEEN_PARAMS) $(SIXTEEN_TABLE)
+# what both signoff runs read: the decoder image for d_cosim, the drawn array that signoff
+# extracts, the element's netlists and the configuration
+SIXTEEN_INPUTS := $(DECODER) $(ARRAY) $(CONFIG) signoff/temra.limits.toml $(wildcard spice/*.sp) \
+  benches/element.inc benches/cosim/temra_decoder.inc tcl/temra_measure.tcl
+MODEL_INPUTS := benches/model.tcl benches/model_array.sp benches/model_load.sp benches/conv.sp \
+  benches/model/temra_model_tb.sv rtl/temra_model.sv rtl/temra_decoder.sv tcl/temra_bench.tcl \
+  tcl/temra_model_params.tcl tcl/temra_model_run.tcl
+
+model-sixteen: $(SIXTEEN_PARAMS) $(SIXTEEN_TABLE)
 	tclsh benches/model.tcl sixteen $(SIXTEEN_PARAMS) $(SIXTEEN_TABLE) $(MODEL_SIXTEEN)/runs
 
-$(SIXTEEN_PARAMS):
-	-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(MODEL_SIXTEEN)/model > $(MODEL_SIXTEEN).model.log 2>&1
+# The phony layout target redraws the array every time, which would make both runs stale,
+# so the runs depend on the GDS as a file, drawn again only when its script changes.
+$(ARRAY): layout/temra_array.tcl
+	$(MAKE) --no-print-directory layout
+
+$(SIXTEEN_PARAMS): $(SIXTEEN_INPUTS) $(MODEL_INPUTS)
+	mkdir -p $(MODEL_SIXTEEN)
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(MODEL_SIXTEEN)/model > $(MODEL_SIXTEEN)/model.log 2>&1
 	test -s $@
 
-$(SIXTEEN_TABLE):
-	-$(SIGNOFF) sim $(CONFIG) sixteen --corner tt --samples 0 -j 1 --out $(MODEL_SIXTEEN)/sixteen > $(MODEL_SIXTEEN).sixteen.log 2>&1
+$(SIXTEEN_TABLE): $(SIXTEEN_INPUTS) benches/sixteen.sp
+	mkdir -p $(MODEL_SIXTEEN)
+	-$(SIGNOFF) sim $(CONFIG) sixteen --corner tt --samples 0 -j 1 --out $(MODEL_SIXTEEN)/sixteen > $(MODEL_SIXTEEN)/sixteen.log 2>&1
 	test -s $@
 
 clean:
