@@ -118,13 +118,15 @@ the plan are kept with them (C1 to C3).
      - Blocks model agreement
      - Y = I_y / (Y_A + Y_L) with I_y the +10 MHz term of the complex held current and Y_A from
        a quadrature probe on all four nodes.
-     - Not built yet: the model and the known-answer test of its parameter extraction.
+     - tests/model_params.test: synthetic held currents into R_BB || C return the known gain
+       within 0.01 dB, and a doubled or halved current shows up as 6.02 dB. model_agreement at
+       every corner.
    * - S3
      - With the baseband nodes held at 0 V the held currents follow the ideal law exactly, so
        the code-dependent loading must live in Y_A, not in the current.
      - Model wrong away from code 0
      - Y_A(m) = Y_s + Y_c (a^2 + b^2)/256, from probes at codes 0 and 2.
-     - Not built yet: the model and its sixteen-code comparison.
+     - make model-sixteen against the sixteen-code bench at tt, recorded in doc/model_sixteen.md.
    * - S4
      - A decoder bench that reads the model bench's parameter file finds none on a clean clone,
        because benches share no results, so the logic fault would be caught for the wrong
@@ -132,7 +134,9 @@ the plan are kept with them (C1 to C3).
      - Voids the logic fault
      - The model takes its parameter file by plusarg, and the decoder bench uses a typical
        file kept with its generator in the tests.
-     - Not built yet: the decoder bench and the model's tests of bad parameter files.
+     - The decoder bench reads tests/cases/temra_model_tt.params, written by make
+       typical-params. tests/model.test: a missing, short or garbled parameter file stops the
+       model.
    * - S5
      - At the measured schematic rate the new items would take the run to 26 to 28 minutes of
        benches before extraction slows it, past the 30-minute aim once faults and LVS are
@@ -170,3 +174,164 @@ on each slice RF node, at most 0.1 pF more on each LO line, about 1 ps of LO del
 half of the row, bandwidth at code 2 about 4% under code 0, sixteen distinct registers from
 the nested rotation groups, known reset outputs with unknown inputs and no clock, and the
 models configuration accepting the array's layout key.
+
+Third review: the built element, and the plan for its wiring, modes and other drawn blocks
+------------------------------------------------------------------------------------------
+
+The built element (commit e1e7aac) was reviewed the same way by reading, hand calculation and
+short Icarus runs, one reading each for the circuit and its benches, the layout and its
+extraction, and the model with the logic. Two decoder faults (T5, T6) were shown by running
+the project's own decoder bench on a mutant copy of the decoder, which passed both. The plan's
+sections on the supply and wiring of the drawn array, the modes and the other drawn blocks were
+then read once more (P1 to P5). Rows marked "not built yet" belong to work that follows the
+repairs of the benches, the model and the logic, and each one stands in signoff/pending as
+long as it is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The inverters' supply is 2 um (vdd) and 1 um (vss) of metal1 fed from one end of the
+       457 um row. At tt vss carries about three times metal1's DC current density, and the far
+       slice loses about 0.39 V of supply. The extraction carries no resistance, so no bench
+       sees it.
+     - Voids the extracted rows as a die would meet them
+     - Straps on metal5 fed from both ends of the row, at most 5 mV of drop a rail at fast_hot,
+       current density within the kit's limit at 125 C.
+     - Not built yet: the wiring calculation in doc/layout.md and every row on the redrawn
+       array.
+   * - T2
+     - The feedback bus rf_fb (0.6 um of metal2, about 137 ohm hot) carries the input current
+       from its one join with rf_g to the sixteen Rf, so the far slices lose about 13% of
+       feedback current at fast_hot and S11 at 1.5 GHz moves from about -8.9 to -7.8 dB by hand.
+     - Threatens S11
+     - rf_fb at most 10 ohm end to end at 125 C, kept apart from rf_g inside the array.
+     - Not built yet: the wiring calculation and s11 at fast_hot on the redrawn array.
+   * - T3
+     - The gate bus rf_g is fed by Cin at one end, 4 ps of RC delay at the near slice and 28 ps
+       (12 degrees at 1.2 GHz) at the far one.
+     - Small phase and match error, unseen
+     - At most 3 ps of RC delay between slices.
+     - Not built yet: the wiring calculation.
+   * - T4
+     - The four LO lines run side by side, so neighbours switch in opposite directions at the
+       same instant across about 25 fF (about 2 ps of Miller skew), and their pins sit inside
+       the row where no driver can reach them.
+     - LO skew, and an array that cannot be wired to a driver
+     - Line order vss, lod_0, lod_2, vss, lod_1, lod_3, vss, and an exit to the array's edge of
+       equal length for the four phases.
+     - Not built yet: the redrawn array. The LO gap figure (conv.lo_gap_ps, row lo_gap) is
+       built and judged at every corner on today's array.
+   * - T5
+     - The decoder bench checked code 0's lines only after the first clock past reset, and the
+       reset test counted only unknowns, so a copy that resets to all zeros passed both (failures
+       0, unknowns 0).
+     - The reset row could not fail on a wrong reset value
+     - Both benches compare the lines with code 0's while reset is held and before the first
+       clock, and reset is asserted once more mid-run at a non-zero code with the clock stopped.
+     - The decoder bench (row decoder_bench) and the reset test (rows decoder_reset and
+       decoder_reset_value, which counts known lines that are not code 0's).
+       tests/decoder.test applies tests/cases/decoder/reset_all_zeros.patch to a copy, and the
+       bench fails on it (74 failures and 32 mismatched lines, runner on commit 4e25234).
+   * - T6
+     - The bench's expected counts repeated the RTL's own table, so a copy with slices 7 and 14
+       exchanged in the interleaved order passed, though the rotation groups' centroids moved
+       from 7.4 and 7.5 to 8.8 and 8.4.
+     - The order that protects the law against gradients was untested
+     - The bench types its own slice order and checks each rotation group's count and centroid
+       (within 0.25 of 7.5) at every code.
+     - The decoder bench at every code. tests/decoder.test applies
+       tests/cases/decoder/slices_7_14_exchanged.patch to a copy, and the bench fails on it (51
+       failures, centroids 8.800 and 8.375, runner on commit 4e25234).
+   * - T7
+     - Only the model's gain at 10 MHz was compared with the transistors. Its bandwidth at tt
+       read 58.5, 40.8 and 32.2 MHz at words 0, 8 and 15 against 55.9, 38.6 and 31.3 MHz from
+       the bandwidth bench, 3 to 6% high.
+     - Model wrong for the trim it exists to predict
+     - The model bench's core run carries a 40 MHz tone as well, and both bandwidths at word 7
+       are taken from the two tones by the bandwidth bench's method.
+     - @T7@
+   * - T8
+     - The model's complex input is the conjugate of the usual envelope (the wanted tone lies
+       below the LO), and nothing said so, so an array simulation fed the usual envelope would
+       steer to the mirrored angle.
+     - Wrong result for an integrator
+     - The convention is stated in the model's source and in the datasheet.
+     - @T8@
+   * - T9
+     - The model dropped a slice whose lines were unknown or not one-hot, so a decoder that was
+       never reset gave a quiet zero.
+     - Hides a logic fault
+     - Unknown lines, or two lines high in one slice, stop the model with an error, and four
+       low lines cut the slice off, adding neither current nor admittance.
+     - @T9@
+   * - T10
+     - The noise bench kept the 50 ohm source and the reference at the corner's temperature, so
+       slow_cold read high (6.94 dB) and fast_hot low (5.24 dB).
+     - Wrong worst corner in a stretch figure
+     - Source and reference at 290 K.
+     - @T10@
+   * - T11
+     - The flow's slow corner was ss_100C_1v60 alone, though the flops are slower cold, the
+       derate was not checked in the final constraints, the flow's test reports did not say
+       that they were hand-written, and the decoder runner trusted Icarus's exit status after a
+       "sorry".
+     - A row claimed more than was timed
+     - The flow repairs and times the routed decoder at ss_100C_1v60, ss_n40C_1v60 and
+       ff_n40C_1v95, and the run stops unless the final constraints hold the 5% derate. The
+       report excerpts in the tests say that they are hand-written, and the decoder runner
+       fails on a "sorry".
+     - The flow bench (cold library worst: setup 4.712 ns, hold 1.336 ns, no violations).
+       tests/flow.test: a missing cold corner fails, the worst is picked in either order, and
+       a lost, eased, exchanged or split derate fails. tests/decoder.test: a "sorry" from the
+       compiler or in a run's output fails.
+   * - T12
+     - Bandwidth is held at its trim word across supply and temperature, and its two extreme
+       crossings (46.83 and 33.84 MHz on the schematic) leave 1.2 and 1.8 MHz of room and were
+       never run on the extracted array.
+     - May hide a miss of the bandwidth row
+     - make crossings again on the extracted design after each change to the baseband, and a
+       failing crossing kept as a row.
+     - Not built yet: doc/crossings.md after the array is redrawn.
+   * - P1
+     - The planned wake-up figure read the 10 MHz tone on the outputs (about 22 mV against a
+       10 mV window), so it read 84 to 93 ns whatever the bias did, and the run ended at 100 ns,
+       so it could never fail.
+     - Wrong result
+     - The tone's terms are fitted out before a node is judged, the run goes on 150 ns after en
+       rises, and a known-answer test holds a slow settle under a tone.
+     - Not built yet: the powerdown bench and its measurement tests.
+   * - P2
+     - A footer of about 95 um in every slice site is several fingers, which Magic extracts as
+       separate devices, 15 to 29% more CPU a time point, taking CI to 98 to 128 of its 120
+       minutes once the new benches are added.
+     - Threatens CI time
+     - The footer drawn with few devices (at most 10% more MOSFETs in the extracted array), one
+       extracted conv run timed before new benches, crossings kept out of CI.
+     - Not built yet: doc/simulation_budget.md after the footer is drawn.
+   * - P3
+     - Metal4 straps in the 26 um inverter band cannot hold 5 mV at fast_hot, which needs about
+       15 um a rail at metal4's hot sheet resistance, and Cac's top plates use metal4.
+     - Budget unreachable as planned
+     - Straps on metal5, about 10 um each.
+     - Not built yet: the wiring calculation.
+   * - P4
+     - The planned wiring table left out rf_fb (see T2).
+     - Threatens S11
+     - rf_fb in the table.
+     - Not built yet: as T2.
+   * - P5
+     - Mute makes a = b = 0, the extreme of the code-dependent loading, so the input match
+       moves. A run of the s11 bench at fast_hot and 1.5 GHz on the extracted array, with a
+       decoder copy that put the mute split on code 1, gave -7.83 dB in mute against -8.98 dB
+       at code 0.
+     - Wrong claim, under 1 dB of room to -7 dB
+     - The claim is withdrawn, and mute's S11 is measured in a seventeenth window of the s11
+       bench with its own row at -7 dB.
+     - Not built yet: s11 at every corner and frequency with the mute window.

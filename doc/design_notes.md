@@ -239,3 +239,31 @@ script already did.
 - The noise deck holds its LO in phase 0 for the .noise runs and runs it for the transient.
   Phase 0's source starts high and falls at a quarter period, so the operating point is phase
   0 with no alterparam between the analyses.
+
+## Decoder bench fed the model unknown lines for 5 ns
+
+The decoder bench gave rst_n its low value where the signal was declared. Icarus makes no
+edge of that initial value, so the asynchronous reset never fired, and the 64 lines stayed
+unknown until the first clock at 5 ns (printed at 1 ns: every line x). The model then counted
+no slices for those steps, which hid the fault. The bench now starts rst_n unknown and drives
+it low at 10 ps, before the model's first step at 100 ps, and it checks code 0's lines while
+reset is held and before the first clock edge.
+
+## Reset and slice order untested by the decoder bench
+
+A copy of the decoder that resets every line to zero, and one with slices 7 and 14
+exchanged in the interleaved order, both passed the decoder bench and its reset test, because
+the bench checked the lines only after the first clock and took its expected counts from the
+same table as the RTL. The bench now types its own order (3 12 6 9 7 8 0 15 4 5 14 1 2 10 11
+13), checks each rotation group's count and centroid at every code, and compares the lines
+with code 0's while reset is held, before the first clock and at a reset asserted mid-run with
+the clock stopped. Both copies are kept as patches in tests/cases/decoder/, and
+tests/decoder.test requires the bench to fail on each.
+
+## Flow timed hot only at the slow process
+
+The flow's slow corner was ss_100C_1v60, but the flip-flops are slower cold (dfrtp_1 clock to
+output 0.604 ns at ss_n40C_1v60 against 0.580 ns). The flow now repairs and times
+ss_n40C_1v60 too, and the cold library gives the worst setup (4.712 ns) and hold (1.336 ns, a
+removal check) of the three. The timing session also stops unless the final constraints still
+carry the 5% derate.
