@@ -5,7 +5,9 @@
 * feedback resistors and the phase 0 switches, loaded by the baseband capacitors. The baseband
 * part is the thermal noise of the baseband nodes' wanted-mode conductance at 10 MHz (R_BB, the
 * switches and the array's own output), taken from a transient of the same circuit with the LO
-* running and referred to the input through the conversion gain of that run.
+* running and referred to the input through the conversion gain of that run. The circuit sits
+* at the corner's temperature and the source at 290 K, so the script scales the baseband part
+* by the corner's temperature over 290 K.
 *
 * Left out: noise folded from the sidebands of the LO's odd harmonics (3, 5 and 7 times the LO,
 * 10 MHz off), the 25% duty and edges of the switches in the RF part, and the LO driver's own
@@ -17,9 +19,11 @@
 
 vvdd vdd 0 {vdd}
 
-* RF port, 50 ohm, ac 1 for .noise and the 10 mV tone for the transient
+* RF port, 50 ohm at 290 K, ac 1 for .noise and the 10 mV tone for the transient
+* ngspice 45 adds TNOM (27 C) to a resistor's instance temp, so temp=-10.15 puts the source and
+* the reference at 290 K at every corner. The script fails if the reference reads otherwise.
 vrf src 0 dc 0 ac 1 sin(0 {2*v_inc} {f_lo-f_off})
-rsrc src rf_in 50
+rsrc src rf_in 50 temp=-10.15
 
 * LO phases, 50 ohm, 25% at half supply, 40 ps edges
 * Phase 0 starts high, so the operating point of the .noise runs holds the LO in phase 0 and
@@ -52,10 +56,10 @@ iprobe_qp 0 bb_qp dc 0 sin(0 {i_probe} {f_probe} 0 0 0)
 iprobe_in 0 bb_in dc 0 sin(0 {i_probe} {f_probe} 0 0 270)
 iprobe_qn 0 bb_qn dc 0 sin(0 {i_probe} {f_probe} 0 0 180)
 
-* reference, a lone 50 ohm resistor at the same temperature
-* Its open-circuit noise is 4kT times 50 ohm, the denominator of the noise factor.
+* reference, a lone 50 ohm resistor at 290 K
+* Its open-circuit noise is 4kT0 times 50 ohm, the denominator of the noise factor.
 vref ref_src 0 dc 0 ac 1
-rref ref_src ref 50
+rref ref_src ref 50 temp=-10.15
 rref_open ref 0 1e15
 
 .control

@@ -29,6 +29,15 @@ namespace eval temra::measure {
     # settling time of the code that follows.
     variable glitch 1e-9
 
+    # noise figure at the standard source temperature
+    variable boltzmann 1.380649e-23
+    variable noise_kelvin 290.0
+    variable reference_tolerance 0.005
+
+    # LO lines between the driver and the array, and the switches' threshold
+    variable lo_columns {v(xcore.lod_0) v(xcore.lod_1) v(xcore.lod_2) v(xcore.lod_3)}
+    variable lo_threshold 0.45
+
     variable steps {{16 0} {11 5} {8 8} {5 11}}
     variable bb_columns {v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)}
     variable code_columns {v(code_0) v(code_1) v(code_2) v(code_3)}
@@ -524,9 +533,25 @@ proc temra::measure::baseband_terms {wave frequencies first count} {
 # The +10 MHz term of y from a fit with DC and the image, which would otherwise leak into a
 # window of half a tone period. The outputs carry a DC offset of their own.
 proc temra::measure::tone_term {wave first count} {
+    return [lindex [tone_terms $wave $first $count] 0]
+}
+
+# The +10 MHz term and its image at -10 MHz from the same fit, as {{re im} {re im}}.
+proc temra::measure::tone_terms {wave first count} {
     variable tone
     set frequencies [list 0.0 $tone -$tone]
-    return [term [baseband_terms $wave $frequencies $first $count] $frequencies $tone]
+    set terms [baseband_terms $wave $frequencies $first $count]
+    return [list [term $terms $frequencies $tone] [term $terms $frequencies -$tone]]
+}
+
+# The wanted term over its image in dB, negative when the image is larger. The image is floored
+# at 240 dB under the wanted term so that an image of exactly zero still prints a number.
+proc temra::measure::image_rejection_db {wanted image what} {
+    set signal [magnitude $wanted]
+    if {!($signal > 0)} {
+        fail "$what is zero, so it has no image rejection"
+    }
+    return [expr {20.0 * log10($signal / max([magnitude $image], 1e-12 * $signal))}]
 }
 
 # Options
@@ -570,16 +595,123 @@ proc temra::measure::conv {file args} {
     variable v_inc
     variable window
     variable settling
-    set option [options $args [dict create v_inc $v_inc vdd {}] {v_inc vdd}]
+    set option [options $args [dict create v_inc $v_inc vdd {} lo {}] {v_inc vdd}]
     set wave [read_wave $file [concat [bb_names] v(vdd) i(vvdd)]]
     set segments [segments $wave [dict get $option vdd]]
     lassign [window $wave [find_code $wave $segments 0] $window $settling] first count
     set y [tone_term $wave $first $count]
     set gain [db [expr {[magnitude $y] / [dict get $option v_inc]}] "the +10 MHz term at code 0"]
+    set step [dict get $wave step]
+    set start [expr {[dict get $wave start] + $first * $step}]
+    set end [expr {$start + ($count - 1) * $step}]
 
     lassign [window $wave [lindex $segments 0] $window $settling] first count
     set power [mean_power $wave $first $count]
-    return [dict create gain_db $gain power_mw [expr {$power * 1e3}]]
+    set result [dict create gain_db $gain power_mw [expr {$power * 1e3}]]
+
+    # LO gap over the gain's window
+    if {[dict get $option lo] ne ""} {
+        set result [dict merge $result [lo_gap [dict get $option lo] $start $end]]
+    }
+    return $result
+}
+
+# Shortest time from one LO line falling through the switches' threshold to the next phase
+# rising through it, over the window from start to end (s). The table holds the simulator's own
+# time points, because the LO edges last tens of ps, and crossings are interpolated between
+# them. Each fall is paired with the nearest rise of the next line, which reads any gap or
+# overlap of up to half a period. A fall without a rise of the next line on both sides in the
+# table is left out, because its partner may lie past the end of the run. Returns lo_gap_ps
+# and the gap of each pair, negative for an overlap.
+proc temra::measure::lo_gap {file start end} {
+    variable lo_columns
+    variable lo_threshold
+    set table [read_table $file time $lo_columns]
+    set times [dict get $table scale]
+    set previous ""
+    set line_number 1
+    foreach time $times {
+        incr line_number
+        if {$previous ne "" && $time < $previous} {
+            fail "$file line $line_number: time $time runs backwards"
+        }
+        set previous $time
+    }
+    set span "from [format %.3f [expr {$start * 1e9}]] to [format %.3f [expr {$end * 1e9}]] ns"
+
+    # crossings of each line
+    set lines [llength $lo_columns]
+    for {set k 0} {$k < $lines} {incr k} {
+        set name [lindex $lo_columns $k]
+        set values [dict get $table columns [string tolower $name]]
+        set rises($k) [crossings $times $values $lo_threshold rise]
+        set falls($k) [crossings $times $values $lo_threshold fall]
+        set inside [lmap time [concat $rises($k) $falls($k)] {
+            expr {$time >= $start && $time <= $end ? $time : [continue]}
+        }]
+        if {[llength $inside] == 0} {
+            fail "$file: $name never crosses $lo_threshold V $span"
+        }
+    }
+
+    # each fall against the next phase's nearest rise
+    set result [dict create lo_gap_ps {}]
+    set worst ""
+    for {set k 0} {$k < $lines} {incr k} {
+        set next [expr {($k + 1) % $lines}]
+        set gaps {}
+        foreach fall $falls($k) {
+            if {$fall < $start || $fall > $end} continue
+            set before ""
+            set after ""
+            foreach rise $rises($next) {
+                if {$rise <= $fall} {
+                    set before $rise
+                } else {
+                    set after $rise
+                    break
+                }
+            }
+            if {$before eq "" || $after eq ""} continue
+            if {$after - $fall <= $fall - $before} {
+                lappend gaps [expr {$after - $fall}]
+            } else {
+                lappend gaps [expr {$before - $fall}]
+            }
+        }
+        if {[llength $gaps] == 0} {
+            fail "$file: no fall of [lindex $lo_columns $k] $span has a rise of\
+                [lindex $lo_columns $next] on both sides"
+        }
+        set gap [expr {[worst_of $gaps min] * 1e12}]
+        dict set result lo_gap_${k}${next}_ps $gap
+        if {$worst eq "" || $gap < $worst} {
+            set worst $gap
+        }
+    }
+    dict set result lo_gap_ps $worst
+    return $result
+}
+
+# Times at which a piecewise-linear line crosses level, rising or falling.
+proc temra::measure::crossings {times values level direction} {
+    set result {}
+    set t0 ""
+    foreach t $times v $values {
+        if {$t0 ne ""} {
+            if {$direction eq "rise"} {
+                set crossed [expr {$v0 < $level && $v >= $level}]
+            } else {
+                set crossed [expr {$v0 > $level && $v <= $level}]
+            }
+            if {$crossed} {
+                lappend result [expr {$t0 + ($level - $v0) / ($v - $v0) * ($t - $t0)}]
+            }
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return $result
 }
 
 proc temra::measure::mean_power {wave first count} {
@@ -611,11 +743,21 @@ proc temra::measure::law {file args} {
     set segments [segments $wave [dict get $option vdd]]
     find_code $wave $segments 0
     set terms {}
+    set rejections {}
     foreach segment [by_code $segments] {
+        set code [dict get $segment code]
         lassign [window $wave $segment $window $settling] first count
-        dict set terms [dict get $segment code] [tone_term $wave $first $count]
+        lassign [tone_terms $wave $first $count] wanted image
+        dict set terms $code $wanted
+        dict set rejections image_rejection_db_$code \
+            [image_rejection_db $wanted $image "the +10 MHz term at code $code"]
     }
-    return [law_figures $terms [dict get $option v_inc]]
+    set figures [law_figures $terms [dict get $option v_inc]]
+
+    # image rejection after the law's own figures, the worst code first
+    set result [dict filter $figures key law_pp_db phase_rms_deg codes_in_step]
+    dict set result image_rejection_db [worst_of [dict values $rejections] min]
+    return [dict merge $result $figures $rejections]
 }
 
 # Law deviation and phase error from the +10 MHz term of each code, a dict of code to {re im}.
@@ -965,17 +1107,21 @@ proc temra::measure::stability {file args} {
     return [dict merge [dict create phase_margin_deg $worst] $result]
 }
 
-# Noise figure estimate, RF part and baseband part.
+# Noise figure estimate for a source at 290 K, RF part and baseband part.
 #
 # The RF part is the .noise run with the LO held in phase 0: the element's input-referred
-# noise over a lone 50 ohm resistor's own, at each frequency of the table.
+# noise over a lone 50 ohm resistor's own, at each frequency of the table. The deck keeps the
+# source and that reference at 290 K while the circuit sits at the corner's temperature, and
+# the reference must read 4kT times 50 ohm at 290 K, or else the deck's temperature setting
+# has stopped working.
 #
 # The baseband part comes from a transient of the same deck at code 0 with the LO running. Its
 # +10 MHz term gives the conversion gain G, and a quadrature probe current of i_probe a node at
 # +f_probe gives the wanted-mode admittance g + jb of the baseband nodes. Every part of g
 # (R_BB, the switches and the array's own output) is counted as thermal noise at the node, so
-# y holds 2 * 4kT Re(Z) at +10 MHz, where Z = 1 / (g + jb * 10 MHz / f_probe). Referred to the
-# source through G^2 / 2, and over the source's 4kT * 50 ohm, that is 4 Re(Z) / (50 G^2).
+# y holds 2 * 4kT Re(Z) at +10 MHz, where Z = 1 / (g + jb * 10 MHz / f_probe) and T is the
+# circuit's temperature (the temp option, in C). Referred to the source through G^2 / 2, and
+# over the source's 4kT0 * 50 ohm, that is 4 Re(Z) / (50 G^2) * T / T0.
 proc temra::measure::noise {file args} {
     variable v_inc
     variable tone
@@ -983,8 +1129,13 @@ proc temra::measure::noise {file args} {
     variable settling
     variable reference_ohm
     variable bb_columns
-    set option [options $args [dict create source {} baseband {} i_probe {} f_probe {} v_inc $v_inc] \
-        {i_probe f_probe v_inc} {source baseband i_probe f_probe}]
+    variable boltzmann
+    variable noise_kelvin
+    variable reference_tolerance
+    set option [options $args \
+        [dict create source {} baseband {} i_probe {} f_probe {} v_inc $v_inc temp {}] \
+        {i_probe f_probe v_inc} {source baseband i_probe f_probe temp}]
+    set circuit_kelvin [kelvin [dict get $option temp]]
 
     # RF part
     set element [read_table $file frequency {element}]
@@ -993,10 +1144,17 @@ proc temra::measure::noise {file args} {
     if {$frequencies ne [dict get $source scale]} {
         fail "$file and [dict get $option source] hold different frequencies"
     }
+    set expected [expr {sqrt(4.0 * $boltzmann * $noise_kelvin * $reference_ohm)}]
     set rf_factor ""
     foreach f $frequencies total [dict get $element columns element] own [dict get $source columns source] {
         if {!($own > 0) || !($total > 0)} {
             fail "$file: a noise density of zero at [format %.6g $f] Hz"
+        }
+        if {abs($own / $expected - 1.0) > $reference_tolerance} {
+            set seen [expr {$own ** 2 / (4.0 * $boltzmann * $reference_ohm)}]
+            fail "[dict get $option source]: the reference reads [format %.5g $own] V/sqrt(Hz) at\
+                [format %.6g $f] Hz, which is a 50 ohm resistor at [format %.2f $seen] K, not at\
+                [format %.0f $noise_kelvin] K ([format %.5g $expected] V/sqrt(Hz))"
         }
         set factor [expr {($total / $own) ** 2}]
         if {$rf_factor eq "" || $factor > $rf_factor} {
@@ -1026,7 +1184,8 @@ proc temra::measure::noise {file args} {
     }
     set susceptance [expr {$susceptance * $tone / $f_probe}]
     set resistance [expr {$conductance / ($conductance ** 2 + $susceptance ** 2)}]
-    set bb_factor [expr {4.0 * $resistance / ($reference_ohm * $gain ** 2)}]
+    set bb_factor [expr {4.0 * $resistance / ($reference_ohm * $gain ** 2)
+        * $circuit_kelvin / $noise_kelvin}]
 
     return [dict create \
         nf_db [expr {10.0 * log10($rf_factor + $bb_factor)}] \
@@ -1034,6 +1193,15 @@ proc temra::measure::noise {file args} {
         nf_bb_db [expr {10.0 * log10($bb_factor)}] \
         gain_db [expr {20.0 * log10($gain)}] \
         bb_ohm $resistance]
+}
+
+# A temperature in C, as signoff gives it, in kelvin.
+proc temra::measure::kelvin {celsius} {
+    if {![string is double -strict $celsius] || [catch {expr {double($celsius)}} value]
+            || !($value > -273.15) || $value > 1000} {
+        fail "option --temp must be the circuit's temperature in C, not '$celsius'"
+    }
+    return [expr {$value + 273.15}]
 }
 
 # The term at +frequency, which must outweigh its image at -frequency, or else I and Q are
