@@ -275,8 +275,11 @@ long as it is open.
      - The noise bench kept the 50 ohm source and the reference at the corner's temperature, so
        slow_cold read high (6.94 dB) and fast_hot low (5.24 dB).
      - Wrong worst corner in a stretch figure
-     - Source and reference at 290 K.
-     - @T10@
+     - Source and reference at 290 K (ngspice's temp instance parameter), and the baseband
+       part scaled by the circuit's temperature over 290 K.
+     - noise at every corner (6.21 dB at slow_cold and 6.25 dB at fast_hot in single-corner
+       runs on commit 355d9bd). tests/measure.test: the temperature scaling both ways, and a
+       reference that does not read 290 K fails.
    * - T11
      - The flow's slow corner was ss_100C_1v60 alone, though the flops are slower cold, the
        derate was not checked in the final constraints, the flow's test reports did not say
