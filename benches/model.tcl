@@ -6,7 +6,7 @@ source [file join $root tcl temra_measure.tcl]
 source [file join $root tcl temra_model_params.tcl]
 source [file join $root tcl temra_bench.tcl]
 
-# The conv bench's word, and the block run's tone and LO
+# The conv bench's word, and the tone and LO of every run
 set trim_word 7
 set v_inc 0.01
 set f_lo 1.2e9
@@ -140,14 +140,21 @@ if {[catch {
 
     # model, then the core on transistors
     set model [model_figures $params 0 $trim_word $folder]
-    set conv_file [simulate model_conv conv.sp conv.txt]
-    check_supply $conv_file $vdd
-    set core_gain [dict get [temra::measure::conv $conv_file --vdd $vdd] gain_db]
+    set core_file [simulate model_core model/core.sp model_core.txt]
+    check_supply $core_file $vdd
 
-    show model_gain_db [dict get $model model_gain_db]
+    # gain first, so that a core run whose response does not fit one pole still shows it
+    set model_gain [dict get $model model_gain_db]
+    set core_gain [temra::model_params::core_gain $core_file $vdd $v_inc]
+    show model_gain_db $model_gain
     show core_gain_db $core_gain
-    show gain_error_db [expr {abs([dict get $model model_gain_db] - $core_gain)}]
-    show model_bw_mhz [dict get $model model_bw_mhz]
+    show gain_error_db [expr {abs($model_gain - $core_gain)}]
+
+    set model_bandwidth [dict get $model model_bw_mhz]
+    set core_bandwidth [dict get [temra::model_params::core_bandwidth $core_file $vdd $v_inc] bw_mhz]
+    show model_bw_mhz $model_bandwidth
+    show core_bw_mhz $core_bandwidth
+    show model_bandwidth_error_pct [temra::model_params::error_pct $model_bandwidth $core_bandwidth]
     set formula [temra::model_params::response $parameters $trim_word 10e6]
     show formula_gain_db [dict get $formula gain_db]
     dict for {name value} [temra::model_params::figures $parameters $held $load] {

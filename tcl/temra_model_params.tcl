@@ -21,6 +21,9 @@ namespace eval temra::model_params {
     variable pi [expr {acos(-1.0)}]
 
     variable names {v_inc iy_re iy_im ys_re ys_im yc_re yc_im f_probe r_bb c_0 c_u c_x f_lo}
+
+    # The core's gain is read where the conv bench reads it, over the 50 ns that end at 75 ns.
+    variable conv_end 75e-9
 }
 
 proc temra::model_params::fail {message} {
@@ -231,6 +234,50 @@ proc temra::model_params::load {file} {
     }
     return [dict create frequency $frequency r_bb $r_bb r_spread $r_spread c $capacitances \
         c_0 $c_0 c_u $c_u residual $residual]
+}
+
+# Core on transistors
+
+# The core's gain from its run at code 0 with tones at +10 and +40 MHz in y. The fit holds the
+# 40 MHz terms as well, because over half a period of the 10 MHz tone they are not orthogonal
+# to it.
+proc temra::model_params::core_gain {file vdd v_inc} {
+    variable conv_end
+    set tone $temra::measure::tone
+    set second $temra::measure::second_tone
+    set wave [temra::measure::read_wave $file [temra::measure::bb_names]]
+    set segment [temra::measure::find_code $wave [temra::measure::segments $wave $vdd] 0]
+
+    set end [expr {[temra::measure::samples $wave [expr {$conv_end - [dict get $wave start]}]] + 1}]
+    if {[dict get $segment end] < $end} {
+        fail "$file: code 0 ends at [temra::measure::ns $wave [expr {[dict get $segment end] - 1}]] ns, before\
+            the [format %.0f [expr {$conv_end * 1e9}]] ns of the gain window"
+    }
+    dict set segment end $end
+    lassign [temra::measure::window $wave $segment $temra::measure::window \
+        $temra::measure::settling] first count
+    set frequencies [list 0.0 $tone -$tone $second -$second]
+    set terms [temra::measure::baseband_terms $wave $frequencies $first $count]
+    set level [temra::measure::magnitude [temra::measure::term $terms $frequencies $tone]]
+    return [temra::measure::db [expr {$level / $v_inc}] "the core's +10 MHz term at code 0"]
+}
+
+# The core's bandwidth from the same run, the bandwidth bench's one-pole fit over that bench's
+# own window. Returns bw_mhz, h10_db and h40_db.
+proc temra::model_params::core_bandwidth {file vdd v_inc} {
+    set bandwidth [temra::measure::bandwidth $file --vdd $vdd --v_inc $v_inc --codes 0]
+    return [dict create bw_mhz [dict get $bandwidth bw_code0_mhz] \
+        h10_db [dict get $bandwidth h10_db_0] h40_db [dict get $bandwidth h40_db_0]]
+}
+
+# The model's bandwidth against the core's, in percent of the core's.
+proc temra::model_params::error_pct {model core} {
+    foreach value [list $model $core] {
+        if {![string is double -strict $value] || !($value > 0) || $value > 1e30} {
+            fail "a bandwidth of '$value' is not a positive number"
+        }
+    }
+    return [expr {100.0 * ($model - $core) / $core}]
 }
 
 # Fixed capacitance

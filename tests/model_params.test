@@ -319,6 +319,111 @@ test write-all-names {the file holds the thirteen names once each} -body {
     list [lindex $lines 0] [lsort [lmap line [lrange $lines 1 end] {lindex $line 0}]]
 } -result {{# a test} {c_0 c_u c_x f_lo f_probe iy_im iy_re r_bb v_inc yc_im yc_re ys_im ys_re}}
 
+# Core on transistors
+
+# The core's run at code 0, 50 ps a sample, with tones at +10 and +40 MHz in y through a
+# 38 MHz pole, each with a DC offset and an image. Options change the length (stop), scale
+# the +10 MHz term (scale), swap I and Q (swap) or set the code bits (code).
+set core_pole 38e6
+set core_h10 0.0431
+proc core_level {frequency} {
+    return [expr {$::core_h10 * sqrt(1.0 + (10e6 / $::core_pole) ** 2) / sqrt(1.0 + ($frequency / $::core_pole) ** 2)}]
+}
+
+proc core_file {name args} {
+    set option [dict merge {stop 80e-9 scale 1.0 swap 0 code 0} $args]
+    set step 50e-12
+    set names {time v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(code_0) v(code_1) v(code_2) v(code_3) v(vdd)}
+    set terms [list [list 10e6 [expr {[dict get $option scale] * [core_level 10e6]}] 0.4] \
+        [list 40e6 [core_level 40e6] -1.1] {-10e6 0.0005 2.0} {-40e6 0.0003 0.7} {0.0 0.002 0.0}]
+    set bits [lmap bit {0 1 2 3} {expr {([dict get $option code] >> $bit) & 1 ? $::vdd : 0.0}}]
+    set rows {}
+    set count [expr {int(round([dict get $option stop] / $step))}]
+    for {set n 0} {$n <= $count} {incr n} {
+        set t [expr {$n * $step}]
+        set re 0.0
+        set im 0.0
+        foreach term $terms {
+            lassign $term frequency size phase
+            set angle [expr {2 * $::pi * $frequency * $t + $phase}]
+            set re [expr {$re + $size * cos($angle)}]
+            set im [expr {$im + $size * sin($angle)}]
+        }
+        if {[dict get $option swap]} {
+            lassign [list $im $re] re im
+        }
+        lappend rows [concat [list $t [expr {$re / 2}] [expr {$im / 2}] [expr {-$re / 2}] [expr {-$im / 2}]] \
+            $bits [list $::vdd]]
+    }
+    return [table_file $name $names $rows]
+}
+
+set core_good [core_file core_good.txt]
+
+test core-known {gain and bandwidth of the core's two-tone run} -body {
+    set bandwidth [temra::model_params::core_bandwidth $core_good $vdd $v_inc]
+    list [format %.4f [temra::model_params::core_gain $core_good $vdd $v_inc]] \
+        [format %.3f [dict get $bandwidth bw_mhz]] \
+        [format %.4f [expr {[dict get $bandwidth h10_db] - [dict get $bandwidth h40_db]}]]
+} -result [list [format %.4f [expr {20 * log10($core_h10 / $v_inc)}]] 38.000 \
+    [format %.4f [expr {20 * log10($core_h10 / [core_level 40e6])}]]]
+
+test core-doubled {a doubled +10 MHz term reads 6.02 dB more} -body {
+    set gain [temra::model_params::core_gain [core_file core_double.txt scale 2.0] $vdd $v_inc]
+    format %.4f [expr {$gain - 20 * log10($core_h10 / $v_inc)}]
+} -result 6.0206
+
+# Over half a period of 10 MHz, the conv bench's fit of DC and +-10 MHz alone takes part of
+# the 40 MHz tone for the wanted term.
+test core-leak {the conv bench's own fit would read the gain off by more than 0.05 dB} -body {
+    set wave [temra::measure::read_wave $core_good [temra::measure::bb_names]]
+    set y [temra::measure::tone_term $wave 501 1000]
+    set gain [expr {20 * log10([temra::measure::magnitude $y] / $v_inc)}]
+    set error [expr {$gain - [temra::model_params::core_gain $core_good $vdd $v_inc]}]
+    expr {abs($error) > 0.05}
+} -result 1
+
+test core-swapped {I and Q swapped leave only the image at +10 MHz} -body {
+    set gain [temra::model_params::core_gain [core_file core_swapped.txt swap 1] $vdd $v_inc]
+    expr {$gain < 20 * log10($core_h10 / $v_inc) - 20}
+} -result 1
+
+test core-short {a run that ends before 75 ns fails} -body {
+    temra::model_params::core_gain [core_file core_short.txt stop 70e-9] $vdd $v_inc
+} -returnCodes error -match glob -result {*code 0 ends at 70.000 ns, before the 75 ns of the gain window}
+
+test core-short-bandwidth {a run of 75 ns leaves no room for the bandwidth's window} -body {
+    temra::model_params::core_bandwidth [core_file core_75.txt stop 75e-9] $vdd $v_inc
+} -returnCodes error -match glob -result {*less than the 80 ns of window and settling}
+
+test core-code {a run at code 2 fails} -body {
+    temra::model_params::core_gain [core_file core_code2.txt code 2] $vdd $v_inc
+} -returnCodes error -match glob -result {*no segment at code 0}
+
+test core-code-bandwidth {the bandwidth of a run at code 2 fails} -body {
+    temra::model_params::core_bandwidth [core_file core_code2.txt code 2] $vdd $v_inc
+} -returnCodes error -match glob -result {*applies codes 2, not 0}
+
+test core-missing-column {a missing column fails} -body {
+    set channel [open $core_good r]
+    set text [read $channel]
+    close $channel
+    temra::model_params::core_gain [spice_file core_column.txt [string map {v(bb_qn) v(bb_xx)} $text]] $vdd $v_inc
+} -returnCodes error -match glob -result {*missing column v(bb_qn)}
+
+test core-missing {a missing file fails} -body {
+    temra::model_params::core_gain [file join [temporaryDirectory] nothing.txt] $vdd $v_inc
+} -returnCodes error -match glob -result {*nothing.txt: no such file}
+
+test error-pct {the model's bandwidth against the core's, in both orders} -body {
+    list [format %.4f [temra::model_params::error_pct 42.0 40.0]] \
+        [format %.4f [temra::model_params::error_pct 40.0 42.0]]
+} -result {5.0000 -4.7619}
+
+test error-pct-bad {a zero or garbled bandwidth fails} -body {
+    list [catch {temra::model_params::error_pct 40.0 0}] [catch {temra::model_params::error_pct abc 40.0}]
+} -result {1 1}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 file delete -force $scratch
