@@ -9,6 +9,9 @@
 module temra_model #(
     parameter real TIME_STEP = 100e-12  // seconds
 ) (
+    // The input is the conjugate of the usual complex envelope, because the element's wanted
+    // tone lies below the LO. A tone 10 MHz below the LO enters as exp(+j 2 pi 10 MHz t) and
+    // leaves at +10 MHz in y, while the usual envelope of that tone would leave at -10 MHz.
     input  real         rf_re,
     input  real         rf_im,
     input  logic [63:0] rot,
@@ -28,8 +31,8 @@ module temra_model #(
   real v_inc, iy_re, iy_im, ys_re, ys_im, yc_re, yc_im;
   real f_probe, r_bb, c_0, c_u, c_x, f_lo;
 
-  // held over the next step, with z = a + jb
-  int a, b;
+  // held over the next step, with z = a + jb over the n slices that are on
+  int a, b, n;
   real g_re, g_im, conductance, capacitance;
 
   logic [63:0] last_rot;
@@ -182,7 +185,8 @@ module temra_model #(
     if (!(f_lo > 0))
       $fatal(1, "temra_model: %s: f_lo must be above 0, not %g", where("f_lo"), f_lo);
 
-    // Y_A is linear in |z|^2, and the node's G and C are checked at its ends (|z| = 0 and 16).
+    // Y_A is linear in n and |z|^2, with |z| <= n, so the node's G and C are checked at the
+    // corners n = 16 with |z| = 0 and 16. With every slice off the load alone is left.
     for (int full = 0; full <= 1; full++) begin
       if (!(ys_re + full * yc_re + 1.0 / r_bb > 0))
         $fatal(1, "temra_model: %s: Re(Y_A) + 1/r_bb is not above 0 at |z| = %0d",
@@ -197,14 +201,28 @@ module temra_model #(
   task automatic load_coefficients();
     int counts [4];
     int k;
+    logic [3:0] lines;
     real i_y_re, i_y_im, y_a_re, y_a_im, load, c_l;
 
-    // slices at each rotation
+    // Slices at each rotation. A slice with every line low is cut off, and adds neither current
+    // nor admittance. Unknown lines, or two lines high in one slice (which would short two
+    // outputs in the array), stop the run rather than give a quiet wrong output.
     counts = '{0, 0, 0, 0};
-    for (int slice = 0; slice < 16; slice++)
+    n = 0;
+    for (int slice = 0; slice < 16; slice++) begin
+      lines = rot[4*slice +: 4];
+      if ($isunknown(lines))
+        $fatal(1, "temra_model: slice %0d has unknown rotation lines %b (rot[%0d:%0d]) at %.3f ns",
+               slice, lines, 4 * slice + 3, 4 * slice, $realtime);
+      if ($countones(lines) > 1)
+        $fatal(1, "temra_model: slice %0d has %0d rotation lines high, %b (rot[%0d:%0d]), at %.3f ns",
+               slice, $countones(lines), lines, 4 * slice + 3, 4 * slice, $realtime);
       for (int r = 0; r < 4; r++)
-        if (rot[4*slice +: 4] === 4'b0001 << r)
+        if (lines[r]) begin
           counts[r]++;
+          n++;
+        end
+    end
     a = counts[0] - counts[2];
     b = counts[1] - counts[3];
 
@@ -216,10 +234,10 @@ module temra_model #(
     i_y_re = (iy_re * a - iy_im * b) / 16.0;
     i_y_im = (iy_re * b + iy_im * a) / 16.0;
 
-    // Y_A(m) = Y_s + Y_c |z|^2 / 256
+    // Y_A(m) = (n / 16) Y_s + Y_c |z|^2 / 256
     load = (a * a + b * b) / 256.0;
-    y_a_re = ys_re + yc_re * load;
-    y_a_im = ys_im + yc_im * load;
+    y_a_re = ys_re * n / 16.0 + yc_re * load;
+    y_a_im = ys_im * n / 16.0 + yc_im * load;
 
     // Y_L(k) is 1/r_bb beside c_l, and Im(Y_A) counts as a capacitance at f_probe
     c_l = c_0 + k * c_u + c_x;

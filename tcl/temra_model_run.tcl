@@ -50,17 +50,17 @@ proc temra::model::compile {folder} {
     return $compiled
 }
 
-# The +tone term of re + j im over count samples from first
-proc temra::model::term {wave tone first count re im} {
+# The terms of re + j im at tone and at -tone over count samples from first
+proc temra::model::terms {wave tone first count re im} {
     set last [expr {$first + $count - 1}]
-    set terms [temra::measure::least_squares $wave [list $tone] $first \
+    return [temra::measure::least_squares $wave [list $tone [expr {-$tone}]] $first \
         [lrange [temra::measure::column $wave $re] $first $last] \
         [lrange [temra::measure::column $wave $im] $first $last]]
-    return [lindex $terms 0]
 }
 
-# One run at one tone, with any further plusargs for the harness. Returns the +tone terms of
-# u and y as {{u_re u_im} {y_re y_im}}.
+# One run at one tone, which may turn either way, with any further plusargs for the harness.
+# Returns the terms of u at the tone and of y at the tone and its image at -tone, as
+# {{u_re u_im} {y_re y_im} {image_re image_im}}.
 proc temra::model::tone_run {compiled params code trim tone folder args} {
     variable settling
     variable window
@@ -87,15 +87,17 @@ proc temra::model::tone_run {compiled params code trim tone folder args} {
     if {$half < 100} {
         fail "$samples: $count samples, too few for two windows"
     }
-    lassign [lmap first [list 0 $half] {term $wave $tone $first $half bb_i bb_q}] early late
+    lassign [lmap first [list 0 $half] {terms $wave $tone $first $half bb_i bb_q}] early late
+    lassign $early early
+    lassign $late late image
     set change [expr {hypot([lindex $late 0] - [lindex $early 0], [lindex $late 1] - [lindex $early 1])}]
     set size [temra::measure::magnitude $late]
     if {!($size > 0) || $change > $settled * $size} {
         fail "model run at $where has not settled after [format %.0f [expr {$settling * 1e9}]] ns\
             (the two windows differ by [format %.3g [expr {$size > 0 ? $change / $size : 1}]] of the term)"
     }
-    set u [term $wave $tone $half $half u_re u_im]
-    return [list $u $late]
+    set u [lindex [terms $wave $tone $half $half u_re u_im] 0]
+    return [list $u $late $image]
 }
 
 # The -3 dB frequency of one pole from its magnitude at two frequencies, in MHz:

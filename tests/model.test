@@ -205,7 +205,25 @@ test loading-3 {the pole at code 2 moves with Y_A(2)} -body {
     within [figure typical.params 2 7 bw_mhz] $expected [expr {0.01 * $expected}]
 } -result ok
 
-# broken rotation lines
+# rotation lines
+
+# Y(z, n, k, f) with z = a + jb over the n slices that are on, as {gain_db phase_deg}:
+# I_y(0) z / 16 into (n / 16) Y_s + Y_c |z|^2 / 256 + Y_L(k, f)
+proc closed_form_lines {params z n trim frequency} {
+    lassign $z a b
+    set load [expr {($a * $a + $b * $b) / 256.0}]
+    set share [expr {$n / 16.0}]
+    set y_a_re [expr {[dict get $params ys_re] * $share + [dict get $params yc_re] * $load}]
+    set y_a_im [expr {([dict get $params ys_im] * $share + [dict get $params yc_im] * $load) \
+        * $frequency / [dict get $params f_probe]}]
+    set i_y [multiply [list [dict get $params iy_re] [dict get $params iy_im]] $z]
+    set i_y [lmap part $i_y {expr {$part / 16.0}}]
+    set y_l [y_l $params $trim $frequency]
+    set y [divide $i_y [list [expr {$y_a_re + [lindex $y_l 0]}] [expr {$y_a_im + [lindex $y_l 1]}]]]
+    lassign $y re im
+    return [list [expr {20 * log10(hypot($re, $im) / [dict get $params v_inc])}] \
+        [expr {atan2($im, $re) * 180 / $::pi}]]
+}
 
 # Gain and phase at 10 MHz, code 0, with the given decoder lines inverted on their way to the model
 proc flipped {name mask} {
@@ -216,19 +234,31 @@ proc flipped {name mask} {
         [temra::measure::angle_deg $y]]
 }
 
-# Slice 3 sits at rotation 0 on rot[12]. With rot[13] also high, or with rot[12] low, the slice
-# adds nothing and z = 15.
-test lines-1 {a slice with two lines high adds nothing} -body {
-    lassign [flipped no_loading.params 2000] gain phase
-    list [within [expr {$gain - [figure no_loading.params 0 7 gain_db]}] [expr {20 * log10(15 / 16.0)}] 0.01] \
-        [within [expr {$phase - [figure no_loading.params 0 7 phase_deg]}] 0.0 0.1]
+# The harness at code 0 with broken lines, samples from 400 to 600 ns. Returns the exit status,
+# the output and the samples' file.
+proc harness {name args} {
+    set folder [file join [temporaryDirectory] runs]
+    set compiled [temra::model::compile $folder]
+    set samples [file join $folder broken.txt]
+    file delete $samples
+    set status [catch {exec vvp -n $compiled +temra_params=[file join $::cases $name] +code=0 +trim=7 \
+        +tone=10e6 +settling=400e-9 +window=200e-9 +samples=$samples {*}$args 2>@1} output]
+    return [list $status $output $samples]
+}
+
+# Code 0 puts slice 3 at rotation 0, on rot[12].
+test lines-1 {a slice with every line low is cut off, with the gain and admittance of 15 slices} -body {
+    set params [read_params typical.params]
+    lassign [closed_form_lines $params {15 0} 15 7 10e6] gain phase
+    lassign [flipped typical.params 1000] model_gain model_phase
+    list [within $model_gain $gain 0.01] [within $model_phase $phase 0.1]
 } -result {ok ok}
 
-test lines-2 {a slice with no line high adds nothing} -body {
-    lassign [flipped no_loading.params 1000] gain phase
-    list [within [expr {$gain - [figure no_loading.params 0 7 gain_db]}] [expr {20 * log10(15 / 16.0)}] 0.01] \
-        [within [expr {$phase - [figure no_loading.params 0 7 phase_deg]}] 0.0 0.1]
-} -result {ok ok}
+# Y_s scales with the slices that are on. Counting all sixteen would read about 0.2 dB lower.
+test lines-2 {the cut-off slice takes its share of Y_s with it} -body {
+    lassign [closed_form_lines [read_params typical.params] {15 0} 16 7 10e6] gain
+    expr {abs([lindex [flipped typical.params 1000] 0] - $gain) > 0.1}
+} -result 1
 
 # Moved to rot[13] alone, slice 3 is at rotation 1 and z = 15 + j.
 test lines-3 {one slice moved to rotation 1} -body {
@@ -236,6 +266,78 @@ test lines-3 {one slice moved to rotation 1} -body {
     list [within [expr {$gain - [figure no_loading.params 0 7 gain_db]}] [expr {20 * log10(hypot(15, 1) / 16.0)}] 0.01] \
         [within [expr {$phase - [figure no_loading.params 0 7 phase_deg]}] [expr {atan2(1, 15) * 180 / $pi}] 0.1]
 } -result {ok ok}
+
+test lines-4 {two lines high in one slice stop the model at its first step} -body {
+    lassign [harness typical.params +flip=2000] status output
+    list $status [regexp {FATAL: [^\n]*temra_model: slice 3 has 2 rotation lines high, 0011 \(rot\[15:12\]\), at 0.100 ns} $output]
+} -result {1 1}
+
+test lines-5 {an unknown line stops the model} -body {
+    lassign [harness typical.params +unknown=1000] status output
+    list $status [regexp {FATAL: [^\n]*temra_model: slice 3 has unknown rotation lines 000x \(rot\[15:12\]\) at 0.100 ns} $output]
+} -result {1 1}
+
+test lines-6 {a floating line stops the model} -body {
+    lassign [harness typical.params +floating=2000] status output
+    list $status [regexp {FATAL: [^\n]*temra_model: slice 3 has unknown rotation lines 00z1 \(rot\[15:12\]\) at 0.100 ns} $output]
+} -result {1 1}
+
+test lines-7 {the lines of a decoder never reset stop the model at slice 0} -body {
+    lassign [harness typical.params +unknown=ffffffffffffffff] status output
+    list $status [regexp {FATAL: [^\n]*temra_model: slice 0 has unknown rotation lines xxxx \(rot\[3:0\]\) at 0.100 ns} $output]
+} -result {1 1}
+
+# The lines break between two steps, and the next step is the first to see them.
+test lines-8 {lines that break during a run stop it at the next step} -body {
+    lassign [harness typical.params +unknown=100000 +break_ns=300.05] status output
+    list $status [regexp {FATAL: [^\n]*temra_model: slice 5 has unknown rotation lines 000x \(rot\[23:20\]\) at 300.100 ns} $output]
+} -result {1 1}
+
+# With every slice off the load alone is left: no drive, and a decay of R_BB (C_0 + k C_u + C_x),
+# 7.23 ns here against 3.7 ns with the array's Y_A still on the node.
+test lines-9 {all slices off leave the load alone, decaying to zero} -body {
+    set params [read_params typical.params]
+    lassign [harness typical.params +flip=1111111111111111 +break_ns=500.05] status output samples
+    set wave [temra::measure::read_wave $samples {bb_i bb_q}]
+    set level {}
+    foreach time {500e-9 510e-9 520e-9 590e-9} {
+        set index [expr {int(round(($time - [dict get $wave start]) / [dict get $wave step]))}]
+        lappend level [expr {hypot([lindex [temra::measure::column $wave bb_i] $index], \
+            [lindex [temra::measure::column $wave bb_q] $index])}]
+    }
+    lassign $level before first second last
+    set expected [expr {[dict get $params r_bb] * ([dict get $params c_0] + 7 * [dict get $params c_u] \
+        + [dict get $params c_x])}]
+    set measured [expr {10e-9 / log($first / $second)}]
+    list $status [within [expr {$measured * 1e9}] [expr {$expected * 1e9}] 0.001] \
+        [expr {$last < 1e-5 * $before}]
+} -result {0 ok 1}
+
+# input convention
+
+# An RF tone 10 MHz below the LO has the usual envelope exp(-j 2 pi 10 MHz t). The model takes
+# its conjugate, which turns at +10 MHz, and puts the tone at +10 MHz in y as the element does.
+test convention-1 {a tone below the LO, entered as the conjugate envelope, gives the gain at +10 MHz} -body {
+    set folder [file join [temporaryDirectory] runs]
+    lassign [temra::model::tone_run [temra::model::compile $folder] [file join $cases typical.params] \
+        0 7 10e6 $folder] u y image
+    lassign [closed_form [read_params typical.params] 0 7 10e6] gain phase
+    list [within [expr {20 * log10([temra::measure::magnitude $y] / [temra::measure::magnitude $u])}] $gain 0.01] \
+        [within [temra::measure::angle_deg $y] $phase 0.1] \
+        [expr {[temra::measure::magnitude $image] < 1e-6 * [temra::measure::magnitude $y]}]
+} -result {ok ok 1}
+
+# Fed without the conjugate, the same tone turns at -10 MHz and leaves at -10 MHz, the image
+# of y, through the conjugate of the node's susceptance, so the wanted +10 MHz term is empty.
+test convention-2 {the usual envelope of that tone lands on the image and leaves +10 MHz empty} -body {
+    set folder [file join [temporaryDirectory] runs]
+    lassign [temra::model::tone_run [temra::model::compile $folder] [file join $cases typical.params] \
+        0 7 -10e6 $folder] u y wanted
+    lassign [closed_form [read_params typical.params] 0 7 -10e6] gain phase
+    list [within [expr {20 * log10([temra::measure::magnitude $y] / [temra::measure::magnitude $u])}] $gain 0.01] \
+        [within [temra::measure::angle_deg $y] $phase 0.1] \
+        [expr {[temra::measure::magnitude $wanted] < 1e-6 * [temra::measure::magnitude $y]}]
+} -result {ok ok 1}
 
 # command line
 
