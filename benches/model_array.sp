@@ -1,16 +1,16 @@
 * Temra block run: the array and its LO drivers with the baseband nodes held at 0 V
 
-* Driven as the element's benches drive the core, with code 0 then code 2 (75 ns each). The
-* hold sources carry a small probe at +20 MHz in the wanted mode, so their currents give the
-* array's Norton current at +10 MHz and its admittance at +20 MHz. bb_in and bb_qn are
-* driven in antiphase with bb_ip and bb_qp, so the probe sees the same mode as the signal.
-* The probe is 20 mV in y, 10 mV a node, which is still under the nodes' swing in the core at
-* code 0. With 4 mV, Y_A moved by 10% as the window moved by a few ns.
+* Driven as the element's benches drive the core, with code 0 then code 2 (125 ns each). The
+* hold sources carry two small probes at +20 and +40 MHz in the wanted mode, so their currents
+* give the array's Norton current at +10 MHz and its admittance at +20 and +40 MHz. bb_in and
+* bb_qn are driven in antiphase with bb_ip and bb_qp, so the probes see the same mode as the
+* signal. Each probe is 20 mV in y, 10 mV a node, which together stay under the nodes' swing in
+* the core at code 0. With 4 mV, Y_A moved by 10% as the window moved by a few ns.
 
 .include cosim/temra_decoder.inc
 
-.param vdd=1.8 f_lo=1.2e9 v_inc=0.01 f_off=10e6 v_probe=20m f_probe=20e6
-.param t_step=75n code_step=2 t_run=151n
+.param vdd=1.8 f_lo=1.2e9 v_inc=0.01 f_off=10e6 v_probe=20m f_probe=20e6 f_probe2=40e6
+.param t_step=125n code_step=2 t_run=251n
 .csparam t_stop={t_run}
 
 * supply
@@ -61,12 +61,16 @@ cw_lod_1 lod_1 0 20f
 cw_lod_2 lod_2 0 20f
 cw_lod_3 lod_3 0 20f
 
-* held baseband nodes with the probe
-* y = (ip - in) + j (qp - qn) = v_probe exp(+j 2 pi f_probe t)
-vhold_ip bb_ip 0 dc 0 sin(0 {v_probe/2} {f_probe} 0 0 90)
-vhold_in bb_in 0 dc 0 sin(0 {v_probe/2} {f_probe} 0 0 270)
-vhold_qp bb_qp 0 dc 0 sin(0 {v_probe/2} {f_probe} 0 0 0)
-vhold_qn bb_qn 0 dc 0 sin(0 {v_probe/2} {f_probe} 0 0 180)
+* held baseband nodes with the probes
+* y = (ip - in) + j (qp - qn) = v_probe (exp(+j 2 pi f_probe t) + exp(+j 2 pi f_probe2 t))
+vhold_ip bb_ip probe_ip dc 0 sin(0 {v_probe/2} {f_probe} 0 0 90)
+vhold_in bb_in probe_in dc 0 sin(0 {v_probe/2} {f_probe} 0 0 270)
+vhold_qp bb_qp probe_qp dc 0 sin(0 {v_probe/2} {f_probe} 0 0 0)
+vhold_qn bb_qn probe_qn dc 0 sin(0 {v_probe/2} {f_probe} 0 0 180)
+vprobe_ip probe_ip 0 dc 0 sin(0 {v_probe/2} {f_probe2} 0 0 90)
+vprobe_in probe_in 0 dc 0 sin(0 {v_probe/2} {f_probe2} 0 0 270)
+vprobe_qp probe_qp 0 dc 0 sin(0 {v_probe/2} {f_probe2} 0 0 0)
+vprobe_qn probe_qn 0 dc 0 sin(0 {v_probe/2} {f_probe2} 0 0 180)
 
 .control
 set num_threads=1

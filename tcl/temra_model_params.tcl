@@ -8,11 +8,16 @@ source [file join [file dirname [file normalize [info script]]] temra_measure.tc
 namespace eval temra::model_params {
     variable tone 10e6
     variable probe 20e6
-    variable settling 25e-9
-    variable window 50e-9
+    variable second_probe 40e6
 
-    # The probe must be a pure +20 MHz phasor. A -20 MHz part this large means that the hold
-    # sources are not in the wanted mode.
+    # Each code is read over 100 ns, whole periods of every term, which lie 10 MHz apart. Over
+    # 50 ns, small terms at other multiples of 10 MHz (about 3% of the probes' response) leaked
+    # into the fit and moved Y_A by up to 10% and I_y by 0.3 dB as the window moved by a few ns.
+    variable settling 25e-9
+    variable window 100e-9
+
+    # Each probe must be a pure phasor at its + frequency. A part at its - frequency this large
+    # means that the hold sources are not in the wanted mode.
     variable probe_purity 0.01
 
     variable held_columns {i(vhold_ip) i(vhold_in) i(vhold_qp) i(vhold_qn)}
@@ -121,13 +126,15 @@ proc temra::model_params::mode_terms {wave columns frequencies first count} {
 }
 
 # Reads the transient of the array with its nodes held and returns I_y at code 0 and Y_A at
-# codes 0 and 2, each as {re im}. Y_A(m) is minus the +20 MHz current over the +20 MHz
-# voltage, both taken from the file, so a probe in the wrong mode is caught here. The window
-# is the last 50 ns of each code after averaging, and the average reaches one span further
-# back into the settling time.
+# codes 0 and 2, each as {re im}. Y_A(m, f) is minus the current at +f over the voltage at +f,
+# both taken from the file at each probe, so a probe in the wrong mode is caught here. The
+# window is the last 100 ns of each code after averaging, and the average reaches one span
+# further back into the settling time. ya0 and ya2 are the admittances that the model carries
+# (equivalent), and ya0_at_F and ya2_at_F those measured at each probe F in MHz.
 proc temra::model_params::held {file f_lo {vdd {}}} {
     variable tone
     variable probe
+    variable second_probe
     variable settling
     variable window
     variable probe_purity
@@ -136,7 +143,11 @@ proc temra::model_params::held {file f_lo {vdd {}}} {
     set names [concat $held_columns $node_columns $temra::measure::code_columns ?v(vdd)]
     set wave [temra::measure::read_wave $file $names]
     set segments [temra::measure::segments $wave $vdd]
-    set frequencies [list 0.0 $tone -$tone $probe -$probe]
+    set probes [list $probe $second_probe]
+    set frequencies [list 0.0 $tone -$tone]
+    foreach frequency $probes {
+        lappend frequencies $frequency -$frequency
+    }
     set step [dict get $wave step]
     set span [lo_samples $wave $f_lo]
 
@@ -150,26 +161,51 @@ proc temra::model_params::held {file f_lo {vdd {}}} {
         set current [mode_terms $averaged $held_columns $frequencies 0 $count]
         set voltage [mode_terms $averaged $node_columns $frequencies 0 $count]
 
-        # probe in the wanted mode
-        set wanted [temra::measure::term $voltage $frequencies $probe]
-        set image [temra::measure::term $voltage $frequencies -$probe]
-        if {[magnitude $wanted] == 0 || [magnitude $image] > $probe_purity * [magnitude $wanted]} {
-            fail "$file: the probe at code $code is not a +[format %.6g $probe] Hz phasor in the\
-                wanted mode ([format %.4g [magnitude $wanted]] V at +, [format %.4g [magnitude $image]] V\
-                at -[format %.6g $probe] Hz)"
+        # probes in the wanted mode
+        set admittances {}
+        foreach frequency $probes {
+            set wanted [temra::measure::term $voltage $frequencies $frequency]
+            set image [temra::measure::term $voltage $frequencies -$frequency]
+            if {[magnitude $wanted] == 0 || [magnitude $image] > $probe_purity * [magnitude $wanted]} {
+                fail "$file: the probe at code $code is not a +[format %.6g $frequency] Hz phasor\
+                    in the wanted mode ([format %.4g [magnitude $wanted]] V at +,\
+                    [format %.4g [magnitude $image]] V at -[format %.6g $frequency] Hz)"
+            }
+            set admittance [scale [divide [temra::measure::term $current $frequencies $frequency] $wanted] -1.0]
+            dict set result ya${code}_at_[format %g [expr {$frequency / 1e6}]] $admittance
+            lappend admittances $admittance
         }
-        set admittance [scale [divide [temra::measure::term $current $frequencies $probe] $wanted] -1.0]
-        dict set result ya$code $admittance
+        dict set result ya$code [equivalent {*}$admittances]
         if {$code == 0} {
             set term [temra::measure::term $current $frequencies $tone]
             dict set result iy [scale $term [expr {1.0 / [average_gain $tone $step $span]}]]
-            dict set result v_probe [expr {[magnitude $wanted] / [average_gain $probe $step $span]}]
+            dict set result v_probe [expr {[magnitude [temra::measure::term $voltage $frequencies $probe]] \
+                / [average_gain $probe $step $span]}]
         }
     }
     if {[magnitude [dict get $result iy]] == 0} {
         fail "$file: no +[format %.6g $tone] Hz current at code 0"
     }
     return $result
+}
+
+# The admittance that the one-pole model carries, from Y_A at the two probes, as {re im} with
+# the imaginary part at the first probe. The array's susceptance is not a plain capacitance:
+# over the band it follows B_0 + 2 pi f C_A with a negative B_0, so Im(Y_A) / (2 pi f) grows
+# with frequency and a probe at one frequency misses part of C_A. The model carries the
+# capacitance whose one-pole fit at the bandwidth's two tones f_1 and f_2 is that of
+# B_0 + 2 pi f C_A, which is C_A + B_0 / (2 pi (f_1 + f_2)) to first order in B_0. The
+# conductance is the first probe's.
+proc temra::model_params::equivalent {first second} {
+    variable probe
+    variable second_probe
+    variable pi
+    set omega_1 [expr {2 * $pi * $probe}]
+    set omega_2 [expr {2 * $pi * $second_probe}]
+    set capacitance [expr {([lindex $second 1] - [lindex $first 1]) / ($omega_2 - $omega_1)}]
+    set b_0 [expr {[lindex $first 1] - $omega_1 * $capacitance}]
+    set tones [expr {2 * $pi * ($temra::measure::tone + $temra::measure::second_tone)}]
+    return [list [lindex $first 0] [expr {$omega_1 * ($capacitance + $b_0 / $tones)}]]
 }
 
 # Baseband load
@@ -368,15 +404,23 @@ proc temra::model_params::response {parameters word frequency} {
 
 # Figures as the bench prints them
 proc temra::model_params::figures {parameters held load} {
+    variable probe
+    variable second_probe
     variable pi
     dict with parameters {}
     set figures [dict create]
     dict set figures iy_db [expr {20 * log10(hypot($iy_re, $iy_im) / $v_inc / 1e-3)}]
     dict set figures iy_deg [expr {atan2($iy_im, $iy_re) * 180 / $pi}]
     foreach code {0 2} {
+        foreach frequency [list $probe $second_probe] {
+            set megahertz [format %g [expr {$frequency / 1e6}]]
+            lassign [dict get $held ya${code}_at_$megahertz] re im
+            dict set figures ya${code}_${megahertz}mhz_ms_re [expr {$re * 1e3}]
+            dict set figures ya${code}_${megahertz}mhz_ms_im [expr {$im * 1e3}]
+        }
         lassign [dict get $held ya$code] re im
         dict set figures ya${code}_ms_re [expr {$re * 1e3}]
-        dict set figures ya${code}_ms_im [expr {$im * 1e3}]
+        dict set figures ya${code}_pf [expr {$im / (2 * $pi * $probe) * 1e12}]
     }
     dict set figures ys_ms_re [expr {$ys_re * 1e3}]
     dict set figures ys_ms_im [expr {$ys_im * 1e3}]

@@ -18,7 +18,8 @@ set f_lo 1.2e9
 set v_probe 4e-3
 
 # The circuit behind the synthetic files: a held current at +10 MHz, and an array that loads
-# the nodes with a conductance and a capacitance that fall at code 2, into R_BB || C.
+# the nodes with a conductance and a capacitance that fall at code 2, into R_BB || C. The
+# array's susceptance can carry a constant part B_0 as well (option b0 of held_file).
 set iy0 {2.1e-4 -1.3e-4}
 set array {0 {2.7e-3 1.1e-12} 2 {2.45e-3 0.9e-12}}
 set r_bb 350.0
@@ -64,18 +65,19 @@ proc table_file {name names rows} {
     return $path
 }
 
-# The held run: code 0 to 75 ns, code 2 after, 0.5 ns a sample. The currents carry a 1 mA
-# term at the LO, which the extraction must average away. Options change the current
-# (current_scale), swap I and Q of the currents (swap), or turn the probe to -20 MHz (probe_sign).
+# The held run: code 0 to 125 ns, code 2 after, 0.5 ns a sample, with probes at +20 and +40 MHz.
+# The currents carry a 1 mA term at the LO, which the extraction must average away. Options
+# change the current (current_scale), swap I and Q of the currents (swap), turn a probe to its
+# negative frequency (probe_sign, second_sign) or add B_0 to the array's susceptance (b0).
 proc held_file {name args} {
-    set option [dict merge {current_scale 1.0 swap 0 probe_sign 1} $args]
+    set option [dict merge {current_scale 1.0 swap 0 probe_sign 1 second_sign 1 b0 0.0} $args]
     set step 0.5e-9
     set names {time i(vhold_ip) i(vhold_in) i(vhold_qp) i(vhold_qn)
         v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(code_0) v(code_1) v(code_2) v(code_3) v(vdd)}
     set rows {}
-    for {set n 0} {$n <= 302} {incr n} {
+    for {set n 0} {$n <= 502} {incr n} {
         set t [expr {$n * $step}]
-        set code [expr {$t < 75e-9 ? 0 : 2}]
+        set code [expr {$t < 125e-9 ? 0 : 2}]
         lassign [dict get $::array $code] g c
 
         # wanted term, image, offset and probe response
@@ -83,10 +85,15 @@ proc held_file {name args} {
         set tone [list [expr {cos(2 * $::pi * 10e6 * $t)}] [expr {sin(2 * $::pi * 10e6 * $t)}]]
         set current [multiply $iy $tone]
         set image [multiply {3e-5 1e-5} [list [expr {cos(2 * $::pi * 10e6 * $t)}] [expr {-sin(2 * $::pi * 10e6 * $t)}]]]
-        set angle [expr {[dict get $option probe_sign] * 2 * $::pi * 20e6 * $t}]
-        set probe [list [expr {$::v_probe * cos($angle)}] [expr {$::v_probe * sin($angle)}]]
-        set admittance [list $g [expr {2 * $::pi * 20e6 * $c}]]
-        set response [multiply $admittance $probe]
+        set probe {0.0 0.0}
+        set response {0.0 0.0}
+        foreach frequency {20e6 40e6} sign [list [dict get $option probe_sign] [dict get $option second_sign]] {
+            set angle [expr {$sign * 2 * $::pi * $frequency * $t}]
+            set voltage [list [expr {$::v_probe * cos($angle)}] [expr {$::v_probe * sin($angle)}]]
+            set admittance [list $g [expr {[dict get $option b0] + 2 * $::pi * $frequency * $c}]]
+            set probe [lmap a $probe b $voltage {expr {$a + $b}}]
+            set response [lmap a $response b [multiply $admittance $voltage] {expr {$a + $b}}]
+        }
         lassign $current re im
         lassign $image image_re image_im
         lassign $response response_re response_im
@@ -173,6 +180,64 @@ test admittance-split {Y_s and Y_c from codes 0 and 2} -body {
         [format %.4f [expr {[dict get $parameters yc_im] / $w * 1e12}]]
 } -result {2.2000 0.5000 0.7000 0.4000}
 
+# With B_0 in the susceptance the model carries C_A + B_0 / (2 pi 50 MHz), and keeps the
+# conductance.
+test admittance-b0 {the equivalent capacitance of a susceptance with a constant part} -body {
+    set held [temra::model_params::held [held_file held_b0.txt b0 -0.16e-3] $f_lo]
+    set w [expr {2 * $pi * 20e6}]
+    lassign [dict get $held ya0] re im
+    lassign [dict get $held ya2] re2 im2
+    list [format %.4f [expr {$re * 1e3}]] [format %.4f [expr {$im / $w * 1e12}]] \
+        [format %.4f [expr {$re2 * 1e3}]] [format %.4f [expr {$im2 / $w * 1e12}]]
+} -result [list 2.7000 [format %.4f [expr {1.1 - 0.16e-3 / (2 * $pi * 50e6) * 1e12}]] \
+    2.4500 [format %.4f [expr {0.9 - 0.16e-3 / (2 * $pi * 50e6) * 1e12}]]]
+
+test admittance-probes {each probe's own admittance is kept} -body {
+    set held [temra::model_params::held [held_file held_b0.txt b0 -0.16e-3] $f_lo]
+    lmap name {ya0_at_20 ya0_at_40 ya2_at_40} {
+        lassign [dict get $held $name] re im
+        format "%.4f %.4f" [expr {$re * 1e3}] [expr {$im * 1e3}]
+    }
+} -result [list [format "2.7000 %.4f" [expr {(-0.16e-3 + 2 * $pi * 20e6 * 1.1e-12) * 1e3}]] \
+    [format "2.7000 %.4f" [expr {(-0.16e-3 + 2 * $pi * 40e6 * 1.1e-12) * 1e3}]] \
+    [format "2.4500 %.4f" [expr {(-0.16e-3 + 2 * $pi * 40e6 * 0.9e-12) * 1e3}]]]
+
+# The one-pole fit at 10 and 40 MHz of the circuit with B_0, at code 0 and word 7, against the
+# pole of the extracted parameters. The first probe alone puts the pole more than 2% high.
+proc circuit_pole_mhz {b0} {
+    lassign [dict get $::array 0] g c
+    set total [expr {$c + $::c_0 + $::word * $::c_u + $::c_x}]
+    foreach frequency {10e6 40e6} {
+        set w [expr {2 * $::pi * $frequency}]
+        lappend size [expr {hypot($g + 1.0 / $::r_bb, $b0 + $w * $total)}]
+    }
+    set r [expr {([lindex $size 1] / [lindex $size 0]) ** 2}]
+    return [expr {sqrt((1600.0 - 100.0 * $r) / ($r - 1.0))}]
+}
+
+proc extracted_pole_mhz {held} {
+    set load [temra::model_params::load $::load_good]
+    set parameters [temra::model_params::parameters $held $load $::c_x $::v_inc $::f_lo]
+    return [expr {[dict get [temra::model_params::response $parameters $::word 10e6] bw_hz] / 1e6}]
+}
+
+# The conductance is left as measured, which puts the pole 0.5% high here. Without the B_0 term
+# it reads 1.9% low, and with the term doubled 3.0% high.
+test admittance-pole {with B_0 the model's pole is the circuit's within 1%} -body {
+    set held [temra::model_params::held [held_file held_b0.txt b0 -0.16e-3] $f_lo]
+    set expected [circuit_pole_mhz -0.16e-3]
+    set error [expr {[extracted_pole_mhz $held] / $expected - 1}]
+    list [expr {abs($error) < 0.01}] [expr {$expected > 35.0 && $expected < 50.0}]
+} -result {1 1}
+
+test admittance-pole-first {the first probe alone puts the pole more than 2% high} -body {
+    set held [temra::model_params::held [held_file held_b0.txt b0 -0.16e-3] $f_lo]
+    foreach code {0 2} {
+        dict set held ya$code [dict get $held ya${code}_at_20]
+    }
+    expr {[extracted_pole_mhz $held] / [circuit_pole_mhz -0.16e-3] - 1 > 0.02}
+} -result 1
+
 test probe-amplitude {the probe is read from the file} -body {
     format %.6f [expr {[dict get [temra::model_params::held $held_good $f_lo] v_probe] * 1e3}]
 } -result 4.000000
@@ -208,6 +273,10 @@ test swapped-iq {I and Q of the currents swapped give a gain off by more than 1 
 test probe-negative {a probe at -20 MHz is refused} -body {
     temra::model_params::held [held_file held_negative.txt probe_sign -1] $f_lo
 } -returnCodes error -match glob -result {*is not a +2e+07 Hz phasor in the wanted mode*}
+
+test probe-negative-second {a second probe at -40 MHz is refused} -body {
+    temra::model_params::held [held_file held_negative_second.txt second_sign -1] $f_lo
+} -returnCodes error -match glob -result {*is not a +4e+07 Hz phasor in the wanted mode*}
 
 # Bad files
 
