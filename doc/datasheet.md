@@ -139,32 +139,88 @@ system simulation. It treats the element at baseband as a current into an admitt
 wanted mode of the four outputs, with y = (bb_ip - bb_in) + j (bb_qp - bb_qn):
 
     Y(m, k, f) = I_y(m) / (Y_A(m) + Y_L(k, f))
-    I_y(m) = I_y(0) z(m) / 16,   Y_A(m) = Y_s + Y_c |z(m)|^2 / 256
+    I_y(m) = I_y(0) z(m) / 16,   Y_A(m) = (n(m) / 16) Y_s + Y_c |z(m)|^2 / 256
     Y_L(k, f) = 1/R_BB + j 2 pi f (C_0 + k C_u + C_x)
 
-Here z(m) = a + jb is the vector sum of the slices' rotations that the decoder's lines set,
-and k is the trim word. The model counts the slices on its 64 rotation lines, so it follows
-the decoder cycle by cycle, and it integrates the one-pole response exactly over each fixed
-time step. It reads its thirteen parameters at time 0 from the file named by the plusarg
-+temra_params, and stops on a missing, repeated, unknown, garbled or out-of-range one. The RF
-input is the incident wave at the 50 ohm port as complex baseband in volts (rf_re, rf_im),
-and the outputs bb_i and bb_q are in volts.
+Here z(m) = a + jb is the vector sum of the rotations of the slices that are on, n(m) is the
+number of those slices (16 at every phase code), and k is the trim word. The model counts the
+slices on its 64 rotation lines, so it follows the decoder cycle by cycle, and it integrates
+the one-pole response exactly over each fixed time step. It reads its thirteen parameters at
+time 0 from the file named by the plusarg +temra_params, and stops on a missing, repeated,
+unknown, garbled or out-of-range one. The outputs bb_i and bb_q are in volts.
+
+### Input convention
+
+The RF input (rf_re, rf_im) is the incident wave at the 50 ohm port as complex baseband in
+volts, and it is the conjugate of the usual complex envelope, because the element's wanted
+tone lies below the LO. An RF tone 10 MHz below the LO has the usual envelope
+V_inc exp(-j 2 pi 10 MHz t), so it enters the model as
+
+    rf_re + j rf_im = V_inc exp(+j 2 pi 10 MHz t)
+
+and leaves at +10 MHz in y with the gain in the table below, as it does in the element. Fed
+the usual envelope instead, the model puts the tone at -10 MHz, the image of y, and leaves the
++10 MHz term empty. An array simulation that feeds the usual envelope would therefore steer
+to the mirrored angle.
+
+### Rotation lines
+
+A slice whose four lines are low is cut off and adds neither current nor admittance, so z and
+n count only the slices that are on. With every line low, as in power-down, the outputs decay
+to zero through the load alone. Unknown lines (x or z), or two lines high in one slice, stop
+the run with $fatal at the first time step that sees them, and the message names the slice,
+its lines and the time. The model takes its first step at 100 ps (TIME_STEP), so a bench must
+reset the decoder before then. Note that in Icarus a reset line declared low gives the
+decoder's asynchronous reset no falling edge, so its lines stay unknown until the first clock
+edge. Our harness starts rst_n high and pulls it low at 50 ps.
+
+### Parameters
 
 The parameters come from block runs at each corner: a transient of the drawn array and its LO
-drivers with the outputs held at 0 V, which gives I_y(0) and Y_A at codes 0 and 2, and AC runs
-of the load at every trim word. The model bench then compares the model with the core on
-transistors at code 0 and trim word 7. In the sign-off run of commit 392968d:
+drivers with the outputs held at 0 V, and AC runs of the load at every trim word. The held
+run gives I_y(0) from the RF tone, and Y_A at codes 0 and 2 from two probes in the wanted mode
+at +20 and +40 MHz, each code read over 100 ns.
 
-| Corner | Model gain (dB) | Core gain (dB) | Difference (dB) | Model bandwidth, word 7 (MHz) |
-|---|---|---|---|---|
-| tt | 12.787 | 12.741 | 0.047 | 42.39 |
-| slow_cold | 9.497 | 9.433 | 0.064 | 49.84 |
-| fast_hot | 13.136 | 13.110 | 0.027 | 34.90 |
+The array's susceptance is not a plain capacitance. Over the band it follows
+B_0 + 2 pi f C_A with a negative B_0, so Im(Y_A) / (2 pi f) grows with frequency. At tt and
+code 0 it reads 0.37 pF at 20 MHz and 0.79 pF at 40 MHz (the tt run below). A one-pole model
+can carry only a capacitance, so we give it C_A + B_0 / (2 pi 50 MHz), the capacitance whose
+one-pole fit at 10 and 40 MHz matches the array's to first order in B_0, together with the
+conductance at 20 MHz. The file keeps Y_s and Y_c at f_probe = 20 MHz, and their imaginary
+parts are the susceptance of that capacitance at 20 MHz. With the probe at 20 MHz alone (the
+extraction of commit 1e333e2), the model's bandwidth read 4.1, 6.1 and 5.3% above the core's
+at tt, slow_cold and fast_hot.
 
-The limit on the difference is 0.5 dB. Against the sixteen-code bench at tt the model agrees
-within 0.06 dB and 0.74 degrees at every code (`make model-sixteen`, recorded in the document
-Model against the transistors at all sixteen codes). The model leaves out noise, distortion
-and the LO's harmonics. A parameter file at tt is kept in tests/cases/temra_model_tt.params.
+### Agreement with the transistors
+
+The model bench (`signoff sim signoff/temra.toml model --corner CORNER`) compares the model
+with the core at code 0 and trim word 7. The core runs with two tones, 10 and 40 MHz below the
+LO at V_inc each, and the model runs in Icarus at the same two tones. Each bandwidth is the
+one-pole fit from the responses at the two tones, as in the bandwidth bench. The core's gain
+is the +10 MHz term over the conv bench's window, with the 40 MHz terms in the fit. The array
+is extracted (capacitance only), and the LO driver and the load are schematics. The tt row is
+from `make typical-params` at commit 8221ae8, and the other two from the bench at commit
+3416adc, which changes only the typical parameter file.
+
+| Corner | Model gain (dB) | Core gain (dB) | Difference (dB) | Model bandwidth (MHz) | Core bandwidth (MHz) | Bandwidth error |
+|---|---|---|---|---|---|---|
+| tt | 12.804 | 12.726 | 0.079 | 41.11 | 40.72 | +0.95% |
+| slow_cold | 9.399 | 9.441 | 0.042 | 47.52 | 46.98 | +1.15% |
+| fast_hot | 13.071 | 13.095 | 0.024 | 33.85 | 33.14 | +2.13% |
+
+The limits are 0.5 dB on the gain difference, from the specification, and 4% either way on
+the bandwidth, about one trim step, which is the project's own row. The second tone moves the
+core's gain by -0.015, +0.008 and -0.015 dB at tt, slow_cold and fast_hot against the same
+run with the 10 MHz tone alone, which gives 12.741, 9.433 and 13.110 dB as in the sign-off run
+of commit 392968d. This is the circuit's own response to the second tone, not leakage in the
+fit, because a copy of the tt run with the second tone at half its level moves the gain by
+-0.004 dB.
+
+Against the sixteen-code bench at tt the model agreed within 0.06 dB and 0.74 degrees at every
+code with the parameters of the earlier single-probe extraction (`make model-sixteen`,
+recorded in the document Model against the transistors at all sixteen codes). That comparison
+has not been run with the present extraction. The model leaves out noise, distortion and the
+LO's harmonics. A parameter file at tt is kept in tests/cases/temra_model_tt.params.
 
 ## Plots
 
