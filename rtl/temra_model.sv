@@ -185,8 +185,8 @@ module temra_model #(
     if (!(f_lo > 0))
       $fatal(1, "temra_model: %s: f_lo must be above 0, not %g", where("f_lo"), f_lo);
 
-    // Y_A is linear in n and |z|^2, with |z| <= n, so the node's G and C are checked at the
-    // corners n = 16 with |z| = 0 and 16. With every slice off the load alone is left.
+    // Y_A is linear in n and |z|^2, and |z|^2 <= 16 n, so the node's G and C need checking only
+    // at n = 16 with |z| = 0 and 16, and at n = 0, where the load alone is left.
     for (int full = 0; full <= 1; full++) begin
       if (!(ys_re + full * yc_re + 1.0 / r_bb > 0))
         $fatal(1, "temra_model: %s: Re(Y_A) + 1/r_bb is not above 0 at |z| = %0d",
