@@ -256,21 +256,31 @@ long as it is open.
      - Model wrong for the trim it exists to predict
      - The model bench's core run carries a 40 MHz tone as well, and both bandwidths at word 7
        are taken from the two tones by the bandwidth bench's method.
-     - @T7@
+     - The model bench at every corner, row model_bandwidth_agreement (within 4%). Y_A is
+       now probed at 20 and 40 MHz, because the array's susceptance is not a plain
+       capacitance, and the model carries the capacitance whose one-pole fit at 10 and 40 MHz
+       is the array's (+0.95, +1.15 and +2.13% at tt, slow_cold and fast_hot, model bench on
+       commits 8221ae8 and 3416adc). tests/model_params.test: the core's gain and bandwidth
+       from known two-tone data, the tones in either order.
    * - T8
      - The model's complex input is the conjugate of the usual envelope (the wanted tone lies
        below the LO), and nothing said so, so an array simulation fed the usual envelope would
        steer to the mirrored angle.
      - Wrong result for an integrator
      - The convention is stated in the model's source and in the datasheet.
-     - @T8@
+     - tests/model.test: a tone below the LO entered as the conjugate envelope gives the
+       gain at +10 MHz, and the usual envelope of the same tone lands on the image and leaves
+       +10 MHz empty.
    * - T9
      - The model dropped a slice whose lines were unknown or not one-hot, so a decoder that was
        never reset gave a quiet zero.
      - Hides a logic fault
      - Unknown lines, or two lines high in one slice, stop the model with an error, and four
        low lines cut the slice off, adding neither current nor admittance.
-     - @T9@
+     - tests/model.test: two lines high, an unknown line, a floating line, a decoder never
+       reset and lines that break mid-run each stop the model; a slice with four lines low
+       leaves the gain and admittance of 15 slices, and all slices off leave the load alone
+       decaying to zero. The decoder bench drives the model only after reset.
    * - T10
      - The noise bench kept the 50 ohm source and the reference at the corner's temperature, so
        slow_cold read high (6.94 dB) and fast_hot low (5.24 dB).

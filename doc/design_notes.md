@@ -267,3 +267,44 @@ output 0.604 ns at ss_n40C_1v60 against 0.580 ns). The flow now repairs and time
 ss_n40C_1v60 too, and the cold library gives the worst setup (4.712 ns) and hold (1.336 ns, a
 removal check) of the three. The timing session also stops unless the final constraints still
 carry the 5% derate.
+
+## Model bandwidth 3 to 6% above the core's
+
+The model bench compared only the gain at 10 MHz, and the model's bandwidth at trim word 7
+read 4.1, 6.1 and 5.3% above the core's at tt, slow_cold and fast_hot once the core run carried
+the bandwidth bench's 40 MHz tone as well (model bench at commit 1e333e2). The cause is the
+array's susceptance, which is not a plain capacitance. Probed at several frequencies at tt,
+Im(Y_A) / (2 pi f) read -0.64 pF at 10 MHz, 0.24 pF at 20 MHz and 0.86 pF at 40 MHz, so it
+follows B_0 + 2 pi f C_A with B_0 near -0.16 mS, while I_y stays flat within 0.003 dB from 10
+to 40 MHz. A probe at 20 MHz alone gave the model too little capacitance.
+
+The first mend probed Y_A at 20 and 40 MHz over the same 50 ns windows, and made slow_cold
+worse (+9.7%), because small terms at other multiples of 10 MHz leak into a fit that short: Y_A
+moved by up to 10% and I_y by 0.3 dB as the window slid. With 100 ns windows at each code the
+model carries C_A + B_0 / (2 pi 50 MHz), the capacitance whose one-pole fit at 10 and 40 MHz
+matches the array's to first order, and reads +0.95, +1.15 and +2.13% (commits 8221ae8 at tt
+and 3416adc at the other two). The held run grew from 151 to 251 ns a corner.
+
+The second tone itself moves the core's gain by -0.015 dB at tt and fast_hot and +0.008 dB at
+slow_cold. It is not leakage in the fit, which is exact on synthetic two-tone data. A copy of
+the tt run with the second tone at half its level moved the gain by only -0.004 dB, so the
+shift goes with the square of that tone's level, as the circuit's own desensitisation would.
+
+## Resistor instance temperature in ngspice's noise
+
+To hold the noise bench's 50 ohm source and reference at 290 K at every corner, we gave them
+the resistor's temp instance parameter. In ngspice 45 a resistor with temp=T makes its thermal
+noise at T plus TNOM (27 C by default), whatever the circuit's temperature: temp=16.85 read
+317.0 K, and temp=-10.15 read exactly 290.0 K at .temp -40, 27 and 125 (a lone 50 ohm resistor
+in .noise, and `.options tnom=50` moved it to 313 K). The bench therefore sets temp=-10.15, and
+the script checks the reference's open-circuit noise against 290 K and fails if it differs by
+more than 0.5%. A dtemp written as an expression in temper gave meaningless densities.
+
+## LO gap read from the simulator's time points
+
+The conv deck linearises its outputs at 50 ps before writing them, which would blur LO edges of
+tens of picoseconds, so the four lod lines are written at the simulator's own time points and
+the crossings of 0.45 V are interpolated between them. Those points are 17 to 24 ps apart near
+the edges and still read the gap low: a 30 ns run at tt with a 2 ps maximum step gave 10.4 ps
+where the normal points give 6 to 7 ps, at five times the time points a nanosecond. The low
+reading errs on the safe side of a minimum, so the step was left as it is.
