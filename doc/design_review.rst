@@ -259,8 +259,8 @@ long as it is open.
      - The model bench at every corner, row model_bandwidth_agreement (within 4%). Y_A is
        now probed at 20 and 40 MHz, because the array's susceptance is not a plain
        capacitance, and the model carries the capacitance whose one-pole fit at 10 and 40 MHz
-       is the array's (+0.95, +1.15 and +2.13% at tt, slow_cold and fast_hot, model bench on
-       commits 8221ae8 and 3416adc). tests/model_params.test: the core's gain and bandwidth
+       is the array's (+0.95, +1.15 and +2.13% at tt, slow_cold and fast_hot in the sign-off
+       run of commit bedc5eb). tests/model_params.test: the core's gain and bandwidth
        from known two-tone data, the tones in either order.
    * - T8
      - The model's complex input is the conjugate of the usual envelope (the wanted tone lies
@@ -287,8 +287,8 @@ long as it is open.
      - Wrong worst corner in a stretch figure
      - Source and reference at 290 K (ngspice's temp instance parameter), and the baseband
        part scaled by the circuit's temperature over 290 K.
-     - noise at every corner (6.21 dB at slow_cold and 6.25 dB at fast_hot in single-corner
-       runs on commit 355d9bd). tests/measure.test: the temperature scaling both ways, and a
+     - noise at every corner (6.21 dB at slow_cold and 6.25 dB at fast_hot in the sign-off
+       run of commit bedc5eb). tests/measure.test: the temperature scaling both ways, and a
        reference that does not read 290 K fails.
    * - T11
      - The flow's slow corner was ss_100C_1v60 alone, though the flops are slower cold, the

@@ -207,18 +207,30 @@ def baseband(params_path, out_dir, work):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--signoff", required=True, help="a sign-off run's folder (build/signoff/temra)")
-    parser.add_argument("--signoff-label", required=True, help="names that run, with its commit")
-    parser.add_argument("--s11", required=True, help="the folder of make s11-sweep")
-    parser.add_argument("--s11-label", required=True, help="names that run, with its commit")
-    parser.add_argument("--params", required=True, help="the model's parameter file at tt")
+    parser.add_argument("--signoff", help="a sign-off run's folder (build/signoff/temra)")
+    parser.add_argument("--signoff-label", help="names that run, with its commit")
+    parser.add_argument("--s11", help="the folder of make s11-sweep")
+    parser.add_argument("--s11-label", help="names that run, with its commit")
+    parser.add_argument("--params", help="the model's parameter file at tt")
+    parser.add_argument("--only", nargs="+", choices=("sixteen", "s11", "baseband"),
+                        default=("sixteen", "s11", "baseband"), help="the plots to draw, all by default")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--work", default="build/plots", help="folder of the model's runs")
     args = parser.parse_args()
 
-    sixteen(args.signoff, args.signoff_label, args.out)
-    s11(args.s11, args.s11_label, args.out)
-    baseband(args.params, args.out, args.work)
+    # inputs of each plot
+    needs = {"sixteen": ("signoff", "signoff_label"), "s11": ("s11", "s11_label"), "baseband": ("params",)}
+    for plot in args.only:
+        absent = ["--" + name.replace("_", "-") for name in needs[plot] if not getattr(args, name)]
+        if absent:
+            parser.error(f"the {plot} plot needs {' and '.join(absent)}")
+
+    if "sixteen" in args.only:
+        sixteen(args.signoff, args.signoff_label, args.out)
+    if "s11" in args.only:
+        s11(args.s11, args.s11_label, args.out)
+    if "baseband" in args.only:
+        baseband(args.params, args.out, args.work)
 
 
 if __name__ == "__main__":

@@ -28,14 +28,15 @@ taken from the ngspice waveforms by `tcl/temra_measure.tcl`.
 The timed real-number model, `rtl/temra_model.sv`, describes the element at baseband as a
 current I_y(m) into the array's own admittance Y_A(m) and the trimmed load, one pole in the
 wanted mode of the four outputs. Its parameters come from block runs at each corner
-(`benches/model.tcl`), and the model bench compares its gain at code 0 with the core on
-transistors. The decoder's own bench drives the model in Icarus, and `flow/run.tcl` takes the
+(`benches/model.tcl`), and the model bench compares its gain and its bandwidth at code 0 with
+the core on transistors. Its complex RF input is the conjugate of the usual envelope, because
+the wanted tone lies below the LO (the datasheet's section on the model). The decoder's own bench drives the model in Icarus, and `flow/run.tcl` takes the
 decoder through the kit's stock OpenROAD flow.
 
 ## Results
 
 Every figure below is from the sign-off run (`make test`, which runs signoff/temra.toml and
-signoff/temra_array.toml) of commit 392968d on a clean clone. In every bench temra_array is
+signoff/temra_array.toml) of commit bedc5eb on a clean clone. In every bench temra_array is
 the netlist extracted from its layout (capacitance only), while the LO driver, the baseband
 load and the wiring between the three blocks are schematic. signoff's own table labels such
 rows "met on the schematic", because two of the three blocks are not drawn. The corners are
@@ -59,17 +60,24 @@ element and for the drawn array.
 | Total power, LO drivers included | at most 30 mW | 21.7 mW | tt only | array extracted |
 | Phase margin of the Rf loop, worst LO state | at least 45 deg | 106.1 deg | 98.5 deg (slow_cold) | array extracted |
 | Start-up settling, LO running | at most 1000 ns | 18.2 ns | 23.4 ns (fast_hot) | array extracted |
-| Noise figure, estimate from .noise, baseband part included (stretch) | at most 8 dB | 5.13 dB | 6.94 dB (slow_cold) | array extracted |
+| Noise figure, estimate from .noise, source at 290 K, baseband part included (stretch) | at most 8 dB | 5.24 dB | 6.25 dB (fast_hot) | array extracted |
 | Out-of-band IIP3 (stretch) | at least -3 dBm | +6.40 dBm | tt only | array extracted |
 | Conversion gain, the drawn array's own row | at least 8 dB | 12.74 dB | 9.43 dB (slow_cold) | array extracted |
-| Model gain less core gain, code 0 | at most 0.5 dB | 0.047 dB | 0.064 dB (slow_cold) | array extracted, model from its block runs |
+| Model gain less core gain, code 0 | at most 0.5 dB | 0.079 dB | 0.079 dB (tt) | array extracted, model from its block runs |
+| Model bandwidth against the core's, code 0, trim word 7 (own row) | within 4% | +0.95% | +2.13% (fast_hot) | array extracted, model from its block runs |
+| Image rejection, worst of codes 0 to 3 (own row) | at least 30 dB | 39.5 dB | 37.8 dB (slow_cold) | array extracted |
+| Image rejection under mismatch, 10 samples (own row) | at least 30 dB | 39.2 to 46.6 dB | 39.2 dB (sample 2) | array extracted |
+| RMS phase error, all 16 codes (own row) | at most 4 deg | 1.46 deg | tt only | array extracted |
+| Gap between adjacent LO phases at the array, 0.45 V (own row) | at least 0 ps | 7.1 ps | 2.2 ps (fast_hot) | array extracted, LO driver schematic |
 | Decoder bench around the model, failed checks | 0 | 0 | no corners | RTL and model |
 | Decoder outputs unknown after reset | 0 | 0 | no corners | RTL |
-| Decoder setup slack, worse of the two libraries, 10 ns clock, 5% derate | at least 0 ns | | 5.273 ns | routed sky130hd |
-| Decoder hold slack, worse of the two libraries, 5% derate | at least 0 ns | | 1.437 ns | routed sky130hd |
+| Decoder outputs known but not code 0's at reset (own row) | 0 | 0 | no corners | RTL |
+| Decoder setup slack, worst of the three libraries, 10 ns clock, 5% derate | at least 0 ns | | 4.712 ns (ss, -40 C) | routed sky130hd |
+| Decoder hold slack, worst of the three libraries, 5% derate | at least 0 ns | | 1.336 ns (ss, -40 C) | routed sky130hd |
 | Decoder route and antenna violations | 0 | | 0 | routed sky130hd |
 
-The bandwidth row takes whichever of codes 0 and 2 lies farther from 40 MHz. At slow_cold the
+Rows marked "own row" are the project's own configuration, held in signoff/temra.toml beside
+the specification's locked rows. The bandwidth row takes whichever of codes 0 and 2 lies farther from 40 MHz. At slow_cold the
 trim search picks word 12 and gives 39.9 MHz. The trim word of every other bench is fixed at
 7, the middle of the bank. The drawn array passes DRC (KLayout's deck and Magic's full rules)
 and LVS, and covers 61 683 um^2.
@@ -102,10 +110,12 @@ SIGNOFF_RUN=... SIGNOFF_LABEL=...` draws the datasheet's plots from a sign-off r
 that sweep and the model's parameter file at tt. The plots need matplotlib and numpy, which
 the target installs into build/venv from PyPI, at the versions in doc/plots_requirements.txt.
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 392968d
-it passed in 74 minutes of wall time and 468 CPU-minutes on 8 cores (Intel Xeon Processor at
-2.00 GHz), against an aim of 30 minutes that is missed (doc/simulation_budget.md). On a
-2-core machine it would not fit CI's 120 minutes.
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit bedc5eb
+it passed in 24 minutes of wall time and 138 CPU-minutes on an 8-core AMD EPYC machine. The
+same run of commit 392968d took 74 minutes and 468 CPU-minutes on an 8-core Intel Xeon at
+2.00 GHz, because a time point there costs about four times as much (doc/simulation_budget.md).
+The 30-minute aim is met only on the faster machine, and on a slow 2-core machine the run
+would not fit CI's 120 minutes.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, tclsh 8.6 with tcltest, GNU make
@@ -114,8 +124,11 @@ flow scripts under `$FLOW_HOME` for the decoder's flow, and the sky130A PDK unde
 The sign-off is `signoff run
 signoff/temra.toml` for the element and `signoff run signoff/temra_array.toml` for the drawn
 array, and each one's last line is its verdict. Only SIGNOFF PASS is signed off. Any item
-that is not met or not built stands in `signoff/pending` with its reason, and the list is
-empty today.
+that is not met or not built stands in `signoff/pending` with its reason. Today it holds no
+row of the specification. It lists the LO driver and the baseband load, which are not drawn
+yet, the faults in the drawn array's wiring that a review found by hand (supply drop, feedback
+bus resistance, gate bus delay, LO line order and exit, the tap ring under Cin), the crossed
+corners still to be run on the extracted design, and the mute and power-down modes.
 
 ## Core ports
 

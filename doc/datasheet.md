@@ -49,7 +49,7 @@ so the trim readings must be taken with it in place.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run (`make test`) of commit 392968d on a clean clone. In
+The figures come from the sign-off run (`make test`) of commit bedc5eb on a clean clone. In
 every bench the array is the netlist extracted from its layout (capacitance only), and the LO
 driver, the baseband load and the wiring between the blocks are schematic. Typical is tt
 (1.80 V, 27 C). Min and max are the least and greatest of tt, slow_cold (ss, 1.62 V, -40 C,
@@ -71,14 +71,21 @@ referred to the incident wave of a 50 ohm source.
 | Supply power | LO drivers included | 8.65 | 21.67 | 39.42 | mW | at most 30 at tt |
 | Phase margin of the bias loop | worst LO state | 98.5 | 106.1 | 108.7 | deg | at least 45 |
 | Start-up settling | supply at 90% to every bias node within 10 mV | 16.0 | 18.2 | 23.4 | ns | at most 1000 |
-| Noise figure, estimate from .noise | baseband part included | 5.13 | 5.13 | 6.94 | dB | at most 8 (stretch) |
+| Image rejection, +10 MHz term over its image | worst of codes 0 to 3 | 37.8 | 39.5 | 44.8 | dB | at least 30 |
+| Image rejection under mismatch | tt, 10 samples | 39.2 | | 46.6 | dB | at least 30 |
+| RMS phase error | all 16 codes, tt only | | 1.46 | | deg | at most 4 |
+| Gap between adjacent LO phases | at the array's LO pins, through 0.45 V | 2.2 | 7.1 | 11.0 | ps | at least 0 |
+| Noise figure, estimate from .noise | source at 290 K, baseband part included | 5.24 | 5.24 | 6.25 | dB | at most 8 (stretch) |
 | Out-of-band IIP3 | tt only | | +6.40 | | dBm | at least -3 (stretch) |
 
-The S11 typical is the worst of the three frequencies at tt. The bandwidth trim words were 8
+The image rejection, the 16-code phase error and the LO gap are rows of the project's own, and
+the others are the specification's. The S11 typical is the worst of the three frequencies at tt. The bandwidth trim words were 8
 at tt, 12 at slow_cold and 4 at fast_hot. The noise figure is an estimate, because ngspice has
-no periodic noise analysis. Its RF part is a .noise run with the LO held in one phase, 3.93 dB
+no periodic noise analysis. Its RF part is a .noise run with the LO held in one phase, 4.02 dB
 at tt, and its baseband part is the thermal noise of the output conductance taken from a
-transient with the LO running. The power limit applies at tt, and the min and
+transient with the LO running. The source and the reference are at 290 K and the circuit at
+the corner's temperature, so the worst corner is fast_hot (6.25 dB), with slow_cold close
+behind (6.21 dB). The power limit applies at tt, and the min and
 max are given for the other two corners.
 
 ## Phase control
@@ -99,17 +106,22 @@ Reset loads the lines of code 0.
 | 3 | 5 | 11 | 65.6 | -2.44 |
 
 The decoder was taken through the kit's stock OpenROAD flow on sky130hd with a 10 ns clock
-and a 5% derate, in the same sign-off run. Each of the 64 lines comes from a flip-flop through
-one output buffer.
+and a 5% derate, in the same sign-off run, and the run stops unless the final constraints
+still carry the derate. Each of the 64 lines comes from a flip-flop through one output buffer.
 
-| Figure | Corner | Value | Limit |
-|---|---|---|---|
-| Setup slack | worse of the slow (ss, 1.60 V, 100 C) and fast libraries | 5.273 ns | at least 0 |
-| Hold slack | worse of the slow and fast (ff, 1.95 V, -40 C) libraries | 1.437 ns | at least 0 |
-| Route and antenna violations | after detailed routing | 0 | 0 |
+| Library | Setup slack | Hold slack |
+|---|---|---|
+| ss, 1.60 V, 100 C | 5.275 ns | 1.427 ns |
+| ss, 1.60 V, -40 C | 4.712 ns | 1.336 ns (a reset removal check) |
+| ff, 1.95 V, -40 C | 7.124 ns | 1.780 ns |
 
-The kit's standard-cell libraries stop at 100 C, so the slow corner of the flow is the
-hottest that the libraries offer, not the 125 C of the analog corners.
+The rows hold the worst setup and hold slack at least 0 ns, and they are met by 4.712 and
+1.336 ns, both at the cold slow library. Detailed routing and the antenna check left no
+violation.
+
+The flip-flops are slower cold than hot at 1.60 V, so both slow libraries are timed. The kit's
+standard-cell libraries stop at 100 C, so the hot one is the hottest that the libraries
+offer, not the 125 C of the analog corners.
 
 ## Baseband trim
 
@@ -198,9 +210,9 @@ with the core at code 0 and trim word 7. The core runs with two tones, 10 and 40
 LO at V_inc each, and the model runs in Icarus at the same two tones. Each bandwidth is the
 one-pole fit from the responses at the two tones, as in the bandwidth bench. The core's gain
 is the +10 MHz term over the conv bench's window, with the 40 MHz terms in the fit. The array
-is extracted (capacitance only), and the LO driver and the load are schematics. The tt row is
-from `make typical-params` at commit 8221ae8, and the other two from the bench at commit
-3416adc, which changes only the typical parameter file.
+is extracted (capacitance only), and the LO driver and the load are schematics. The figures
+are from the sign-off run of commit bedc5eb, and `make typical-params` at commit e18f4c5 gave
+the same at tt.
 
 | Corner | Model gain (dB) | Core gain (dB) | Difference (dB) | Model bandwidth (MHz) | Core bandwidth (MHz) | Bandwidth error |
 |---|---|---|---|---|---|---|
@@ -229,7 +241,8 @@ its run in its footer. The constellation and the law and phase plot are from the
 bench of the sign-off run of commit 392968d. S11 against frequency is from `make s11-sweep`
 at commit f777ca5, whose circuit and S11 bench are those of 392968d, and its 1.0 and 1.5 GHz
 points equal the sign-off run's. The baseband response is the model's at tt with the parameter
-file in tests/cases, with the model run in Icarus at 10 and 40 MHz on every word. The drawn
+file in tests/cases (make typical-params at commit e18f4c5), with the model run in Icarus at 10
+and 40 MHz on every word, drawn by `doc/plots.py --only baseband`. The drawn
 array is rendered from the layout of commit 87aefe8, which 392968d draws unchanged.
 
 ![Sixteen codes at tt](constellation.png)

@@ -237,7 +237,7 @@ is listed last and the faults start only after the spec check: the model's plant
 its three corners after every bench had finished. The 30-minute aim stays missed. On a machine
 twice as slow with 2 cores this run would need about 8.3 hours, far past CI's 120 minutes.
 
-## Last sign-off run
+## Sign-off run of 392968d
 
 `.ci/run` on a clean clone of commit 392968d, which moved the command benches' shared
 procedures into one file and changed no deck or circuit, passed on the same machine (Intel
@@ -248,3 +248,39 @@ faults in 602 s. It simulated the same 13.66 us of transient, and every figure e
 of 6a46232. The same 1 299 314 time points took 26 320 CPU-seconds of ngspice analysis against
 30 350 in that run (s11 10 542, law 8 011, bandwidth 2 627, sixteen 2 635, model 1 030), so
 the 17 minutes of wall time between the two runs are the machine's load, not the design.
+
+## Sign-off run with the review's repairs
+
+`.ci/run` on a clean clone of commit bedc5eb, with an empty HOME, on an AMD EPYC machine with
+8 cores and nothing else running, passed in 23.9 minutes of wall time and 8 192 CPU-seconds of
+user time plus 83 of system time (138 CPU-minutes, 577% of one core). Both configurations
+ended in SIGNOFF PASS. The element's spec check took 1 042 s and its three planted faults
+308 s, and the drawn array's spec check 54 s. The ngspice transient time of the element's spec
+check, from the runs' own logs:
+
+| bench | ngspice runs | time points | transient CPU-seconds |
+|---|---|---|---|
+| s11 | 9 | 509 376 | 2 918 |
+| law | 13 | 391 548 | 2 198 |
+| bandwidth | 12 | 125 282 | 682 |
+| sixteen | 1 | 120 167 | 677 |
+| model | 6 | 98 488 | 475 |
+| startup | 3 | 28 566 | 141 |
+| conv | 3 | 22 333 | 121 |
+| noise | 3 | 21 658 | 89 |
+| iip3 | 1 | 13 131 | 72 |
+| all | | 1 330 549 | 7 373 |
+
+Every bench but the model ran the same time points as in the run of 392968d. The model
+bench's block run grew from 151 to 251 ns and its core run from 75 to 80 ns, because Y_A is now
+read over 100 ns at each code and the core carries the 40 MHz tone with the bandwidth bench's
+30 ns of settling. That is 0.32 us more in the spec check and as much again in its planted
+fault, so the whole run simulates 14.29 us. The conv deck also writes the four LO lines at the
+simulator's own time points, which adds no time point.
+
+This machine is about four times as fast a time point as the Intel Xeon machine of the runs
+above: the conv run at tt took 40.0 CPU-seconds for its 7 559 points, against 160.2 there on
+an idle machine and 179.6 on another AMD EPYC machine of this kind under the load of a whole
+sign-off run. The 30-minute aim is therefore met on this machine and missed on the others,
+and the run's CPU has not fallen. The run of e1e7aac took 535 CPU-minutes on the slowest
+machine measured, and at that rate 2 cores would need about 4.5 hours, past CI's 120 minutes.
