@@ -265,7 +265,7 @@ tests/decoder.test requires the bench to fail on each.
 The flow's slow corner was ss_100C_1v60, but the flip-flops are slower cold (dfrtp_1 clock to
 output 0.604 ns at ss_n40C_1v60 against 0.580 ns). The flow now repairs and times
 ss_n40C_1v60 too, and the cold library gives the worst setup (4.712 ns) and hold (1.336 ns, a
-removal check) of the three. The timing session also stops unless the final constraints still
+removal check) of the three in the sign-off run of bedc5eb. The timing session also stops unless the final constraints still
 carry the 5% derate.
 
 ## Model bandwidth 3 to 6% above the core's
@@ -305,6 +305,8 @@ more than 0.5%. A dtemp written as an expression in temper gave meaningless dens
 The conv deck linearises its outputs at 50 ps before writing them, which would blur LO edges of
 tens of picoseconds, so the four lod lines are written at the simulator's own time points and
 the crossings of 0.45 V are interpolated between them. Those points are 17 to 24 ps apart near
-the edges and still read the gap low: a 30 ns run at tt with a 2 ps maximum step gave 10.4 ps
-where the normal points give 6 to 7 ps, at five times the time points a nanosecond. The low
+the edges and still read the gap low: a 30 ns conv run at tt with a 2 ps maximum step gave
+10.4 ps where the normal points give 6 to 7 ps, at five times the time points a nanosecond
+(array extracted, runs on the code merged in 3e0cf78). The sign-off run of bedc5eb reads
+7.1, 11.0 and 2.2 ps at tt, slow_cold and fast_hot. The low
 reading errs on the safe side of a minimum, so the step was left as it is.
