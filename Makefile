@@ -17,7 +17,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY   := build/layout/temra_array.gds
 PYTHON_EXE ?= python3
 
-.PHONY: element rtl layout layout-png test unit crossings s11-sweep plots typical-params model-sixteen clean
+.PHONY: element rtl layout wiring layout-png test unit crossings s11-sweep plots typical-params model-sixteen clean
 
 # element at tt
 # The benches run side by side, each prints its figures as it finishes, and the table of all of
@@ -45,13 +45,41 @@ $(DECODER): benches/cosim/temra_decoder_cosim.sv rtl/temra_decoder.sv
 	@if grep -qi 'sorry' $@.log; then rm -f $@; echo "rtl: Icarus left out a construct"; exit 1; fi
 
 # Magic ends a script at its first error and still exits with 0, so the
-# log and the written GDS are checked instead.
+# log and the written GDS are checked instead. The drawing also writes the
+# records of its supply and RF wiring, which the budgets below are worked from.
 layout:
 	mkdir -p $(dir $(ARRAY))
-	rm -f $(ARRAY)
+	rm -f $(ARRAY) build/layout/temra_array.wiring
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/temra_array.tcl < /dev/null > build/layout/temra_array.log 2>&1
-	@if grep -q '^Error' build/layout/temra_array.log || ! test -s $(ARRAY); then \
+	@if grep -q '^Error' build/layout/temra_array.log || ! test -s $(ARRAY) || ! test -s build/layout/temra_array.wiring; then \
 		tail -20 build/layout/temra_array.log; echo "layout: $(ARRAY) not written"; exit 1; fi
+	$(MAKE) --no-print-directory wiring
+
+# Wiring budgets of the drawn array (supply drop and current density, rf_fb
+# resistance, rf_g delay), from the drawing's records and one slice's supply
+# current and gate load at each corner. The extraction carries no resistance,
+# so this calculation is the check of it, and a missed budget fails.
+SLICE_CORNERS := tt slow_cold fast_hot
+SLICE_LOGS    := $(SLICE_CORNERS:%=build/slice_load/%/run.log)
+# process, temperature, supply, resistor and capacitor corner, as in signoff/temra.limits.toml
+CORNER_tt        := tt 27 1.8 nom nom typical typical
+CORNER_slow_cold := ss -40 1.62 low low low low
+CORNER_fast_hot  := ff 125 1.98 high high high high
+KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
+
+wiring: $(SLICE_LOGS)
+	tclsh layout/wiring.tcl build/layout/temra_array.wiring $(SLICE_LOGS)
+
+build/slice_load/%/run.log: layout/slice_load.sp spice/temra_gm_slice.sp
+	@mkdir -p $(dir $@)
+	@set -- $(CORNER_$*); { \
+	    echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	    for name in parameters_fet_$$1 parameters_res_$$4 parameters_cap_$$5 models_global models_fet \
+	        models_resistors models_capacitors; do echo ".include $(KIT)/continuous/$$name.spice"; done; \
+	    echo ".include $(KIT)/corners/$$1.spice"; \
+	    echo ".include $(KIT)/rescap/res_$$6__cap_$$7.spice"; \
+	    echo ".temp $$2"; echo ".param vdd=$$3"; } > $(dir $@)corner.inc
+	cd $(dir $@) && ngspice -b ../../../layout/slice_load.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 
 # picture of the drawn array for the documents
 layout-png: layout
@@ -72,6 +100,7 @@ unit:
 	tclsh tests/decoder.test
 	tclsh tests/flow.test
 	tclsh tests/bench.test
+	tclsh tests/wiring.test
 
 # S11 at tt from 0.9 to 1.6 GHz, all sixteen codes a frequency, for the datasheet's plot.
 # About 20 CPU-minutes a frequency on the extracted array, two at a time. Kept out of CI.

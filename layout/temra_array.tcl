@@ -2,6 +2,7 @@
 
 drc off
 snap internal
+source layout/wiring.tcl
 
 # Every coordinate is in um and is rounded to the 5 nm grid.
 proc um {value} {
@@ -21,6 +22,7 @@ proc centred {x y width height} {
 proc via1 {x y {width 0.26} {height 0.26}} { centred $x $y $width $height; sky130::via1_draw }
 proc via2 {x y {width 0.28} {height 0.28}} { centred $x $y $width $height; sky130::via2_draw }
 proc via3 {x y {width 0.32} {height 0.32}} { centred $x $y $width $height; sky130::via3_draw }
+proc via4 {x y {width 1.18} {height 1.18}} { centred $x $y $width $height; sky130::via4_draw }
 proc mcon {x y} { centred $x $y 0.17 0.17; paint mcon }
 
 # The generator places a new instance by its corner. It is moved so that
@@ -77,9 +79,23 @@ set out_y {87.0 87.6}
 set pfet_origin {6.0 96.2}
 set nfet_origin {9.5 100.22}
 set rf_origin {14.0 97.885}
-set rf_g_y {105.5 106.1}
-set rf_fb_y {106.9 107.5}
-set vdd_y {109.2 111.2}
+
+# Supply straps on metal5 over the inverters, and the RF buses above them
+# The straps keep off the RF buses and off Cin, because metal5 over either
+# would add tens of fF to the input. 15 um straps hold the drop to the
+# middle slice under 5 mV at fast_hot when both ends are fed.
+set vdd_strap_y {88.0 103.0}
+set vss_strap_y {104.6 119.6}
+set rf_g_y {120.2 125.2}
+set rf_fb_y {125.8 129.8}
+
+# Supply pads, metal1 to metal4 with via arrays, one on the pfet source and
+# one on the nfet source of every slice. Each runs the length of its source
+# strip, so no strip carries its device's current lengthwise, and reaches up
+# under its own strap for the via4 cuts.
+set vdd_pad {6.205 88.02 8.005 104.02}
+set vss_pad {9.605 96.07 11.605 104.06}
+set vss_pad_riser {9.8 104.06 11.605 119.3}
 
 # Devices of one slice
 proc slice_devices {} {
@@ -156,7 +172,8 @@ proc slice_local {} {
 # Wiring of a working slice onto the buses
 proc slice_buses {} {
     global column rotation_x row_y lod_y vss_low vss_high mixer_y
-    global pfet_origin nfet_origin rf_origin rf_g_y rf_fb_y vdd_y vss_inv_y
+    global pfet_origin nfet_origin rf_origin rf_g_y rf_fb_y vss_inv_y
+    global vdd_pad vss_pad vss_pad_riser vdd_strap_y vss_strap_y
 
     # tap to both vss lines of the LO group
     foreach line [list $vss_low $vss_high] {
@@ -206,29 +223,74 @@ proc slice_buses {} {
         rect metal3 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] [expr {[lindex $row_y 3] + 2.8}]
     }
 
-    # inverter gates onto rf_g
+    # Inverter gates joined over the top of the devices, and one riser to rf_g
+    # beside the pfet, away from the vss riser, since every fF on it loads the input
     lassign $pfet_origin xp yp
     lassign $nfet_origin xn yn
-    set gate [expr {([lindex $rf_g_y 0] + [lindex $rf_g_y 1]) / 2}]
-    foreach x [list $xp $xn] {
-        rect metal1 [expr {$x - 0.15}] [expr {$yp + 8.1}] [expr {$x + 0.15}] [expr {$gate + 0.13}]
-        via1 $x $gate
+    set gate [expr {[lindex $rf_g_y 0] + 0.6}]
+    rect metal1 [expr {$xp - 0.15}] [expr {$yp + 8.025}] [expr {$xn + 0.15}] [expr {$yp + 8.325}]
+    rect metal1 [expr {$xp - 0.15}] [expr {$yp + 8.1}] [expr {$xp + 0.15}] [expr {$gate + 0.13}]
+    via1 $xp $gate
+    via2 $xp $gate
+
+    # pfet source to the vdd strap, tying the nwell ring under the pad
+    supply_pad $vdd_pad $vdd_strap_y
+    foreach y {90.0 94.0 98.0 102.0} {
+        mcon [expr {$xp + 0.89}] $y
     }
 
-    # The pfet source steps right before it rises, because the gate contact
-    # leaves only 0.05 um beside the source strip. It ties the nwell ring to
-    # vdd where it crosses the ring.
-    rect metal1 [expr {$xp + 0.205}] [expr {$yp + 7.4}] [expr {$xp + 0.9}] [expr {$yp + 7.82}]
-    rect metal1 [expr {$xp + 0.6}] [expr {$yp + 7.4}] [expr {$xp + 0.9}] [expr {[lindex $vdd_y 0] + 0.1}]
-    mcon [expr {$xp + 0.75}] [expr {$yp + 8.655}]
-
-    # nfet source down to vss, tying its ring on the way
-    rect metal1 [expr {$xn + 0.105}] [lindex $vss_inv_y 0] [expr {$xn + 0.335}] [expr {$yn - 4.0}]
+    # nfet source to the vss strap, tying the substrate ring under the pad
+    supply_pad $vss_pad {}
+    supply_pad $vss_pad_riser $vss_strap_y
+    rect metal1 [expr {$xn + 0.105}] [expr {$yn - 4.85}] [expr {$xn + 0.335}] [expr {$yn - 4.0}]
     mcon [expr {$xn + 0.22}] [expr {$yn - 4.63}]
+    foreach y {98.0 102.0} {
+        mcon [expr {$xn + 0.79}] $y
+    }
 
-    # Rf head onto rf_fb
+    # Rf head up to rf_fb, crossing under rf_g on metal2
     lassign $rf_origin xr yr
-    via1 $xr [expr {([lindex $rf_fb_y 0] + [lindex $rf_fb_y 1]) / 2}]
+    set head [expr {[lindex $rf_fb_y 0] + 1.0}]
+    via1 $xr [expr {$yr + 9.9}]
+    rect metal2 [expr {$xr - 0.15}] [expr {$yr + 9.9}] [expr {$xr + 0.15}] [expr {$head + 0.2}]
+    via2 $xr $head
+    via3 $xr $head
+    rect metal3 [expr {$xr - 0.3}] [expr {$head - 0.3}] [expr {$xr + 0.3}] [expr {$head + 0.3}]
+}
+
+# Supply pad: metal1 to metal4 over the box, via1 to via3 along its length,
+# and via4 where it lies under its strap, if one is given. Returns the cuts
+# of each via and the span of the via4 area, and with draw 0 only counts.
+proc supply_pad {box strap {draw 1}} {
+    lassign $box x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    set width [expr {$x2 - $x1}]
+    if {$draw} {
+        foreach layer {metal1 metal2 metal3 metal4} {
+            rect $layer $x1 $y1 $x2 $y2
+        }
+    }
+    set height [expr {$y2 - $y1 - 0.2}]
+    set y [expr {($y1 + $y2) / 2}]
+    set cuts {}
+    foreach via {via1 via2 via3} {
+        if {$draw} {
+            $via $x $y [expr {$width - 0.2}] $height
+        }
+        dict set cuts $via [wiring::cuts $via [expr {$width - 0.2}] $height]
+    }
+    if {$strap eq ""} {
+        dict set cuts via4 0
+        return [list $cuts {}]
+    }
+    lassign $strap s1 s2
+    set low [expr {max($y1, $s1 + 0.12)}]
+    set high [expr {min($y2, $s2 - 0.12)}]
+    if {$draw} {
+        via4 $x [expr {($low + $high) / 2}] $width [expr {$high - $low}]
+    }
+    dict set cuts via4 [wiring::cuts via4 $width [expr {$high - $low}]]
+    return [list $cuts [list $low $high]]
 }
 
 # A dummy ties every terminal of every device to vss
@@ -278,6 +340,8 @@ load temra_dummy
 slice_devices
 slice_local
 dummy_ties
+supply_pad $vss_pad {}
+supply_pad $vss_pad_riser $vss_strap_y
 
 # Row of sites, slice s at site s + 1
 load temra_array
@@ -294,10 +358,10 @@ select clear
 
 # Cin, nine plates on one metal3 sheet (rf_g) left of the row
 # The rows are 29.6 um apart to keep 0.84 um between capm (capm.2a), and
-# the columns abut, since every bottom plate is rf_g. The sheet's top edge
-# is level with rf_g, so the sheet joins it with no riser.
+# the columns abut, since every bottom plate is rf_g. The block sits low
+# enough that the supply straps pass over it with no metal5 over a plate.
 set cin_x {16.285 46.855 77.425}
-set cin_y {33.555 63.155 92.755}
+set cin_y {14.555 44.155 73.755}
 set number 0
 foreach x $cin_x {
     foreach y $cin_y {
@@ -305,26 +369,23 @@ foreach x $cin_x {
         incr number
     }
 }
-rect metal3 1.0 19.0 92.71 107.31
+rect metal3 1.0 0.0 92.71 88.31
 
 # top plates joined down each column to a metal4 bar that carries rf_in
 foreach x $cin_x {
-    rect metal4 [expr {$x - 2}] 18.0 [expr {$x + 2}] [expr {[lindex $cin_y 2] - 14.0}]
+    rect metal4 [expr {$x - 2}] -1.0 [expr {$x + 2}] [expr {[lindex $cin_y 2] - 14.0}]
 }
-rect metal4 0.3 17.2 92.0 18.4
-label_on metal4 rf_in 0.3 17.2 1.3 18.4
-
-# sheet onto rf_g
-lassign $rf_g_y low high
-rect metal3 92.5 [expr {$low - 0.6}] 93.8 [expr {$high + 0.6}]
-via2 93.25 [expr {($low + $high) / 2}] 0.7 0.28
+rect metal4 0.3 -1.8 92.0 -0.6
+label_on metal4 rf_in 0.3 -1.8 1.3 -0.6
 
 # RF buses
+# rf_g leaves the sheet by a metal3 riser at the sheet's right edge.
 set pin_x [expr {$row_end + 1.8}]
-rect metal2 92.8 [lindex $rf_g_y 0] $row_end [lindex $rf_g_y 1]
-label_on metal2 rf_g $row_x [lindex $rf_g_y 0] [expr {$row_x + 0.6}] [lindex $rf_g_y 1]
-rect metal2 $row_x [lindex $rf_fb_y 0] $row_end [lindex $rf_fb_y 1]
-label_on metal2 rf_fb $row_x [lindex $rf_fb_y 0] [expr {$row_x + 0.6}] [lindex $rf_fb_y 1]
+rect metal3 89.71 80.0 92.71 [lindex $rf_g_y 1]
+rect metal3 89.71 [lindex $rf_g_y 0] $row_end [lindex $rf_g_y 1]
+label_on metal3 rf_g $row_x [lindex $rf_g_y 0] [expr {$row_x + 0.6}] [lindex $rf_g_y 1]
+rect metal4 $row_x [lindex $rf_fb_y 0] $row_end [lindex $rf_fb_y 1]
+label_on metal4 rf_fb $row_x [lindex $rf_fb_y 0] [expr {$row_x + 0.6}] [lindex $rf_fb_y 1]
 
 # LO lines, pins at the middle of the row
 set middle [expr {$row_x + $sites * $pitch / 2}]
@@ -341,11 +402,14 @@ for {set n 0} {$n < 4} {incr n} {
     label_on metal2 [lindex $baseband $n] [expr {$pin_x - 0.6}] $y $pin_x [expr {$y + 0.8}]
 }
 
-# supplies
-rect metal1 $row_x [lindex $vdd_y 0] $pin_x [lindex $vdd_y 1]
-label_on metal1 vdd [expr {$pin_x - 0.6}] [lindex $vdd_y 0] $pin_x [lindex $vdd_y 1]
+# supplies, pins at both ends
+rect metal5 0 [lindex $vdd_strap_y 0] $pin_x [lindex $vdd_strap_y 1]
+label_on metal5 vdd 0 [lindex $vdd_strap_y 0] 1.6 [lindex $vdd_strap_y 1]
+label_on metal5 vdd [expr {$pin_x - 1.6}] [lindex $vdd_strap_y 0] $pin_x [lindex $vdd_strap_y 1]
+rect metal5 0 [lindex $vss_strap_y 0] $pin_x [lindex $vss_strap_y 1]
+label_on metal5 vss 0 [lindex $vss_strap_y 0] 1.6 [lindex $vss_strap_y 1]
+label_on metal5 vss [expr {$pin_x - 1.6}] [lindex $vss_strap_y 0] $pin_x [lindex $vss_strap_y 1]
 rect metal1 $row_x [lindex $vss_inv_y 0] $pin_x [lindex $vss_inv_y 1]
-label_on metal1 vss [expr {$pin_x - 0.6}] [lindex $vss_inv_y 0] $pin_x [lindex $vss_inv_y 1]
 set tie [expr {$row_end + 0.8}]
 foreach line [list $vss_low $vss_high] {
     rect metal2 $row_x [lindex $line 0] [expr {$tie + 0.5}] [lindex $line 1]
@@ -368,6 +432,37 @@ for {set slice 0} {$slice < 16} {incr slice} {
         label_on metal3 rot_[expr {4 * $slice + $r}] [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 0.4
     }
 }
+
+# Records for the wiring budgets, from the dimensions drawn above
+# (tclsh layout/wiring.tcl reads them)
+set records [open build/layout/temra_array.wiring w]
+puts $records "# written by layout/temra_array.tcl"
+foreach {rail strap x_pad} [list vdd $vdd_strap_y [expr {([lindex $vdd_pad 0] + [lindex $vdd_pad 2]) / 2}] \
+        vss $vss_strap_y [expr {([lindex $vss_pad_riser 0] + [lindex $vss_pad_riser 2]) / 2}]] {
+    set taps {}
+    for {set slice 0} {$slice < 16} {incr slice} {
+        lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + $x_pad}]]
+    }
+    lassign $strap low high
+    puts $records [list rail $rail metal5 [expr {$high - $low}] 0 $pin_x $taps]
+}
+lassign [supply_pad $vdd_pad $vdd_strap_y 0] cuts span
+lassign $vdd_pad x1 y1 x2 y2
+puts $records [list pad vdd_pad vdd [expr {$x2 - $x1}] $y1 $y2 {*}$span {*}[dict values $cuts]]
+lassign [supply_pad $vss_pad {} 0] lower
+lassign [supply_pad $vss_pad_riser $vss_strap_y 0] cuts span
+foreach via {via1 via2 via3} {
+    dict incr cuts $via [dict get $lower $via]
+}
+lassign $vss_pad_riser x1 y1 x2 y2
+puts $records [list pad vss_pad vss [expr {$x2 - $x1}] [lindex $vss_pad 1] $y2 {*}$span {*}[dict values $cuts]]
+puts $records [list bus rf_fb metal4 [expr {[lindex $rf_fb_y 1] - [lindex $rf_fb_y 0]}] [expr {$row_end - $row_x}]]
+set taps {}
+for {set slice 0} {$slice < 16} {incr slice} {
+    lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + [lindex $pfet_origin 0]}]]
+}
+puts $records [list gate_bus rf_g metal3 [expr {[lindex $rf_g_y 1] - [lindex $rf_g_y 0]}] 92.71 $taps]
+close $records
 
 gds write build/layout/temra_array.gds
 quit -noprompt

@@ -1,0 +1,182 @@
+# tcltest cases for the wiring budgets of the drawn array
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+set script [file join $root layout wiring.tcl]
+source $script
+cd $root
+wiring::read_kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+
+set cases tests/cases/wiring
+set logs [list $cases/slice_tt.log $cases/slice_fast_hot.log]
+
+proc command_line {args} {
+    set code [catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output options]
+    if {$code} {
+        set code [lindex [dict get $options -errorcode] end]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# kit values
+test sheet-room {metal1 at 30 C is the kit's res-high value} -body {
+    near [wiring::sheet metal1 30.0] 0.139 1e-9
+} -result 1
+
+test sheet-hot {metal1 at 125 C carries both temperature coefficients} -body {
+    near [wiring::sheet metal1 125.0] [expr {0.139 * (1 + 3.179e-3 * 95 + 3.094e-7 * 95 * 95)}] 1e-9
+} -result 1
+
+test sheet-metal5 {metal5 is about a quarter of metal1} -body {
+    set ratio [expr {[wiring::sheet metal5 125.0] / [wiring::sheet metal1 125.0]}]
+    expr {$ratio > 0.2 && $ratio < 0.3}
+} -result 1
+
+test width-tolerance {the res-high corner draws metal5 narrower} -body {
+    near [wiring::effective metal5 15.0] [expr {15.0 - 0.119}] 1e-9
+} -result 1
+
+test derate-reference {no derating at 90 C} -body {
+    near [wiring::derate 90.0] 1.0 1e-12
+} -result 1
+
+test derate-hot {Black's equation at 125 C} -body {
+    near [wiring::derate 125.0] 0.2826 0.001
+} -result 1
+
+test derate-order {hotter is lower} -body {
+    expr {[wiring::derate 125.0] < [wiring::derate 100.0]}
+} -result 1
+
+test limit-via4 {via4 limit at 125 C} -body {
+    near [wiring::limit via4 125.0] [expr {2.49 * 0.2826}] 0.005
+} -result 1
+
+# cuts, as counted in the GDS of the drawn pads
+test cuts-via1 {via1 area of a vdd pad} -body {
+    wiring::cuts via1 1.6 15.8
+} -result 245
+
+test cuts-via4 {via4 area of a vdd pad} -body {
+    wiring::cuts via4 1.8 14.76
+} -result 9
+
+test cuts-too-small {an area below one cut holds none} -body {
+    wiring::cuts via4 1.0 14.76
+} -result 0
+
+test cut-unknown {an unknown via fails} -body {
+    wiring::cuts via9 1.0 1.0
+} -returnCodes error -match glob -result {*no data for via9*}
+
+# ladder fed at both ends
+test ladder-one-tap {one tap between 1 and 3 ohm} -body {
+    near [lindex [wiring::ladder 1.0 {} 3.0 {1.0}] 0] 0.75 1e-12
+} -result 1
+
+test ladder-one-tap-swapped {the same with the ends swapped} -body {
+    near [lindex [wiring::ladder 3.0 {} 1.0 {1.0}] 0] 0.75 1e-12
+} -result 1
+
+test ladder-unequal {two taps, the current at the left} -body {
+    lmap value [wiring::ladder 1.0 {1.0} 1.0 {2.0 0.0}] { format %.4f $value }
+} -result {1.3333 0.6667}
+
+test ladder-unequal-swapped {two taps, the current at the right} -body {
+    lmap value [wiring::ladder 1.0 {1.0} 1.0 {0.0 2.0}] { format %.4f $value }
+} -result {0.6667 1.3333}
+
+test ladder-bad {a missing resistance fails} -body {
+    wiring::ladder 1.0 {} 1.0 {1.0 1.0}
+} -returnCodes error -match glob -result {*one resistance*}
+
+test ladder-zero {a zero resistance fails} -body {
+    wiring::ladder 0.0 {} 1.0 {1.0}
+} -returnCodes error -match glob -result {*not positive*}
+
+# Elmore delay from one end
+test elmore-two {two taps} -body {
+    wiring::elmore 1.0 {2.0} {1.0 1.0}
+} -result {2.0 4.0}
+
+test elmore-order {the far tap is later whatever the loads} -body {
+    set delays [wiring::elmore 1.0 {1.0} {3.0 1.0}]
+    expr {[lindex $delays 1] > [lindex $delays 0]}
+} -result 1
+
+# slice runs
+test slice-worst {largest current and load over the runs} -body {
+    lmap value [wiring::read_slice_logs $logs] { format %.4f $value }
+} -result {1.0206 54.0711}
+
+test slice-worst-swapped {the same in the other order} -body {
+    lmap value [wiring::read_slice_logs [lreverse $logs]] { format %.4f $value }
+} -result {1.0206 54.0711}
+
+test slice-failed {a run without figures fails} -body {
+    wiring::read_slice_logs [list $cases/slice_tt.log $cases/slice_failed.log]
+} -returnCodes error -match glob -result {*no slice figures*}
+
+# the whole calculation
+test drawn-array {the drawn dimensions meet every budget} -body {
+    lassign [command_line $cases/array.wiring {*}$logs] code output
+    list $code [regexp {every budget met} $output] [regexp {\| rf_fb \| metal4 \| 4.0 \|} $output]
+} -result {0 1 1}
+
+test drawn-array-figures {drop and resistance of the drawn array} -body {
+    lassign [command_line $cases/array.wiring {*}$logs] code output
+    regexp {\| vdd strap \|[^\n]*\| ([0-9.]+) mV to the worst tap} $output -> drop
+    regexp {([0-9.]+) ohm end to end} $output -> ohm
+    list [expr {$drop > 3.5 && $drop < 4.5}] [expr {$ohm > 7.5 && $ohm < 8.5}]
+} -result {1 1}
+
+test narrow-strap {a 2 um strap misses its drop} -body {
+    lassign [command_line $cases/narrow_strap.wiring {*}$logs] code output
+    list $code [regexp {budgets missed} $output]
+} -result {1 1}
+
+test narrow-feedback {the first drawing's rf_fb is far over 10 ohm} -body {
+    lassign [command_line $cases/narrow_feedback.wiring {*}$logs] code output
+    regexp {([0-9.]+) ohm end to end} $output -> ohm
+    list $code [expr {$ohm > 130 && $ohm < 160}]
+} -result {1 1}
+
+test one-end-gate-bus {the first drawing's rf_g is far over 3 ps} -body {
+    lassign [command_line $cases/one_end_gate_bus.wiring {*}$logs] code output
+    regexp {([0-9.]+) ps between slices} $output -> spread
+    list $code [expr {$spread > 20}]
+} -result {1 1}
+
+foreach {name file pattern} {
+    short-record short_record.wiring {*needs 3 fields*}
+    unknown-record unknown_record.wiring {*unknown record strap*}
+    pad-before-rail pad_before_rail.wiring {*comes before its rail*}
+    no-via4 no_via4.wiring {*no via4 cut*}
+    missing-file absent.wiring {*couldn't open*}
+} {
+    test garbled-$name "$file fails" -body {
+        command_line $cases/$file {*}$logs
+    } -match glob -result [list 2 $pattern]
+}
+
+test no-log {no slice run fails} -body {
+    command_line $cases/array.wiring
+} -match glob -result {2 *usage*}
+
+test no-kit {without PDK_ROOT the script fails} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set result [command_line $cases/array.wiring {*}$logs]
+    set ::env(PDK_ROOT) $saved
+    set result
+} -match glob -result {2 *PDK_ROOT*}
+
+cleanupTests
