@@ -56,10 +56,10 @@ xarray rf_in rf_bus rf_bus lod_0 lod_1 lod_2 lod_3
 xlo lo_0 lo_90 lo_180 lo_270 lod_0 lod_1 lod_2 lod_3 vdd 0 temra_lo_driver
 
 * LO wire estimates of the core
-cw_lod_0 lod_0 0 20f
-cw_lod_1 lod_1 0 20f
-cw_lod_2 lod_2 0 20f
-cw_lod_3 lod_3 0 20f
+cw_lod_0 lod_0 0 4f
+cw_lod_1 lod_1 0 4f
+cw_lod_2 lod_2 0 4f
+cw_lod_3 lod_3 0 4f
 
 * held baseband nodes with the probes
 * y = (ip - in) + j (qp - qn) = v_probe (exp(+j 2 pi f_probe t) + exp(+j 2 pi f_probe2 t))

@@ -28,10 +28,10 @@ xlo lo_0 lo_90 lo_180 lo_270 lod_0 lod_1 lod_2 lod_3 vdd 0 temra_lo_driver
 xbb bb_ip bb_qp bb_in bb_qn vdd vdd vdd 0 0 temra_bb_load
 
 * wire estimates of temra_core and the next stage
-cw_lod_0 lod_0 0 20f
-cw_lod_1 lod_1 0 20f
-cw_lod_2 lod_2 0 20f
-cw_lod_3 lod_3 0 20f
+cw_lod_0 lod_0 0 4f
+cw_lod_1 lod_1 0 4f
+cw_lod_2 lod_2 0 4f
+cw_lod_3 lod_3 0 4f
 cw_bb_ip bb_ip 0 15f
 cw_bb_qp bb_qp 0 15f
 cw_bb_in bb_in 0 15f

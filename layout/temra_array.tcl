@@ -61,10 +61,11 @@ set rotation_x {5.75 12.05 18.35 24.65}
 set row_y {1.0 12.0 23.0 34.0}
 set baseband {bb_ip bb_qp bb_in bb_qn}
 
-# LO lines between a vss line on each side
-set vss_low {45.3 46.3}
-set vss_high {51.8 52.8}
-set lod_y {47.25 48.45 49.65 50.85}
+# LO group, from the rotator side up: vss, lod_0, lod_2, vss, lod_1, lod_3, vss
+# Each LO line has a vss line on one side and its anti-phase line on the
+# other, so no neighbour switches at the same instant. lod_y is by phase.
+set lo_vss {{45.0 45.8} {48.6 49.2} {52.0 52.8}}
+set lod_y {46.65 50.05 47.75 51.15}
 
 # The series resistor stands between the second and third mixer switches,
 # with its foot on the rf_m strip and its head under the Cac plate.
@@ -80,6 +81,12 @@ set rf_origin {14.0 97.885}
 set rf_g_y {105.5 106.1}
 set rf_fb_y {106.9 107.5}
 set vdd_y {109.2 111.2}
+
+# via1 from a metal1 tap onto one vss line of the LO group
+proc lo_vss_tap {x line} {
+    lassign $line low high
+    via1 $x [expr {($low + $high) / 2}] 0.26 [expr {$high - $low - 0.2}]
+}
 
 # Devices of one slice
 proc slice_devices {} {
@@ -155,13 +162,17 @@ proc slice_local {} {
 
 # Wiring of a working slice onto the buses
 proc slice_buses {} {
-    global column rotation_x row_y lod_y vss_low vss_high mixer_y
+    global column rotation_x row_y lod_y lo_vss mixer_y
     global pfet_origin nfet_origin rf_origin rf_g_y rf_fb_y vdd_y vss_inv_y
 
-    # tap to both vss lines of the LO group
-    foreach line [list $vss_low $vss_high] {
-        via1 0.6 [expr {([lindex $line 0] + [lindex $line 1]) / 2}] 0.26 0.6
+    # tap to the vss lines of the LO group
+    foreach line $lo_vss {
+        lo_vss_tap 0.6 $line
     }
+
+    # Every mixer gate riser runs down to the lowest LO line, so that each
+    # phase carries the same metal1 and crosses the same lines.
+    set foot [expr {[tcl::mathfunc::min {*}$lod_y] - 0.13}]
 
     for {set k 0} {$k < 4} {incr k} {
         set x [lindex $column $k]
@@ -170,7 +181,7 @@ proc slice_buses {} {
         # mixer gate down to its LO line, source onto m_k
         set xm [expr {$x - 0.5}]
         set lo [lindex $lod_y $k]
-        rect metal1 [expr {$xm - 0.15}] [expr {$lo - 0.13}] [expr {$xm + 0.15}] [expr {$mixer_y - 1.505}]
+        rect metal1 [expr {$xm - 0.15}] $foot [expr {$xm + 0.15}] [expr {$mixer_y - 1.505}]
         via1 $xm $lo
         via1 $m [expr {$mixer_y + 0.155}]
         via2 $m [expr {$mixer_y + 0.155}]
@@ -233,10 +244,10 @@ proc slice_buses {} {
 
 # A dummy ties every terminal of every device to vss
 proc dummy_ties {} {
-    global column row_y mixer_y rs_origin vss_low vss_high pfet_origin nfet_origin rf_origin vss_inv_y
+    global column row_y mixer_y rs_origin lo_vss pfet_origin nfet_origin rf_origin vss_inv_y
 
-    foreach line [list $vss_low $vss_high] {
-        via1 0.6 [expr {([lindex $line 0] + [lindex $line 1]) / 2}] 0.26 0.6
+    foreach line $lo_vss {
+        lo_vss_tap 0.6 $line
     }
 
     foreach x $column {
@@ -314,6 +325,24 @@ foreach x $cin_x {
 rect metal4 0.3 17.2 92.0 18.4
 label_on metal4 rf_in 0.3 17.2 1.3 18.4
 
+# Substrate tap ring round the Cin block, on metal1, joined to the vss
+# lines of the LO group at the row's left end
+set ring_x 94.6
+set ring_y {16.3 108.3}
+lassign $ring_y ring_low ring_high
+foreach x [list 0.6 $ring_x] {
+    centred $x [expr {($ring_low + $ring_high) / 2}] 0.17 [expr {$ring_high - $ring_low}]
+    sky130::subconn_draw
+    paint mcon
+    rect metal1 [expr {$x - 0.3}] [expr {$ring_low - 0.3}] [expr {$x + 0.3}] [expr {$ring_high + 0.3}]
+}
+foreach y $ring_y {
+    centred [expr {(0.6 + $ring_x) / 2}] $y [expr {$ring_x - 0.6}] 0.17
+    sky130::subconn_draw
+    paint mcon
+    rect metal1 0.3 [expr {$y - 0.3}] [expr {$ring_x + 0.3}] [expr {$y + 0.3}]
+}
+
 # sheet onto rf_g
 lassign $rf_g_y low high
 rect metal3 92.5 [expr {$low - 0.6}] 93.8 [expr {$high + 0.6}]
@@ -326,13 +355,48 @@ label_on metal2 rf_g $row_x [lindex $rf_g_y 0] [expr {$row_x + 0.6}] [lindex $rf
 rect metal2 $row_x [lindex $rf_fb_y 0] $row_end [lindex $rf_fb_y 1]
 label_on metal2 rf_fb $row_x [lindex $rf_fb_y 0] [expr {$row_x + 0.6}] [lindex $rf_fb_y 1]
 
-# LO lines, pins at the middle of the row
-set middle [expr {$row_x + $sites * $pitch / 2}]
+# LO lines along the row
 for {set k 0} {$k < 4} {incr k} {
     set y [lindex $lod_y $k]
     rect metal2 $row_x [expr {$y - 0.25}] $row_end [expr {$y + 0.25}]
-    label_on metal2 lod_$k [expr {$middle - 0.3}] [expr {$y - 0.25}] [expr {$middle + 0.3}] [expr {$y + 0.25}]
 }
+
+# LO exit to the bottom edge on metal4, at the middle of the row
+# The strips keep the row's order from left to right. The middle vss strip
+# covers slice 7's last rotation line, the only metal3 under the group, and
+# the outer via stacks stay 0.4 um clear of the m_k lines of slices 7 and 8.
+# The four LO strips are the same length, so the phases see the same load,
+# and each via stack meets its own line, so the paths from pin to line
+# differ by up to 4.5 um.
+set middle [expr {$row_x + $sites * $pitch / 2}]
+set exit_x [expr {$middle - $pitch + [lindex $rotation_x 3]}]
+set exit_pitch 0.75
+set exit_nets {vss lod_0 lod_2 vss lod_1 lod_3 vss}
+set exit_top [expr {[tcl::mathfunc::max {*}$lod_y] + 0.25}]
+set vss_top [lindex $lo_vss end 1]
+
+proc lo_exit_via {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.32}] [expr {$x + 0.2}] [expr {$y + 0.32}]
+}
+
+for {set i 0} {$i < 7} {incr i} {
+    set net [lindex $exit_nets $i]
+    set x [expr {$exit_x + ($i - 3) * $exit_pitch}]
+    if {$net eq "vss"} {
+        rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $vss_top
+        foreach line $lo_vss {
+            lo_exit_via $x [expr {([lindex $line 0] + [lindex $line 1]) / 2}]
+        }
+    } else {
+        set y [lindex $lod_y [string index $net end]]
+        rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $exit_top
+        lo_exit_via $x $y
+        label_on metal4 $net [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
+    }
+}
+label_on metal4 vss [expr {$exit_x - 0.2}] 0 [expr {$exit_x + 0.2}] 0.4
 
 # baseband buses, pins at the output end
 for {set n 0} {$n < 4} {incr n} {
@@ -347,9 +411,10 @@ label_on metal1 vdd [expr {$pin_x - 0.6}] [lindex $vdd_y 0] $pin_x [lindex $vdd_
 rect metal1 $row_x [lindex $vss_inv_y 0] $pin_x [lindex $vss_inv_y 1]
 label_on metal1 vss [expr {$pin_x - 0.6}] [lindex $vss_inv_y 0] $pin_x [lindex $vss_inv_y 1]
 set tie [expr {$row_end + 0.8}]
-foreach line [list $vss_low $vss_high] {
-    rect metal2 $row_x [lindex $line 0] [expr {$tie + 0.5}] [lindex $line 1]
-    via1 $tie [expr {([lindex $line 0] + [lindex $line 1]) / 2}] 0.26 0.6
+foreach line $lo_vss {
+    rect metal2 [expr {$ring_x - 0.3}] [lindex $line 0] [expr {$tie + 0.5}] [lindex $line 1]
+    lo_vss_tap $ring_x $line
+    lo_vss_tap $tie $line
 }
 
 # The last site needs a tap on its far side as well, since its rightmost

@@ -26,13 +26,17 @@ xlo lo_0 lo_90 lo_180 lo_270 lod_0 lod_1 lod_2 lod_3 vdd vss temra_lo_driver
 xbb bb_ip bb_qp bb_in bb_qn trim_0 trim_1 trim_2 trim_3 vss temra_bb_load
 
 * wire estimates outside the array
-* The drawn array's extraction carries the LO lines and baseband buses along the row. What is
-* left is an LO run of about 100 um of metal2 from the driver to the LO pins at the middle of
-* the row, and a baseband run of about 100 um from the row's end to the load.
-cw_lod_0 lod_0 vss 20f
-cw_lod_1 lod_1 vss 20f
-cw_lod_2 lod_2 vss 20f
-cw_lod_3 lod_3 vss 20f
+* The drawn array's extraction carries the LO lines along the row, their exit to the array's
+* bottom edge and the baseband buses. The LO driver sits just below the exit, so each LO line
+* gets at most 20 um more of the exit's metal4 strip, 0.4 um wide and 0.35 um from a vss strip
+* and from its anti-phase strip. From Magic's values in sky130A.tech that is 102 aF/um to each
+* neighbour (sidewall 94 aF/um over the spacing plus 0.57 um) and 3.4 aF/um of area, about
+* 4 fF. The anti-phase line is still while this one switches, so it counts as vss. The baseband
+* run is about 100 um from the row's end to the load.
+cw_lod_0 lod_0 vss 4f
+cw_lod_1 lod_1 vss 4f
+cw_lod_2 lod_2 vss 4f
+cw_lod_3 lod_3 vss 4f
 cw_bb_ip bb_ip vss 15f
 cw_bb_qp bb_qp vss 15f
 cw_bb_in bb_in vss 15f
