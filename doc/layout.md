@@ -17,7 +17,7 @@ The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 
 | 62 to 84.6 | Cac, top plate on out, metal3 plate on the slice RF node (rf_s) |
 | 55.8 to 62.7 | series resistor at x = 11.55 um, standing upright, its head joined by two via stacks and a metal3 tab to the Cac plate |
 | 53.3 to 57.6 | the four mixer switches, and the rf_m strip that joins their drains and the foot of the resistor |
-| 45.3 to 52.8 | vss, lod_0 to lod_3, vss |
+| 45.0 to 52.8 | the LO group: vss, lod_0, lod_2, vss, lod_1, lod_3, vss |
 | 1 to 44.6 | four rows of four rotator switches, 11 um apart, each row under its baseband bus |
 | 0 | the four rotation pins of the slice |
 
@@ -25,7 +25,7 @@ The rotator rows are 11 um apart, where they were 8 um with 3 um switches. The r
 
 The rotator is arranged by output. Row n holds the four switches that drive baseband node n, and their sources rise straight onto bus n above the row. Column k holds the four switches fed by mixer output m_k, and m_k runs down the column on metal3 over their drains. The gate of the switch in row n and column k takes rotation (n - k) mod 4, so each row has its four gates on four short metal2 stubs, one level per column, that cross to the four vertical rotation lines. A slice therefore sees no rotation line of another slice, and the decoder's interleaved order keeps each rotation group's centroid at the middle of the row.
 
-A substrate tap runs up the left edge of every site, from the rotation pins to the mixer switches, and ties to both vss lines of the LO group. One more tap stands right of site 17, because Magic's rule LU.2 allows no n-diffusion farther than 15 um from a tap.
+A substrate tap runs up the left edge of every site, from the rotation pins to the mixer switches, and ties to the three vss lines of the LO group. One more tap stands right of site 17, because Magic's rule LU.2 allows no n-diffusion farther than 15 um from a tap.
 
 ## Buses
 
@@ -34,8 +34,9 @@ A substrate tap runs up the left edge of every site, from the rotation pins to t
 | rf_g | metal2 | 0.6 | from the Cin plates to the end of the row |
 | rf_fb | metal2 | 0.6 | along the row, 0.8 um above rf_g |
 | vdd | metal1 | 2.0 | along the row, inverter sources and pfet rings only |
-| vss | metal1 | 1.0 | along the row under the inverters, joined at the output end to the two LO-group lines |
-| lod_0 to lod_3 | metal2 | 0.5 | along the row at a pitch of 1.2 um, between two 1.0 um vss lines |
+| vss | metal1 | 1.0 | along the row under the inverters, joined at the output end to the three LO-group lines |
+| lod_0 to lod_3 | metal2 | 0.5 | along the row, 0.6 um apart, in the order vss, lod_0, lod_2, vss, lod_1, lod_3, vss, with vss lines of 0.8 um outside and 0.6 um in the middle |
+| LO exit | metal4 | 0.4 | down from the LO group to the bottom edge at the middle of the row, seven strips at a pitch of 0.75 um in the same order |
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | 0.8 | along the row, one above each rotator row |
 | rf_m | metal2 | 0.6 | across one slice, over the mixer drains and the foot of the resistor |
 | m_k, rotation lines | metal3 | 0.5, 0.4 | up and down inside one slice |
@@ -48,10 +49,56 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 |---|---|---|
 | rf_in | metal4 | left end of the bar under the Cin plates |
 | rf_g, rf_fb | metal2 | left end of each bus, at x = 96 um |
-| lod_0 to lod_3 | metal2 | middle of the row, x = 324.6 um |
+| lod_0, lod_2, lod_1, lod_3 | metal4 | bottom edge, x = 322.35, 323.1, 324.6 and 325.35 um |
+| vss | metal4 | bottom edge between the LO pins, x = 323.85 um |
 | rot_(4s + r) | metal3 | bottom edge, four in the pitch of slice s |
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | right end of each bus |
 | vdd, vss | metal1 | right end of each bus |
+
+## LO lines and their exit
+
+The four LO lines run along the row on metal2 in the order vss, lod_0, lod_2, vss, lod_1, lod_3, vss, counted from the rotator side up. Each line has a vss line on one side and its anti-phase line on the other (lod_0 with lod_2, lod_1 with lod_3). Adjacent phases switch at the same instant in opposite directions, so in the earlier order, with the four lines side by side, each adjacent pair had about 25 fF of Miller coupling between them. Anti-phase lines never switch together, so the coupling between them is a plain load. Every mixer gate riser runs down on metal1 to the lowest LO line, whichever line it lands on, so that the four phases carry the same riser metal and cross the same lines.
+
+The lines leave the row at its middle, the boundary between site 8 and site 9 (slices 7 and 8), and run down on metal4 to the bottom edge, where the LO driver will face them beside the rotation pins. We chose metal4 over the row rather than metal5 or a channel. Metal5 needs 1.6 um of width and spacing, so seven strips would be about 21 um wide and would cover the m_k and rotation lines of both slices. A channel between the two sites would move nine slices and every bus of the row, and slices 7 and 8 would then have neighbours unlike the other slices. On metal4 the seven strips (0.4 um wide at a pitch of 0.75 um, 4.9 um in all) fit over the 6 um between slice 7's m_3 line and slice 8's m_0 line. The only metal3 there is slice 7's last rotation line (rot_31), which is static and lies under the middle vss strip. Under the strips run the baseband buses and slice 7's rotation stubs on metal2, and slice 8's substrate tap on metal1.
+
+Each LO strip meets its own metal2 line through one via2 and via3 stack, and each vss strip meets all three vss lines. The four LO strips are 51.4 um long each, so every phase sees the same load. The via stacks sit at the heights of their own lines, so the path from a pin up to its line is 46.65 um for lod_0, 47.75 um for lod_2, 50.05 um for lod_1 and 51.15 um for lod_3. The difference of 4.5 um is about 0.5 ohm of metal4, well under 0.1 ps with the line's load. temra_core carries 4 fF on each line for the last 20 um of the same strip down to a driver placed below the exit.
+
+Cin's plates sit inside a substrate tap ring (tap, li and 0.6 um of metal1) from x = 0.6 to 94.6 um and from y = 16.3 to 108.3 um, so the substrate under the bottom plates is held at vss instead of reaching vss only through the taps of the nearest sites. The three vss lines of the LO group run left past the row's start and drop onto the ring's right side.
+
+The tables below are from build/extracted/temra_array.spice, written by `signoff extract signoff/temra_array.toml temra_array` from the layout of commit 84db89b. The figures in brackets come from the same command on the earlier order at commit 3f0104b. Totals include about 10 fF to the slices' nets and 0.2 fF to the baseband buses.
+
+| line | to vss (fF) | to lod_0 | to lod_1 | to lod_2 | to lod_3 | total |
+|---|---|---|---|---|---|---|
+| lod_0 | 58.3 (49.1) | | 3.3 (25.0) | 33.2 (1.4) | 2.5 (1.5) | 107.7 (86.9) |
+| lod_1 | 56.6 (23.2) | 3.3 (25.0) | | 3.8 (24.9) | 33.7 (1.5) | 107.9 (84.4) |
+| lod_2 | 56.6 (21.6) | 33.2 (1.4) | 3.8 (24.9) | | 3.8 (24.8) | 107.9 (82.5) |
+| lod_3 | 57.5 (43.2) | 2.5 (1.5) | 33.7 (1.5) | 3.8 (24.8) | | 107.8 (80.5) |
+
+The four lines now carry the same load within 0.3 fF, where the earlier order spread them over 6.4 fF. What is left between adjacent phases (2.5 to 3.8 fF) is where the gate risers and the m_k lines cross the other lines. A copy of the script without the exit, extracted the same way, gives 96.1 fF on every line, so the exit adds 11.7 fF to each (5.3 fF to its anti-phase strip, 5.9 fF to vss and 0.5 fF to slices 7 and 8 and the baseband buses). That is 0.23 fF/um, against 0.21 fF/um from Magic's sidewall and area values.
+
+The next table gives what each LO line couples onto all the nets of one slice (m_k, rf_m, the slice RF node and the rotation lines).
+
+| line | slices 1 and 14 (fF) | slice 7 | of which rot_31 | slice 8 |
+|---|---|---|---|---|
+| lod_0 | 0.615 | 0.922 | 0.194 | 0.629 |
+| lod_1 | 0.617 | 1.006 | 0.373 | 0.695 |
+| lod_2 | 0.615 | 1.118 | 0.441 | 0.633 |
+| lod_3 | 0.619 | 0.753 | 0.121 | 0.788 |
+
+Slices 1 and 14 see what every slice saw before (0.60 to 0.62 fF), nearly all of it where their m_k lines cross the LO group. In slice 7 the exit adds 0.12 to 0.44 fF on rot_31 and at most 0.11 fF on m_3, and in slice 8 at most 0.16 fF on m_0 (from lod_3). The outer vss strips also add 0.9 fF to vss on slice 7's m_3 and 1.4 fF on slice 8's m_0, whose wiring comes to 14.1 and 14.8 fF against 13.1 and 13.2 fF in the other slices. The LO wiring table in the next section is that of the earlier order.
+
+The conv and law benches were run once each at tt on this layout (`signoff sim signoff/temra.toml conv --corner tt --samples 0 -j 1`, and the same for law, at commit 84db89b, the array extracted and the LO driver and load schematic). The table sets them beside the sign-off run of commit bedc5eb. No other bench or corner was run.
+
+| figure | bedc5eb | 84db89b |
+|---|---|---|
+| conversion gain, code 0 | 12.74 dB | 12.75 dB |
+| total power | 21.67 mW | 21.58 mW |
+| gap between adjacent LO phases at 0.45 V | 7.12 ps | 7.67 ps |
+| gain law deviation p-p, codes 0 to 3 | 0.378 dB | 0.402 dB |
+| RMS phase error, codes 0 to 3 | 1.45 deg | 1.51 deg |
+| image rejection, worst of codes 0 to 3 | 39.5 dB | 64.2 dB |
+
+Image rejection rises by about 25 dB because the four phases now carry equal loads and no longer couple into each other, so the LO's quadrature error falls. Power falls a little although each line carries about 8 fF more in all, wire estimate included, since adjacent phases no longer charge 25 fF against each other. At the same commit `signoff run signoff/temra_array.toml --only drc,lvs` found no DRC violation in either deck and matched 409 devices and 77 ports, and the drawn area stayed 61 683 um^2.
 
 ## Wiring capacitance
 
