@@ -79,7 +79,9 @@ set vss_inv_y {85.2 86.2}
 set out_y {87.0 87.6}
 set pfet_origin {6.0 96.2}
 set nfet_origin {9.5 100.22}
-set rf_origin {14.0 97.885}
+# Rf stands with its head just under rf_fb, so the long riser is on out,
+# where a few fF do not matter, rather than on the input
+set rf_origin {14.0 116.0}
 
 # Supply straps on metal5 over the inverters, and the RF buses above them
 # The straps keep off the RF buses and off Cin, because metal5 over either
@@ -167,7 +169,9 @@ proc slice_local {} {
     via1 [expr {$xp - 0.32}] $middle
     rect metal1 [expr {$xn - 0.335}] $low [expr {$xn - 0.105}] [expr {$yn - 4.0}]
     via1 [expr {$xn - 0.25}] $middle
-    via1 $xr $middle
+    set foot [expr {$yr - 10.5}]
+    rect metal2 [expr {$xr - 0.15}] $low [expr {$xr + 0.15}] [expr {$foot + 0.2}]
+    via1 $xr $foot
 
     # out up to the Cac top plate on metal4
     via2 11.5 $middle
@@ -259,11 +263,10 @@ proc slice_buses {} {
         mcon [expr {$xn + 0.79}] $y
     }
 
-    # Rf head up to rf_fb, crossing under rf_g on metal2
+    # Rf head straight up onto rf_fb
     lassign $rf_origin xr yr
-    set head [expr {[lindex $rf_fb_y 0] + 1.0}]
-    via1 $xr [expr {$yr + 9.9}]
-    rect metal2 [expr {$xr - 0.15}] [expr {$yr + 9.9}] [expr {$xr + 0.15}] [expr {$head + 0.2}]
+    set head [expr {$yr + 10.4}]
+    via1 $xr $head
     via2 $xr $head
     via3 $xr $head
     rect metal3 [expr {$xr - 0.3}] [expr {$head - 0.3}] [expr {$xr + 0.3}] [expr {$head + 0.3}]
@@ -338,7 +341,8 @@ proc dummy_ties {} {
     rect metal1 [expr {$xn - 0.45}] [lindex $vss_inv_y 0] [expr {$xn + 0.45}] [expr {$yn + 4.28}]
     mcon $xn [expr {$yn - 4.63}]
     rect metal1 [expr {$xr - 0.655}] [expr {$yr - 10.985}] [expr {$xr + 0.655}] [expr {$yr + 10.985}]
-    rect metal1 [expr {$xp - 0.5}] [expr {$yp - 4.2}] [expr {$xr + 0.655}] [expr {$yp - 3.7}]
+    rect metal1 [expr {$xp - 0.5}] [expr {$yp - 4.2}] [expr {$xn + 0.45}] [expr {$yp - 3.7}]
+    rect metal1 [expr {$xn + 0.3}] 110.0 [expr {$xr + 0.655}] 110.5
 }
 
 # Slice and dummy cells
@@ -455,6 +459,7 @@ for {set i 0} {$i < 7} {incr i} {
         rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $exit_top
         lo_exit_via $x $y
         label_on metal4 $net [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
+        lappend lo_exits [list exit $net metal4 0.4 $y $exit_top]
     }
 }
 label_on metal4 vss [expr {$exit_x - 0.2}] 0 [expr {$exit_x + 0.2}] 0.4
@@ -525,6 +530,9 @@ puts $records [list bus rf_fb metal4 [expr {[lindex $rf_fb_y 1] - [lindex $rf_fb
 set taps {}
 for {set slice 0} {$slice < 16} {incr slice} {
     lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + [lindex $pfet_origin 0]}]]
+}
+foreach exit $lo_exits {
+    puts $records $exit
 }
 puts $records [list gate_bus rf_g metal3 [expr {[lindex $rf_g_y 1] - [lindex $rf_g_y 0]}] 92.71 $taps]
 close $records

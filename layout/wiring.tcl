@@ -225,6 +225,7 @@ proc wiring::read_records {path} {
         pad {rail width low high via_low via_high via1 via2 via3 via4}
         bus {layer width length}
         gate_bus {layer width feed taps}
+        exit {layer width path length}
     }
     set file [open $path]
     set records {}
@@ -381,6 +382,18 @@ proc wiring::budgets {records current_ma load_ff temp} {
                     incr misses
                 }
             }
+            exit {
+                set layer [dict get $record layer]
+                set width [dict get $record width]
+                set rsq [sheet $layer $temp]
+                set weff [effective $layer $width]
+                set path [dict get $record path]
+                set length [dict get $record length]
+                lappend exits $length
+                lappend rows [list "$name exit" $layer [fmt $width 1] [fmt $length 2] [fmt [expr {$length / $width}] 1] \
+                    [fmt [expr {$rsq * 1e3}] 1] "LO" \
+                    "[fmt [expr {$rsq * $path / $weff}]] ohm from the pin to the line" ""]
+            }
             gate_bus {
                 variable capacitance_data
                 set layer [dict get $record layer]
@@ -414,6 +427,11 @@ proc wiring::budgets {records current_ma load_ff temp} {
                 }
             }
         }
+    }
+    # the four phases' exits must be the same length
+    if {[info exists exits] && [max_of $exits] - [min_of $exits] > 0.01} {
+        lappend rows [list "LO exits" "" "" "" "" "" "" "lengths differ by [fmt [expr {[max_of $exits] - [min_of $exits]}]] um" ""]
+        incr misses
     }
     return [list $rows $misses]
 }

@@ -155,6 +155,17 @@ test one-end-gate-bus {the first drawing's rf_g is far over 3 ps} -body {
     list $code [expr {$spread > 20}]
 } -result {1 1}
 
+test unequal-exits {LO exits of unequal length miss} -body {
+    lassign [command_line $cases/unequal_exits.wiring {*}$logs] code output
+    list $code [regexp {lengths differ by 4.50 um} $output]
+} -result {1 1}
+
+test exit-resistance {the path from the lod_3 pin to its line} -body {
+    lassign [command_line $cases/array.wiring {*}$logs] code output
+    regexp {lod_3 exit[^\n]*\| ([0-9.]+) ohm from the pin} $output -> ohm
+    expr {$ohm > 9 && $ohm < 11}
+} -result 1
+
 foreach {name file pattern} {
     short-record short_record.wiring {*needs 3 fields*}
     unknown-record unknown_record.wiring {*unknown record strap*}

@@ -4,16 +4,18 @@ temra_array is drawn by layout/temra_array.tcl, a Magic script that places the k
 
 ## Floorplan
 
-The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and about 111 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0, with the top edge of their metal3 sheet level with rf_g. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
+The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and 130 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0, below the supply straps, with their metal3 sheet from y = 0 to 88.3 um and the rf_in bar under it. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
 
 The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 um wide metal3 plate, and Magic's rule capm.11 keeps the capm of one slice 1.34 um from the metal3 of the next, which gives at least 25.2 um. Every switch is a single finger standing upright, so the 3 um mixer switches and the 6 um rotator switches made the slice taller and left the pitch as it was. The series resistor (res_high_po, 2.85 um wide and 2.25 um long, as the generator draws it) fits between the second and third mixer switches. The slice is stacked from the RF side at the top to the baseband side at the bottom:
 
 | y (um) | contents |
 |---|---|
-| 109.2 to 111.2 | vdd |
-| 105.5 to 107.5 | rf_g and rf_fb |
-| 87 to 105 | inverter (pfet in its nwell ring, nfet in its substrate ring) and Rf, standing upright |
-| 85.2 to 87.6 | vss of the inverters, and the out strip that joins both drains and the foot of Rf |
+| 125.8 to 129.8 | rf_fb, metal4 |
+| 120.2 to 125.2 | rf_g, metal3 |
+| 104.6 to 119.6 | vss strap, metal5 |
+| 88 to 103 | vdd strap, metal5 |
+| 87 to 105 | inverter (pfet in its nwell ring, nfet in its substrate ring) and Rf, standing upright, with a supply pad on each source (metal1 to metal4) that reaches up under its strap |
+| 85.2 to 87.6 | a vss line that ties the dummies, and the out strip that joins both drains and the foot of Rf |
 | 62 to 84.6 | Cac, top plate on out, metal3 plate on the slice RF node (rf_s) |
 | 55.8 to 62.7 | series resistor at x = 11.55 um, standing upright, its head joined by two via stacks and a metal3 tab to the Cac plate |
 | 53.3 to 57.6 | the four mixer switches, and the rf_m strip that joins their drains and the foot of the resistor |
@@ -21,9 +23,9 @@ The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 
 | 1 to 44.6 | four rows of four rotator switches, 11 um apart, each row under its baseband bus |
 | 0 | the four rotation pins of the slice |
 
-The rotator rows are 11 um apart, where they were 8 um with 3 um switches. The resistor and the taller mixer switches take 5 um more, so the array grew by 17 um in height, from 94.2 um to 111.2 um. Two fingers of 3 um would have kept the rows at 8 um, but their gate contacts alternate between the top and bottom ends at l = 0.15 um, and the top one would have needed its own path round the device to the rotation lines.
+The rotator rows are 11 um apart, where they were 8 um with 3 um switches. The resistor and the taller mixer switches take 5 um more, so the array grew by 17 um in height, from 94.2 um to 111.2 um, and the supply straps and the wider RF buses took it to 130 um. Two fingers of 3 um would have kept the rows at 8 um, but their gate contacts alternate between the top and bottom ends at l = 0.15 um, and the top one would have needed its own path round the device to the rotation lines.
 
-The rotator is arranged by output. Row n holds the four switches that drive baseband node n, and their sources rise straight onto bus n above the row. Column k holds the four switches fed by mixer output m_k, and m_k runs down the column on metal3 over their drains. The gate of the switch in row n and column k takes rotation (n - k) mod 4, so each row has its four gates on four short metal2 stubs, one level per column, that cross to the four vertical rotation lines. A slice therefore sees no rotation line of another slice, and the decoder's interleaved order keeps each rotation group's centroid at the middle of the row.
+The rotator is arranged by output. Row n holds the four switches that drive baseband node n, and their sources rise straight onto bus n above the row. Column k holds the four switches fed by mixer output m_k, and m_k runs down the column on metal3 over their drains. The gate of the switch in row n and column k takes rotation (n - k) mod 4, so each row has its four gates on four short metal2 stubs, one level per column, that cross to the four vertical rotation lines. No wire of a slice reaches into the next one, but each slice's m_0 line runs 3.1 um from the last rotation line of the slice to its left, and the extraction puts 0.735 fF between them in every slice from 1 to 15. The rotation lines are static, so this only loads m_0. The decoder's interleaved order keeps each rotation group's centroid at the middle of the row.
 
 A substrate tap runs up the left edge of every site, from the rotation pins to the mixer switches, and ties to the three vss lines of the LO group. One more tap stands right of site 17, because Magic's rule LU.2 allows no n-diffusion farther than 15 um from a tap.
 
@@ -31,29 +33,30 @@ A substrate tap runs up the left edge of every site, from the rotation pins to t
 
 | bus | layer | width (um) | runs |
 |---|---|---|---|
-| rf_g | metal2 | 0.6 | from the Cin plates to the end of the row |
-| rf_fb | metal2 | 0.6 | along the row, 0.8 um above rf_g |
-| vdd | metal1 | 2.0 | along the row, inverter sources and pfet rings only |
-| vss | metal1 | 1.0 | along the row under the inverters, joined at the output end to the three LO-group lines |
+| rf_g | metal3 | 5.0 | from a 3 um riser at the right edge of the Cin sheet to the end of the row, above the straps |
+| rf_fb | metal4 | 4.0 | along the row, above rf_g and 0.6 um clear of it |
+| vdd | metal5 | 15.0 | the full width of the array, over the Cin block and the row, with a pin at each end |
+| vss | metal5 | 15.0 | the same, above the vdd strap |
+| vss tie line | metal1 | 1.0 | along the row under the inverters, joining the dummies, and at the output end the three LO-group lines |
 | lod_0 to lod_3 | metal2 | 0.5 | along the row, 0.6 um apart, in the order vss, lod_0, lod_2, vss, lod_1, lod_3, vss, with vss lines of 0.8 um outside and 0.6 um in the middle |
 | LO exit | metal4 | 0.4 | down from the LO group to the bottom edge at the middle of the row, seven strips at a pitch of 0.75 um in the same order |
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | 0.8 | along the row, one above each rotator row |
 | rf_m | metal2 | 0.6 | across one slice, over the mixer drains and the foot of the resistor |
 | m_k, rotation lines | metal3 | 0.5, 0.4 | up and down inside one slice |
 
-rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench breaks all sixteen Rf loops between them. Cin's nine plates form one metal3 sheet on rf_g, with their metal4 top plates joined by a metal4 bar under the lowest row of plates to the rf_in pin.
+rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench breaks all sixteen Rf loops between them. Cin's nine plates form one metal3 sheet on rf_g, with their metal4 top plates joined by a metal4 bar under the lowest row of plates to the rf_in pin. The two gates of each inverter are joined over the top of the devices and reach rf_g by one metal1 riser beside the pfet, and each Rf head reaches rf_fb by a metal2 riser that crosses under rf_g.
 
 ## Ports
 
 | port | layer | place |
 |---|---|---|
 | rf_in | metal4 | left end of the bar under the Cin plates |
-| rf_g, rf_fb | metal2 | left end of each bus, at x = 96 um |
+| rf_g, rf_fb | metal3, metal4 | left end of each bus, at x = 96 um |
 | lod_0, lod_2, lod_1, lod_3 | metal4 | bottom edge, x = 322.35, 323.1, 324.6 and 325.35 um |
 | vss | metal4 | bottom edge between the LO pins, x = 323.85 um |
 | rot_(4s + r) | metal3 | bottom edge, four in the pitch of slice s |
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | right end of each bus |
-| vdd, vss | metal1 | right end of each bus |
+| vdd, vss | metal5 | both ends of each strap, x = 0 and x = 555 um |
 
 ## LO lines and their exit
 
@@ -63,7 +66,7 @@ The lines leave the row at its middle, the boundary between site 8 and site 9 (s
 
 Each LO strip meets its own metal2 line through one via2 and via3 stack, and each vss strip meets all three vss lines. The four LO strips are 51.4 um long each, so every phase sees the same load. The via stacks sit at the heights of their own lines, so the path from a pin up to its line is 46.65 um for lod_0, 47.75 um for lod_2, 50.05 um for lod_1 and 51.15 um for lod_3. The difference of 4.5 um is about 0.5 ohm of metal4, well under 0.1 ps with the line's load. temra_core carries 4 fF on each line for the last 20 um of the same strip down to a driver placed below the exit.
 
-Cin's plates sit inside a substrate tap ring (tap, li and 0.6 um of metal1) from x = 0.6 to 94.6 um and from y = 16.3 to 108.3 um, so the substrate under the bottom plates is held at vss instead of reaching vss only through the taps of the nearest sites. The three vss lines of the LO group run left past the row's start and drop onto the ring's right side.
+Cin's plates sit inside a substrate tap ring (tap, li and 0.6 um of metal1) from x = 0.6 to 94.6 um and from y = -2.7 to 89.3 um, so the substrate under the bottom plates is held at vss instead of reaching vss only through the taps of the nearest sites. The three vss lines of the LO group run left past the row's start and drop onto the ring's right side.
 
 The tables below are from build/extracted/temra_array.spice, written by `signoff extract signoff/temra_array.toml temra_array` from the layout of commit 84db89b. The figures in brackets come from the same command on the earlier order at commit 3f0104b. Totals include about 10 fF to the slices' nets and 0.2 fF to the baseband buses.
 
