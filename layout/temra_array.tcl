@@ -376,7 +376,7 @@ select clear
 # the columns abut, since every bottom plate is rf_g. The block sits low
 # enough that the supply straps pass over it with no metal5 over a plate.
 set cin_x {16.285 46.855 77.425}
-set cin_y {14.555 44.155 73.755}
+set cin_y {13.555 43.155 72.755}
 set number 0
 foreach x $cin_x {
     foreach y $cin_y {
@@ -384,19 +384,19 @@ foreach x $cin_x {
         incr number
     }
 }
-rect metal3 1.0 0.0 92.71 88.31
+rect metal3 1.0 -1.0 92.71 87.31
 
 # top plates joined down each column to a metal4 bar that carries rf_in
 foreach x $cin_x {
-    rect metal4 [expr {$x - 2}] -1.0 [expr {$x + 2}] [expr {[lindex $cin_y 2] - 14.0}]
+    rect metal4 [expr {$x - 2}] -2.0 [expr {$x + 2}] [expr {[lindex $cin_y 2] - 14.0}]
 }
-rect metal4 0.3 -1.8 92.0 -0.6
-label_on metal4 rf_in 0.3 -1.8 1.3 -0.6
+rect metal4 0.3 -2.8 92.0 -1.6
+label_on metal4 rf_in 0.3 -2.8 1.3 -1.6
 
 # Substrate tap ring round the Cin block, on metal1, joined to the vss
 # lines of the LO group at the row's left end
 set ring_x 94.6
-set ring_y {-2.7 89.3}
+set ring_y {-3.7 88.3}
 lassign $ring_y ring_low ring_high
 foreach x [list 0.6 $ring_x] {
     centred $x [expr {($ring_low + $ring_high) / 2}] 0.17 [expr {$ring_high - $ring_low}]

@@ -362,7 +362,7 @@ proc wiring::budgets {records current_ma load_ff temp} {
                 }
                 set local [expr {$resistance * $current}]
                 set total [expr {[max_of [dict get $rails $rail drops]] * 1e3 + $local}]
-                lappend rows [list "$name pad, each slice" "metal1 to metal4, [join $note {, }]" [fmt $width 2] \
+                lappend rows [list "$rail pad, each slice" "metal1 to metal4, [join $note {, }]" [fmt $width 2] \
                     [fmt [expr {[dict get $record high] - [dict get $record low]}] 1] "" "" [fmt $current] \
                     "[fmt $local] mV in the pad, [fmt $total] mV from the pins" \
                     "[fmt [expr {100 * $density_worst}] 0]% of the limit at the worst layer or cut"]

@@ -4,7 +4,7 @@ temra_array is drawn by layout/temra_array.tcl, a Magic script that places the k
 
 ## Floorplan
 
-The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and 130 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0, below the supply straps, with their metal3 sheet from y = 0 to 88.3 um and the rf_in bar under it. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
+The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and 130 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0, below the supply straps, with their metal3 sheet from y = -1 to 87.3 um and the rf_in bar under it. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
 
 The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 um wide metal3 plate, and Magic's rule capm.11 keeps the capm of one slice 1.34 um from the metal3 of the next, which gives at least 25.2 um. Every switch is a single finger standing upright, so the 3 um mixer switches and the 6 um rotator switches made the slice taller and left the pitch as it was. The series resistor (res_high_po, 2.85 um wide and 2.25 um long, as the generator draws it) fits between the second and third mixer switches. The slice is stacked from the RF side at the top to the baseband side at the bottom:
 
@@ -58,6 +58,35 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | right end of each bus |
 | vdd, vss | metal5 | both ends of each strap, x = 0 and x = 555 um |
 
+## Supply and RF wiring
+
+The inverters draw their current from two metal5 straps of 15 um that run the full width of the array over the inverters, vdd from y = 88 to 103 um and vss from 104.6 to 119.6 um. Each strap has a pin at both ends (x = 0 and 555 um), so the middle of the row is fed from both sides, and the left feed crosses the Cin block. Each inverter source carries a pad of metal1 to metal4 (1.8 um wide) along its whole length, with via1 to via3 arrays all along it and via4 cuts where it lies under its own strap. The nfet's pad rises beside the gate riser to the vss strap. The device's own 0.23 um source strip therefore carries its current across, never along. The dummies have the vss pad only, which also ties the metal1 vss line under the row.
+
+We kept metal5 off the RF buses and off Cin. Over a 5 um bus it would add about 45 fF (metal3) or 125 fF (metal4) to the input, and over the Cin plates about 120 fF to rf_in. Cin was therefore moved down, so that its top plates end 0.75 um below the vdd strap, and the RF buses run above the straps: rf_g on 5 um of metal3 and rf_fb on 4 um of metal4, side by side and 0.6 um apart, so their coupling stays at 24 fF and the stability bench still breaks all sixteen loops. The two gates of each inverter are joined over the devices and reach rf_g by one metal1 riser beside the pfet. Rf stands with its head just under rf_fb, and its foot reaches the out strip by a metal2 riser, so the long riser is on out and not on the input. rf_g leaves the Cin sheet by a 3 um metal3 riser at the sheet's right edge.
+
+The extraction carries capacitance only, so `make layout` ends by working the wiring budgets of the architecture out of the drawing's own dimensions and fails if one is missed. layout/temra_array.tcl writes a record of every budgeted wire (build/layout/temra_array.wiring) and layout/wiring.tcl works them out. Wires and vias take the kit's values at the fast_hot corner (rescap/res_high__cap_high.spice: sheet resistance, via resistance and width tolerance) at 125 C with the kit's temperature coefficients. The DC current limits of the kit's tech LEF hold at 90 C, so they are carried to 125 C by Black's equation with n = 2 and Ea = 0.9 eV, a factor of 0.282. Every slice draws 1.021 mA at fast_hot and loads rf_g with 54.1 fF at 1.5 GHz, the largest of the three corners. Both come from layout/slice_load.sp, which `make wiring` runs on one schematic slice with its mixer load at tt, slow_cold and fast_hot.
+
+The drop along a strap is solved as a ladder of the sixteen taps between the two pins. The pad's drop assumes the whole slice current crosses every via array and runs on metal4 alone from the far end of the pad to its via4 cuts, and its density check puts the whole current on each layer's width, so both are upper bounds. The budget for a rail is 5 mV from the pins to the worst slice, strap and pad together. The rf_g delay is the Elmore delay from the riser to each slice's gate riser, with the slice's gate load and the bus's own capacitance at every tap, and its budget is 3 ps between the first and the last slice. rf_fb must stay under 10 ohm end to end. The four LO exits must be the same length; the table gives the resistance from each pin to its line as well.
+
+The table is the output of `make wiring` on the layout of commit COMMIT. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of that commit gave the same numbers.
+
+| net | layer | width (um) | length (um) | squares | sheet at 125 C (mohm) | current at fast_hot (mA) | drop or delay | current density |
+|---|---|---|---|---|---|---|---|---|
+| vdd strap | metal5 | 15.0 | 555.0 | 37.0 | 44.6 | 9.39 | 4.21 mV to the worst tap | 0.63 of 2.87 mA/um |
+| vss strap | metal5 | 15.0 | 555.0 | 37.0 | 44.6 | 9.49 | 4.19 mV to the worst tap | 0.64 of 2.87 mA/um |
+| vdd pad, each slice | metal1 to metal4, 245 via1, 156 via2, 156 via3, 9 via4 | 1.80 | 16.0 |  |  | 1.02 | 0.30 mV in the pad, 4.51 mV from the pins | 72% of the limit at the worst layer or cut |
+| vss pad, each slice | metal1 to metal4, 355 via1, 224 via2, 224 via3, 9 via4 | 1.80 | 23.2 |  |  | 1.02 | 0.56 mV in the pad, 4.75 mV from the pins | 72% of the limit at the worst layer or cut |
+| rf_fb | metal4 | 4.0 | 457.2 | 114.3 | 70.3 | RF only | 8.12 ohm end to end |  |
+| lod_0 exit | metal4 | 0.4 | 51.40 | 128.5 | 70.3 | LO | 9.25 ohm from the pin to the line |  |
+| lod_2 exit | metal4 | 0.4 | 51.40 | 128.5 | 70.3 | LO | 9.46 ohm from the pin to the line |  |
+| lod_1 exit | metal4 | 0.4 | 51.40 | 128.5 | 70.3 | LO | 9.92 ohm from the pin to the line |  |
+| lod_3 exit | metal4 | 0.4 | 51.40 | 128.5 | 70.3 | LO | 10.14 ohm from the pin to the line |  |
+| rf_g | metal3 | 5.0 | 415.7 | 83.1 | 70.3 | RF only | 2.50 ps between slices (57.7 fF a slice) |  |
+
+The first drawing (supply on 2 um and 1 um of metal1 fed from one end, rf_g and rf_fb on 0.6 um of metal2) works out at 141 ohm for rf_fb and 53 ps along rf_g under the same calculation (tests/cases/wiring). Its supply was not put through the ladder, because its pads were not drawn, but its 1 um vss line alone carried about 9 mA, over three times metal1's limit at 90 C.
+
+The wider buses, the risers and the Rf heads cost input capacitance. The input node (rf_g with rf_fb) carries 343 fF to vss and vdd in the extraction of this layout, where the first drawing carried 207 fF.
+
 ## LO lines and their exit
 
 The four LO lines run along the row on metal2 in the order vss, lod_0, lod_2, vss, lod_1, lod_3, vss, counted from the rotator side up. Each line has a vss line on one side and its anti-phase line on the other (lod_0 with lod_2, lod_1 with lod_3). Adjacent phases switch at the same instant in opposite directions, so in the earlier order, with the four lines side by side, each adjacent pair had about 25 fF of Miller coupling between them. Anti-phase lines never switch together, so the coupling between them is a plain load. Every mixer gate riser runs down on metal1 to the lowest LO line, whichever line it lands on, so that the four phases carry the same riser metal and cross the same lines.
@@ -66,7 +95,7 @@ The lines leave the row at its middle, the boundary between site 8 and site 9 (s
 
 Each LO strip meets its own metal2 line through one via2 and via3 stack, and each vss strip meets all three vss lines. The four LO strips are 51.4 um long each, so every phase sees the same load. The via stacks sit at the heights of their own lines, so the path from a pin up to its line is 46.65 um for lod_0, 47.75 um for lod_2, 50.05 um for lod_1 and 51.15 um for lod_3. The difference of 4.5 um is about 0.5 ohm of metal4, well under 0.1 ps with the line's load. temra_core carries 4 fF on each line for the last 20 um of the same strip down to a driver placed below the exit.
 
-Cin's plates sit inside a substrate tap ring (tap, li and 0.6 um of metal1) from x = 0.6 to 94.6 um and from y = -2.7 to 89.3 um, so the substrate under the bottom plates is held at vss instead of reaching vss only through the taps of the nearest sites. The three vss lines of the LO group run left past the row's start and drop onto the ring's right side.
+Cin's plates sit inside a substrate tap ring (tap, li and 0.6 um of metal1) from x = 0.6 to 94.6 um and from y = -3.7 to 88.3 um, so the substrate under the bottom plates is held at vss instead of reaching vss only through the taps of the nearest sites. The three vss lines of the LO group run left past the row's start and drop onto the ring's right side.
 
 The tables below are from build/extracted/temra_array.spice, written by `signoff extract signoff/temra_array.toml temra_array` from the layout of commit 84db89b. The figures in brackets come from the same command on the earlier order at commit 3f0104b. Totals include about 10 fF to the slices' nets and 0.2 fF to the baseband buses.
 
