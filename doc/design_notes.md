@@ -310,3 +310,34 @@ the edges and still read the gap low: a 30 ns conv run at tt with a 2 ps maximum
 (array extracted, runs on the code merged in 3e0cf78). The sign-off run of bedc5eb reads
 7.1, 11.0 and 2.2 ps at tt, slow_cold and fast_hot. The low
 reading errs on the safe side of a minimum, so the step was left as it is.
+
+## Supply straps sized at typical resistance
+
+The first metal5 straps were 13 um wide, sized by hand with Magic's 29 mohm a square and the
+metals' temperature coefficient, which put the worst slice 4.2 mV from the pins at 125 C. The
+fast_hot corner takes the kit's res-high values, though (rm5 = 33.6 mohm, rcvia = 11.85 ohm),
+and the wiring calculation on those gave 4.86 mV on the strap and 5.3 to 5.6 mV with the
+pads, over the 5 mV budget. The vss pad, 1.3 um wide beside the gate riser, also sat at 100%
+of metal1's derated limit.
+
+Fix: straps of 15 um and pads of 1.8 um, which give 4.51 mV (vdd) and 4.75 mV (vss) from the
+pins and 72% of the limit at the worst layer (`make wiring`).
+
+## Input capacitance of the redrawn array
+
+The first redraw to the wiring budgets put the RF buses above the straps, so that no metal5
+lies over them, and each inverter reached rf_g by two metal1 risers of about 16 um and each Rf
+reached rf_fb by a metal2 riser of about 19 um. The extraction put 366 fF on the input node
+(rf_g and rf_fb to vss and vdd) against 207 fF in the first drawing, and the s11 bench at
+fast_hot (13 um straps, same buses) gave -7.68 dB at 1.5 GHz against -8.42 dB, of the 0.7 to
+1.2 dB that mute will cost later.
+
+Fix: the two gates of each inverter are joined over the devices and share one riser away from
+the vss pad (-34 fF), Rf stands with its head under rf_fb so its long riser is on out (-31 fF),
+and Cin sits 1 um lower so the vdd strap clears its top plates (-6 fF to rf_in). That leaves
+343 fF, and the s11 bench at fast_hot gave -7.77 dB at 1.5 GHz (`signoff sim signoff/temra.toml
+s11 --corner fast_hot --samples 0`, array extracted). Cin on cap_mim_m3_2, whose metal4
+bottom plate has two thirds of metal3's area capacitance (about -37 fF by hand), was tried
+and dropped: the generator draws that plate with 32.2 um of metal4 and a metal5 contact to the
+bottom plate for a 28.71 um plate, so the nine plates no longer abut, and DRC failed on plate
+spacing, via4 spacing and metal5 spacing.

@@ -138,18 +138,19 @@ The estimate below was worked out from the planned geometry before the buses wer
 
 The estimate column is that of the first drawing, which had no series resistor and narrower switches. Before the resistor and the wider switches were drawn, their wiring was estimated from the same values. The slice RF node loses the tab and the rf_s strip (2 fF) and gains the resistor's head (poly of 2.85 by 2.08 um, with 106.13 aF/um^2 and 55.27 aF/um, 1.0 fF) and a metal3 tab (0.2 fF), which leaves about 12 fF to vss. The new node rf_m gets the 19.6 by 0.6 um metal2 strip (1.7 fF), the resistor's foot (1.0 fF) and four drain risers (0.3 fF), about 3 fF. The longer mixer gate risers add about 1 fF to each LO line and the longer m_k lines about 1 fF each, and the baseband buses keep their length.
 
-The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit 87aefe8. It is the same netlist that the run `signoff run signoff/temra_array.toml --only drc,lvs,pex,faults` wrote at that commit.
+The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit COMMIT, with the supply straps, the wide RF buses and the new LO order.
 
 | node | what adds to it | estimate (fF) | extracted (fF) |
 |---|---|---|---|
-| rf_g | Cin metal3 sheet of 91.7 by 88.3 um (115 fF), metal2 bus (40 fF), 32 gate risers (5 fF) | 160 to vss, and 21 to rf_fb | 152 to vss, 15 to vdd, 21 to rf_fb |
-| rf_in | metal4 bar of 92 by 1.2 um | 8 to vss, and 13 to rf_g beside the plates | 11 to vss, and 681 to rf_g (see below) |
+| rf_g | Cin metal3 sheet of 91.7 by 88.3 um (115 fF), metal2 bus (40 fF), 32 gate risers (5 fF) | 160 to vss, and 21 to rf_fb | 262.7 to vss, 23.3 to vdd, 24.4 to rf_fb |
+| rf_fb | | | 57.2 to vss |
+| rf_in | metal4 bar of 92 by 1.2 um | 8 to vss, and 13 to rf_g beside the plates | 12.7 to vss, 3.5 to vdd, and 681 to rf_g (see below) |
 | each slice RF node | Cac metal3 plate of 24.06 by 22.6 um (10.6 fF), its tab and the rf_s strip (2 fF) | 13 to vss, and 1 to each neighbour | 10.7 to vss (11.8 and 12.6 in slices 0 and 15), 1.1 to each neighbour, 0.2 to rf_m, and 44.2 to out (see below) |
 | each rf_m | metal2 strip of 19.6 by 0.6 um (1.7 fF), the resistor's foot (1.0 fF), four drain risers (0.3 fF) | 3 to vss | 3.6 to vss, and 2.7 to the four m_k lines of its slice |
-| each LO line | metal2 line (39 fF), its neighbours at 0.7 um (46 fF), sixteen gate risers (4 to 9 fF) | 91 (lod_3) to 96 (lod_0) | 80.5 (lod_3) to 86.9 (lod_0), of which 25 to each neighbouring LO line |
-| each baseband bus | metal2 line (41 fF), 64 source risers (7 fF), metal3 crossings (3 to 5 fF) | 51 to 53 | 62 to 82 to vss, and 91 to 121 to the rotation and m_k lines |
+| each LO line | metal2 line (39 fF), its neighbours at 0.7 um (46 fF), sixteen gate risers (4 to 9 fF) | 91 (lod_3) to 96 (lod_0) | 107.7 to 107.9 in all, 56.6 to 58.3 of it to vss (see the LO section) |
+| each baseband bus | metal2 line (41 fF), 64 source risers (7 fF), metal3 crossings (3 to 5 fF) | 51 to 53 | 62 to 91 to vss, and 91 to 121 to the rotation and m_k lines |
 
-The drawn array puts about 167 fF on the input node (rf_g to vss and vdd), where the schematic carried a 100 fF estimate. Each slice RF node carries 10.7 fF to vss, close to the schematic's 10 fF estimate and 1.7 fF less than in the first drawing, because the long strip to the mixer drains is now on rf_m.
+The drawn array puts 343 fF on the input node (rf_g and rf_fb to vss and vdd), where the first drawing put 207 fF and the schematic carried a 100 fF estimate. The section on the supply and RF wiring says where the difference comes from. Each slice RF node carries 10.7 fF to vss, close to the schematic's 10 fF estimate and 1.7 fF less than in the first drawing, because the long strip to the mixer drains is now on rf_m.
 
 The estimate missed most of the baseband buses' coupling to the rotation and m_k nets. The gate stubs of the row above run parallel to each bus at 0.62 um for up to 19 um, and they add about 1 fF per stub. Each bus also couples 1.2 to 1.3 fF to every m_k line that crosses it, where it was 0.7 fF with 3 um rotator switches. Magic spreads the fringe of an edge over 8 um (sidehalo in sky130A.tech), which reaches the 6 um drain strips below each bus. The rotation lines are static in operation, the m_k lines reach the buses through the rotator switches anyway, and the baseband nodes carry 15 to 20 pF, so none of this matters.
 
@@ -157,7 +158,7 @@ Magic also puts its metal4-over-metal3 value (84.03 aF/um^2) between the two pla
 
 ## Extracted netlist
 
-The netlist holds 459 devices and 1943 capacitors (4017 fF in all, 434 of them under 0.1 fF). The devices are the schematic's 409 and the 50 of the two dummy slices, which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (185 and 268 um^2), which join vss to vss and carry nothing.
+The netlist holds 459 devices and 1972 capacitors (4471 fF in all, 443 of them under 0.1 fF, and 314 fF of it between vdd and vss). The devices are the schematic's 409 and the 50 of the two dummy slices (25 each), which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. netgen then merges Cin's nine plates, which are in parallel, into one device, so its report counts 401 devices (and 77 pins, 478 in all) on each side. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (185 and 268 um^2), which join vss to vss and carry nothing.
 
 Magic names each poly resistor by its width (res_high_po_2p85 for the series resistor, res_high_po_1p41 for Rf), and the kit's models of those names have their own head resistance. An ngspice operating point at tt and 27 C gives 425 ohm for the series resistor and 4.37 kohm for Rf in the extracted netlist, where the schematic's res_high_po gives 393 ohm and 4.30 kohm. The extracted array therefore carries about 30 ohm more series resistance in each slice than the schematic, about 4% of the slice's 0.8 kohm. LVS does not compare resistor bodies, so it does not see this.
 
@@ -169,7 +170,7 @@ The conv bench at tt was run on the extracted array and on the schematic with `s
 |---|---|
 | schematic | 9.2 |
 | extracted | 12.4 |
-| extracted, the 48 dummy devices taken out | 12.2 |
+| extracted, the dummy devices taken out | 12.2 |
 | extracted, all 1866 wiring capacitors taken out | 10.8 |
 
 The extracted array costs about a third more per time point than the schematic. The dummies account for about 2% and the wiring capacitors for about 15%. These rates were not measured again on the layout of commit 87aefe8.
