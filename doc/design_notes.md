@@ -329,8 +329,8 @@ The first redraw to the wiring budgets put the RF buses above the straps, so tha
 lies over them, and each inverter reached rf_g by two metal1 risers of about 16 um and each Rf
 reached rf_fb by a metal2 riser of about 19 um. The extraction put 366 fF on the input node
 (rf_g and rf_fb to vss and vdd) against 207 fF in the first drawing, and the s11 bench at
-fast_hot (13 um straps, same buses) gave -7.68 dB at 1.5 GHz against -8.42 dB, of the 0.7 to
-1.2 dB that mute will cost later.
+fast_hot (13 um straps, same buses) gave -7.68 dB at 1.5 GHz against -8.42 dB. Mute is
+expected to cost about 1.2 dB more at that corner, so every fF counts.
 
 Fix: the two gates of each inverter are joined over the devices and share one riser away from
 the vss pad (-34 fF), Rf stands with its head under rf_fb so its long riser is on out (-31 fF),
