@@ -65,6 +65,8 @@ proc temra::crossings::rows {config {root .} {seen {}}} {
             dict set current $key [lindex [strings [strip_comment $value] "$config line $number" 1] 0]
         } elseif {$current ne "" && $key eq "corners"} {
             dict set current corners [strings [strip_comment $value] "$config line $number"]
+        } elseif {$current ne "" && $key eq "at"} {
+            dict set current at [points [strip_comment $value] "$config line $number"]
         } elseif {$current ne "" && $key eq "samples"} {
             set value [strip_comment $value]
             if {![string is integer -strict $value]} {
@@ -88,7 +90,27 @@ proc temra::crossings::finish_row {row config} {
     if {![regexp {^(\w+)\.(\w+)$} [dict get $row figure] -> bench figure]} {
         fail "$config: row [dict get $row name] has no figure of the form BENCH.NAME"
     }
-    return [dict merge {corners {} samples 0} $row [dict create bench $bench quantity $figure]]
+    return [dict merge {corners {} samples 0 at {}} $row [dict create bench $bench quantity $figure]]
+}
+
+# A row's own point, at = {vdd = 1.62}, as the changes signoff prints after the corner
+# (vdd=1.62). A row whose at holds a list (the S11 frequencies) sweeps the bench's own
+# points, which make tells the run with --at, so it has no point of its own and gives "".
+proc temra::crossings::points {value place} {
+    if {![regexp {^\{(.*)\}$} $value -> body]} {
+        fail "$place: at is not an inline table: $value"
+    }
+    if {[string first \[ $body] >= 0} {
+        return ""
+    }
+    set changes {}
+    foreach pair [split $body ,] {
+        if {![regexp {^\s*(\w+)\s*=\s*"?([^\s",\[\]]+)"?\s*$} $pair -> key item]} {
+            fail "$place: unreadable or listed value in at: $pair"
+        }
+        lappend changes "$key=$item"
+    }
+    return [join $changes " "]
 }
 
 # A comment is cut after any closing quote or bracket, so a # inside a string stays.
@@ -133,7 +155,7 @@ proc temra::crossings::strings {value place {single 0}} {
 # the corner), figures (name to printed value), fault (the run's failure, or empty) and rows
 # (name to a dict of status, value, limits and where, or of status and fault).
 proc temra::crossings::read_log {path} {
-    set run [dict create file $path figures {} rows {} fault {} closed 0]
+    set run [dict create file $path figures {} rows {} fault {} closed 0 variants {}]
     set number 0
     foreach line [split [read_text $path] \n] {
         incr number
@@ -151,8 +173,21 @@ proc temra::crossings::read_log {path} {
             }
             dict set run rows $name [row_line $status $rest $place]
         } elseif {[regexp {^(\w+) (\S+)((?: [\w.]+=\S+)*): (.*)$} $line -> bench corner changes summary]} {
+            # A row with its own point (at = ...) prints a second line with more changes.
             if {[dict exists $run bench]} {
-                fail "$place: a second figure line; a log must hold one bench at one corner"
+                set base [dict get $run changes]
+                set changes [string trim $changes]
+                if {$bench ne [dict get $run bench] || $corner ne [dict get $run corner]
+                        || $changes eq $base || [string range $changes 0 [expr {[string length $base] - 1}]] ne $base} {
+                    fail "$place: a second figure line of another bench, corner or the same point; a log must hold one bench at one corner"
+                }
+                set extra [string trim [string range $changes [string length $base] end]]
+                if {[dict exists $run variants $extra]} {
+                    fail "$place: the point $extra is printed twice"
+                }
+                set figures [figure_line $summary $place]
+                dict set run variants $extra [expr {$figures eq "fault" ? [dict create fault $summary] : [dict create figures $figures]}]
+                continue
             }
             dict set run bench $bench
             dict set run corner $corner
@@ -244,12 +279,16 @@ proc temra::crossings::table {config logs corners benches} {
     set counts [dict create met 0 missed 0 failed 0 recorded 0]
     foreach bench $benches {
         set held {}
+        set pointed {}
         foreach row $rows {
-            if {[dict get $row bench] eq $bench && [dict get $row samples] == 0} {
+            if {[dict get $row bench] ne $bench || [dict get $row samples] != 0} continue
+            if {[dict get $row at] eq ""} {
                 dict set held [dict get $row quantity] $row
+            } else {
+                lappend pointed $row
             }
         }
-        set row_names [lmap row [dict values $held] {dict get $row name}]
+        set row_names [lmap row [concat [dict values $held] $pointed] {dict get $row name}]
         set names [dict keys $held]
         set changes [dict get $runs [list [lindex $corners 0] $bench] changes]
         foreach corner $corners {
@@ -324,6 +363,55 @@ proc temra::crossings::table {config logs corners benches} {
                 }
             }
             set label "$bench.$name[expr {$changes eq {} ? {} : " ($changes)"}]"
+            lappend lines "| $label | $limit | [join $cells { | }] |"
+        }
+
+        # rows at their own point, from the second figure line
+        foreach row $pointed {
+            set point [dict get $row at]
+            set name [dict get $row quantity]
+            set row_name [dict get $row name]
+            set limit "not printed"
+            set cells {}
+            foreach corner $corners {
+                set run [dict get $runs [list $corner $bench]]
+                if {[dict get $run fault] ne "" || ![dict exists $run variants $point]
+                        || [dict exists $run variants $point fault]} {
+                    lappend cells "run failed"
+                    dict incr counts failed
+                    continue
+                }
+                set figures [dict get $run variants $point figures]
+                if {![dict exists $figures $name] || ![dict exists $run rows $row_name]} {
+                    fail "[dict get $run file]: no $name or no line for row $row_name at $point"
+                }
+                set value [dict get $figures $name]
+                set result [dict get $run rows $row_name]
+                if {[dict get $result status] eq "failed"} {
+                    lappend cells "not measured"
+                    dict incr counts failed
+                    continue
+                }
+                if {[dict get $result where] ne "$corner $point"} {
+                    fail "[dict get $run file]: row $row_name is at [dict get $result where], not at $corner $point"
+                }
+                if {[format %.5g [dict get $result value]] ne [format %.5g $value]} {
+                    fail "[dict get $run file]: row $row_name reads [dict get $result value], but $name = $value"
+                }
+                set limit [dict get $result limits]
+                if {[llength [dict get $row corners]] && $corner ni [dict get $row corners]} {
+                    set verdict recorded
+                    set limit "$limit, at [join [dict get $row corners] {, }] only"
+                } else {
+                    set verdict [dict get $result status]
+                }
+                dict incr counts $verdict
+                lappend cells "$value $verdict"
+                if {$verdict eq "missed"} {
+                    lappend notes "$bench.$name ($point) missed at $corner: $value against $limit"
+                }
+            }
+            set label "$bench.$name ([string trim "$changes $point"])"
             lappend lines "| $label | $limit | [join $cells { | }] |"
         }
     }

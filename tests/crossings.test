@@ -135,6 +135,54 @@ test table-5 {a pair without a log} -body {
     temra::crossings::table $config [lrange $logs 0 end-1] $corners $benches
 } -returnCodes error -result {no log of stability at cold}
 
+# a row at its own point (at = {vdd = 1.62}), printed by signoff as a second figure line
+
+set point_config $cases/point_config.toml
+set point_logs [list $cases/hot_conv_point.log $cases/cold_conv_point.log]
+
+test point-1 {a row's own point, and none for a list of points} -body {
+    list [temra::crossings::points {{vdd = 1.62}} here] \
+        [temra::crossings::points {{f_rf = [1.0e9, 1.5e9]}} here]
+} -result {vdd=1.62 {}}
+
+test point-2 {the point comes through the include} -body {
+    lmap row [temra::crossings::rows $point_config] {
+        if {[dict get $row at] eq ""} continue
+        list [dict get $row name] [dict get $row at]
+    }
+} -result {{gain_low_supply vdd=1.62}}
+
+test point-3 {the second figure line is kept apart} -body {
+    set run [one_log hot_conv_point]
+    list [dict get $run figures gain_db] [dict get $run variants vdd=1.62 figures gain_db]
+} -result {9.3102 9.1005}
+
+test point-4 {the same point twice} -body {
+    temra::crossings::read_log [makeFile [join [list \
+        {conv hot vdd=1.62: gain_db=9.3102} {conv hot vdd=1.62: gain_db=9.1005} \
+        {Not a sign-off. done}] \n] twice.log]
+} -returnCodes error -match glob -result {*same point*}
+
+test point-5 {a second line of another corner} -body {
+    temra::crossings::read_log [makeFile [join [list \
+        {conv hot: gain_db=9.3102} {conv cold vdd=1.62: gain_db=9.1005} \
+        {Not a sign-off. done}] \n] other_corner.log]
+} -returnCodes error -match glob -result {*another bench, corner*}
+
+test point-6 {the row at its own point in the table, judged at its corners only} -body {
+    set result [temra::crossings::table $point_config $point_logs $corners conv]
+    list [lindex [dict get $result table] end] [dict get $result counts]
+} -result {{| conv.gain_db (vdd=1.62) | at least 8, at hot only | 9.1005 met | 6.9822 recorded |} {met 2 missed 1 failed 0 recorded 3}}
+
+test point-7 {the same table from the logs in the other order} -body {
+    lindex [dict get [temra::crossings::table $point_config [lreverse $point_logs] $corners conv] table] end
+} -result {| conv.gain_db (vdd=1.62) | at least 8, at hot only | 9.1005 met | 6.9822 recorded |}
+
+test point-8 {a log without the second line fails the pointed row} -body {
+    set result [temra::crossings::table $point_config [list $cases/hot_conv.log $cases/cold_conv_point.log] $corners conv]
+    lindex [dict get $result table] end
+} -result {| conv.gain_db (vdd=1.62) | at least 8, at hot only | run failed | 6.9822 recorded |}
+
 test table-6 {a log given twice} -body {
     temra::crossings::table $config [concat $logs [lindex $logs 0]] $corners $benches
 } -returnCodes error -match glob -result {*a second log of conv at hot}

@@ -192,9 +192,94 @@ With it, the locked corners give 39.16 MHz at slow_cold (word 12) and 36.12 MHz 
 (word 5), from `signoff sim signoff/temra.toml bandwidth` at 9fdfe05 on the schematic, in
 place of the 43.0 and 34.4 MHz of the sign-off run of 72c80bf.
 
+## On the extracted array
+
+After the array was redrawn with its supply straps, wide RF buses and new LO lines, the sweep
+was run again on the extracted design: `make crossings` at commit 6c024b8, with the array
+extracted and the LO driver and baseband load schematic, started 2026-12-21 22:17 UTC by the
+machine's clock on an AMD EPYC with 8 cores, shared with one other worker's runs. The runs
+took 1 579 s of wall time and 4 665 CPU-seconds of user time plus 52 s of system time (79
+CPU-minutes). Every bench finished. The table step then stopped, because the bandwidth bench
+now prints a second figure line for the row bandwidth_hot_low_supply, which sits at its own
+supply (at = {vdd = 1.62}), and the table script took any second line for a corrupt log. The
+script now keeps such a line as the row's own point and tabulates it (tests/crossings.test,
+cases point-1 to point-8), and the table below is its output on the same logs. That row is
+held at fast_hot only, so here it is recorded, not judged.
+
+| Figure | Limit | ss_cold_rc_high | ss_low_hot | ff_low_hot | ff_high_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| s11.s11_db (f_rf=1500000000.0) | at most -7 | -9.7461 met | -10.528 met | -8.7262 met | -9.6244 met | -10.13 met | -10.572 met |
+| s11.s11_db_0 (f_rf=1500000000.0) | none | -10.849 | -11.294 | -9.3009 | -10.159 | -10.998 | -11.402 |
+| s11.s11_db_1 (f_rf=1500000000.0) | none | -9.901 | -10.636 | -8.8042 | -9.7071 | -10.244 | -10.704 |
+| s11.s11_db_2 (f_rf=1500000000.0) | none | -9.7678 | -10.528 | -8.7262 | -9.6254 | -10.13 | -10.581 |
+| s11.s11_db_3 (f_rf=1500000000.0) | none | -9.9167 | -10.633 | -8.8064 | -9.7109 | -10.271 | -10.73 |
+| s11.s11_db_4 (f_rf=1500000000.0) | none | -10.794 | -11.267 | -9.3023 | -10.152 | -11.002 | -11.391 |
+| s11.s11_db_5 (f_rf=1500000000.0) | none | -9.8921 | -10.638 | -8.8026 | -9.7068 | -10.245 | -10.721 |
+| s11.s11_db_6 (f_rf=1500000000.0) | none | -9.7604 | -10.532 | -8.7275 | -9.6244 | -10.134 | -10.59 |
+| s11.s11_db_7 (f_rf=1500000000.0) | none | -9.9106 | -10.648 | -8.8069 | -9.7112 | -10.273 | -10.709 |
+| s11.s11_db_8 (f_rf=1500000000.0) | none | -10.8 | -11.276 | -9.2865 | -10.153 | -10.999 | -11.387 |
+| s11.s11_db_9 (f_rf=1500000000.0) | none | -9.8977 | -10.635 | -8.8009 | -9.7072 | -10.253 | -10.704 |
+| s11.s11_db_10 (f_rf=1500000000.0) | none | -9.7461 | -10.528 | -8.7262 | -9.6253 | -10.13 | -10.582 |
+| s11.s11_db_11 (f_rf=1500000000.0) | none | -9.8948 | -10.632 | -8.805 | -9.7108 | -10.272 | -10.729 |
+| s11.s11_db_12 (f_rf=1500000000.0) | none | -10.767 | -11.266 | -9.3006 | -10.152 | -10.998 | -11.39 |
+| s11.s11_db_13 (f_rf=1500000000.0) | none | -9.8978 | -10.639 | -8.8034 | -9.7072 | -10.246 | -10.715 |
+| s11.s11_db_14 (f_rf=1500000000.0) | none | -9.7504 | -10.532 | -8.7354 | -9.6246 | -10.148 | -10.572 |
+| s11.s11_db_15 (f_rf=1500000000.0) | none | -9.8855 | -10.647 | -8.8068 | -9.7113 | -10.277 | -10.711 |
+| startup.settle_ns | at most 1000 | 26.566 met | 21.18 met | 18.507 met | 16.932 met | 17.195 met | 19.179 met |
+| bandwidth.bw_mhz | at least 32, at most 48 | 38.448 met | 34.679 met | 34.606 met | 45.617 met | 39.126 met | 40.29 met |
+| bandwidth.bw_word0_mhz | none | 43.817 | 53.153 | 59.741 | 59.741 | 56.708 | 55.355 |
+| bandwidth.bw_word15_mhz | none | 24.025 | 29.611 | 33.106 | 33.106 | 31.336 | 30.929 |
+| bandwidth.trim_code | none | 2 | 6 | 9 | 9 | 8 | 7 |
+| bandwidth.trim_clamped | none | 0 | 0 | 0 | 0 | 0 | 0 |
+| bandwidth.bw_code0_mhz | none | 38.448 | 34.679 | 34.606 | 45.617 | 39.491 | 40.29 |
+| bandwidth.bw_code2_mhz | none | 39.073 | 35.141 | 34.62 | 44.434 | 39.126 | 40.128 |
+| bandwidth.bw_mhz (vdd=1.62) | at least 32, at most 48, at fast_hot only | 38.448 recorded | 34.679 recorded | 34.606 recorded | 41.439 recorded | 36.975 recorded | 37.658 recorded |
+| conv.gain_db | at least 8 | 12.046 met | 10.435 met | 11.184 met | 13.596 met | 12.658 met | 12.587 met |
+| conv.power_mw | at most 30, at tt only | 8.5506 recorded | 12.488 recorded | 19.529 recorded | 39.563 recorded | 19.435 recorded | 23.323 recorded |
+| conv.lo_gap_ps | at least 0 | 9.5376 met | 20.857 met | 8.6988 met | -0.3314 missed | 4.4688 met | 9.1303 met |
+| conv.lo_gap_01_ps | none | 9.5376 | 20.867 | 9.1408 | -0.1869 | 5.1001 | 9.2486 |
+| conv.lo_gap_12_ps | none | 11.214 | 21.343 | 9.665 | -0.0753 | 4.5472 | 9.2096 |
+| conv.lo_gap_23_ps | none | 11.359 | 20.938 | 9.4359 | -0.1524 | 4.7703 | 9.3395 |
+| conv.lo_gap_30_ps | none | 10.351 | 20.857 | 8.6988 | -0.3314 | 4.4688 | 9.1303 |
+| stability.phase_margin_deg | at least 45 | 94.914 met | 98.592 met | 107.05 met | 112.07 met | 104.09 met | 106.3 met |
+| stability.pm_gap_deg | none | 121.83 | 124.21 | 133.47 | 138.24 | 125.16 | 126.76 |
+| stability.unity_gap_mhz | none | 616.47 | 530.28 | 253.4 | 620.24 | 804.64 | 766.67 |
+| stability.pm_held_deg | none | 94.914 | 98.592 | 107.05 | 112.07 | 104.09 | 106.3 |
+| stability.unity_held_mhz | none | 132.1 | 142.73 | 136.38 | 196.02 | 178.17 | 182.01 |
+
+- conv.lo_gap_ps missed at ff_high_cold: -0.3314 against at least 0
+Verdicts: 35 met, 1 missed, 0 failed, 12 recorded
+
+Bandwidth keeps its room on the extracted array. At ff_high_cold the held word gives 45.62 MHz
+against 48 MHz (46.83 MHz on the schematic), and the low ends are 34.61 MHz at ff_low_hot and
+34.68 MHz at ss_low_hot against 32 MHz (33.76 and 33.84 MHz on the schematic at code 2). S11
+is worst at ff_low_hot (-8.73 dB), gain is lowest at ss_low_hot (10.44 dB), and the loop keeps
+at least 94.9 degrees of margin.
+
+One row missed. At ff_high_cold the LO gap, a row of the element's own added after the
+schematic sweep, read -0.33 ps, so adjacent phases overlapped: fast devices on the highest
+supply at -40 C make the driver's first stage fall fast enough to undo its skew. The fix is a
+weaker first-stage nfet in the LO driver, 3.8 um in place of 4.2 um. Trial runs of the conv
+bench at ff_high_cold with 3.4 and 2.8 um gave gaps of 14.6 and 27.1 ps and gains of 13.33 and
+13.09 dB (13.60 dB with 4.2 um), so the smallest step that leaves a clear gap was taken. With
+3.8 um, `signoff sim crossings/temra_crossings.toml conv --corner ff_high_cold` and the same
+command on the element's configuration at slow_cold and fast_hot gave:
+
+| point | gain | LO gap |
+|---|---|---|
+| ff_high_cold | 13.44 dB | 7.84 ps |
+| slow_cold | 9.21 dB | 20.71 ps |
+| fast_hot | 12.99 dB | 6.45 ps |
+
+The crossing is kept as the row lo_gap_fast_cold of the element's configuration, the conv
+bench at fast_hot's process and supply at -40 C, with fast_hot's resistors and capacitors
+high where the crossing had them typical. The other benches were not run again at the
+crossings after this change.
+
 ## What was not run
 
 Only the five shortest benches ran at the crossings. The law, sixteen, noise and iip3 benches
-did not, S11 ran at 1.5 GHz only, no mismatch sample was drawn, and nothing ran on an extracted
-layout. After the change of commit 240b27d only the bandwidth bench was run again, at three
-crossings.
+did not, S11 ran at 1.5 GHz only, and no mismatch sample was drawn. The first sweep ran on the
+schematic, and after the change of commit 240b27d only the bandwidth bench was run again, at
+three crossings. The second sweep ran on the extracted array, and after the LO driver's change
+only the conv bench was run again, at ff_high_cold.

@@ -341,3 +341,23 @@ bottom plate has two thirds of metal3's area capacitance (about -37 fF by hand),
 and dropped: the generator draws that plate with 32.2 um of metal4 and a metal5 contact to the
 bottom plate for a 28.71 um plate, so the nine plates no longer abut, and DRC failed on plate
 spacing, via4 spacing and metal5 spacing.
+
+## LO phases overlapping at a fast, cold, high-supply crossing
+
+The crossings run on the extracted array (`make crossings` at 6c024b8) read an LO gap of
+-0.33 ps at ff, 1.98 V and -40 C, so adjacent phases conducted together for a moment there.
+The driver's first stage is skewed to narrow each pulse, but at that crossing its 4.2 um nfet
+pulls the middle node down fast enough to undo most of the skew, and the LO lines of the new
+order carry about 108 fF each where the old lines carried 80 to 87 fF.
+
+Fix: a 3.8 um first-stage nfet, which gives 7.84 ps at that crossing, 20.71 ps at slow_cold
+and 6.45 ps at fast_hot, for about 0.15 dB of gain (conv bench, array extracted). The
+crossing is kept as the row lo_gap_fast_cold.
+
+## Crossings table refused a row at its own point
+
+The table step of `make crossings` stopped on the bandwidth logs with "a second figure line",
+because the row bandwidth_hot_low_supply, added after the first sweep, makes signoff print a
+second line at vdd=1.62. The script took any second line for a corrupt log. It now keeps a
+second line with more settings as the row's own point, tabulates that row on its own line,
+and still fails on a second line of another bench, corner or the same point.
