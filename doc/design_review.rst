@@ -204,21 +204,29 @@ long as it is open.
      - Voids the extracted rows as a die would meet them
      - Straps on metal5 fed from both ends of the row, at most 5 mV of drop a rail at fast_hot,
        current density within the kit's limit at 125 C.
-     - Not built yet: the wiring calculation in doc/layout.md and every row on the redrawn
-       array.
+     - The wiring budgets of doc/layout.md, which `make layout` works out and fails on:
+       15 um metal5 straps with a pin at each end and a pad of metal1 to metal4 on every
+       source give 4.51 mV (vdd) and 4.75 mV (vss) from the pins to the worst slice at
+       fast_hot, res high and 125 C, and 72% of the derated limit on the worst layer or cut
+       (tests/wiring.test holds the calculation). Every row on the redrawn array: CI_RUN.
    * - T2
      - The feedback bus rf_fb (0.6 um of metal2, about 137 ohm hot) carries the input current
        from its one join with rf_g to the sixteen Rf, so the far slices lose about 13% of
        feedback current at fast_hot and S11 at 1.5 GHz moves from about -8.9 to -7.8 dB by hand.
      - Threatens S11
      - rf_fb at most 10 ohm end to end at 125 C, kept apart from rf_g inside the array.
-     - Not built yet: the wiring calculation and s11 at fast_hot on the redrawn array.
+     - rf_fb on 4 um of metal4, 8.12 ohm end to end at 125 C and res high, apart from rf_g
+       (24 fF between them). The same calculation gives 141 ohm for the first drawing's bus.
+       S11 at fast_hot on the redrawn array: CI_S11.
    * - T3
      - The gate bus rf_g is fed by Cin at one end, 4 ps of RC delay at the near slice and 28 ps
        (12 degrees at 1.2 GHz) at the far one.
      - Small phase and match error, unseen
      - At most 3 ps of RC delay between slices.
-     - Not built yet: the wiring calculation.
+     - rf_g on 5 um of metal3, 2.50 ps of Elmore delay between the first and the last slice at
+       125 C and res high, with 57.7 fF a slice (the largest gate load of the three corners,
+       from layout/slice_load.sp). The first drawing's bus gives 53 ps under the same
+       calculation.
    * - T4
      - The four LO lines run side by side, so neighbours switch in opposite directions at the
        same instant across about 25 fF (about 2 ps of Miller skew), and their pins sit inside
@@ -226,8 +234,12 @@ long as it is open.
      - LO skew, and an array that cannot be wired to a driver
      - Line order vss, lod_0, lod_2, vss, lod_1, lod_3, vss, and an exit to the array's edge of
        equal length for the four phases.
-     - Not built yet: the redrawn array. The LO gap figure (conv.lo_gap_ps, row lo_gap) is
-       built and judged at every corner on today's array.
+     - The redrawn array: the lines in that order (about 108 fF each, equal within 0.3 fF,
+       2.5 to 3.8 fF between adjacent phases where there were 25 fF) and a metal4 exit to the
+       bottom edge at the middle of the row, 51.4 um for every phase, checked by the wiring
+       budgets. The LO gap (row lo_gap) at every corner, and the law and phase rows: CI_LO.
+       The crossings run on the extracted array found the gap closing at ff, 1.98 V and
+       -40 C, which is now the row lo_gap_fast_cold.
    * - T5
      - The decoder bench checked code 0's lines only after the first clock past reset, and the
        reset test counted only unknowns, so a copy that resets to all zeros passed both (failures
@@ -311,7 +323,10 @@ long as it is open.
      - May hide a miss of the bandwidth row
      - make crossings again on the extracted design after each change to the baseband, and a
        failing crossing kept as a row.
-     - Not built yet: doc/crossings.md after the array is redrawn.
+     - doc/crossings.md, section "On the extracted array": `make crossings` at 6c024b8 met
+       the bandwidth row at every crossing (45.62 MHz at ff_high_cold, 34.61 MHz at
+       ff_low_hot) and missed the LO gap at ff_high_cold, which was mended in the LO driver
+       and kept as the row lo_gap_fast_cold.
    * - P1
      - The planned wake-up figure read the 10 MHz tone on the outputs (about 22 mV against a
        10 mV window), so it read 84 to 93 ns whatever the bias did, and the run ended at 100 ns,
@@ -333,12 +348,13 @@ long as it is open.
        15 um a rail at metal4's hot sheet resistance, and Cac's top plates use metal4.
      - Budget unreachable as planned
      - Straps on metal5, about 10 um each.
-     - Not built yet: the wiring calculation.
+     - The wiring calculation, at the kit's res-high values, needed 15 um a strap (13 um gave
+       5.3 to 5.6 mV with the pads). See T1.
    * - P4
      - The planned wiring table left out rf_fb (see T2).
      - Threatens S11
      - rf_fb in the table.
-     - Not built yet: as T2.
+     - The wiring budgets of doc/layout.md hold rf_fb (see T2).
    * - P5
      - Mute makes a = b = 0, the extreme of the code-dependent loading, so the input match
        moves. A run of the s11 bench at fast_hot and 1.5 GHz on the extracted array, with a

@@ -248,6 +248,19 @@ proc temra::crossings::row_line {status rest place} {
 
 # Table
 
+# A row's printed value must agree with its figure. A row that the specification holds at
+# other corners only is recorded here, not judged. Returns the verdict and the limit's words.
+proc temra::crossings::verdict {run row result name value corner} {
+    if {[format %.5g [dict get $result value]] ne [format %.5g $value]} {
+        fail "[dict get $run file]: row [dict get $row name] reads [dict get $result value], but $name = $value"
+    }
+    set limit [dict get $result limits]
+    if {[llength [dict get $row corners]] && $corner ni [dict get $row corners]} {
+        return [list recorded "$limit, at [join [dict get $row corners] {, }] only"]
+    }
+    return [list [dict get $result status] $limit]
+}
+
 # Builds the table from the logs of the given benches at the given corners. Every pair must
 # have exactly one log. Returns a dict of table (the Markdown lines), notes, and counts of
 # each verdict.
@@ -344,18 +357,7 @@ proc temra::crossings::table {config logs corners benches} {
                 if {[lindex [dict get $result where] 0] ne $corner} {
                     fail "[dict get $run file]: row $row_name is at [dict get $result where], not at $corner"
                 }
-                if {[format %.5g [dict get $result value]] ne [format %.5g $value]} {
-                    fail "[dict get $run file]: row $row_name reads [dict get $result value], but $name = $value"
-                }
-
-                # A row that the specification holds at other corners only is recorded here.
-                set limit [dict get $result limits]
-                if {[llength [dict get $row corners]] && $corner ni [dict get $row corners]} {
-                    set verdict recorded
-                    set limit "$limit, at [join [dict get $row corners] {, }] only"
-                } else {
-                    set verdict [dict get $result status]
-                }
+                lassign [verdict $run $row $result $name $value $corner] verdict limit
                 dict incr counts $verdict
                 lappend cells "$value $verdict"
                 if {$verdict eq "missed"} {
@@ -395,16 +397,7 @@ proc temra::crossings::table {config logs corners benches} {
                 if {[dict get $result where] ne "$corner $point"} {
                     fail "[dict get $run file]: row $row_name is at [dict get $result where], not at $corner $point"
                 }
-                if {[format %.5g [dict get $result value]] ne [format %.5g $value]} {
-                    fail "[dict get $run file]: row $row_name reads [dict get $result value], but $name = $value"
-                }
-                set limit [dict get $result limits]
-                if {[llength [dict get $row corners]] && $corner ni [dict get $row corners]} {
-                    set verdict recorded
-                    set limit "$limit, at [join [dict get $row corners] {, }] only"
-                } else {
-                    set verdict [dict get $result status]
-                }
+                lassign [verdict $run $row $result $name $value $corner] verdict limit
                 dict incr counts $verdict
                 lappend cells "$value $verdict"
                 if {$verdict eq "missed"} {
