@@ -3,6 +3,10 @@
 .include ../spice/temra_core.sp
 .include cosim/temra_decoder.inc
 
+* KLU as the sparse solver, here and in the model's block run only, because ngspice refuses
+* .noise under it
+.options klu
+
 * bench defaults
 * A deck sets its own values after this include, and the last .param wins.
 .param vdd=1.8 f_lo=1.2e9 trim=7

@@ -9,6 +9,9 @@
 
 .include cosim/temra_decoder.inc
 
+* KLU as in the element's benches
+.options klu
+
 .param vdd=1.8 f_lo=1.2e9 v_inc=0.01 f_off=10e6 v_probe=20m f_probe=20e6 f_probe2=40e6
 .param t_step=125n code_step=2 t_run=251n
 .csparam t_stop={t_run}
