@@ -9,6 +9,10 @@
 .param f_lo=1.2e9 trim=7
 .param v_inc=0.0316228 f_off=80e6 v_inc2=0.0316228 f_off2=150e6 v_inc3=0.01 f_off3=-10e6
 
+* Sparse 1.3 in place of the element's KLU. The IM3 term lies near the simulator's own error at
+* the default tolerances, and KLU alone moved the IIP3 by 0.035 dB.
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale
