@@ -3,8 +3,8 @@
 .include ../spice/temra_core.sp
 .include cosim/temra_decoder.inc
 
-* KLU as the sparse solver, here and in the model's block run only, because ngspice refuses
-* .noise under it
+* KLU as the sparse solver. It is set in the decks, not in the start-up file, because ngspice
+* refuses .noise under it.
 .options klu
 
 * bench defaults

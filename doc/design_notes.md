@@ -310,3 +310,24 @@ the edges and still read the gap low: a 30 ns conv run at tt with a 2 ps maximum
 (array extracted, runs on the code merged in 3e0cf78). The sign-off run of bedc5eb reads
 7.1, 11.0 and 2.2 ps at tt, slow_cold and fast_hot. The low
 reading errs on the safe side of a minimum, so the step was left as it is.
+
+## KLU refuses .noise
+
+ngspice 45 uses Sparse 1.3 unless a deck sets `.options klu`, and KLU cut the transient benches'
+CPU by 16 to 21% at tt with the same time points (Simulation budget, Options tried). With the
+same option in a copy of the noise bench, its run at tt (`signoff sim` on a copy of the
+configuration, commit 3f0104b, array extracted) stopped at the first .noise analysis with
+"Error: Noise simulation is not (yet) supported with 'option KLU'" and gave no figure. The
+option is therefore set in benches/element.inc and in the model's block run, which the noise
+bench does not read, and never in the [spice] init, which every deck reads.
+
+## LO sources without breakpoints read the LO gap low
+
+Behavioural LO sources with tanh edges put no breakpoint on the LO edges and cut the conv
+bench's time points at tt from 7 559 to 5 051. With no breakpoints, the simulator's points on
+the edges at the array fall further apart, and the gap between phases read 0.61 ps where the
+same sources gave 9.12 ps at reltol=1e-4 (7.12 and 9.88 ps with the pulse sources, conv at tt,
+commit 3f0104b with the sources changed in a copy, array extracted). The sources were not run at
+fast_hot, where the pulses leave 2.2 ps above the row's minimum of 0 ps. The law bench's gains
+also moved further from their reltol=1e-4 values than with the pulses, so the pulse sources
+stay.

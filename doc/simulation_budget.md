@@ -1,286 +1,178 @@
 # Simulation budget
 
-Almost all of the sign-off run is ngspice transients of the whole element: about 400 MOSFETs
-(sixteen slices of two inverter devices, four mixer switches and sixteen rotator switches, the
-LO drivers and the trim switches), the kit's resistor and MIM models, and the decoder
-co-simulated in Icarus. The LO edges set the step, so the cost grows with simulated time, at
-104 to 130 time points a nanosecond in the transient benches.
+Almost all of the sign-off run is ngspice transients of the whole element: the extracted array
+with the LO drivers and the baseband load (about 400 MOSFETs), the kit's resistor and MIM
+models, and the decoder co-simulated in Icarus. The LO edges set the time step, so the cost
+grows with the simulated time, at about 100 time points a nanosecond. Every ngspice run uses one
+thread, and signoff runs the benches side by side on the machine's cores.
 
-## Transient of the sign-off run
+The decks run at ngspice's default tolerances. The start-up file sets xtrtol=7, because the
+decoder's XSPICE devices would otherwise cut trtol to 1 for the whole circuit and double the
+time points. Every transient deck that includes benches/element.inc, and the model's block run,
+uses KLU as the sparse solver. The noise bench and the iip3 bench stay on Sparse 1.3, for the
+reasons given under the trials below.
 
-The benches of signoff/temra.toml simulate 12.30 us of transient over their rows' corners and
-samples, against 21.8 us in the first sign-off run (commit 72c80bf). The totals below are
-computed from the decks. The cut windows gave 11.98 us. The row bandwidth_hot_low_supply,
-which the crossed corners added afterwards, runs the bandwidth bench once more (320 ns), and
-that takes the run 0.30 us past the 12 us aimed at. No further window was cut for it, because
-the tone windows already sit at the floor of the step response below, and the iip3 window
-would need every blocker product in its fit.
+## Aim
 
-| bench | runs | transient each | total | before |
+CI aims at 30 minutes of wall time on 8 cores. We also hold the whole run (both configurations
+with their planted faults) to 400 CPU-minutes on the slowest machine measured, an 8-core Intel
+Xeon at 2.00 GHz. A time point costs about four times as much there as on the 8-core AMD EPYC
+machine of the last run (the conv bench at tt took 160.2 CPU-seconds there on an idle machine
+and 40.0 on the AMD EPYC machine, for the same 7 559 time points), so the CPU aim is about 100
+CPU-minutes on the AMD EPYC machine.
+
+## Last sign-off run
+
+`.ci/run` on a clean clone of commit bedc5eb, on an AMD EPYC machine with 8 cores and nothing
+else running, passed in 23.9 minutes of wall time and 138 CPU-minutes (8 192 CPU-seconds of user
+time and 83 of system time). That meets the wall-time aim and misses the CPU aim by about 38%.
+The element's spec check took 1 042 s of wall time, its three planted faults 308 s and the drawn
+array's spec check 54 s. The ngspice transients of the element's spec check, from the runs' own
+logs, are below, longest first.
+
+| bench | ngspice runs | transient each | time points | transient CPU-seconds | minutes set |
+|---|---|---|---|---|---|
+| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 509 376 | 2 918 | 60 |
+| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 391 548 | 2 198 | 30 |
+| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 125 282 | 682 | 30 |
+| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 120 167 | 677 | 90 |
+| model | 6 (three corners, block run and core) | 251 and 80 ns | 98 488 | 475 | 45 |
+| startup | 3 | 100 ns | 28 566 | 141 | 10 |
+| conv | 3 | 75 ns | 22 333 | 121 | 10 |
+| noise | 3 | 75 ns after the .noise points | 21 658 | 89 | 10 |
+| iip3 | 1 | 130 ns | 13 131 | 72 | 15 |
+| all | 51 | 13.3 us in all | 1 330 549 | 7 373 | |
+
+The planted faults rerun conv and model at the three corners, and signoff/temra_array.toml runs
+conv at the three corners, which adds 1.44 us of transient. The tone figures take 25 ns of
+settling and a 50 ns window after each code step (30 ns in the bandwidth bench, whose slowest
+pole is 28 MHz), and S11 takes 15 ns and a 20 ns window. Those settling times were set from the
+step response, where the fit agreed with a whole-period Fourier term within 0.01 dB (0.024 dB
+for S11).
+
+The first sign-off run with KLU has not been timed yet. Its figures go in this table.
+
+| run | machine | wall time | CPU-minutes | transient CPU-seconds of the spec check |
 |---|---|---|---|---|
-| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 5 040 ns | 10 080 ns |
-| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 3 900 ns | 6 760 ns |
-| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 1 200 ns | 2 080 ns |
-| bandwidth | 3 corners and fast_hot at 1.62 V, three ngspice runs each | 80 + 80 + 160 ns | 1 280 ns | 1 170 ns |
-| startup | 3 | 100 ns | 300 ns | 1 200 ns |
-| conv | 3 | 75 ns | 225 ns | 390 ns |
-| noise | 3 | 75 ns (new baseband part) | 225 ns | none |
-| iip3 | 1 | 130 ns | 130 ns | 130 ns |
-| all | | | 12 300 ns | 21 810 ns |
+| bedc5eb | AMD EPYC, 8 cores | 23.9 min | 138 | 7 373 |
+| first CI run with KLU | TO BE FILLED IN | TO BE FILLED IN | TO BE FILLED IN | TO BE FILLED IN |
 
-The planted circuit fault reruns conv at the three corners (225 ns), and
-signoff/temra_array.toml adds conv at the three corners (225 ns). Its layout fault needs LVS
-only.
+From the side-by-side runs at tt below, we expect the spec check's transients to fall by about
+18%, to about 6 100 CPU-seconds, and the whole run by about 17%, to about 114 CPU-minutes. That
+is still about 14% over the CPU aim.
 
-## What was cut, and why
+## Options tried
 
-The tone figures (conv, law, sixteen, bandwidth and the noise bench's gain) used to take the
-+10 MHz Fourier term over one whole 100 ns period after 30 ns of settling. They now fit DC and
-the terms at +10 and -10 MHz by least squares to a 50 ns window, half a period, after 25 ns
-of settling. DC and the image must be in the fit, because over half a period they are not
-orthogonal to the wanted term. The outputs carry a DC offset of their own, and in the tests
-5 mV of it moves the plain +10 MHz term by 0.7 dB and 17 degrees.
+Each option was first tried on the conv bench at tt with the array extracted (`signoff sim
+signoff/temra.toml conv --corner tt --samples 0 -j 1`, commit 3f0104b, the change made in a copy
+of the decks), side by side with a run at the defaults started at the same moment, so that both
+saw the same load. The machine was the AMD EPYC of the last run (family 25, model 1, 8 cores at
+2.45 GHz), shared with other work at a load of 0.3 to 5. CPU-seconds are ngspice's own transient
+analysis time (`rusage trantime`), which varied by up to 25% between pairs of identical runs, so
+only a change inside one pair counts.
 
-The 25 ns come from the step response. The agreement check of commit 219a9fa
-(`temra_measure.tcl agreement`) was run on the law waveforms of commit a0f50d9 (130 ns a
-code) with the window placed at different settling times after each code step. The error
-falls by a factor of 2 to 4 for every 5 ns, a time constant of 4 to 7 ns that is longest at
-fast_hot, until it meets a floor of about 0.01 dB and 0.07 degree near 25 ns, where more
-settling no longer helps. Worst of codes 0 to 3, gain and phase:
+| option | run | time points, default / option | CPU-seconds, default / option | figures against the default | kept |
+|---|---|---|---|---|---|
+| KLU (`.options klu`) | conv tt, two pairs | 7 559 / 7 559 | 34.8 / 31.7 and 34.1 / 28.6 | equal to the last digit, outputs within 8 nV | yes, except iip3 |
+| bypass=1 | conv tt | 7 559 / 7 575 | 40.3 / 35.4 | gain -0.013 dB, LO gap -0.73 ps | no |
+| LO sources with no breakpoints | conv tt | 7 559 / 5 051 | 42.1 / 32.1 | gain -0.006 dB, power -0.29%, LO gap 0.61 against 7.12 ps | no |
+| the same | law tt | 30 058 / 20 125 | 184.9 / 136.6 | gain law +0.026 dB, gain at code 1 -0.036 dB | no |
+| S11 with 10 ns of settling | s11, three corners, three frequencies | 509 376 / 436 430 | 2 673 / 2 292 | S11 up to +0.076 dB | passes, not applied |
 
-| settling | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| 10 ns | 0.105 dB, 0.48 deg | 0.072 dB, 0.31 deg | 0.202 dB, 0.77 deg |
-| 15 ns | 0.030 dB, 0.17 deg | 0.019 dB, 0.16 deg | 0.082 dB, 0.32 deg |
-| 20 ns | 0.004 dB, 0.06 deg | 0.010 dB, 0.08 deg | 0.028 dB, 0.11 deg |
-| 25 ns | 0.009 dB, 0.07 deg | 0.003 dB, 0.05 deg | 0.007 dB, 0.05 deg |
-| 30 ns | 0.008 dB, 0.07 deg | 0.003 dB, 0.05 deg | 0.001 dB, 0.03 deg |
+### KLU
 
-The bandwidth bench keeps 30 ns of settling, 80 ns a code. Its reading at word 15 and 27 C
-puts the pole at 28 MHz at fast_hot (a 5.7 ns time constant), where 25 ns left the +10 MHz
-term 0.032 dB off and 30 ns left 0.008 dB.
+ngspice 45 uses Sparse 1.3 unless a deck asks for KLU. With KLU the conv bench took the same
+29 505 Newton iterations and 7 559 time points, and the matrix factor and solve time fell from
+8.7 to 5.1 CPU-seconds in the second pair. Device evaluation, about two thirds of the time, is
+unchanged. KLU refuses .noise (see the design note on it), so `.options klu` sits in
+benches/element.inc and in the model's block run, and never in the start-up file that every deck
+reads.
 
-S11 used the Fourier terms of v(rf_in) and the source current over 40 ns, which hold whole
-periods of the tone and the LO 25 MHz above it. It now fits a 20 ns window after 15 ns of
-settling. A 20 ns window holds only half a period of the 25 MHz between tone and LO, and the
-port carries the mixer's products, so the fit holds DC, the tone, the LO and the three largest
-products. At 1.5 GHz and slow_cold these are, against the tone's 5.4 mV:
+We then ran every bench at tt with KLU (commits ff4952e and 03e0f46), each side by side with the
+same bench on Sparse 1.3. The time points are the same or within 0.1%, but the rounding differs,
+so a few figures moved where the simulator's step sequence changed.
 
-| term | voltage at the port |
-|---|---|
-| 3 f_lo + 25 MHz, the signal on the LO's third harmonic | 0.34 mV |
-| 4 f_lo, the kick of the switching | 0.84 mV |
-| 5 f_lo - 25 MHz, the signal on the LO's fifth harmonic | 0.25 mV |
-| f_lo, 2 f_lo and 3 f_lo | under 3 nV, cancelled by the four phases |
+| bench | ngspice runs | time points, Sparse / KLU | CPU-seconds, Sparse / KLU | change | row figures |
+|---|---|---|---|---|---|
+| sixteen | 1 | 120 167 / 120 167 | 599.5 / 488.2 | -18.6% | phase error 1.4570 to 1.4566 deg, the rest equal |
+| s11 | 3 | 179 412 / 179 337 | 921.6 / 762.1 | -17.3% | -11.4624 to -11.4570 dB at 1.5 GHz, the rest equal |
+| law | 1 | 30 058 / 30 058 | 145.9 / 117.8 | -19.3% | equal |
+| bandwidth | 6 (27 C readings and tt, at 1.8 and 1.62 V) | 64 562 / 64 566 | 316.4 / 265.8 | -16.0% | equal, trim word 8 in both |
+| model | 2 | 33 140 / 33 139 | 139.8 / 115.7 | -17.2% | bandwidth agreement 0.9482 to 0.9481% |
+| startup | 1 | 9 567 / 9 567 | 43.2 / 34.2 | -20.8% | equal |
+| conv | 1 | 7 559 / 7 559 | 33.6 / 28.0 | -16.7% | equal |
+| iip3 | 1 | 13 131 / 13 125 | 62.9 / 51.2 | -18.6% | IIP3 6.4025 to 6.3675 dBm |
 
-A fit with the LO's first three harmonics in place of these products agreed with the 40 ns
-term within 0.055 dB. With the products it agrees within 0.024 dB at every corner and
-settling from 15 to 30 ns.
+With the iip3 bench back on Sparse 1.3 (below), every row figure at tt equals the last sign-off
+run's, apart from the three small moves in the table, and the noise, stability, decoder and flow
+benches, which KLU does not touch, also gave their earlier figures. The bandwidth bench's
+reading at word 0 moved from 55.875 to 55.746 MHz, which changes no trim word.
 
-The start-up run is cut from 400 to 100 ns. The supply reaches 90% at 18 ns and every node
-settles 35 to 43 ns into the run at the corners, and settle_ns takes each node's final value
-from the end of the run. Cutting the
-400 ns waveforms of commit a0f50d9 to 100 ns moves settle_ns by at most 0.07 ns.
+The IIP3 moved by 0.035 dB, over the 0.01 dB we allow a change of options, so the iip3 bench
+sets `.options sparse` after the include and keeps its earlier figure. Its IM3 term lies close
+to the simulator's own error. At reltol=1e-4 the bench reads 4.89 dBm on Sparse 1.3 and 4.64 dBm
+on KLU, and at reltol=1e-5 it reads 4.79 dBm on Sparse 1.3 (59 520 time points), against 6.40
+dBm at the defaults. The figure at the defaults is therefore about 1.6 dB high, though still far
+above the -3 dBm of the stretch row. The iip3 bench is 1% of the run, so keeping it on Sparse
+1.3 costs little.
 
-The iip3 bench keeps its 130 ns run and 100 ns Fourier window, because its two blockers, the
-reference tone and their many products would all have to be in a fit. The decoder's clock
-went from 10 to 5 ns, so that code steps on the 75 ns and 35 ns marks are registered 1 ns
-after they are applied. It cost no measurable time points (116.9 a nanosecond in the law bench
-at tt, against 116.0 with the 10 ns clock). The simulator options stay at the defaults with xtrtol=7.
+### Device bypass
 
-## Agreement on the same waveforms
+bypass=1 skips the evaluation of devices whose terminal voltages have not moved. It saved 12% of
+the conv bench's CPU, but moved the gain by -0.013 dB and the LO gap by -0.73 ps, so it is not
+used.
 
-Each figure was taken both ways from one waveform of the benches of commit a0f50d9 (signoff
-sim, schematic, one run per corner): the Fourier term over the last 100 ns (40 ns for S11) of
-each code, and the least-squares fit over the window that a short run would have. The
-required agreement was 0.02 dB and 0.1 degree for the tone terms and 0.1 dB for S11.
+### LO sources with no breakpoints
 
-| bench | figure | tt | slow_cold | fast_hot |
+A pulse source puts a breakpoint at each of its corners, sixteen an LO period for the four
+phases. We replaced the four pulses by behavioural sources of the same period and phase, with
+tanh edges that have the 40 ps ramp's slope at half supply (a 20 ps time constant, 44 ps from
+10% to 90%) and cross half supply when the ramp did. A run of the sources alone with a 0.1 ps
+step gave a high time at half supply of exactly 25.0000000% of the period at 1.0 and 1.2 GHz
+(24.9999991% at 1.525 GHz, 6 fs short) and phases exactly 0.25000000 period apart. The conv
+bench then took a third fewer time points.
+
+We judged the smooth sources by their agreement with themselves at reltol=1e-4, since the edge
+shape may move a figure by itself. Both sources at both tolerances, at tt:
+
+| figure | pulse, default | pulse, reltol=1e-4 | tanh, default | tanh, reltol=1e-4 |
 |---|---|---|---|---|
-| law, codes 0 to 3 | worst gain difference | -0.0092 dB | 0.0032 dB | -0.0074 dB |
-| law, codes 0 to 3 | worst phase difference | 0.068 deg | 0.050 deg | -0.050 deg |
-| law | law_pp_db, Fourier / fit | 0.4829 / 0.4836 | 0.3924 / 0.3935 | 0.3809 / 0.3852 |
-| law | phase_rms_deg, Fourier / fit | 1.4266 / 1.4331 | 1.4471 / 1.4184 | 1.4287 / 1.4210 |
-| s11, 1.5 GHz, 16 codes | worst s11_db difference | -0.0174 dB | 0.0095 dB | -0.0240 dB |
-| s11, 1.5 GHz | s11_db, Fourier / fit | -11.956 / -11.954 | -14.754 / -14.747 | -8.860 / -8.859 |
-| bandwidth, trimmed word | +10 / +40 MHz term difference | 0.003 / 0.000 dB | 0.002 / 0.003 dB | 0.002 / -0.001 dB |
-| bandwidth, word 15 at 27 C | +10 / +40 MHz term difference | 0.003 / -0.003 dB | 0.003 / 0.000 dB | -0.008 / -0.001 dB |
-| conv | power_mw, Fourier / fit | 21.185 / 21.188 | | |
+| conv gain | 12.7408 dB | 12.7200 dB | 12.7353 dB | 12.7361 dB |
+| conv power | 21.668 mW | 21.664 mW | 21.604 mW | 21.635 mW |
+| LO gap | 7.12 ps | 9.88 ps | 0.61 ps | 9.12 ps |
+| law, gain at code 1 | 10.6443 dB | 10.6404 dB | 10.6084 dB | 10.6527 dB |
+| law, gain at code 2 | 10.1081 dB | 10.1018 dB | 10.1284 dB | 10.1142 dB |
+| law, gain at code 3 | 10.5875 dB | 10.5968 dB | 10.5938 dB | 10.6105 dB |
+| gain law peak-to-peak | 0.3776 dB | 0.3921 dB | 0.4034 dB | 0.3884 dB |
+| RMS phase error | 1.448 deg | 1.508 deg | 1.358 deg | 1.494 deg |
+| image rejection | 39.45 dB | 46.35 dB | 39.16 dB | 46.14 dB |
+| conv time points | 7 559 | 16 777 | 5 051 | 14 020 |
 
-The S11 rows are for 15 ns of settling, and 20 to 30 ns gave no larger difference. The
-bandwidth rows are for 30 ns of settling. The bandwidth figures themselves moved by at most
-0.08% at the trimmed word and 0.14% at word 15, and by up to 0.6% at word 0 (55.99 against
-55.67 MHz at tt), because a reading above 50 MHz hangs on a small ratio of the two terms.
+The tanh edges hold the conv gain within 0.001 dB of their own reltol=1e-4 figure, where the
+pulses are 0.021 dB off. The LO gap, however, reads 0.61 ps against 9.12 ps, because with no
+breakpoints the simulator's points fall further apart on the LO edges at the array, and the law
+bench's gains lie up to 0.044 dB from their reltol=1e-4 values (code 1), where the pulses' lie
+within 0.021 dB (code 0). The pulses were kept. At reltol=1e-4 the edge shape itself moves every
+gain by +0.012 to +0.016 dB.
 
-The short decks of commit f28c3f4 were then run once at each corner (schematic). They
-give law_pp_db of 0.4765, 0.3918 and 0.3897 dB and phase_rms_deg of 1.406, 1.429 and 1.413
-degrees at tt, slow_cold and fast_hot, sixteen gives 0.4807 dB and 16 codes in step at tt, and
-S11 at fast_hot and 1.5 GHz gives -8.857 dB against -8.860 dB from the 40 ns term.
+The image rejection reads about 7 dB low at the default tolerances with either source. It is
+limited by the simulator's error there, on the safe side of its 30 dB minimum.
 
-## Rate and minutes
+### S11 with 10 ns of settling
 
-The law bench at tt was first run alone on the machine (signoff sim, schematic, commit
-72c80bf): 520 ns took 352.8 CPU-seconds in 60 321 time points, 68 CPU-seconds per 100 ns. The
-short decks were measured with the machine shared by four users (a load of 6 to 8 on 8
-cores), where the same work takes about 2.5 times the CPU time:
+Cutting the S11 bench's settling from 15 to 10 ns takes each code from 35 to 30 ns and the run
+from 560 to 480 ns. We ran the bench both ways at each corner on Sparse 1.3 (`signoff sim ...
+s11 --corner CORNER --samples 0 -j 1`, which runs the row's three frequencies, with the deck and
+the measurement script's settling changed in copies), one corner at a time.
 
-| bench | slowest measured run | wall time | minutes set |
-|---|---|---|---|
-| sixteen | tt, 140 047 time points | 33 min | 70 |
-| s11 | fast_hot, 1.5 GHz, 72 925 time points | 17 min | 45 |
-| law | slow_cold, 35 307 time points | 8.1 min | 20 |
-| bandwidth | slow_cold, three runs, 35 473 time points | 8.8 min | 20 |
-| iip3 | tt, 15 091 time points | 3.4 min | 10 |
-| startup | fast_hot, 10 105 time points | 2.5 min | 5 |
-| conv | tt, 8 752 time points | 2.0 min | 5 |
-| noise | slow_cold, 8 503 time points and the .noise runs | 1.8 min | 5 |
+| corner | 1.0 GHz, 15 / 10 ns | 1.25 GHz, 15 / 10 ns | 1.5 GHz, 15 / 10 ns | CPU-seconds, 15 / 10 ns |
+|---|---|---|---|---|
+| tt | -12.027 / -11.999 dB | -11.755 / -11.681 dB | -11.462 / -11.419 dB | 964 / 808 |
+| slow_cold | -12.881 / -12.805 dB | -13.046 / -13.026 dB | -13.484 / -13.419 dB | 897 / 777 |
+| fast_hot | -9.159 / -9.142 dB | -8.803 / -8.776 dB | -8.416 / -8.402 dB | 813 / 706 |
 
-Minutes are twice the measured wall time, rounded up, for a machine twice as slow. The S11
-runs at tt were the slowest of the long runs (1.18 times fast_hot), so S11 gets 45 minutes.
-The first sign-off run (commit 72c80bf) took 29.0 minutes of wall time on 8 cores for 21.8 us
-in 218 CPU-minutes. The minutes set today are those of the configuration, raised once the array
-was simulated extracted (sixteen 90, s11 60, law and bandwidth 30, iip3 15, conv, startup and
-noise 10, stability 5).
-
-Things tried on the conv bench, each against the defaults (14 259 time points, 11.469 dB, an
-earlier sizing of the element):
-
-| change | time points | gain | kept |
-|---|---|---|---|
-| abstol=1e-9, vntol=1e-4, chgtol=1e-12 | 7 691 | 11.601 dB | no, 0.13 dB bias |
-| abstol=1e-9, vntol=1e-4, chgtol=1e-13 | 10 858 | 11.524 dB | no, 0.06 dB bias |
-| reltol=2e-3 | 11 913 | 11.543 dB | no, 0.07 dB bias |
-| reltol=1e-4 (reference) | 34 316 | 11.454 dB | no, 2.4 times the steps |
-| decoder replaced by static sources | 14 270 | 11.470 dB | no, the decoder must act; it costs 14% of CPU |
-| bypass=1 (an earlier deck of the core alone) | about 1% fewer | 0.004 dB | no, 8% of CPU |
-
-XSPICE would otherwise cut trtol to 1 for the whole circuit and double the steps, so the
-configuration sets xtrtol=7.
-
-## Rate on the extracted array
-
-Once LVS passed, the conv bench at tt was run alone on an idle machine (`signoff sim
-signoff/temra.toml conv --corner tt --samples 0 -j 1`, commit e589eaa, Intel Xeon Processor at
-2.00 GHz, 8 cores): 75 ns took 160.2 CPU-seconds of ngspice in 7 559 time points, 214
-CPU-seconds per 100 ns and 21.2 ms a point. The schematic rate of the first run was 68
-CPU-seconds per 100 ns. The rise is in the cost of a time point, 21.2 ms against 5.9 ms in
-that first run (352.8 CPU-seconds for 60 321 points), while the points a nanosecond fell from
-116 to 101. doc/layout.md measured 12.4 ms a point on the extracted array against 9.2 ms on
-the schematic of the same design, two runs at a time on a shared machine, so the extraction
-accounts for a factor of about 1.35. The rest was not separated, because the present design's
-wider switches and series resistor were not timed on the schematic alone on an idle machine.
-Under the full load of the sign-off run the same run took 201.4 CPU-seconds (268 a 100 ns).
-
-## Sign-off run on the extracted array
-
-`.ci/run` on a clean clone of commit e589eaa, with an empty HOME, on an Intel Xeon Processor at
-2.00 GHz with 8 cores and nothing else running, passed in 70.4 minutes of wall time and 26 963
-CPU-seconds of user time plus 128 of system time (451 CPU-minutes, 641% of one core). The
-element's configuration ended in SIGNOFF OPEN with only the parts not built yet open (its spec
-check took 3 800 s, its planted fault 188 s), and the drawn array's in SIGNOFF PASS (DRC,
-LVS, extraction, its conv row in 181 s and its layout fault in 16 s). The ngspice analysis
-time of the element's spec check, from the runs' own logs:
-
-| bench | ngspice runs | time points | analysis CPU-seconds |
-|---|---|---|---|
-| s11 | 9 | 509 376 | 10 503 |
-| law | 13 | 391 548 | 8 637 |
-| sixteen | 1 | 120 167 | 2 590 |
-| bandwidth | 12 | 125 282 | 2 570 |
-| startup | 3 | 28 566 | 609 |
-| conv | 3 | 22 333 | 600 |
-| noise | 3 | 21 658 | 400 |
-| iip3 | 1 | 13 131 | 270 |
-| all | | 1 232 061 | 26 180 |
-
-CI aims at 30 minutes on 8 cores. This run took 70 minutes, so the aim is missed, and it
-stays. The simulated time was cut from 21.8 to 12.3 us, but every 100 ns of the extracted
-element costs about three times the first schematic's, so the CPU time rose from 218 to 451
-CPU-minutes. On a machine twice as slow with 2 cores the same run would need about 7.5 hours,
-far past CI's 120 minutes. The wall time also has a tail that the CPU total does not show: the
-bandwidth bench at fast_hot and 1.62 V runs its three ngspice runs one after another and
-started last, so the spec check ended with about ten minutes on one core.
-
-## Sign-off run with the model, the decoder and the flow
-
-`.ci/run` on a clean clone of commit 6a46232, with an empty HOME, on the same machine (Intel
-Xeon Processor at 2.00 GHz, 8 cores, nothing else running), passed in 91.8 minutes of wall
-time and 29 626 CPU-seconds of user time plus 180 of system time (497 CPU-minutes, 541% of one
-core). Both configurations ended in SIGNOFF PASS. The element's spec check took 4 333 s and
-its three planted faults 916 s, and the drawn array's checks took the same as before (spec
-186 s, fault 14 s). The figures of every bench that ran before are the same to the last
-printed digit. The ngspice analysis time of the element's spec check:
-
-| bench | ngspice runs | time points | analysis CPU-seconds |
-|---|---|---|---|
-| s11 | 9 | 509 376 | 11 947 |
-| law | 13 | 391 548 | 9 174 |
-| bandwidth | 12 | 125 282 | 3 088 |
-| sixteen | 1 | 120 167 | 2 855 |
-| model | 6 | 67 253 | 1 412 |
-| startup | 3 | 28 566 | 650 |
-| conv | 3 | 22 333 | 495 |
-| noise | 3 | 21 658 | 410 |
-| iip3 | 1 | 13 131 | 319 |
-| all | | 1 299 314 | 30 350 |
-
-The model bench adds 226 ns of transient a corner (the 151 ns block run and the 75 ns core at
-code 0), 0.68 us in the spec check and as much again in its planted fault, which ngspice ran
-in 1 376 CPU-seconds. The whole run now simulates 13.66 us of transient. The decoder bench
-runs in Icarus in a few seconds, and the flow took 165 s of one core when it was run alone.
-For the same time points, the benches that ran before took between 18% less (conv) and 20%
-more (bandwidth) CPU than in the run of e589eaa. Their circuit and decks are unchanged, so we
-put the spread down to the load on the machine while each one ran.
-
-The wall time grew by 21 minutes, more than the CPU (46 CPU-minutes), because the model bench
-is listed last and the faults start only after the spec check: the model's planted fault ran
-its three corners after every bench had finished. The 30-minute aim stays missed. On a machine
-twice as slow with 2 cores this run would need about 8.3 hours, far past CI's 120 minutes.
-
-## Sign-off run of 392968d
-
-`.ci/run` on a clean clone of commit 392968d, which moved the command benches' shared
-procedures into one file and changed no deck or circuit, passed on the same machine (Intel
-Xeon Processor at 2.00 GHz, 8 cores, nothing else running) in 74.3 minutes of wall time and
-27 923 CPU-seconds of user time plus 155 of system time (468 CPU-minutes, 629% of one core).
-Both configurations ended in SIGNOFF PASS, with the element's spec check in 3 678 s and its
-faults in 602 s. It simulated the same 13.66 us of transient, and every figure equals the run
-of 6a46232. The same 1 299 314 time points took 26 320 CPU-seconds of ngspice analysis against
-30 350 in that run (s11 10 542, law 8 011, bandwidth 2 627, sixteen 2 635, model 1 030), so
-the 17 minutes of wall time between the two runs are the machine's load, not the design.
-
-## Sign-off run with the review's repairs
-
-`.ci/run` on a clean clone of commit bedc5eb, with an empty HOME, on an AMD EPYC machine with
-8 cores and nothing else running, passed in 23.9 minutes of wall time and 8 192 CPU-seconds of
-user time plus 83 of system time (138 CPU-minutes, 577% of one core). Both configurations
-ended in SIGNOFF PASS. The element's spec check took 1 042 s and its three planted faults
-308 s, and the drawn array's spec check 54 s. The ngspice transient time of the element's spec
-check, from the runs' own logs:
-
-| bench | ngspice runs | time points | transient CPU-seconds |
-|---|---|---|---|
-| s11 | 9 | 509 376 | 2 918 |
-| law | 13 | 391 548 | 2 198 |
-| bandwidth | 12 | 125 282 | 682 |
-| sixteen | 1 | 120 167 | 677 |
-| model | 6 | 98 488 | 475 |
-| startup | 3 | 28 566 | 141 |
-| conv | 3 | 22 333 | 121 |
-| noise | 3 | 21 658 | 89 |
-| iip3 | 1 | 13 131 | 72 |
-| all | | 1 330 549 | 7 373 |
-
-Every bench but the model ran the same time points as in the run of 392968d. The model
-bench's block run grew from 151 to 251 ns and its core run from 75 to 80 ns, because Y_A is now
-read over 100 ns at each code and the core carries the 40 MHz tone with the bandwidth bench's
-30 ns of settling. That is 0.32 us more in the spec check and as much again in its planted
-fault, so the whole run simulates 14.29 us. The conv deck also writes the four LO lines at the
-simulator's own time points, which adds no time point.
-
-This machine is about four times as fast a time point as the Intel Xeon machine of the runs
-above: the conv run at tt took 40.0 CPU-seconds for its 7 559 points, against 160.2 there on
-an idle machine and 179.6 on another AMD EPYC machine of this kind under the load of a whole
-sign-off run. The 30-minute aim is therefore met on this machine and missed on the others,
-and the run's CPU has not fallen. The run of e1e7aac took 535 CPU-minutes on the slowest
-machine measured, and at that rate 2 cores would need about 4.5 hours, past CI's 120 minutes.
+Every row figure agrees within 0.076 dB, inside the 0.1 dB allowed, and always reads higher with
+the shorter settling. One code alone moved by 0.108 dB (code 3 at slow_cold and 1.5 GHz). The
+change saves 14% of the S11 bench, about 5% of the whole run. It is not applied yet, because the
+15 ns is a constant of tcl/temra_measure.tcl, which checks that every code lasts its settling
+and window, so the deck and that constant must change together.
