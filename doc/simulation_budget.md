@@ -64,12 +64,12 @@ is still about 14% over the CPU aim.
 ## Options tried
 
 Each option was first tried on the conv bench at tt with the array extracted (`signoff sim
-signoff/temra.toml conv --corner tt --samples 0 -j 1`, commit 3f0104b, the change made in a copy
-of the decks), side by side with a run at the defaults started at the same moment, so that both
-saw the same load. The machine was the AMD EPYC of the last run (family 25, model 1, 8 cores at
-2.45 GHz), shared with other work at a load of 0.3 to 5. CPU-seconds are ngspice's own transient
-analysis time (`rusage trantime`), which varied by up to 25% between pairs of identical runs, so
-only a change inside one pair counts.
+signoff/temra.toml conv --corner tt --samples 0 -j 1`, commit 3f0104b, with the change made in
+copies of the decks and the configuration), side by side with a run at the defaults started at
+the same moment, so that both saw the same load. The machine was the AMD EPYC of the last run
+(family 25, model 1, 8 cores at 2.45 GHz), shared with other work at a load of 0.3 to 5.
+CPU-seconds are ngspice's own transient analysis time (`rusage trantime`), which varied by up to
+25% between pairs of identical runs, so only a change inside one pair counts.
 
 | option | run | time points, default / option | CPU-seconds, default / option | figures against the default | kept |
 |---|---|---|---|---|---|
