@@ -77,7 +77,7 @@ CPU-seconds are ngspice's own transient analysis time (`rusage trantime`), which
 | bypass=1 | conv tt | 7 559 / 7 575 | 40.3 / 35.4 | gain -0.013 dB, LO gap -0.73 ps | no |
 | LO sources with no breakpoints | conv tt | 7 559 / 5 051 | 42.1 / 32.1 | gain -0.006 dB, power -0.29%, LO gap 0.61 against 7.12 ps | no |
 | the same | law tt | 30 058 / 20 125 | 184.9 / 136.6 | gain law +0.026 dB, gain at code 1 -0.036 dB | no |
-| S11 with 10 ns of settling | s11, three corners, three frequencies | 509 376 / 436 430 | 2 673 / 2 292 | S11 up to +0.076 dB | passes, not applied |
+| S11 with 10 ns of settling | s11, three corners, three frequencies | 509 376 / 436 430 | 2 673 / 2 292 | S11 up to +0.076 dB, one code +0.108 dB | no |
 
 ### KLU
 
@@ -171,8 +171,8 @@ the measurement script's settling changed in copies), one corner at a time.
 | slow_cold | -12.881 / -12.805 dB | -13.046 / -13.026 dB | -13.484 / -13.419 dB | 897 / 777 |
 | fast_hot | -9.159 / -9.142 dB | -8.803 / -8.776 dB | -8.416 / -8.402 dB | 813 / 706 |
 
-Every row figure agrees within 0.076 dB, inside the 0.1 dB allowed, and always reads higher with
-the shorter settling. One code alone moved by 0.108 dB (code 3 at slow_cold and 1.5 GHz). The
-change saves 14% of the S11 bench, about 5% of the whole run. It is not applied yet, because the
-15 ns is a constant of tcl/temra_measure.tcl, which checks that every code lasts its settling
-and window, so the deck and that constant must change together.
+Every row figure agrees within 0.076 dB, inside the 0.1 dB allowed, but one code moved by
+0.108 dB (code 3 at slow_cold and 1.5 GHz), over it, and every figure reads higher with the
+shorter settling, so 10 ns leaves part of the step in the window. The change would save 14% of
+the S11 bench, about 5% of the whole run. It was not applied, and the bench keeps 15 ns, which
+tcl/temra_measure.tcl also holds as the settling that every code must last.
