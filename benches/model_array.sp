@@ -9,6 +9,9 @@
 
 .include cosim/temra_decoder.inc
 
+* KLU as in the element's benches
+.options klu
+
 .param vdd=1.8 f_lo=1.2e9 v_inc=0.01 f_off=10e6 v_probe=20m f_probe=20e6 f_probe2=40e6
 .param t_step=125n code_step=2 t_run=251n
 .csparam t_stop={t_run}
@@ -56,10 +59,10 @@ xarray rf_in rf_bus rf_bus lod_0 lod_1 lod_2 lod_3
 xlo lo_0 lo_90 lo_180 lo_270 lod_0 lod_1 lod_2 lod_3 vdd 0 temra_lo_driver
 
 * LO wire estimates of the core
-cw_lod_0 lod_0 0 20f
-cw_lod_1 lod_1 0 20f
-cw_lod_2 lod_2 0 20f
-cw_lod_3 lod_3 0 20f
+cw_lod_0 lod_0 0 4f
+cw_lod_1 lod_1 0 4f
+cw_lod_2 lod_2 0 4f
+cw_lod_3 lod_3 0 4f
 
 * held baseband nodes with the probes
 * y = (ip - in) + j (qp - qn) = v_probe (exp(+j 2 pi f_probe t) + exp(+j 2 pi f_probe2 t))

@@ -310,3 +310,75 @@ the edges and still read the gap low: a 30 ns conv run at tt with a 2 ps maximum
 (array extracted, runs on the code merged in 3e0cf78). The sign-off run of bedc5eb reads
 7.1, 11.0 and 2.2 ps at tt, slow_cold and fast_hot. The low
 reading errs on the safe side of a minimum, so the step was left as it is.
+
+## Supply straps sized at typical resistance
+
+The first metal5 straps were 13 um wide, sized by hand with Magic's 29 mohm a square and the
+metals' temperature coefficient, which put the worst slice 4.2 mV from the pins at 125 C. The
+fast_hot corner takes the kit's res-high values, though (rm5 = 33.6 mohm, rcvia = 11.85 ohm),
+and the wiring calculation on those gave 4.86 mV on the strap and 5.3 to 5.6 mV with the
+pads, over the 5 mV budget. The vss pad, 1.3 um wide beside the gate riser, also sat at 100%
+of metal1's derated limit.
+
+Fix: straps of 15 um and pads of 1.8 um, which give 4.51 mV (vdd) and 4.75 mV (vss) from the
+pins and 72% of the limit at the worst layer (`make wiring`).
+
+## Input capacitance of the redrawn array
+
+The first redraw to the wiring budgets put the RF buses above the straps, so that no metal5
+lies over them, and each inverter reached rf_g by two metal1 risers of about 16 um and each Rf
+reached rf_fb by a metal2 riser of about 19 um. The extraction put 366 fF on the input node
+(rf_g and rf_fb to vss and vdd) against 207 fF in the first drawing, and the s11 bench at
+fast_hot (13 um straps, same buses) gave -7.68 dB at 1.5 GHz against -8.42 dB. Mute is
+expected to cost about 1.2 dB more at that corner, so every fF counts.
+
+Fix: the two gates of each inverter are joined over the devices and share one riser away from
+the vss pad (-34 fF), Rf stands with its head under rf_fb so its long riser is on out (-31 fF),
+and Cin sits 1 um lower so the vdd strap clears its top plates (-6 fF to rf_in). That leaves
+343 fF, and the s11 bench at fast_hot gave -7.77 dB at 1.5 GHz (`signoff sim signoff/temra.toml
+s11 --corner fast_hot --samples 0`, array extracted). Cin on cap_mim_m3_2, whose metal4
+bottom plate has two thirds of metal3's area capacitance (about -37 fF by hand), was tried
+and dropped: the generator draws that plate with 32.2 um of metal4 and a metal5 contact to the
+bottom plate for a 28.71 um plate, so the nine plates no longer abut, and DRC failed on plate
+spacing, via4 spacing and metal5 spacing.
+
+## LO phases overlapping at a fast, cold, high-supply crossing
+
+The crossings run on the extracted array (`make crossings` at 6c024b8) read an LO gap of
+-0.33 ps at ff, 1.98 V and -40 C, so adjacent phases conducted together for a moment there.
+The driver's first stage is skewed to narrow each pulse, but at that crossing its 4.2 um nfet
+pulls the middle node down fast enough to undo most of the skew, and the LO lines of the new
+order carry about 108 fF each where the old lines carried 80 to 87 fF.
+
+Fix: a 3.8 um first-stage nfet, which gives 7.84 ps at that crossing, 20.71 ps at slow_cold
+and 6.45 ps at fast_hot, for about 0.15 dB of gain (conv bench, array extracted). The
+crossing is kept as the row lo_gap_fast_cold.
+
+## Crossings table refused a row at its own point
+
+The table step of `make crossings` stopped on the bandwidth logs with "a second figure line",
+because the row bandwidth_hot_low_supply, added after the first sweep, makes signoff print a
+second line at vdd=1.62. The script took any second line for a corrupt log. It now keeps a
+second line with more settings as the row's own point, tabulates that row on its own line,
+and still fails on a second line of another bench, corner or the same point.
+
+## KLU refuses .noise
+
+ngspice 45 uses Sparse 1.3 unless a deck sets `.options klu`, and KLU cut the transient benches'
+CPU by 16 to 21% at tt with the same time points (Simulation budget, Options tried). With the
+same option in a copy of the noise bench, its run at tt (`signoff sim` on a copy of the
+configuration, commit 3f0104b, array extracted) stopped at the first .noise analysis with
+"Error: Noise simulation is not (yet) supported with 'option KLU'" and gave no figure. The
+option is therefore set in benches/element.inc and in the model's block run, which the noise
+bench does not read, and never in the [spice] init, which every deck reads.
+
+## LO sources without breakpoints read the LO gap low
+
+Behavioural LO sources with tanh edges put no breakpoint on the LO edges and cut the conv
+bench's time points at tt from 7 559 to 5 051. With no breakpoints, the simulator's points on
+the edges at the array fall further apart, and the gap between phases read 0.61 ps where the
+same sources gave 9.12 ps at reltol=1e-4 (7.12 and 9.88 ps with the pulse sources, conv at tt,
+commit 3f0104b with the sources changed in a copy, array extracted). The sources were not run at
+fast_hot, where the pulses leave 2.2 ps above the row's minimum of 0 ps. The law bench's gains
+also moved further from their reltol=1e-4 values than with the pulses, so the pulse sources
+stay.
