@@ -68,7 +68,7 @@ The extraction carries capacitance only, so `make layout` ends by working the wi
 
 The drop along a strap is solved as a ladder of the sixteen taps between the two pins. The pad's drop assumes the whole slice current crosses every via array and runs on metal4 alone from the far end of the pad to its via4 cuts, and its density check puts the whole current on each layer's width, so both are upper bounds. The budget for a rail is 5 mV from the pins to the worst slice, strap and pad together. The rf_g delay is the Elmore delay from the riser to each slice's gate riser, with the slice's gate load and the bus's own capacitance at every tap, and its budget is 3 ps between the first and the last slice. rf_fb must stay under 10 ohm end to end. The four LO exits must be the same length; the table gives the resistance from each pin to its line as well.
 
-The table is the output of `make wiring` on the layout of commit COMMIT. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of that commit gave the same numbers.
+The table is the output of `make wiring` on the layout of commit cdc0810, which the sign-off run of 76297c5 drew unchanged. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of that commit gave the same numbers.
 
 | net | layer | width (um) | length (um) | squares | sheet at 125 C (mohm) | current at fast_hot (mA) | drop or delay | current density |
 |---|---|---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ The estimate below was worked out from the planned geometry before the buses wer
 
 The estimate column is that of the first drawing, which had no series resistor and narrower switches. Before the resistor and the wider switches were drawn, their wiring was estimated from the same values. The slice RF node loses the tab and the rf_s strip (2 fF) and gains the resistor's head (poly of 2.85 by 2.08 um, with 106.13 aF/um^2 and 55.27 aF/um, 1.0 fF) and a metal3 tab (0.2 fF), which leaves about 12 fF to vss. The new node rf_m gets the 19.6 by 0.6 um metal2 strip (1.7 fF), the resistor's foot (1.0 fF) and four drain risers (0.3 fF), about 3 fF. The longer mixer gate risers add about 1 fF to each LO line and the longer m_k lines about 1 fF each, and the baseband buses keep their length.
 
-The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit COMMIT, with the supply straps, the wide RF buses and the new LO order.
+The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit cdc0810, with the supply straps, the wide RF buses and the new LO order.
 
 | node | what adds to it | estimate (fF) | extracted (fF) |
 |---|---|---|---|
@@ -177,7 +177,7 @@ The extracted array costs about a third more per time point than the schematic. 
 
 ## Checks
 
-At commit 87aefe8, `signoff run signoff/temra_array.toml --only drc,lvs,pex,faults` passed all four checks in 53 s of wall time on this machine. DRC found no violation in the kit's KLayout deck or in Magic's full rules (34 s), LVS matched 409 devices and 77 ports (15 s), the extraction wrote 4017 fF of wiring with no resistors (14 s), and LVS caught the layout fault (16 s). The drawn area is 61 683 um^2 (554.7 by 111.2 um), where the first drawing took 52 253 um^2.
+In the sign-off run of commit 76297c5 (`.ci/run` on a clean clone), `signoff run signoff/temra_array.toml` passed every check. DRC found no violation in the kit's KLayout deck or in Magic's full rules (14 s), LVS matched 409 devices and 77 ports (6 s), the extraction wrote 4471 fF of wiring with no resistors (6 s), the conv row gave 12.63, 9.21 and 12.99 dB at tt, slow_cold and fast_hot (33 s), and LVS caught the layout fault (7 s). The drawn area is 74 259 um^2 (555.0 by 133.8 um, from y = -4 to 129.8 um), where the drawing before the supply straps took 61 683 um^2 and the first drawing 52 253 um^2.
 
 The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via that takes each rotator source onto its baseband bus to the drain side of the gate. DRC still passes on the patched layout, and LVS fails with every baseband port short of its 64 rotator sources.
 

@@ -19,29 +19,31 @@ with their planted faults) to 400 CPU-minutes on the slowest machine measured, a
 Xeon at 2.00 GHz. A time point costs about four times as much there as on the 8-core AMD EPYC
 machine of the last run (the conv bench at tt took 160.2 CPU-seconds there on an idle machine
 and 40.0 on the AMD EPYC machine, for the same 7 559 time points), so the CPU aim is about 100
-CPU-minutes on the AMD EPYC machine.
+CPU-minutes on the AMD EPYC machine. The last run used 95. The mute and power-down modes and the
+drawing of the LO driver and the baseband load will add about 2.3 us of transient and two
+configurations, about a sixth more, which would take it to about 110 unless more is saved.
 
 ## Last sign-off run
 
-`.ci/run` on a clean clone of commit bedc5eb, on an AMD EPYC machine with 8 cores and nothing
-else running, passed in 23.9 minutes of wall time and 138 CPU-minutes (8 192 CPU-seconds of user
-time and 83 of system time). That meets the wall-time aim and misses the CPU aim by about 38%.
-The element's spec check took 1 042 s of wall time, its three planted faults 308 s and the drawn
-array's spec check 54 s. The ngspice transients of the element's spec check, from the runs' own
-logs, are below, longest first.
+`.ci/run` on a clean clone of commit 76297c5, with an empty HOME, on an AMD EPYC machine with 8
+cores and nothing else running, passed in 16.8 minutes of wall time and 95 CPU-minutes (5 631
+CPU-seconds of user time and 67 of system time). That meets the wall-time aim and the CPU aim
+as scaled to this machine. The element's spec check took 712 s of wall time, its three planted
+faults 233 s and the drawn array's spec check 33 s. The ngspice transients of the element's
+spec check, from the runs' own logs, are below, longest first.
 
 | bench | ngspice runs | transient each | time points | transient CPU-seconds | minutes set |
 |---|---|---|---|---|---|
-| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 509 376 | 2 918 | 60 |
-| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 391 548 | 2 198 | 30 |
-| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 125 282 | 682 | 30 |
-| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 120 167 | 677 | 90 |
-| model | 6 (three corners, block run and core) | 251 and 80 ns | 98 488 | 475 | 45 |
-| startup | 3 | 100 ns | 28 566 | 141 | 10 |
-| conv | 3 | 75 ns | 22 333 | 121 | 10 |
-| noise | 3 | 75 ns after the .noise points | 21 658 | 89 | 10 |
-| iip3 | 1 | 130 ns | 13 131 | 72 | 15 |
-| all | 51 | 13.3 us in all | 1 330 549 | 7 373 | |
+| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 517 842 | 1 943 | 60 |
+| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 362 107 | 1 443 | 30 |
+| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 126 811 | 473 | 30 |
+| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 109 751 | 436 | 90 |
+| model | 6 (three corners, block run and core) | 251 and 80 ns | 93 718 | 323 | 45 |
+| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 416 | 133 | 10 |
+| startup | 3 | 100 ns | 27 414 | 100 | 10 |
+| noise | 3 | 75 ns after the .noise points | 20 475 | 84 | 10 |
+| iip3 | 1 | 130 ns | 12 461 | 59 | 15 |
+| all | 52 | 13.4 us in all | 1 329 955 | 4 993 | |
 
 The planted faults rerun conv and model at the three corners, and signoff/temra_array.toml runs
 conv at the three corners, which adds 1.44 us of transient. The tone figures take 25 ns of
@@ -50,16 +52,17 @@ pole is 28 MHz), and S11 takes 15 ns and a 20 ns window. Those settling times we
 step response, where the fit agreed with a whole-period Fourier term within 0.01 dB (0.024 dB
 for S11).
 
-The first sign-off run with KLU has not been timed yet. Its figures go in this table.
-
 | run | machine | wall time | CPU-minutes | transient CPU-seconds of the spec check |
 |---|---|---|---|---|
-| bedc5eb | AMD EPYC, 8 cores | 23.9 min | 138 | 7 373 |
-| first CI run with KLU | TO BE FILLED IN | TO BE FILLED IN | TO BE FILLED IN | TO BE FILLED IN |
+| bedc5eb, Sparse 1.3 | AMD EPYC, 8 cores | 23.9 min | 138 | 7 373 |
+| 76297c5, KLU | AMD EPYC, 8 cores | 16.8 min | 95 | 4 993 |
 
-From the side-by-side runs at tt below, we expect the spec check's transients to fall by about
-18%, to about 6 100 CPU-seconds, and the whole run by about 17%, to about 114 CPU-minutes. That
-is still about 14% over the CPU aim.
+The transients fell by 32% for about the same number of time points in all (the law and
+sixteen-code benches took 7 to 9% fewer with the redrawn array and the LO driver's weaker first
+stage, S11 2% more, and the new row lo_gap_fast_cold added one conv run of 75 ns). The
+side-by-side runs at tt below put KLU's share at about 18%. The two runs were on machines of the
+same kind, each with nothing else running, but not on the same machine, and identical runs have
+varied by 10 to 25% here, so the rest of the drop is not a measured saving.
 
 ## Options tried
 
