@@ -18,6 +18,10 @@ cfb rf_fb 0 1u
 vac drive 0 dc 0 ac 1
 cdrive drive rf_g 1u
 
+* One mixer switch, on, with its drain and source at 0 V as in the array, to load an LO line
+xmix 0 mix_gate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+vmix mix_gate 0 dc {vdd} ac 1
+
 .control
 set num_threads=1
 op
@@ -29,7 +33,10 @@ ac lin 4 1.2e9 1.5e9
 let load_ff = -imag(vac#branch) / (2 * pi * real(frequency)) * 1e15
 let load_ff_low = load_ff[0]
 let load_ff_high = load_ff[3]
+let mixer_ff = -imag(vmix#branch) / (2 * pi * real(frequency)) * 1e15
+let mixer_ff_lo = mixer_ff[0]
 echo "slice load_ff_1.2GHz $&load_ff_low load_ff_1.5GHz $&load_ff_high"
+echo "slice mixer_gate_ff_1.2GHz $&mixer_ff_lo"
 .endc
 
 .end

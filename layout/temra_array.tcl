@@ -66,39 +66,46 @@ set baseband {bb_ip bb_qp bb_in bb_qn}
 # LO group, from the rotator side up: vss, lod_0, lod_2, vss, lod_1, lod_3, vss
 # Each LO line has a vss line on one side and its anti-phase line on the
 # other, so no neighbour switches at the same instant. lod_y is by phase.
-set lo_vss {{45.0 45.8} {48.6 49.2} {52.0 52.8}}
-set lod_y {46.65 50.05 47.75 51.15}
+set lo_vss {{45.0 45.8} {49.2 49.8} {53.2 54.0}}
+set lod_y {46.8 50.8 48.2 52.2}
+set lod_half 0.4
 
 # The series resistor stands between the second and third mixer switches,
 # with its foot on the rf_m strip and its head under the Cac plate.
-set mixer_y 55.05
-set rf_m_y {56.95 57.55}
-set rs_origin {11.55 59.25}
-set cac_origin {12.7 73.3}
-set vss_inv_y {85.2 86.2}
-set out_y {87.0 87.6}
-set pfet_origin {6.0 96.2}
-set nfet_origin {9.5 100.22}
+set mixer_y 56.25
+set rf_m_y {58.15 58.75}
+set rs_origin {11.55 60.45}
+set cac_origin {12.7 74.5}
+set vss_inv_y {86.4 87.4}
+set out_y {88.2 88.8}
+set pfet_origin {6.0 97.4}
+set nfet_origin {9.5 101.42}
 # Rf stands with its head just under rf_fb, so the long riser is on out,
 # where a few fF do not matter, rather than on the input
-set rf_origin {14.0 116.0}
+set rf_origin {14.0 117.2}
 
 # Supply straps on metal5 over the inverters, and the RF buses above them
 # The straps keep off the RF buses and off Cin, because metal5 over either
 # would add tens of fF to the input. 15 um straps hold the drop to the
 # middle slice under 5 mV at fast_hot when both ends are fed.
-set vdd_strap_y {88.0 103.0}
-set vss_strap_y {104.6 119.6}
-set rf_g_y {120.2 125.2}
-set rf_fb_y {125.8 129.8}
+set vdd_strap_y {89.2 104.2}
+set vss_strap_y {105.8 120.8}
+set rf_g_y {121.4 126.4}
+set rf_fb_y {127 131}
+
+# Baseband buses: metal2 under the rotator rows, with a metal5 strap above
+# each, joined in every slice by a via stack between m_0 and rot_0, because
+# 0.8 um of metal2 along the row is about 100 ohm when hot
+set bb_strap_width 4.0
+set bb_stack_x 4.075
 
 # Supply pads, metal1 to metal4 with via arrays, one on the pfet source and
 # one on the nfet source of every slice. Each runs the length of its source
 # strip, so no strip carries its device's current lengthwise, and reaches up
 # under its own strap for the via4 cuts.
-set vdd_pad {6.205 88.02 8.005 104.02}
-set vss_pad {9.605 96.07 11.605 104.06}
-set vss_pad_riser {9.8 104.06 11.605 119.3}
+set vdd_pad {6.205 89.22 8.005 105.22}
+set vss_pad {9.605 97.27 11.605 105.26}
+set vss_pad_riser {9.8 105.26 11.605 120.5}
 
 # via1 from a metal1 tap onto one vss line of the LO group
 proc lo_vss_tap {x line} {
@@ -184,7 +191,7 @@ proc slice_local {} {
 proc slice_buses {} {
     global column rotation_x row_y lod_y lo_vss mixer_y
     global pfet_origin nfet_origin rf_origin rf_g_y rf_fb_y vss_inv_y
-    global vdd_pad vss_pad vss_pad_riser vdd_strap_y vss_strap_y
+    global vdd_pad vss_pad vss_pad_riser vdd_strap_y vss_strap_y bb_stack_x
 
     # tap to the vss lines of the LO group
     foreach line $lo_vss {
@@ -233,6 +240,15 @@ proc slice_buses {} {
         }
     }
 
+    # baseband bus up to its metal5 strap
+    foreach base $row_y {
+        set y [expr {$base + 10.2}]
+        via2 $bb_stack_x $y 1.08 0.68
+        via3 $bb_stack_x $y 1.16 1.16
+        rect metal3 [expr {$bb_stack_x - 0.7}] [expr {$y - 0.7}] [expr {$bb_stack_x + 0.7}] [expr {$y + 0.7}]
+        via4 $bb_stack_x $y 1.2 1.2
+    }
+
     # rotation lines down to the bottom edge
     foreach xr $rotation_x {
         rect metal3 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] [expr {[lindex $row_y 3] + 2.8}]
@@ -250,7 +266,7 @@ proc slice_buses {} {
 
     # pfet source to the vdd strap, tying the nwell ring under the pad
     supply_pad $vdd_pad $vdd_strap_y
-    foreach y {90.0 94.0 98.0 102.0} {
+    foreach y {91.2 95.2 99.2 103.2} {
         mcon [expr {$xp + 0.89}] $y
     }
 
@@ -259,7 +275,7 @@ proc slice_buses {} {
     supply_pad $vss_pad_riser $vss_strap_y
     rect metal1 [expr {$xn + 0.105}] [expr {$yn - 4.85}] [expr {$xn + 0.335}] [expr {$yn - 4.0}]
     mcon [expr {$xn + 0.22}] [expr {$yn - 4.63}]
-    foreach y {98.0 102.0} {
+    foreach y {99.2 103.2} {
         mcon [expr {$xn + 0.79}] $y
     }
 
@@ -342,7 +358,7 @@ proc dummy_ties {} {
     mcon $xn [expr {$yn - 4.63}]
     rect metal1 [expr {$xr - 0.655}] [expr {$yr - 10.985}] [expr {$xr + 0.655}] [expr {$yr + 10.985}]
     rect metal1 [expr {$xp - 0.5}] [expr {$yp - 4.2}] [expr {$xn + 0.45}] [expr {$yp - 3.7}]
-    rect metal1 [expr {$xn + 0.3}] 110.0 [expr {$xr + 0.655}] 110.5
+    rect metal1 [expr {$xn + 0.3}] 111.2 [expr {$xr + 0.655}] 111.7
 }
 
 # Slice and dummy cells
@@ -423,7 +439,7 @@ label_on metal4 rf_fb $row_x [lindex $rf_fb_y 0] [expr {$row_x + 0.6}] [lindex $
 # LO lines along the row
 for {set k 0} {$k < 4} {incr k} {
     set y [lindex $lod_y $k]
-    rect metal2 $row_x [expr {$y - 0.25}] $row_end [expr {$y + 0.25}]
+    rect metal2 $row_x [expr {$y - $lod_half}] $row_end [expr {$y + $lod_half}]
 }
 
 # LO exit to the bottom edge on metal4, at the middle of the row
@@ -437,7 +453,7 @@ set middle [expr {$row_x + $sites * $pitch / 2}]
 set exit_x [expr {$middle - $pitch + [lindex $rotation_x 3]}]
 set exit_pitch 0.75
 set exit_nets {vss lod_0 lod_2 vss lod_1 lod_3 vss}
-set exit_top [expr {[tcl::mathfunc::max {*}$lod_y] + 0.25}]
+set exit_top [expr {[tcl::mathfunc::max {*}$lod_y] + $lod_half}]
 set vss_top [lindex $lo_vss end 1]
 
 proc lo_exit_via {x y} {
@@ -469,6 +485,9 @@ for {set n 0} {$n < 4} {incr n} {
     set y [expr {[lindex $row_y $n] + 9.8}]
     rect metal2 $row_x $y $pin_x [expr {$y + 0.8}]
     label_on metal2 [lindex $baseband $n] [expr {$pin_x - 0.6}] $y $pin_x [expr {$y + 0.8}]
+    # The strap hangs below its bus, so that bb_qn's keeps clear of the LO group above it.
+    set top [expr {$y + 0.4 + 0.72}]
+    rect metal5 $row_x [expr {$top - $bb_strap_width}] $pin_x $top
 }
 
 # supplies, pins at both ends
@@ -518,21 +537,46 @@ foreach {rail strap x_pad} [list vdd $vdd_strap_y [expr {([lindex $vdd_pad 0] + 
 }
 lassign [supply_pad $vdd_pad $vdd_strap_y 0] cuts span
 lassign $vdd_pad x1 y1 x2 y2
-puts $records [list pad vdd_pad vdd [expr {$x2 - $x1}] $y1 $y2 {*}$span {*}[dict values $cuts]]
+puts $records [list pad vdd_pad vdd [format %.3f [expr {$x2 - $x1}]] $y1 $y2 {*}$span {*}[dict values $cuts]]
 lassign [supply_pad $vss_pad {} 0] lower
 lassign [supply_pad $vss_pad_riser $vss_strap_y 0] cuts span
 foreach via {via1 via2 via3} {
     dict incr cuts $via [dict get $lower $via]
 }
 lassign $vss_pad_riser x1 y1 x2 y2
-puts $records [list pad vss_pad vss [expr {$x2 - $x1}] [lindex $vss_pad 1] $y2 {*}$span {*}[dict values $cuts]]
-puts $records [list bus rf_fb metal4 [expr {[lindex $rf_fb_y 1] - [lindex $rf_fb_y 0]}] [expr {$row_end - $row_x}]]
+puts $records [list pad vss_pad vss [format %.3f [expr {$x2 - $x1}]] [lindex $vss_pad 1] $y2 {*}$span {*}[dict values $cuts]]
+puts $records [list bus rf_fb metal4 [format %.3f [expr {[lindex $rf_fb_y 1] - [lindex $rf_fb_y 0]}]] [format %.3f [expr {$row_end - $row_x}]]]
 set taps {}
 for {set slice 0} {$slice < 16} {incr slice} {
     lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + [lindex $pfet_origin 0]}]]
 }
 foreach exit $lo_exits {
     puts $records $exit
+}
+# baseband buses, with the cuts of one stack, and the slice's own signal wires
+set taps {}
+for {set slice 0} {$slice < 16} {incr slice} {
+    lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + $bb_stack_x}]]
+}
+puts $records [list strapped baseband_buses metal5 $bb_strap_width $pin_x $taps \
+    [wiring::cuts via2 1.08 0.68] [wiring::cuts via3 1.16 1.16] [wiring::cuts via4 1.2 1.2] 10]
+puts $records [list signal m_k metal3 0.5 [format %.3f [expr {$mixer_y - [lindex $row_y 0] - 6.1}]] 8]
+set rs_x [lindex $rs_origin 0]
+set drains [lmap x $column {expr {$x - 0.75}}]
+set reach [expr {max($rs_x - [tcl::mathfunc::min {*}$drains], [tcl::mathfunc::max {*}$drains] - $rs_x)}]
+puts $records [list signal rf_m metal2 [format %.3f [expr {[lindex $rf_m_y 1] - [lindex $rf_m_y 0]}]] [format %.3f $reach] 8]
+
+# LO lines along the row, each fed by its exit strip
+for {set i 0} {$i < 7} {incr i} {
+    set net [lindex $exit_nets $i]
+    if {$net eq "vss"} continue
+    set k [string index $net end]
+    set taps {}
+    for {set slice 0} {$slice < 16} {incr slice} {
+        lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + [lindex $column $k] - 0.5}]]
+    }
+    set riser [expr {$mixer_y - 1.505 - [tcl::mathfunc::min {*}$lod_y] + 0.13}]
+    puts $records [list lo_line $net metal2 [expr {2 * $lod_half}] [format %.3f [expr {$exit_x + ($i - 3) * $exit_pitch}]] $taps 0.6 [format %.3f $riser]]
 }
 puts $records [list gate_bus rf_g metal3 [expr {[lindex $rf_g_y 1] - [lindex $rf_g_y 0]}] 92.71 $taps]
 close $records

@@ -40,6 +40,11 @@ namespace eval wiring {
         metal4 {8.42 36.68}
     }
 
+    # sidewall coupling between parallel wires, aF/um of length over (spacing + offset um)
+    variable sidewall_data {
+        metal2 {50 0.3}
+    }
+
     # Black's equation with n = 2 and Ea = 0.9 eV for aluminium, used to carry the
     # limits from 90 C to the hot corner
     variable activation_ev 0.9
@@ -226,6 +231,9 @@ proc wiring::read_records {path} {
         bus {layer width length}
         gate_bus {layer width feed taps}
         exit {layer width path length}
+        strapped {layer width right taps via2 via3 via4 budget}
+        signal {layer width length budget}
+        lo_line {layer width feed taps spacing riser}
     }
     set file [open $path]
     set records {}
@@ -263,26 +271,30 @@ proc wiring::read_records {path} {
 }
 
 # Slice figures from the runs of layout/slice_load.sp: the largest supply
-# current and the largest gate load over the corners
+# current, gate load and mixer gate load over the corners
 proc wiring::read_slice_logs {paths} {
     if {[llength $paths] == 0} {
         error "wiring: no slice run given"
     }
     set currents {}
     set loads {}
+    set mixers {}
     foreach path $paths {
         set file [open $path]
         set text [read $file]
         close $file
         if {![regexp {slice supply_ma ([0-9.eE+-]+)} $text -> current]
             || ![regexp {load_ff_1.5GHz ([0-9.eE+-]+)} $text -> load]
-            || ![string is double -strict $current] || ![string is double -strict $load]} {
+            || ![regexp {mixer_gate_ff_1.2GHz ([0-9.eE+-]+)} $text -> mixer]
+            || ![string is double -strict $current] || ![string is double -strict $load]
+            || ![string is double -strict $mixer]} {
             error "wiring: $path holds no slice figures"
         }
         lappend currents $current
         lappend loads $load
+        lappend mixers $mixer
     }
-    return [list [max_of $currents] [max_of $loads]]
+    return [list [max_of $currents] [max_of $loads] [max_of $mixers]]
 }
 
 proc wiring::fmt {value {digits 2}} {
@@ -290,7 +302,7 @@ proc wiring::fmt {value {digits 2}} {
 }
 
 # The table and the verdict of every budget; returns a list of rows and a miss count
-proc wiring::budgets {records current_ma load_ff temp} {
+proc wiring::budgets {records current_ma load_ff mixer_ff temp} {
     set rows {}
     set misses 0
     set rails {}
@@ -394,6 +406,84 @@ proc wiring::budgets {records current_ma load_ff temp} {
                     [fmt [expr {$rsq * 1e3}] 1] "LO" \
                     "[fmt [expr {$rsq * $path / $weff}]] ohm from the pin to the line" ""]
             }
+            strapped {
+                set layer [dict get $record layer]
+                set width [dict get $record width]
+                set rsq [sheet $layer $temp]
+                set weff [effective $layer $width]
+                set stack 0.0
+                set cuts {}
+                foreach via {via2 via3 via4} {
+                    set count [dict get $record $via]
+                    if {$count < 1} {
+                        error "wiring: $name has no $via cut"
+                    }
+                    set stack [expr {$stack + [cut $via $temp] / $count}]
+                    lappend cuts "$count $via"
+                }
+                set far [expr {[dict get $record right] - [min_of [dict get $record taps]]}]
+                set worst [expr {$stack + $rsq * $far / $weff}]
+                set budget [dict get $record budget]
+                lappend rows [list $name "$layer over the bus, [join $cuts {, }] a slice" [fmt $width 1] [fmt $far 1] \
+                    [fmt [expr {$far / $width}] 1] [fmt [expr {$rsq * 1e3}] 1] "signal" \
+                    "[fmt $worst] ohm from the farthest slice to the pin (budget [fmt $budget 0])" ""]
+                if {$worst > $budget} {
+                    incr misses
+                }
+            }
+            signal {
+                set layer [dict get $record layer]
+                set width [dict get $record width]
+                set length [dict get $record length]
+                set rsq [sheet $layer $temp]
+                set resistance [expr {$rsq * $length / [effective $layer $width]}]
+                set budget [dict get $record budget]
+                lappend rows [list "$name, each slice" $layer [fmt $width 1] [fmt $length 1] [fmt [expr {$length / $width}] 1] \
+                    [fmt [expr {$rsq * 1e3}] 1] "signal" "[fmt $resistance] ohm at most (budget [fmt $budget 0])" ""]
+                if {$resistance > $budget} {
+                    incr misses
+                }
+            }
+            lo_line {
+                variable capacitance_data
+                variable sidewall_data
+                set layer [dict get $record layer]
+                set width [dict get $record width]
+                set taps [lsort -real [dict get $record taps]]
+                set feed [dict get $record feed]
+                set rsq [sheet $layer $temp]
+                set weff [effective $layer $width]
+                lassign [lookup $capacitance_data $layer] area fringe
+                lassign [lookup $sidewall_data $layer] side offset
+                lassign [lookup $capacitance_data metal1] riser_area riser_fringe
+                set pitch [expr {([lindex $taps end] - [lindex $taps 0]) / ([llength $taps] - 1)}]
+
+                # A vss line on one side, and the anti-phase line on the other, which moves the
+                # other way and so counts twice.
+                set per_um [expr {$area * $width + 2 * $fringe + 3 * $side / ([dict get $record spacing] + $offset)}]
+                set riser [expr {[dict get $record riser] * ($riser_area * 0.3 + 2 * $riser_fringe)}]
+                set load [expr {$mixer_ff + ($per_um * $pitch + $riser) * 1e-3}]
+                set delays {}
+                set left [lreverse [lmap tap $taps {expr {$tap < $feed ? $tap : [continue]}}]]
+                set right [lmap tap $taps {expr {$tap >= $feed ? $tap : [continue]}}]
+                foreach side_taps [list $left $right] {
+                    if {[llength $side_taps] == 0} continue
+                    set between {}
+                    for {set k 1} {$k < [llength $side_taps]} {incr k} {
+                        lappend between [expr {$rsq * abs([lindex $side_taps $k] - [lindex $side_taps [expr {$k - 1}]]) / $weff}]
+                    }
+                    set first [expr {$rsq * abs([lindex $side_taps 0] - $feed) / $weff}]
+                    lappend delays {*}[elmore $first $between [lrepeat [llength $side_taps] [expr {$load * 1e-15}]]]
+                }
+                set spread [expr {([max_of $delays] - [min_of $delays]) * 1e12}]
+                set length [expr {[lindex $taps end] - [lindex $taps 0]}]
+                lappend rows [list "$name along the row" $layer [fmt $width 1] [fmt $length 1] [fmt [expr {$length / $width}] 1] \
+                    [fmt [expr {$rsq * 1e3}] 1] "LO" \
+                    "[fmt $spread] ps between slices from the middle feed ([fmt $load 1] fF a slice)" ""]
+                if {$spread > 3.0} {
+                    incr misses
+                }
+            }
             gate_bus {
                 variable capacitance_data
                 set layer [dict get $record layer]
@@ -457,9 +547,9 @@ proc wiring::main {argv} {
     if {[llength $records] == 0} {
         error "wiring: [lindex $argv 0] holds no record"
     }
-    lassign [read_slice_logs [lrange $argv 1 end]] current load
-    lassign [budgets $records $current $load 125.0] rows misses
-    puts "Slice at fast_hot: [fmt $current 3] mA of supply current, [fmt $load 1] fF of gate load (largest over the corners)"
+    lassign [read_slice_logs [lrange $argv 1 end]] current load mixer
+    lassign [budgets $records $current $load $mixer 125.0] rows misses
+    puts "Slice at fast_hot: [fmt $current 3] mA of supply current, [fmt $load 1] fF of gate load, [fmt $mixer 2] fF on a mixer gate (largest over the corners)"
     puts "Wires and vias at the kit's res-high values and 125 C, limits carried from 90 C to 125 C by [fmt [derate 125.0] 3]"
     puts ""
     puts [table $rows]

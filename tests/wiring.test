@@ -115,11 +115,11 @@ test elmore-order {the far tap is later whatever the loads} -body {
 # slice runs
 test slice-worst {largest current and load over the runs} -body {
     lmap value [wiring::read_slice_logs $logs] { format %.4f $value }
-} -result {1.0206 54.0711}
+} -result {1.0206 54.0711 4.5954}
 
 test slice-worst-swapped {the same in the other order} -body {
     lmap value [wiring::read_slice_logs [lreverse $logs]] { format %.4f $value }
-} -result {1.0206 54.0711}
+} -result {1.0206 54.0711 4.5954}
 
 test slice-failed {a run without figures fails} -body {
     wiring::read_slice_logs [list $cases/slice_tt.log $cases/slice_failed.log]
@@ -166,11 +166,49 @@ test exit-resistance {the path from the lod_3 pin to its line} -body {
     expr {$ohm > 9 && $ohm < 11}
 } -result 1
 
+# baseband buses, slice wires and LO lines
+test baseband-strap {the drawn strap, stack and far end} -body {
+    lassign [command_line $cases/array.wiring {*}$logs] code output
+    regexp {([0-9.]+) ohm from the farthest slice to the pin} $output -> ohm
+    expr {$ohm > 7.5 && $ohm < 8.2}
+} -result 1
+
+test baseband-metal2 {0.8 um of metal2 alone is far over 10 ohm} -body {
+    lassign [command_line $cases/metal2_baseband.wiring {*}$logs] code output
+    regexp {([0-9.]+) ohm from the farthest slice to the pin} $output -> ohm
+    list $code [expr {$ohm > 80}]
+} -result {1 1}
+
+test m_k {the longest m_k path} -body {
+    lassign [command_line $cases/array.wiring {*}$logs] code output
+    regexp {m_k, each slice[^\n]*\| ([0-9.]+) ohm at most} $output -> ohm
+    expr {$ohm > 7.2 && $ohm < 8.0}
+} -result 1
+
+test lo-line-drawn {the drawn LO lines stay under 3 ps} -body {
+    lassign [command_line $cases/array.wiring {*}$logs] code output
+    set spreads [regexp -all -inline {along the row[^\n]*\| ([0-9.]+) ps between slices} $output]
+    set values [lmap {whole value} $spreads {set value}]
+    list [llength $values] [expr {[wiring::max_of $values] < 3.0 && [wiring::min_of $values] > 1.5}]
+} -result {4 1}
+
+test lo-line-narrow {the earlier 0.5 um lines miss} -body {
+    lassign [command_line $cases/narrow_lo_lines.wiring {*}$logs] code output
+    list $code [regexp {4 of 4 budgets missed} $output]
+} -result {1 1}
+
+test lo-line-end-fed {a line fed at its end spreads about four times as far as from the middle} -body {
+    lassign [command_line $cases/end_fed_lo_line.wiring {*}$logs] code output
+    regexp {([0-9.]+) ps between slices} $output -> spread
+    list $code [expr {$spread > 7}]
+} -result {1 1}
+
 foreach {name file pattern} {
     short-record short_record.wiring {*needs 3 fields*}
     unknown-record unknown_record.wiring {*unknown record strap*}
     pad-before-rail pad_before_rail.wiring {*comes before its rail*}
     no-via4 no_via4.wiring {*no via4 cut*}
+    no-via4-strap no_via4_strap.wiring {*no via4 cut*}
     missing-file absent.wiring {*couldn't open*}
 } {
     test garbled-$name "$file fails" -body {
