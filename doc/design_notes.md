@@ -382,3 +382,20 @@ commit 3f0104b with the sources changed in a copy, array extracted). The sources
 fast_hot, where the pulses leave 2.2 ps above the row's minimum of 0 ps. The law bench's gains
 also moved further from their reltol=1e-4 values than with the pulses, so the pulse sources
 stay.
+
+## Signal wires with no budget
+
+The first wiring budgets covered the supply, rf_fb, rf_g and the LO exits only. Worked out the
+same way, the baseband buses (0.8 um of metal2 along the row) came to about 100 ohm when hot,
+in series between the slices and the 350 ohm R_BB, and the LO lines along the row (0.5 um of
+metal2 fed at the middle) to 3.3 to 3.7 ps of RC delay between slices, against the 3 ps held
+for rf_g. By hand, that delay puts the two rotation groups' mean LO arrival up to 0.9 ps apart
+(0.5 degrees at 1.5 GHz) with the decoder's order, and no bench sees either, because the
+extraction carries no resistance.
+
+Fix: a 4 um metal5 strap under each baseband bus, joined in every slice by a via stack (7.9 ohm
+from the farthest slice to the pin, budget 10 ohm), and LO lines of 0.8 um with the rows above
+the LO group 1.2 um higher (2.1 to 2.3 ps). The m_k lines (7.6 ohm) and the rf_m strip (3.0
+ohm) were put in the table too, each under 1% of a slice's series resistance. The heavier LO
+lines (about 122 fF each, from 108 fF) raised the power at tt from 21.55 to 21.79 mW and took
+the gain from 12.63 to 12.58 dB (conv bench at tt, array extracted).

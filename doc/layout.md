@@ -4,26 +4,26 @@ temra_array is drawn by layout/temra_array.tcl, a Magic script that places the k
 
 ## Floorplan
 
-The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and 130 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0, below the supply straps, with their metal3 sheet from y = -1 to 87.3 um and the rf_in bar under it. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
+The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and 131 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0, below the supply straps, with their metal3 sheet from y = -1 to 87.3 um and the rf_in bar under it. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
 
 The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 um wide metal3 plate, and Magic's rule capm.11 keeps the capm of one slice 1.34 um from the metal3 of the next, which gives at least 25.2 um. Every switch is a single finger standing upright, so the 3 um mixer switches and the 6 um rotator switches made the slice taller and left the pitch as it was. The series resistor (res_high_po, 2.85 um wide and 2.25 um long, as the generator draws it) fits between the second and third mixer switches. The slice is stacked from the RF side at the top to the baseband side at the bottom:
 
 | y (um) | contents |
 |---|---|
-| 125.8 to 129.8 | rf_fb, metal4 |
-| 120.2 to 125.2 | rf_g, metal3 |
-| 104.6 to 119.6 | vss strap, metal5 |
-| 88 to 103 | vdd strap, metal5 |
-| 87 to 105 | inverter (pfet in its nwell ring, nfet in its substrate ring) and Rf, standing upright, with a supply pad on each source (metal1 to metal4) that reaches up under its strap |
-| 85.2 to 87.6 | a vss line that ties the dummies, and the out strip that joins both drains and the foot of Rf |
-| 62 to 84.6 | Cac, top plate on out, metal3 plate on the slice RF node (rf_s) |
-| 55.8 to 62.7 | series resistor at x = 11.55 um, standing upright, its head joined by two via stacks and a metal3 tab to the Cac plate |
-| 53.3 to 57.6 | the four mixer switches, and the rf_m strip that joins their drains and the foot of the resistor |
-| 45.0 to 52.8 | the LO group: vss, lod_0, lod_2, vss, lod_1, lod_3, vss |
+| 127 to 131 | rf_fb, metal4 |
+| 121.4 to 126.4 | rf_g, metal3 |
+| 105.8 to 120.8 | vss strap, metal5 |
+| 89.2 to 104.2 | vdd strap, metal5 |
+| 88.2 to 106.2 | inverter (pfet in its nwell ring, nfet in its substrate ring) and Rf, standing upright, with a supply pad on each source (metal1 to metal4) that reaches up under its strap |
+| 86.4 to 88.8 | a vss line that ties the dummies, and the out strip that joins both drains and the foot of Rf |
+| 63.2 to 85.8 | Cac, top plate on out, metal3 plate on the slice RF node (rf_s) |
+| 57 to 63.9 | series resistor at x = 11.55 um, standing upright, its head joined by two via stacks and a metal3 tab to the Cac plate |
+| 54.5 to 58.8 | the four mixer switches, and the rf_m strip that joins their drains and the foot of the resistor |
+| 45.0 to 54.0 | the LO group: vss, lod_0, lod_2, vss, lod_1, lod_3, vss |
 | 1 to 44.6 | four rows of four rotator switches, 11 um apart, each row under its baseband bus |
 | 0 | the four rotation pins of the slice |
 
-The rotator rows are 11 um apart, where they were 8 um with 3 um switches. The resistor and the taller mixer switches take 5 um more, so the array grew by 17 um in height, from 94.2 um to 111.2 um, and the supply straps and the wider RF buses took it to 130 um. Two fingers of 3 um would have kept the rows at 8 um, but their gate contacts alternate between the top and bottom ends at l = 0.15 um, and the top one would have needed its own path round the device to the rotation lines.
+The rotator rows are 11 um apart, where they were 8 um with 3 um switches. The resistor and the taller mixer switches take 5 um more, so the array grew by 17 um in height, from 94.2 um to 111.2 um, and the supply straps, the wider RF buses and the wider LO lines took it to 131 um. Two fingers of 3 um would have kept the rows at 8 um, but their gate contacts alternate between the top and bottom ends at l = 0.15 um, and the top one would have needed its own path round the device to the rotation lines.
 
 The rotator is arranged by output. Row n holds the four switches that drive baseband node n, and their sources rise straight onto bus n above the row. Column k holds the four switches fed by mixer output m_k, and m_k runs down the column on metal3 over their drains. The gate of the switch in row n and column k takes rotation (n - k) mod 4, so each row has its four gates on four short metal2 stubs, one level per column, that cross to the four vertical rotation lines. No wire of a slice reaches into the next one, but each slice's m_0 line runs 3.1 um from the last rotation line of the slice to its left, and the extraction puts 0.735 fF between them in every slice from 1 to 15. The rotation lines are static, so this only loads m_0. The decoder's interleaved order keeps each rotation group's centroid at the middle of the row.
 
@@ -38,9 +38,10 @@ A substrate tap runs up the left edge of every site, from the rotation pins to t
 | vdd | metal5 | 15.0 | the full width of the array, over the Cin block and the row, with a pin at each end |
 | vss | metal5 | 15.0 | the same, above the vdd strap |
 | vss tie line | metal1 | 1.0 | along the row under the inverters, joining the dummies, and at the output end the three LO-group lines |
-| lod_0 to lod_3 | metal2 | 0.5 | along the row, 0.6 um apart, in the order vss, lod_0, lod_2, vss, lod_1, lod_3, vss, with vss lines of 0.8 um outside and 0.6 um in the middle |
+| lod_0 to lod_3 | metal2 | 0.8 | along the row, 0.6 um apart, in the order vss, lod_0, lod_2, vss, lod_1, lod_3, vss, with vss lines of 0.8 um outside and 0.6 um in the middle |
 | LO exit | metal4 | 0.4 | down from the LO group to the bottom edge at the middle of the row, seven strips at a pitch of 0.75 um in the same order |
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | 0.8 | along the row, one above each rotator row |
+| baseband straps | metal5 | 4.0 | one under each baseband bus's centre line, from x = 96 um to the pins, joined to the bus in every slice by a via stack between m_0 and rot_0 |
 | rf_m | metal2 | 0.6 | across one slice, over the mixer drains and the foot of the resistor |
 | m_k, rotation lines | metal3 | 0.5, 0.4 | up and down inside one slice |
 
@@ -60,15 +61,17 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 
 ## Supply and RF wiring
 
-The inverters draw their current from two metal5 straps of 15 um that run the full width of the array over the inverters, vdd from y = 88 to 103 um and vss from 104.6 to 119.6 um. Each strap has a pin at both ends (x = 0 and 555 um), so the middle of the row is fed from both sides, and the left feed crosses the Cin block. Each inverter source carries a pad of metal1 to metal4 (1.8 um wide) along its whole length, with via1 to via3 arrays all along it and via4 cuts where it lies under its own strap. The nfet's pad rises beside the gate riser to the vss strap. The device's own 0.23 um source strip therefore carries its current across, never along. The dummies have the vss pad only, which also ties the metal1 vss line under the row.
+The inverters draw their current from two metal5 straps of 15 um that run the full width of the array over the inverters, vdd from y = 89.2 to 104.2 um and vss from 105.8 to 120.8 um. Each strap has a pin at both ends (x = 0 and 555 um), so the middle of the row is fed from both sides, and the left feed crosses the Cin block. Each inverter source carries a pad of metal1 to metal4 (1.8 um wide) along its whole length, with via1 to via3 arrays all along it and via4 cuts where it lies under its own strap. The nfet's pad rises beside the gate riser to the vss strap. The device's own 0.23 um source strip therefore carries its current across, never along. The dummies have the vss pad only, which also ties the metal1 vss line under the row.
 
-We kept metal5 off the RF buses and off Cin. Over a 5 um bus it would add about 45 fF (metal3) or 125 fF (metal4) to the input, and over the Cin plates about 120 fF to rf_in. Cin was therefore moved down, so that its top plates end 0.75 um below the vdd strap, and the RF buses run above the straps: rf_g on 5 um of metal3 and rf_fb on 4 um of metal4, side by side and 0.6 um apart, so their coupling stays at 24 fF and the stability bench still breaks all sixteen loops. The two gates of each inverter are joined over the devices and reach rf_g by one metal1 riser beside the pfet. Rf stands with its head just under rf_fb, and its foot reaches the out strip by a metal2 riser, so the long riser is on out and not on the input. rf_g leaves the Cin sheet by a 3 um metal3 riser at the sheet's right edge.
+We kept metal5 off the RF buses and off Cin. Over a 5 um bus it would add about 45 fF (metal3) or 125 fF (metal4) to the input, and over the Cin plates about 120 fF to rf_in. Cin was therefore moved down, so that its top plates end 1.95 um below the vdd strap, and the RF buses run above the straps: rf_g on 5 um of metal3 and rf_fb on 4 um of metal4, side by side and 0.6 um apart, so their coupling stays at 24 fF and the stability bench still breaks all sixteen loops. The two gates of each inverter are joined over the devices and reach rf_g by one metal1 riser beside the pfet. Rf stands with its head just under rf_fb, and its foot reaches the out strip by a metal2 riser, so the long riser is on out and not on the input. rf_g leaves the Cin sheet by a 3 um metal3 riser at the sheet's right edge.
 
 The extraction carries capacitance only, so `make layout` ends by working the wiring budgets of the architecture out of the drawing's own dimensions and fails if one is missed. layout/temra_array.tcl writes a record of every budgeted wire (build/layout/temra_array.wiring) and layout/wiring.tcl works them out. Wires and vias take the kit's values at the fast_hot corner (rescap/res_high__cap_high.spice: sheet resistance, via resistance and width tolerance) at 125 C with the kit's temperature coefficients. The DC current limits of the kit's tech LEF hold at 90 C, so they are carried to 125 C by Black's equation with n = 2 and Ea = 0.9 eV, a factor of 0.282. Every slice draws 1.021 mA at fast_hot and loads rf_g with 54.1 fF at 1.5 GHz, the largest of the three corners. Both come from layout/slice_load.sp, which `make wiring` runs on one schematic slice with its mixer load at tt, slow_cold and fast_hot.
 
 The drop along a strap is solved as a ladder of the sixteen taps between the two pins. The pad's drop assumes the whole slice current crosses every via array and runs on metal4 alone from the far end of the pad to its via4 cuts, and its density check puts the whole current on each layer's width, so both are upper bounds. The budget for a rail is 5 mV from the pins to the worst slice, strap and pad together. The rf_g delay is the Elmore delay from the riser to each slice's gate riser, with the slice's gate load and the bus's own capacitance at every tap, and its budget is 3 ps between the first and the last slice. rf_fb must stay under 10 ohm end to end. The four LO exits must be the same length; the table gives the resistance from each pin to its line as well.
 
-The table is the output of `make wiring` on the layout of commit cdc0810, which the sign-off run of 76297c5 drew unchanged. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of that commit gave the same numbers.
+The signal wires are held to budgets of our own, because each one adds resistance that no bench sees. The baseband buses are 0.8 um of metal2 along the row, about 100 ohm when hot, in series between the slices and the 350 ohm R_BB of the load. Each has a 4 um metal5 strap hung below its centre line (so bb_qn's keeps 1.5 um from the LO group), joined to the bus in every slice by a via stack, and the budget is 10 ohm from the farthest slice to the pin, under 3% of R_BB. The m_k lines and the rf_m strip carry a slice's RF current in series with its 0.8 kohm of switches and resistor, and each is held under 8 ohm, 1% of it. The LO lines along the row are fed at the middle by their exits, and their RC delay is held to the 3 ps between slices of rf_g. Their per-slice load is the mixer gate (4.60 fF in inversion, the largest of the three corners, from layout/slice_load.sp), the line's own area and fringe, its sidewall coupling to the vss line on one side and twice that to the anti-phase line on the other, which moves the other way, and the gate riser. The 0.5 um lines of the first LO group gave 3.3 to 3.7 ps, so the lines are now 0.8 um wide and the rows above the LO group sit 1.2 um higher.
+
+The table is the output of `make wiring` on the layout of commit ca1f89b, which its sign-off run drew. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of commit cdc0810, whose pads are the same, gave the same numbers.
 
 | net | layer | width (um) | length (um) | squares | sheet at 125 C (mohm) | current at fast_hot (mA) | drop or delay | current density |
 |---|---|---|---|---|---|---|---|---|
@@ -77,15 +80,22 @@ The table is the output of `make wiring` on the layout of commit cdc0810, which 
 | vdd pad, each slice | metal1 to metal4, 245 via1, 156 via2, 156 via3, 9 via4 | 1.80 | 16.0 |  |  | 1.02 | 0.30 mV in the pad, 4.51 mV from the pins | 72% of the limit at the worst layer or cut |
 | vss pad, each slice | metal1 to metal4, 355 via1, 224 via2, 224 via3, 9 via4 | 1.80 | 23.2 |  |  | 1.02 | 0.56 mV in the pad, 4.75 mV from the pins | 72% of the limit at the worst layer or cut |
 | rf_fb | metal4 | 4.0 | 457.2 | 114.3 | 70.3 | RF only | 8.12 ohm end to end |  |
-| lod_0 exit | metal4 | 0.4 | 51.40 | 128.5 | 70.3 | LO | 9.25 ohm from the pin to the line |  |
-| lod_2 exit | metal4 | 0.4 | 51.40 | 128.5 | 70.3 | LO | 9.46 ohm from the pin to the line |  |
-| lod_1 exit | metal4 | 0.4 | 51.40 | 128.5 | 70.3 | LO | 9.92 ohm from the pin to the line |  |
-| lod_3 exit | metal4 | 0.4 | 51.40 | 128.5 | 70.3 | LO | 10.14 ohm from the pin to the line |  |
-| rf_g | metal3 | 5.0 | 415.7 | 83.1 | 70.3 | RF only | 2.50 ps between slices (57.7 fF a slice) |  |
+| lod_0 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 9.28 ohm from the pin to the line |  |
+| lod_2 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 9.55 ohm from the pin to the line |  |
+| lod_1 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 10.07 ohm from the pin to the line |  |
+| lod_3 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 10.35 ohm from the pin to the line |  |
+| baseband_buses | metal5 over the bus, 6 via2, 9 via3, 1 via4 a slice | 4.0 | 429.5 | 107.4 | 44.6 | signal | 7.88 ohm from the farthest slice to the pin (budget 10) |  |
+| m_k, each slice | metal3 | 0.5 | 49.1 | 98.3 | 70.3 | signal | 7.60 ohm at most (budget 8) |  |
+| rf_m, each slice | metal2 | 0.6 | 9.7 | 16.2 | 179.8 | signal | 2.99 ohm at most (budget 8) |  |
+| lod_0 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.29 ps between slices from the middle feed (11.8 fF a slice) |  |
+| lod_2 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.08 ps between slices from the middle feed (11.8 fF a slice) |  |
+| lod_1 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.12 ps between slices from the middle feed (11.8 fF a slice) |  |
+| lod_3 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.26 ps between slices from the middle feed (11.8 fF a slice) |  |
+| rf_g | metal3 | 5.0 | 430.7 | 86.1 | 70.3 | RF only | 2.50 ps between slices (57.7 fF a slice) |  |
 
-The first drawing (supply on 2 um and 1 um of metal1 fed from one end, rf_g and rf_fb on 0.6 um of metal2) works out at 141 ohm for rf_fb and 53 ps along rf_g under the same calculation (tests/cases/wiring). Its supply was not put through the ladder, because its pads were not drawn, but its 1 um vss line alone carried about 9 mA, over three times metal1's limit at 90 C.
+The first drawing (supply on 2 um and 1 um of metal1 fed from one end, rf_g and rf_fb on 0.6 um of metal2) works out at 141 ohm for rf_fb and 53 ps along rf_g under the same calculation, and a baseband bus of metal2 alone at over 80 ohm (tests/cases/wiring). Its supply was not put through the ladder, because its pads were not drawn, but its 1 um vss line alone carried about 9 mA, over three times metal1's limit at 90 C.
 
-The wider buses, the risers and the Rf heads cost input capacitance. The input node (rf_g with rf_fb) carries 343 fF to vss and vdd in the extraction of this layout, where the first drawing carried 207 fF.
+The wider buses, the risers and the Rf heads cost input capacitance. The input node (rf_g with rf_fb) carries 342 fF to vss and vdd in the extraction of this layout, where the first drawing carried 207 fF. The baseband straps pass 2.5 fF at most from an LO line to bb_qn, which lies next to the LO group, and 9.9 fF between neighbouring baseband buses.
 
 ## LO lines and their exit
 
@@ -93,11 +103,11 @@ The four LO lines run along the row on metal2 in the order vss, lod_0, lod_2, vs
 
 The lines leave the row at its middle, the boundary between site 8 and site 9 (slices 7 and 8), and run down on metal4 to the bottom edge, where the LO driver will face them beside the rotation pins. We chose metal4 over the row rather than metal5 or a channel. Metal5 needs 1.6 um of width and spacing, so seven strips would be about 21 um wide and would cover the m_k and rotation lines of both slices. A channel between the two sites would move nine slices and every bus of the row, and slices 7 and 8 would then have neighbours unlike the other slices. On metal4 the seven strips (0.4 um wide at a pitch of 0.75 um, 4.9 um in all) fit over the 6 um between slice 7's m_3 line and slice 8's m_0 line. The only metal3 there is slice 7's last rotation line (rot_31), which is static and lies under the middle vss strip. Under the strips run the baseband buses and slice 7's rotation stubs on metal2, and slice 8's substrate tap on metal1.
 
-Each LO strip meets its own metal2 line through one via2 and via3 stack, and each vss strip meets all three vss lines. The four LO strips are 51.4 um long each, so every phase sees the same load. The via stacks sit at the heights of their own lines, so the path from a pin up to its line is 46.65 um for lod_0, 47.75 um for lod_2, 50.05 um for lod_1 and 51.15 um for lod_3. The difference of 4.5 um is about 0.5 ohm of metal4, well under 0.1 ps with the line's load. temra_core carries 4 fF on each line for the last 20 um of the same strip down to a driver placed below the exit.
+Each LO strip meets its own metal2 line through one via2 and via3 stack, and each vss strip meets all three vss lines. The four LO strips are 52.6 um long each, so every phase sees the same load. The via stacks sit at the heights of their own lines, so the path from a pin up to its line is 46.8 um for lod_0, 48.2 um for lod_2, 50.8 um for lod_1 and 52.2 um for lod_3. The difference of 5.4 um is about 1 ohm of metal4, well under 0.2 ps with the line's load. temra_core carries 4 fF on each line for the last 20 um of the same strip down to a driver placed below the exit.
 
 Cin's plates sit inside a substrate tap ring (tap, li and 0.6 um of metal1) from x = 0.6 to 94.6 um and from y = -3.7 to 88.3 um, so the substrate under the bottom plates is held at vss instead of reaching vss only through the taps of the nearest sites. The three vss lines of the LO group run left past the row's start and drop onto the ring's right side.
 
-The tables below are from build/extracted/temra_array.spice, written by `signoff extract signoff/temra_array.toml temra_array` from the layout of commit 84db89b. The figures in brackets come from the same command on the earlier order at commit 3f0104b. Totals include about 10 fF to the slices' nets and 0.2 fF to the baseband buses.
+The tables below are from build/extracted/temra_array.spice, written by `signoff extract signoff/temra_array.toml temra_array` from the layout of commit 84db89b, where the lines were 0.5 um wide. The figures in brackets come from the same command on the earlier order at commit 3f0104b. Totals include about 10 fF to the slices' nets and 0.2 fF to the baseband buses. The 0.8 um lines of commit ca1f89b carry 121.6 to 122.6 fF each, 61.3 to 63.4 fF of it to vss and 34.3 to 35.1 fF to the anti-phase line.
 
 | line | to vss (fF) | to lod_0 | to lod_1 | to lod_2 | to lod_3 | total |
 |---|---|---|---|---|---|---|
@@ -138,19 +148,19 @@ The estimate below was worked out from the planned geometry before the buses wer
 
 The estimate column is that of the first drawing, which had no series resistor and narrower switches. Before the resistor and the wider switches were drawn, their wiring was estimated from the same values. The slice RF node loses the tab and the rf_s strip (2 fF) and gains the resistor's head (poly of 2.85 by 2.08 um, with 106.13 aF/um^2 and 55.27 aF/um, 1.0 fF) and a metal3 tab (0.2 fF), which leaves about 12 fF to vss. The new node rf_m gets the 19.6 by 0.6 um metal2 strip (1.7 fF), the resistor's foot (1.0 fF) and four drain risers (0.3 fF), about 3 fF. The longer mixer gate risers add about 1 fF to each LO line and the longer m_k lines about 1 fF each, and the baseband buses keep their length.
 
-The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit cdc0810, with the supply straps, the wide RF buses and the new LO order.
+The extracted column is from build/extracted/temra_array.spice, the capacitance-only netlist that `signoff extract signoff/temra_array.toml temra_array` wrote from the layout of commit ca1f89b, with the supply straps, the wide RF buses and the new LO order.
 
 | node | what adds to it | estimate (fF) | extracted (fF) |
 |---|---|---|---|
-| rf_g | Cin metal3 sheet of 91.7 by 88.3 um (115 fF), metal2 bus (40 fF), 32 gate risers (5 fF) | 160 to vss, and 21 to rf_fb | 262.7 to vss, 23.3 to vdd, 24.4 to rf_fb |
+| rf_g | Cin metal3 sheet of 91.7 by 88.3 um (115 fF), metal2 bus (40 fF), 32 gate risers (5 fF) | 160 to vss, and 21 to rf_fb | 262.8 to vss, 22.5 to vdd, 24.4 to rf_fb |
 | rf_fb | | | 57.2 to vss |
-| rf_in | metal4 bar of 92 by 1.2 um | 8 to vss, and 13 to rf_g beside the plates | 12.7 to vss, 3.5 to vdd, and 681 to rf_g (see below) |
+| rf_in | metal4 bar of 92 by 1.2 um | 8 to vss, and 13 to rf_g beside the plates | 12.7 to vss, 1.5 to vdd, and 681 to rf_g (see below) |
 | each slice RF node | Cac metal3 plate of 24.06 by 22.6 um (10.6 fF), its tab and the rf_s strip (2 fF) | 13 to vss, and 1 to each neighbour | 10.7 to vss (11.8 and 12.6 in slices 0 and 15), 1.1 to each neighbour, 0.2 to rf_m, and 44.2 to out (see below) |
-| each rf_m | metal2 strip of 19.6 by 0.6 um (1.7 fF), the resistor's foot (1.0 fF), four drain risers (0.3 fF) | 3 to vss | 3.6 to vss, and 2.7 to the four m_k lines of its slice |
-| each LO line | metal2 line (39 fF), its neighbours at 0.7 um (46 fF), sixteen gate risers (4 to 9 fF) | 91 (lod_3) to 96 (lod_0) | 107.7 to 107.9 in all, 56.6 to 58.3 of it to vss (see the LO section) |
-| each baseband bus | metal2 line (41 fF), 64 source risers (7 fF), metal3 crossings (3 to 5 fF) | 51 to 53 | 62 to 91 to vss, and 91 to 121 to the rotation and m_k lines |
+| each rf_m | metal2 strip of 19.6 by 0.6 um (1.7 fF), the resistor's foot (1.0 fF), four drain risers (0.3 fF) | 3 to vss | 3.5 to vss, and 2.7 to the four m_k lines of its slice |
+| each LO line | metal2 line (39 fF), its neighbours at 0.7 um (46 fF), sixteen gate risers (4 to 9 fF) | 91 (lod_3) to 96 (lod_0) | 121.6 to 122.6 in all, 61.3 to 63.4 of it to vss (see the LO section) |
+| each baseband bus | metal2 line (41 fF), 64 source risers (7 fF), metal3 crossings (3 to 5 fF) | 51 to 53 | 89 to 129 to vss, 111 to 152 to the rotation and m_k lines, and 9.9 to each neighbouring bus |
 
-The drawn array puts 343 fF on the input node (rf_g and rf_fb to vss and vdd), where the first drawing put 207 fF and the schematic carried a 100 fF estimate. The section on the supply and RF wiring says where the difference comes from. Each slice RF node carries 10.7 fF to vss, close to the schematic's 10 fF estimate and 1.7 fF less than in the first drawing, because the long strip to the mixer drains is now on rf_m.
+The drawn array puts 342 fF on the input node (rf_g and rf_fb to vss and vdd), where the first drawing put 207 fF and the schematic carried a 100 fF estimate. The section on the supply and RF wiring says where the difference comes from. Each slice RF node carries 10.7 fF to vss, close to the schematic's 10 fF estimate and 1.7 fF less than in the first drawing, because the long strip to the mixer drains is now on rf_m.
 
 The estimate missed most of the baseband buses' coupling to the rotation and m_k nets. The gate stubs of the row above run parallel to each bus at 0.62 um for up to 19 um, and they add about 1 fF per stub. Each bus also couples 1.2 to 1.3 fF to every m_k line that crosses it, where it was 0.7 fF with 3 um rotator switches. Magic spreads the fringe of an edge over 8 um (sidehalo in sky130A.tech), which reaches the 6 um drain strips below each bus. The rotation lines are static in operation, the m_k lines reach the buses through the rotator switches anyway, and the baseband nodes carry 15 to 20 pF, so none of this matters.
 
@@ -158,7 +168,7 @@ Magic also puts its metal4-over-metal3 value (84.03 aF/um^2) between the two pla
 
 ## Extracted netlist
 
-The netlist holds 459 devices and 1972 capacitors (4471 fF in all, 443 of them under 0.1 fF, and 314 fF of it between vdd and vss). The devices are the schematic's 409 and the 50 of the two dummy slices (25 each), which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. netgen then merges Cin's nine plates, which are in parallel, into one device, so its report counts 401 devices (and 77 pins, 478 in all) on each side. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (185 and 268 um^2), which join vss to vss and carry nothing.
+The netlist holds 459 devices and 1973 capacitors (4787 fF in all, 380 of them under 0.1 fF, and 314 fF of it between vdd and vss). The devices are the schematic's 409 and the 50 of the two dummy slices (25 each), which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. netgen then merges Cin's nine plates, which are in parallel, into one device, so its report counts 401 devices (and 77 pins, 478 in all) on each side. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (185 and 268 um^2), which join vss to vss and carry nothing.
 
 Magic names each poly resistor by its width (res_high_po_2p85 for the series resistor, res_high_po_1p41 for Rf), and the kit's models of those names have their own head resistance. An ngspice operating point at tt and 27 C gives 425 ohm for the series resistor and 4.37 kohm for Rf in the extracted netlist, where the schematic's res_high_po gives 393 ohm and 4.30 kohm. The extracted array therefore carries about 30 ohm more series resistance in each slice than the schematic, about 4% of the slice's 0.8 kohm. LVS does not compare resistor bodies, so it does not see this.
 
@@ -177,7 +187,7 @@ The extracted array costs about a third more per time point than the schematic. 
 
 ## Checks
 
-In the sign-off run of commit 76297c5 (`.ci/run` on a clean clone), `signoff run signoff/temra_array.toml` passed every check. DRC found no violation in the kit's KLayout deck or in Magic's full rules (14 s), LVS matched 409 devices and 77 ports (6 s), the extraction wrote 4471 fF of wiring with no resistors (6 s), the conv row gave 12.63, 9.21 and 12.99 dB at tt, slow_cold and fast_hot (33 s), and LVS caught the layout fault (7 s). The drawn area is 74 259 um^2 (555.0 by 133.8 um, from y = -4 to 129.8 um), where the drawing before the supply straps took 61 683 um^2 and the first drawing 52 253 um^2.
+In the sign-off run of commit ca1f89b (`.ci/run` on a clean clone), `signoff run signoff/temra_array.toml` passed every check. DRC found no violation in the kit's KLayout deck or in Magic's full rules (17 s), LVS matched 409 devices and 77 ports (8 s), the extraction wrote 4787 fF of wiring with no resistors (7 s), the conv row gave 12.58, 9.15 and 12.99 dB at tt, slow_cold and fast_hot (39 s), and LVS caught the layout fault (7 s). The drawn area is 74 925 um^2 (555.0 by 135.0 um, from y = -4 to 131 um), where the drawing before the supply straps took 61 683 um^2 and the first drawing 52 253 um^2.
 
 The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via that takes each rotator source onto its baseband bus to the drain side of the gate. DRC still passes on the patched layout, and LVS fails with every baseband port short of its 64 rotator sources.
 
@@ -185,4 +195,4 @@ The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via t
 
 ![temra_array](temra_array.png)
 
-doc/temra_array.png is generated by `make layout-png` (layout/temra_array_png.py) from the layout drawn at commit 6c024b8, and its PNG comment names that commit. It shows diffusion, poly, li, metal1 to metal4, capm and nwell, with the Cin plates on the left, the inverters and the RF buses at the top, the Cac plates below them, the LO group and its exit at the middle of the row, and the rotator rows at the bottom. The metal5 straps are left out, because they would hide the inverters.
+doc/temra_array.png is generated by `make layout-png` (layout/temra_array_png.py) from the layout drawn at commit ca1f89b, and its PNG comment names that commit. It shows diffusion, poly, li, metal1 to metal4, capm and nwell, with the Cin plates on the left, the inverters and the RF buses at the top, the Cac plates below them, the LO group and its exit at the middle of the row, and the rotator rows at the bottom. The metal5 straps are left out, because they would hide the inverters.

@@ -19,31 +19,31 @@ with their planted faults) to 400 CPU-minutes on the slowest machine measured, a
 Xeon at 2.00 GHz. A time point costs about four times as much there as on the 8-core AMD EPYC
 machine of the last run (the conv bench at tt took 160.2 CPU-seconds there on an idle machine
 and 40.0 on the AMD EPYC machine, for the same 7 559 time points), so the CPU aim is about 100
-CPU-minutes on the AMD EPYC machine. The last run used 95. The mute and power-down modes and the
+CPU-minutes on the AMD EPYC machine. The last run used 103. The mute and power-down modes and the
 drawing of the LO driver and the baseband load will add about 2.3 us of transient and two
-configurations, about a sixth more, which would take it to about 110 unless more is saved.
+configurations, about a sixth more, which would take it to about 120 unless more is saved.
 
 ## Last sign-off run
 
-`.ci/run` on a clean clone of commit 76297c5, with an empty HOME, on an AMD EPYC machine with 8
-cores and nothing else running, passed in 16.8 minutes of wall time and 95 CPU-minutes (5 631
-CPU-seconds of user time and 67 of system time). That meets the wall-time aim and the CPU aim
-as scaled to this machine. The element's spec check took 712 s of wall time, its three planted
-faults 233 s and the drawn array's spec check 33 s. The ngspice transients of the element's
-spec check, from the runs' own logs, are below, longest first.
+`.ci/run` on a clean clone of commit ca1f89b, with an empty HOME, on an AMD EPYC machine with 8
+cores and nothing else running, passed in 18.2 minutes of wall time and 103 CPU-minutes (6 085
+CPU-seconds of user time and 71 of system time). That meets the wall-time aim and misses the
+CPU aim as scaled to this machine by about 3%. The element's spec check took 764 s of wall
+time, its three planted faults 261 s and the drawn array's spec check 39 s. The ngspice
+transients of the element's spec check, from the runs' own logs, are below, longest first.
 
 | bench | ngspice runs | transient each | time points | transient CPU-seconds | minutes set |
 |---|---|---|---|---|---|
-| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 517 842 | 1 943 | 60 |
-| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 362 107 | 1 443 | 30 |
-| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 126 811 | 473 | 30 |
-| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 109 751 | 436 | 90 |
-| model | 6 (three corners, block run and core) | 251 and 80 ns | 93 718 | 323 | 45 |
-| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 416 | 133 | 10 |
-| startup | 3 | 100 ns | 27 414 | 100 | 10 |
-| noise | 3 | 75 ns after the .noise points | 20 475 | 84 | 10 |
-| iip3 | 1 | 130 ns | 12 461 | 59 | 15 |
-| all | 52 | 13.4 us in all | 1 329 955 | 4 993 | |
+| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 526 829 | 2 022 | 60 |
+| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 363 768 | 1 549 | 30 |
+| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 125 609 | 494 | 30 |
+| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 109 274 | 460 | 90 |
+| model | 6 (three corners, block run and core) | 251 and 80 ns | 94 598 | 414 | 45 |
+| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 247 | 122 | 10 |
+| startup | 3 | 100 ns | 27 443 | 117 | 10 |
+| noise | 3 | 75 ns after the .noise points | 20 673 | 96 | 10 |
+| iip3 | 1 | 130 ns | 12 369 | 69 | 15 |
+| all | 52 | 13.4 us in all | 1 309 810 | 5 343 | |
 
 The planted faults rerun conv and model at the three corners, and signoff/temra_array.toml runs
 conv at the three corners, which adds 1.44 us of transient. The tone figures take 25 ns of
@@ -56,13 +56,16 @@ for S11).
 |---|---|---|---|---|
 | bedc5eb, Sparse 1.3 | AMD EPYC, 8 cores | 23.9 min | 138 | 7 373 |
 | 76297c5, KLU | AMD EPYC, 8 cores | 16.8 min | 95 | 4 993 |
+| ca1f89b, KLU, strapped baseband buses and 0.8 um LO lines | AMD EPYC, 8 cores | 18.2 min | 103 | 5 343 |
 
-The transients fell by 32% for about the same number of time points in all (the law and
-sixteen-code benches took 7 to 9% fewer with the redrawn array and the LO driver's weaker first
-stage, S11 2% more, and the new row lo_gap_fast_cold added one conv run of 75 ns). The
-side-by-side runs at tt below put KLU's share at about 18%. The two runs were on machines of the
-same kind, each with nothing else running, but not on the same machine, and identical runs have
-varied by 10 to 25% here, so the rest of the drop is not a measured saving.
+Between bedc5eb and 76297c5 the transients fell by 32% for about the same number of time points
+in all (the law and sixteen-code benches took 7 to 9% fewer with the redrawn array and the LO
+driver's weaker first stage, S11 2% more, and the new row lo_gap_fast_cold added one conv run
+of 75 ns). The side-by-side runs at tt below put KLU's share at about 18%. The runs of bedc5eb
+and 76297c5 were on machines of the same kind, each with nothing else running, but not on the
+same machine, and identical runs have varied by 10 to 25% here, so only KLU's 18% is a measured
+saving. The runs of 76297c5 and ca1f89b were on the same machine, and ca1f89b took 7% more CPU
+for 1.5% fewer time points, which we have not traced.
 
 ## Options tried
 
