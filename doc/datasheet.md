@@ -244,7 +244,7 @@ its run in its footer. The constellation and the law and phase plot are from the
 bench of the sign-off run of commit 392968d. S11 against frequency is from `make s11-sweep`
 at commit f777ca5, whose circuit and S11 bench are those of 392968d, and its 1.0 and 1.5 GHz
 points equal the sign-off run's. The baseband response is the model's at tt with the parameter
-file in tests/cases (make typical-params at commit 8bafcc1), with the model run in Icarus at 10
+file in tests/cases (make typical-params at commit ba663ee), with the model run in Icarus at 10
 and 40 MHz on every word, drawn by `doc/plots.py --only baseband`. The drawn
 array is rendered from the layout of commit ca1f89b.
 
