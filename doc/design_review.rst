@@ -334,7 +334,8 @@ long as it is open.
      - doc/crossings.md, section "On the extracted array": `make crossings` at 6c024b8 met
        the bandwidth row at every crossing (45.62 MHz at ff_high_cold, 34.61 MHz at
        ff_low_hot) and missed the LO gap at ff_high_cold, which was mended in the LO driver
-       and kept as the row lo_gap_fast_cold.
+       and kept as the row lo_gap_fast_cold. At ca1f89b every row was met at every crossing
+       (45.70 MHz at ff_high_cold, 34.52 MHz at ss_low_hot, LO gap 7.29 ps).
    * - P1
      - The planned wake-up figure read the 10 MHz tone on the outputs (about 22 mV against a
        10 mV window), so it read 84 to 93 ns whatever the bias did, and the run ended at 100 ns,

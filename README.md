@@ -106,8 +106,8 @@ runs into tests/cases/, where the decoder bench reads it. `make model-sixteen` c
 model with the sixteen-code bench at tt, outside CI, and its run is kept in doc/model_sixteen.md.
 
 `make crossings` runs each block's shortest bench at six crossed corners, outside CI, and
-prints their table. Its run on the extracted array took 79 CPU-minutes and 26 minutes of wall
-time on three cores of an AMD EPYC machine. The results are kept in the document Crossed
+prints their table. Its last run, on the extracted array of commit ca1f89b, took 66
+CPU-minutes and 22 minutes of wall time on three cores of an AMD EPYC machine. The results are kept in the document Crossed
 corners.
 
 `make s11-sweep` runs the S11 bench at tt from 0.9 to 1.6 GHz, outside CI, and `make plots

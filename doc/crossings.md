@@ -276,10 +276,71 @@ bench at fast_hot's process and supply at -40 C, with fast_hot's resistors and c
 high where the crossing had them typical. The other benches were not run again at the
 crossings after this change.
 
+### Again after the baseband straps and the wider LO lines
+
+The baseband buses then got metal5 straps and the LO lines grew to 0.8 um (the layout note), which
+loads the baseband nodes and the LO lines a little more, so the sweep was run once more: `make
+crossings` at commit ca1f89b on a clean clone, started 2026-12-22 00:39 UTC by the machine's
+clock on the same AMD EPYC machine, which ran one `make typical-params` of about two minutes
+beside it. The runs took 1 317 s of wall time and 3 884 CPU-seconds of user time plus 50 s of
+system time (66 CPU-minutes). Every row was met at every crossing, and no bench failed. The table
+is the script's output as printed. The row lo_gap_fast_cold now runs at each crossing as its own
+point (temp=-40) and is recorded there, because it is held at fast_hot only.
+
+| Figure | Limit | ss_cold_rc_high | ss_low_hot | ff_low_hot | ff_high_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| s11.s11_db (f_rf=1500000000.0) | at most -7 | -10.689 met | -11.661 met | -8.9728 met | -9.9077 met | -10.442 met | -11.068 met |
+| s11.s11_db_0 (f_rf=1500000000.0) | none | -11.691 | -12.244 | -9.5257 | -10.426 | -11.315 | -11.896 |
+| s11.s11_db_1 (f_rf=1500000000.0) | none | -10.815 | -11.736 | -9.0499 | -9.9943 | -10.57 | -11.199 |
+| s11.s11_db_2 (f_rf=1500000000.0) | none | -10.732 | -11.661 | -8.9758 | -9.9078 | -10.442 | -11.096 |
+| s11.s11_db_3 (f_rf=1500000000.0) | none | -10.84 | -11.743 | -9.0507 | -9.9935 | -10.569 | -11.191 |
+| s11.s11_db_4 (f_rf=1500000000.0) | none | -11.661 | -12.224 | -9.5132 | -10.414 | -11.297 | -11.875 |
+| s11.s11_db_5 (f_rf=1500000000.0) | none | -10.825 | -11.727 | -9.0503 | -10.001 | -10.567 | -11.2 |
+| s11.s11_db_6 (f_rf=1500000000.0) | none | -10.689 | -11.669 | -8.9728 | -9.9089 | -10.447 | -11.068 |
+| s11.s11_db_7 (f_rf=1500000000.0) | none | -10.823 | -11.751 | -9.0544 | -9.9923 | -10.576 | -11.218 |
+| s11.s11_db_8 (f_rf=1500000000.0) | none | -11.629 | -12.233 | -9.5133 | -10.42 | -11.299 | -11.864 |
+| s11.s11_db_9 (f_rf=1500000000.0) | none | -10.838 | -11.735 | -9.0492 | -9.9974 | -10.57 | -11.183 |
+| s11.s11_db_10 (f_rf=1500000000.0) | none | -10.754 | -11.663 | -8.9757 | -9.9077 | -10.442 | -11.081 |
+| s11.s11_db_11 (f_rf=1500000000.0) | none | -10.863 | -11.746 | -9.0505 | -9.9939 | -10.568 | -11.231 |
+| s11.s11_db_12 (f_rf=1500000000.0) | none | -11.662 | -12.223 | -9.5126 | -10.413 | -11.297 | -11.833 |
+| s11.s11_db_13 (f_rf=1500000000.0) | none | -10.815 | -11.739 | -9.0509 | -10.001 | -10.568 | -11.196 |
+| s11.s11_db_14 (f_rf=1500000000.0) | none | -10.697 | -11.667 | -8.9788 | -9.9092 | -10.447 | -11.069 |
+| s11.s11_db_15 (f_rf=1500000000.0) | none | -10.829 | -11.745 | -9.0543 | -9.9926 | -10.576 | -11.2 |
+| startup.settle_ns | at most 1000 | 27.8 met | 22.499 met | 19.09 met | 17.393 met | 17.881 met | 19.82 met |
+| bandwidth.bw_mhz | at least 32, at most 48 | 38.936 met | 34.523 met | 34.831 met | 45.703 met | 40.287 met | 39.068 met |
+| bandwidth.bw_word0_mhz | none | 41.532 | 50.473 | 57.887 | 57.887 | 54.655 | 53.357 |
+| bandwidth.bw_word15_mhz | none | 23.27 | 28.525 | 32.19 | 32.19 | 30.632 | 30.197 |
+| bandwidth.trim_code | none | 1 | 5 | 8 | 8 | 7 | 7 |
+| bandwidth.trim_clamped | none | 0 | 0 | 0 | 0 | 0 | 0 |
+| bandwidth.bw_code0_mhz | none | 38.936 | 34.523 | 34.831 | 45.703 | 40.287 | 39.068 |
+| bandwidth.bw_code2_mhz | none | 39.499 | 35.043 | 34.96 | 44.982 | 39.789 | 39.159 |
+| bandwidth.bw_mhz (vdd=1.62) | at least 32, at most 48, at fast_hot only | 38.936 recorded | 34.523 recorded | 34.831 recorded | 41.031 recorded | 37.193 recorded | 36.447 recorded |
+| conv.gain_db | at least 8 | 11.792 met | 9.9967 met | 11.003 met | 13.441 met | 12.523 met | 12.461 met |
+| conv.power_mw | at most 30, at tt only | 8.6466 recorded | 12.533 recorded | 19.692 recorded | 39.857 recorded | 19.672 recorded | 23.55 recorded |
+| conv.lo_gap_ps | at least 0 | 22.786 met | 34.293 met | 15.024 met | 7.2881 met | 10.779 met | 14.541 met |
+| conv.lo_gap_01_ps | none | 22.786 | 34.529 | 15.024 | 7.2953 | 11.69 | 14.541 |
+| conv.lo_gap_12_ps | none | 22.963 | 35.174 | 15.685 | 7.6813 | 12.138 | 14.877 |
+| conv.lo_gap_23_ps | none | 24.386 | 34.293 | 15.386 | 7.3969 | 11.016 | 14.73 |
+| conv.lo_gap_30_ps | none | 24.068 | 34.416 | 15.237 | 7.2881 | 10.779 | 14.55 |
+| conv.lo_gap_ps (temp=-40) | at least 0, at fast_hot only | 22.786 recorded | 22.793 recorded | 15.614 recorded | 7.2881 recorded | 8.0375 recorded | 13.845 recorded |
+| stability.phase_margin_deg | at least 45 | 94.891 met | 98.543 met | 107.01 met | 112.04 met | 104.06 met | 106.28 met |
+| stability.pm_gap_deg | none | 121.84 | 124.22 | 133.48 | 138.27 | 125.18 | 126.78 |
+| stability.unity_gap_mhz | none | 616.37 | 529.91 | 253.38 | 620.29 | 804.65 | 766.9 |
+| stability.pm_held_deg | none | 94.891 | 98.543 | 107.01 | 112.04 | 104.06 | 106.28 |
+| stability.unity_held_mhz | none | 132 | 142.53 | 136.28 | 195.86 | 178.01 | 181.88 |
+
+Verdicts: 36 met, 0 missed, 0 failed, 18 recorded
+
+Bandwidth gives 45.70 MHz at ff_high_cold against 48 MHz, and 34.52 MHz at ss_low_hot and
+34.83 MHz at ff_low_hot against 32 MHz. The LO gap is narrowest at ff_high_cold, 7.29 ps. S11
+is worst at ff_low_hot (-8.97 dB), gain is lowest at ss_low_hot (10.00 dB), and the loop keeps
+at least 94.9 degrees of margin.
+
 ## What was not run
 
 Only the five shortest benches ran at the crossings. The law, sixteen, noise and iip3 benches
 did not, S11 ran at 1.5 GHz only, and no mismatch sample was drawn. The first sweep ran on the
 schematic, and after the change of commit 240b27d only the bandwidth bench was run again, at
-three crossings. The second sweep ran on the extracted array, and after the LO driver's change
-only the conv bench was run again, at ff_high_cold.
+three crossings. The second sweep ran on the extracted array, after the LO driver's change only
+the conv bench was run again, at ff_high_cold, and the third sweep ran on the extracted array
+of commit ca1f89b with every change of this round in it.
