@@ -36,7 +36,8 @@ decoder through the kit's stock OpenROAD flow.
 ## Results
 
 Every figure below is from the sign-off run (`make test`, which runs signoff/temra.toml and
-signoff/temra_array.toml) of commit ca1f89b on a clean clone. In every bench temra_array is
+signoff/temra_array.toml) of commit ca1f89b on a clean clone. The run of 11fbf33, whose circuit
+and benches are the same, gave the same figures. In every bench temra_array is
 the netlist extracted from its layout (capacitance only), while the LO driver, the baseband
 load and the wiring between the three blocks are schematic. signoff's own table labels such
 rows "met on the schematic", because two of the three blocks are not drawn. The corners are
@@ -115,8 +116,8 @@ SIGNOFF_RUN=... SIGNOFF_LABEL=...` draws the datasheet's plots from a sign-off r
 that sweep and the model's parameter file at tt. The plots need matplotlib and numpy, which
 the target installs into build/venv from PyPI, at the versions in doc/plots_requirements.txt.
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit ca1f89b
-it passed in 18.2 minutes of wall time and 103 CPU-minutes on an 8-core AMD EPYC machine, with
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 11fbf33
+it passed in 16.8 minutes of wall time and 93 CPU-minutes on an 8-core AMD EPYC machine, with
 KLU as the transient benches' solver. The run of commit 392968d took 74 minutes and 468
 CPU-minutes on an 8-core Intel Xeon at 2.00 GHz, where a time point costs about four times as
 much (doc/simulation_budget.md), so the 30-minute aim is met only on the faster kind of

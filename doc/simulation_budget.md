@@ -19,31 +19,31 @@ with their planted faults) to 400 CPU-minutes on the slowest machine measured, a
 Xeon at 2.00 GHz. A time point costs about four times as much there as on the 8-core AMD EPYC
 machine of the last run (the conv bench at tt took 160.2 CPU-seconds there on an idle machine
 and 40.0 on the AMD EPYC machine, for the same 7 559 time points), so the CPU aim is about 100
-CPU-minutes on the AMD EPYC machine. The last run used 103. The mute and power-down modes and the
+CPU-minutes on the AMD EPYC machine. The last two runs used 103 and 93. The mute and power-down modes and the
 drawing of the LO driver and the baseband load will add about 2.3 us of transient and two
-configurations, about a sixth more, which would take it to about 120 unless more is saved.
+configurations, about a sixth more, which would take it to 110 to 120 unless more is saved.
 
 ## Last sign-off run
 
-`.ci/run` on a clean clone of commit ca1f89b, with an empty HOME, on an AMD EPYC machine with 8
-cores and nothing else running, passed in 18.2 minutes of wall time and 103 CPU-minutes (6 085
-CPU-seconds of user time and 71 of system time). That meets the wall-time aim and misses the
-CPU aim as scaled to this machine by about 3%. The element's spec check took 764 s of wall
-time, its three planted faults 261 s and the drawn array's spec check 39 s. The ngspice
-transients of the element's spec check, from the runs' own logs, are below, longest first.
+`.ci/run` on a clean clone of commit 11fbf33, with an empty HOME, on an AMD EPYC machine with 8
+cores and nothing else running, passed in 16.8 minutes of wall time and 93 CPU-minutes (5 510
+CPU-seconds of user time and 66 of system time). That meets the wall-time aim and the CPU aim
+as scaled to this machine. The element's spec check took 700 s of wall time, its three planted
+faults 240 s and the drawn array's spec check 38 s. The ngspice transients of the element's
+spec check, from the runs' own logs, are below, longest first.
 
 | bench | ngspice runs | transient each | time points | transient CPU-seconds | minutes set |
 |---|---|---|---|---|---|
-| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 526 829 | 2 022 | 60 |
-| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 363 768 | 1 549 | 30 |
-| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 125 609 | 494 | 30 |
-| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 109 274 | 460 | 90 |
-| model | 6 (three corners, block run and core) | 251 and 80 ns | 94 598 | 414 | 45 |
-| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 247 | 122 | 10 |
-| startup | 3 | 100 ns | 27 443 | 117 | 10 |
-| noise | 3 | 75 ns after the .noise points | 20 673 | 96 | 10 |
-| iip3 | 1 | 130 ns | 12 369 | 69 | 15 |
-| all | 52 | 13.4 us in all | 1 309 810 | 5 343 | |
+| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 526 829 | 1 889 | 60 |
+| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 363 768 | 1 389 | 30 |
+| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 125 609 | 458 | 30 |
+| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 109 274 | 418 | 90 |
+| model | 6 (three corners, block run and core) | 251 and 80 ns | 94 598 | 349 | 45 |
+| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 247 | 106 | 10 |
+| startup | 3 | 100 ns | 27 443 | 104 | 10 |
+| noise | 3 | 75 ns after the .noise points | 20 673 | 83 | 10 |
+| iip3 | 1 | 130 ns | 12 369 | 60 | 15 |
+| all | 52 | 13.4 us in all | 1 309 810 | 4 856 | |
 
 The planted faults rerun conv and model at the three corners, and signoff/temra_array.toml runs
 conv at the three corners, which adds 1.44 us of transient. The tone figures take 25 ns of
@@ -57,6 +57,7 @@ for S11).
 | bedc5eb, Sparse 1.3 | AMD EPYC, 8 cores | 23.9 min | 138 | 7 373 |
 | 76297c5, KLU | AMD EPYC, 8 cores | 16.8 min | 95 | 4 993 |
 | ca1f89b, KLU, strapped baseband buses and 0.8 um LO lines | AMD EPYC, 8 cores | 18.2 min | 103 | 5 343 |
+| 11fbf33, the same circuit and benches | AMD EPYC, 8 cores | 16.8 min | 93 | 4 856 |
 
 Between bedc5eb and 76297c5 the transients fell by 32% for about the same number of time points
 in all (the law and sixteen-code benches took 7 to 9% fewer with the redrawn array and the LO
@@ -64,8 +65,10 @@ driver's weaker first stage, S11 2% more, and the new row lo_gap_fast_cold added
 of 75 ns). The side-by-side runs at tt below put KLU's share at about 18%. The runs of bedc5eb
 and 76297c5 were on machines of the same kind, each with nothing else running, but not on the
 same machine, and identical runs have varied by 10 to 25% here, so only KLU's 18% is a measured
-saving. The runs of 76297c5 and ca1f89b were on the same machine, and ca1f89b took 7% more CPU
-for 1.5% fewer time points, which we have not traced.
+saving. The runs of 76297c5, ca1f89b and 11fbf33 were on the same machine. ca1f89b and 11fbf33
+simulate the same circuit with the same benches and ran exactly the same time points with the
+same figures, yet 11fbf33 took 9% less transient CPU, so even on one machine two runs differ by
+about that much.
 
 ## Options tried
 
