@@ -406,8 +406,10 @@ rect metal3 1.0 -1.0 92.71 87.31
 foreach x $cin_x {
     rect metal4 [expr {$x - 2}] -2.0 [expr {$x + 2}] [expr {[lindex $cin_y 2] - 14.0}]
 }
-rect metal4 0.3 -2.8 92.0 -1.6
-label_on metal4 rf_in 0.3 -2.8 1.3 -1.6
+# The bar is 4 um wide because it carries the whole input current.
+set rf_in_bar {-5.6 -1.6}
+rect metal4 0.3 [lindex $rf_in_bar 0] 92.0 [lindex $rf_in_bar 1]
+label_on metal4 rf_in 0.3 [lindex $rf_in_bar 0] 1.3 [lindex $rf_in_bar 1]
 
 # Substrate tap ring round the Cin block, on metal1, joined to the vss
 # lines of the LO group at the row's left end
@@ -430,7 +432,7 @@ foreach y $ring_y {
 # RF buses
 # rf_g leaves the sheet by a metal3 riser at the sheet's right edge.
 set pin_x [expr {$row_end + 1.8}]
-rect metal3 89.71 80.0 92.71 [lindex $rf_g_y 1]
+rect metal3 88.71 80.0 92.71 [lindex $rf_g_y 1]
 rect metal3 89.71 [lindex $rf_g_y 0] $row_end [lindex $rf_g_y 1]
 label_on metal3 rf_g $row_x [lindex $rf_g_y 0] [expr {$row_x + 0.6}] [lindex $rf_g_y 1]
 rect metal4 $row_x [lindex $rf_fb_y 0] $row_end [lindex $rf_fb_y 1]
@@ -545,7 +547,31 @@ foreach via {via1 via2 via3} {
 }
 lassign $vss_pad_riser x1 y1 x2 y2
 puts $records [list pad vss_pad vss [format %.3f [expr {$x2 - $x1}]] [lindex $vss_pad 1] $y2 {*}$span {*}[dict values $cuts]]
-puts $records [list bus rf_fb metal4 [format %.3f [expr {[lindex $rf_fb_y 1] - [lindex $rf_fb_y 0]}]] [format %.3f [expr {$row_end - $row_x}]]]
+puts $records [list signal rf_fb metal4 [format %.3f [expr {[lindex $rf_fb_y 1] - [lindex $rf_fb_y 0]}]] [format %.3f [expr {$row_end - $row_x}]] 10]
+
+# input: the rf_in bar and the three Cin columns, each plate taking a ninth, and
+# the riser from the Cin sheet to rf_g
+set segments {}
+set from 0.8
+set share 1.0
+foreach x $cin_x {
+    lappend segments [list [format %.3f [expr {$x - $from}]] [format %.3f [expr {[lindex $rf_in_bar 1] - [lindex $rf_in_bar 0]}]] [format %.4f $share]]
+    set from $x
+    set share [expr {$share - 1.0 / 3}]
+}
+foreach x $cin_x {
+    set from [lindex $rf_in_bar 1]
+    set share [expr {1.0 / 3}]
+    foreach y $cin_y {
+        lappend segments [list [format %.3f [expr {$y - $from}]] 4.0 [format %.4f $share]]
+        set from $y
+        set share [expr {$share - 1.0 / 9}]
+    }
+}
+puts $records [list feed rf_in metal4 $segments 1]
+puts $records [list feed rf_g_riser metal3 [list [list [format %.3f [expr {[lindex $rf_g_y 0] + 2.5 - 87.31}]] 4.0 1]] 1]
+lassign $rf_origin xr yr
+puts $records [list signal rf_foot_riser metal2 0.3 [format %.3f [expr {$yr - 10.5 - [lindex $out_y 0]}]] 40]
 set taps {}
 for {set slice 0} {$slice < 16} {incr slice} {
     lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + [lindex $pfet_origin 0]}]]

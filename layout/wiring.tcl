@@ -228,11 +228,11 @@ proc wiring::read_records {path} {
     set fields {
         rail {layer width left right taps}
         pad {rail width low high via_low via_high via1 via2 via3 via4}
-        bus {layer width length}
         gate_bus {layer width feed taps}
         exit {layer width path length}
         strapped {layer width right taps via2 via3 via4 budget}
         signal {layer width length budget}
+        feed {layer segments budget}
         lo_line {layer width feed taps spacing riser}
     }
     set file [open $path]
@@ -382,18 +382,6 @@ proc wiring::budgets {records current_ma load_ff mixer_ff temp} {
                     incr misses
                 }
             }
-            bus {
-                set layer [dict get $record layer]
-                set width [dict get $record width]
-                set length [dict get $record length]
-                set rsq [sheet $layer $temp]
-                set resistance [expr {$rsq * $length / [effective $layer $width]}]
-                lappend rows [list $name $layer [fmt $width 1] [fmt $length 1] [fmt [expr {$length / $width}] 1] \
-                    [fmt [expr {$rsq * 1e3}] 1] "RF only" "[fmt $resistance] ohm end to end" ""]
-                if {$resistance > 10.0} {
-                    incr misses
-                }
-            }
             exit {
                 set layer [dict get $record layer]
                 set width [dict get $record width]
@@ -438,8 +426,31 @@ proc wiring::budgets {records current_ma load_ff mixer_ff temp} {
                 set rsq [sheet $layer $temp]
                 set resistance [expr {$rsq * $length / [effective $layer $width]}]
                 set budget [dict get $record budget]
-                lappend rows [list "$name, each slice" $layer [fmt $width 1] [fmt $length 1] [fmt [expr {$length / $width}] 1] \
-                    [fmt [expr {$rsq * 1e3}] 1] "signal" "[fmt $resistance] ohm at most (budget [fmt $budget 0])" ""]
+                lappend rows [list $name $layer [fmt $width 1] [fmt $length 1] [fmt [expr {$length / $width}] 1] \
+                    [fmt [expr {$rsq * 1e3}] 1] "signal" "[fmt $resistance] ohm end to end (budget [fmt $budget 0])" ""]
+                if {$resistance > $budget} {
+                    incr misses
+                }
+            }
+            feed {
+                # A wire that splits the current among several plates: each segment's
+                # resistance weighted by the square of its share of the current, which is
+                # the series resistance that the port sees.
+                set layer [dict get $record layer]
+                set rsq [sheet $layer $temp]
+                set resistance 0.0
+                set length 0.0
+                foreach segment [dict get $record segments] {
+                    if {[llength $segment] != 3} {
+                        error "wiring: $name has a segment without length, width and share"
+                    }
+                    lassign $segment piece width share
+                    set resistance [expr {$resistance + $rsq * $piece / [effective $layer $width] * $share * $share}]
+                    set length [expr {$length + $piece}]
+                }
+                set budget [dict get $record budget]
+                lappend rows [list $name $layer "" [fmt $length 1] "" [fmt [expr {$rsq * 1e3}] 1] "signal" \
+                    "[fmt $resistance] ohm in series (budget [fmt $budget 1])" ""]
                 if {$resistance > $budget} {
                     incr misses
                 }

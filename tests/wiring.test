@@ -181,7 +181,7 @@ test baseband-metal2 {0.8 um of metal2 alone is far over 10 ohm} -body {
 
 test m_k {the longest m_k path} -body {
     lassign [command_line $cases/array.wiring {*}$logs] code output
-    regexp {m_k, each slice[^\n]*\| ([0-9.]+) ohm at most} $output -> ohm
+    regexp {\| m_k \|[^\n]*\| ([0-9.]+) ohm end to end} $output -> ohm
     expr {$ohm > 7.2 && $ohm < 8.0}
 } -result 1
 
@@ -203,12 +203,40 @@ test lo-line-end-fed {a line fed at its end spreads about four times as far as f
     list $code [expr {$spread > 7}]
 } -result {1 1}
 
+# the input's feed, weighted by each segment's share of the current
+test feed-one-segment {one segment carrying the whole current} -body {
+    set records [list [dict create kind feed name one layer metal4 segments {{100 2.0 1}} budget 5]]
+    lassign [wiring::budgets $records 1.0 50.0 5.0 125.0] rows misses
+    regexp {([0-9.]+) ohm in series} [lindex $rows 0 7] -> ohm
+    near $ohm [expr {[wiring::sheet metal4 125.0] * 100 / [wiring::effective metal4 2.0]}] 0.01
+} -result 1
+
+test feed-share {half the current through a segment counts a quarter} -body {
+    set records [list [dict create kind feed name half layer metal4 segments {{100 2.0 0.5}} budget 5]]
+    lassign [wiring::budgets $records 1.0 50.0 5.0 125.0] rows misses
+    regexp {([0-9.]+) ohm in series} [lindex $rows 0 7] -> ohm
+    near $ohm [expr {[wiring::sheet metal4 125.0] * 100 / [wiring::effective metal4 2.0] / 4}] 0.01
+} -result 1
+
+test feed-drawn {the drawn rf_in bar and columns} -body {
+    lassign [command_line $cases/array.wiring {*}$logs] code output
+    regexp {\| rf_in \|[^\n]*\| ([0-9.]+) ohm in series} $output -> ohm
+    expr {$ohm > 0.6 && $ohm < 0.9}
+} -result 1
+
+test feed-narrow {the first drawing's 1.2 um bar misses} -body {
+    lassign [command_line $cases/narrow_rf_in_bar.wiring {*}$logs] code output
+    regexp {([0-9.]+) ohm in series} $output -> ohm
+    list $code [expr {$ohm > 1.5}]
+} -result {1 1}
+
 foreach {name file pattern} {
-    short-record short_record.wiring {*needs 3 fields*}
+    short-record short_record.wiring {*needs 4 fields*}
     unknown-record unknown_record.wiring {*unknown record strap*}
     pad-before-rail pad_before_rail.wiring {*comes before its rail*}
     no-via4 no_via4.wiring {*no via4 cut*}
     no-via4-strap no_via4_strap.wiring {*no via4 cut*}
+    bad-segment bad_segment.wiring {*without length, width and share*}
     missing-file absent.wiring {*couldn't open*}
 } {
     test garbled-$name "$file fails" -body {
