@@ -399,3 +399,14 @@ the LO group 1.2 um higher (2.1 to 2.3 ps). The m_k lines (7.6 ohm) and the rf_m
 ohm) were put in the table too, each under 1% of a slice's series resistance. The heavier LO
 lines (about 122 fF each, from 108 fF) raised the power at tt from 21.55 to 21.79 mW and took
 the gain from 12.63 to 12.58 dB (conv bench at tt, array extracted).
+
+## Input wiring left out of the wiring table
+
+The wiring table still left out the input's own wiring. The rf_in bar (1.2 um of metal4 under
+the Cin plates) and the riser from the Cin sheet to rf_g (3 um of metal3) sit in series with the
+50 ohm port, and worked out as above the bar alone came to about 2 ohm seen from the port when
+hot, about 0.17 dB of noise figure that no bench sees.
+
+Fix: a 4 um bar and a 4 um riser, 0.76 and 0.65 ohm against a budget of 1 ohm each, with every
+segment weighted by the square of its share of the current. Rf's foot riser on out (11.8 ohm,
+budget 40 ohm, 1% of Rf) went into the table at the same time.

@@ -4,7 +4,7 @@ temra_array is drawn by layout/temra_array.tcl, a Magic script that places the k
 
 ## Floorplan
 
-The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and 131 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0, below the supply straps, with their metal3 sheet from y = -1 to 87.3 um and the rf_in bar under it. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
+The array is one row of 18 slice sites at a pitch of 25.4 um, from x = 96 um to x = 553.2 um, and 131 um high. Site 0 and site 17 hold dummy slices, and slice s sits at site s + 1, so slice 0 is next to the input end. The nine Cin plates fill the space left of site 0, below the supply straps, with their metal3 sheet from y = -1 to 87.3 um and the 4 um rf_in bar under it. The slice is drawn once as the cell temra_slice and placed sixteen times in the same orientation. The dummy, temra_dummy, holds the same devices with every terminal of every device tied to vss, so LVS drops them as shorted dummies.
 
 The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 um wide metal3 plate, and Magic's rule capm.11 keeps the capm of one slice 1.34 um from the metal3 of the next, which gives at least 25.2 um. Every switch is a single finger standing upright, so the 3 um mixer switches and the 6 um rotator switches made the slice taller and left the pitch as it was. The series resistor (res_high_po, 2.85 um wide and 2.25 um long, as the generator draws it) fits between the second and third mixer switches. The slice is stacked from the RF side at the top to the baseband side at the bottom:
 
@@ -33,7 +33,7 @@ A substrate tap runs up the left edge of every site, from the rotation pins to t
 
 | bus | layer | width (um) | runs |
 |---|---|---|---|
-| rf_g | metal3 | 5.0 | from a 3 um riser at the right edge of the Cin sheet to the end of the row, above the straps |
+| rf_g | metal3 | 5.0 | from a 4 um riser at the right edge of the Cin sheet to the end of the row, above the straps |
 | rf_fb | metal4 | 4.0 | along the row, above rf_g and 0.6 um clear of it |
 | vdd | metal5 | 15.0 | the full width of the array, over the Cin block and the row, with a pin at each end |
 | vss | metal5 | 15.0 | the same, above the vdd strap |
@@ -51,7 +51,7 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 
 | port | layer | place |
 |---|---|---|
-| rf_in | metal4 | left end of the bar under the Cin plates |
+| rf_in | metal4 | left end of the 4 um bar under the Cin plates |
 | rf_g, rf_fb | metal3, metal4 | left end of each bus, at x = 96 um |
 | lod_0, lod_2, lod_1, lod_3 | metal4 | bottom edge, x = 322.35, 323.1, 324.6 and 325.35 um |
 | vss | metal4 | bottom edge between the LO pins, x = 323.85 um |
@@ -63,15 +63,15 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 
 The inverters draw their current from two metal5 straps of 15 um that run the full width of the array over the inverters, vdd from y = 89.2 to 104.2 um and vss from 105.8 to 120.8 um. Each strap has a pin at both ends (x = 0 and 555 um), so the middle of the row is fed from both sides, and the left feed crosses the Cin block. Each inverter source carries a pad of metal1 to metal4 (1.8 um wide) along its whole length, with via1 to via3 arrays all along it and via4 cuts where it lies under its own strap. The nfet's pad rises beside the gate riser to the vss strap. The device's own 0.23 um source strip therefore carries its current across, never along. The dummies have the vss pad only, which also ties the metal1 vss line under the row.
 
-We kept metal5 off the RF buses and off Cin. Over a 5 um bus it would add about 45 fF (metal3) or 125 fF (metal4) to the input, and over the Cin plates about 120 fF to rf_in. Cin was therefore moved down, so that its top plates end 1.95 um below the vdd strap, and the RF buses run above the straps: rf_g on 5 um of metal3 and rf_fb on 4 um of metal4, side by side and 0.6 um apart, so their coupling stays at 24 fF and the stability bench still breaks all sixteen loops. The two gates of each inverter are joined over the devices and reach rf_g by one metal1 riser beside the pfet. Rf stands with its head just under rf_fb, and its foot reaches the out strip by a metal2 riser, so the long riser is on out and not on the input. rf_g leaves the Cin sheet by a 3 um metal3 riser at the sheet's right edge.
+We kept metal5 off the RF buses and off Cin. Over a 5 um bus it would add about 45 fF (metal3) or 125 fF (metal4) to the input, and over the Cin plates about 120 fF to rf_in. Cin was therefore moved down, so that its top plates end 1.95 um below the vdd strap, and the RF buses run above the straps: rf_g on 5 um of metal3 and rf_fb on 4 um of metal4, side by side and 0.6 um apart, so their coupling stays at 24 fF and the stability bench still breaks all sixteen loops. The two gates of each inverter are joined over the devices and reach rf_g by one metal1 riser beside the pfet. Rf stands with its head just under rf_fb, and its foot reaches the out strip by a metal2 riser, so the long riser is on out and not on the input. rf_g leaves the Cin sheet by a 4 um metal3 riser at the sheet's right edge.
 
 The extraction carries capacitance only, so `make layout` ends by working the wiring budgets of the architecture out of the drawing's own dimensions and fails if one is missed. layout/temra_array.tcl writes a record of every budgeted wire (build/layout/temra_array.wiring) and layout/wiring.tcl works them out. Wires and vias take the kit's values at the fast_hot corner (rescap/res_high__cap_high.spice: sheet resistance, via resistance and width tolerance) at 125 C with the kit's temperature coefficients. The DC current limits of the kit's tech LEF hold at 90 C, so they are carried to 125 C by Black's equation with n = 2 and Ea = 0.9 eV, a factor of 0.282. Every slice draws 1.021 mA at fast_hot and loads rf_g with 54.1 fF at 1.5 GHz, the largest of the three corners. Both come from layout/slice_load.sp, which `make wiring` runs on one schematic slice with its mixer load at tt, slow_cold and fast_hot.
 
 The drop along a strap is solved as a ladder of the sixteen taps between the two pins. The pad's drop assumes the whole slice current crosses every via array and runs on metal4 alone from the far end of the pad to its via4 cuts, and its density check puts the whole current on each layer's width, so both are upper bounds. The budget for a rail is 5 mV from the pins to the worst slice, strap and pad together. The rf_g delay is the Elmore delay from the riser to each slice's gate riser, with the slice's gate load and the bus's own capacitance at every tap, and its budget is 3 ps between the first and the last slice. rf_fb must stay under 10 ohm end to end. The four LO exits must be the same length; the table gives the resistance from each pin to its line as well.
 
-The signal wires are held to budgets of our own, because each one adds resistance that no bench sees. The baseband buses are 0.8 um of metal2 along the row, about 100 ohm when hot, in series between the slices and the 350 ohm R_BB of the load. Each has a 4 um metal5 strap hung below its centre line (so bb_qn's keeps 1.5 um from the LO group), joined to the bus in every slice by a via stack, and the budget is 10 ohm from the farthest slice to the pin, under 3% of R_BB. The m_k lines and the rf_m strip carry a slice's RF current in series with its 0.8 kohm of switches and resistor, and each is held under 8 ohm, 1% of it. The LO lines along the row are fed at the middle by their exits, and their RC delay is held to the 3 ps between slices of rf_g. Their per-slice load is the mixer gate (4.60 fF in inversion, the largest of the three corners, from layout/slice_load.sp), the line's own area and fringe, its sidewall coupling to the vss line on one side and twice that to the anti-phase line on the other, which moves the other way, and the gate riser. The 0.5 um lines of the first LO group gave 3.3 to 3.7 ps, so the lines are now 0.8 um wide and the rows above the LO group sit 1.2 um higher.
+The signal wires are held to budgets of our own, because each one adds resistance that no bench sees. The baseband buses are 0.8 um of metal2 along the row, about 100 ohm when hot, in series between the slices and the 350 ohm R_BB of the load. Each has a 4 um metal5 strap hung below its centre line (so bb_qn's keeps 1.5 um from the LO group), joined to the bus in every slice by a via stack, and the budget is 10 ohm from the farthest slice to the pin, under 3% of R_BB. The m_k lines and the rf_m strip carry a slice's RF current in series with its 0.8 kohm of switches and resistor, and each is held under 8 ohm, 1% of it. Rf's foot riser on out is held under 40 ohm, 1% of Rf. The input's own wiring, the rf_in bar with the three Cin columns and the riser from the Cin sheet to rf_g, sits in series with the 50 ohm port, so it is held to 1 ohm, about 0.09 dB of noise figure. The bar splits the current among the columns and each column among its three plates, so each segment's resistance counts with the square of its share of the current, which is the series resistance that the port sees. The first drawing's 1.2 um bar gave about 2 ohm, so the bar and the riser are now 4 um wide. The LO lines along the row are fed at the middle by their exits, and their RC delay is held to the 3 ps between slices of rf_g. Their per-slice load is the mixer gate (4.60 fF in inversion, the largest of the three corners, from layout/slice_load.sp), the line's own area and fringe, its sidewall coupling to the vss line on one side and twice that to the anti-phase line on the other, which moves the other way, and the gate riser. The 0.5 um lines of the first LO group gave 3.3 to 3.7 ps, so the lines are now 0.8 um wide and the rows above the LO group sit 1.2 um higher.
 
-The table is the output of `make wiring` on the layout of commit ca1f89b, which its sign-off run drew. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of commit cdc0810, whose pads are the same, gave the same numbers.
+The table is the output of `make wiring` on the layout of commit c52e372, which its sign-off run drew. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of commit cdc0810, whose pads are the same, gave the same numbers.
 
 | net | layer | width (um) | length (um) | squares | sheet at 125 C (mohm) | current at fast_hot (mA) | drop or delay | current density |
 |---|---|---|---|---|---|---|---|---|
@@ -79,14 +79,17 @@ The table is the output of `make wiring` on the layout of commit ca1f89b, which 
 | vss strap | metal5 | 15.0 | 555.0 | 37.0 | 44.6 | 9.49 | 4.19 mV to the worst tap | 0.64 of 2.87 mA/um |
 | vdd pad, each slice | metal1 to metal4, 245 via1, 156 via2, 156 via3, 9 via4 | 1.80 | 16.0 |  |  | 1.02 | 0.30 mV in the pad, 4.51 mV from the pins | 72% of the limit at the worst layer or cut |
 | vss pad, each slice | metal1 to metal4, 355 via1, 224 via2, 224 via3, 9 via4 | 1.80 | 23.2 |  |  | 1.02 | 0.56 mV in the pad, 4.75 mV from the pins | 72% of the limit at the worst layer or cut |
-| rf_fb | metal4 | 4.0 | 457.2 | 114.3 | 70.3 | RF only | 8.12 ohm end to end |  |
+| rf_fb | metal4 | 4.0 | 457.2 | 114.3 | 70.3 | signal | 8.12 ohm end to end (budget 10) |  |
+| rf_in | metal4 |  | 299.7 |  | 70.3 | signal | 0.76 ohm in series (budget 1.0) |  |
+| rf_g_riser | metal3 |  | 36.6 |  | 70.3 | signal | 0.65 ohm in series (budget 1.0) |  |
+| rf_foot_riser | metal2 | 0.3 | 18.5 | 61.7 | 179.8 | signal | 11.78 ohm end to end (budget 40) |  |
 | lod_0 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 9.28 ohm from the pin to the line |  |
 | lod_2 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 9.55 ohm from the pin to the line |  |
 | lod_1 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 10.07 ohm from the pin to the line |  |
 | lod_3 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 10.35 ohm from the pin to the line |  |
 | baseband_buses | metal5 over the bus, 6 via2, 9 via3, 1 via4 a slice | 4.0 | 429.5 | 107.4 | 44.6 | signal | 7.88 ohm from the farthest slice to the pin (budget 10) |  |
-| m_k, each slice | metal3 | 0.5 | 49.1 | 98.3 | 70.3 | signal | 7.60 ohm at most (budget 8) |  |
-| rf_m, each slice | metal2 | 0.6 | 9.7 | 16.2 | 179.8 | signal | 2.99 ohm at most (budget 8) |  |
+| m_k | metal3 | 0.5 | 49.1 | 98.3 | 70.3 | signal | 7.60 ohm end to end (budget 8) |  |
+| rf_m | metal2 | 0.6 | 9.7 | 16.2 | 179.8 | signal | 2.99 ohm end to end (budget 8) |  |
 | lod_0 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.29 ps between slices from the middle feed (11.8 fF a slice) |  |
 | lod_2 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.08 ps between slices from the middle feed (11.8 fF a slice) |  |
 | lod_1 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.12 ps between slices from the middle feed (11.8 fF a slice) |  |
@@ -195,4 +198,4 @@ The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via t
 
 ![temra_array](temra_array.png)
 
-doc/temra_array.png is generated by `make layout-png` (layout/temra_array_png.py) from the layout drawn at commit ca1f89b, and its PNG comment names that commit. It shows diffusion, poly, li, metal1 to metal4, capm and nwell, with the Cin plates on the left, the inverters and the RF buses at the top, the Cac plates below them, the LO group and its exit at the middle of the row, and the rotator rows at the bottom. The metal5 straps are left out, because they would hide the inverters.
+doc/temra_array.png is generated by `make layout-png` (layout/temra_array_png.py) from the layout drawn at commit c52e372, and its PNG comment names that commit. It shows diffusion, poly, li, metal1 to metal4, capm and nwell, with the Cin plates on the left, the inverters and the RF buses at the top, the Cac plates below them, the LO group and its exit at the middle of the row, and the rotator rows at the bottom. The metal5 straps are left out, because they would hide the inverters.
