@@ -208,7 +208,7 @@ long as it is open.
        15 um metal5 straps with a pin at each end and a pad of metal1 to metal4 on every
        source give 4.51 mV (vdd) and 4.75 mV (vss) from the pins to the worst slice at
        fast_hot, res high and 125 C, and 72% of the derated limit on the worst layer or cut
-       (tests/wiring.test holds the calculation). Every row on the redrawn array: the sign-off run of ca1f89b met all 27
+       (tests/wiring.test holds the calculation). Every row on the redrawn array: the sign-off run of c52e372 met all 27
        rows at every corner and mismatch sample (SIGNOFF PASS for both configurations).
        The same calculation holds the baseband buses, the slices' m_k and rf_m and the LO
        lines along the row, which it found over budget on the first redraw (a design note).
@@ -220,7 +220,7 @@ long as it is open.
      - rf_fb at most 10 ohm end to end at 125 C, kept apart from rf_g inside the array.
      - rf_fb on 4 um of metal4, 8.12 ohm end to end at 125 C and res high, apart from rf_g
        (24 fF between them). The same calculation gives 141 ohm for the first drawing's bus.
-       S11 on the redrawn array in the sign-off run of ca1f89b: -7.91 dB worst (fast_hot, 1.5 GHz),
+       S11 on the redrawn array in the sign-off run of c52e372: -7.89 dB worst (fast_hot, 1.5 GHz),
        against -8.42 dB on the earlier drawing, which the wider buses' capacitance costs
        (a design note).
    * - T3
@@ -243,9 +243,9 @@ long as it is open.
        within 1 fF, 3.5 to 5.2 fF between adjacent phases where there were 25 fF), 2.3 ps of
        RC delay between slices at most, and a metal4 exit to the bottom edge at the middle of
        the row, 52.6 um for every phase, checked by the wiring budgets. In the sign-off run of
-       ca1f89b the LO gap (row lo_gap) read 13.18, 21.92 and 5.58 ps at tt, slow_cold and
-       fast_hot, the gain law 0.365 dB and the RMS phase error 1.62 deg at worst, and the
-       image rejection 48.0 dB at worst, where the earlier lines gave 37.8 dB.
+       c52e372 the LO gap (row lo_gap) read 13.17, 22.80 and 5.58 ps at tt, slow_cold and
+       fast_hot, the gain law 0.366 dB and the RMS phase error 1.66 deg at worst, and the
+       image rejection 48.6 dB at worst, where the earlier lines gave 37.8 dB.
        The crossings run on the extracted array found the gap closing at ff, 1.98 V and
        -40 C, which is now the row lo_gap_fast_cold.
    * - T5

@@ -36,8 +36,7 @@ decoder through the kit's stock OpenROAD flow.
 ## Results
 
 Every figure below is from the sign-off run (`make test`, which runs signoff/temra.toml and
-signoff/temra_array.toml) of commit ca1f89b on a clean clone. The run of 11fbf33, whose circuit
-and benches are the same, gave the same figures. In every bench temra_array is
+signoff/temra_array.toml) of commit c52e372 on a clean clone. In every bench temra_array is
 the netlist extracted from its layout (capacitance only), while the LO driver, the baseband
 load and the wiring between the three blocks are schematic. signoff's own table labels such
 rows "met on the schematic", because two of the three blocks are not drawn. The corners are
@@ -48,26 +47,26 @@ element and for the drawn array.
 | Figure | Limit | tt | Worst over the corners | Netlist |
 |---|---|---|---|---|
 | Conversion gain, code 0, 1.2 GHz LO | at least 8 dB | 12.58 dB | 9.15 dB (slow_cold) | array extracted |
-| Gain law deviation p-p, codes 0 to 3 | at most 1.0 dB | 0.365 dB | 0.365 dB (tt) | array extracted |
+| Gain law deviation p-p, codes 0 to 3 | at most 1.0 dB | 0.366 dB | 0.366 dB (tt) | array extracted |
 | Gain law deviation p-p, all 16 codes | at most 1.0 dB | 0.367 dB | tt only | array extracted |
-| RMS phase error, codes 0 to 3 | at most 4 deg | 1.51 deg | 1.62 deg (slow_cold) | array extracted |
+| RMS phase error, codes 0 to 3 | at most 4 deg | 1.51 deg | 1.66 deg (slow_cold) | array extracted |
 | Codes in step, codes 0 to 3 | 4 of 4 | 4 | 4 (every corner) | array extracted |
 | Codes in step, all 16 codes | 16 of 16 | 16 | tt only | array extracted |
-| Gain law p-p under mismatch, 10 samples | at most 1.0 dB | 0.337 to 0.369 dB | 0.369 dB (sample 3) | array extracted |
-| RMS phase error under mismatch, 10 samples | at most 4 deg | 1.48 to 1.54 deg | 1.54 deg (sample 5) | array extracted |
-| S11, worst of 16 codes, 1.0 / 1.25 / 1.5 GHz | at most -7 dB | -11.6 / -11.2 / -10.8 dB | -7.91 dB (fast_hot, 1.5 GHz) | array extracted |
+| Gain law p-p under mismatch, 10 samples | at most 1.0 dB | 0.337 to 0.371 dB | 0.371 dB (sample 3) | array extracted |
+| RMS phase error under mismatch, 10 samples | at most 4 deg | 1.48 to 1.55 deg | 1.55 deg (sample 5) | array extracted |
+| S11, worst of 16 codes, 1.0 / 1.25 / 1.5 GHz | at most -7 dB | -11.5 / -11.2 / -10.8 dB | -7.89 dB (fast_hot, 1.5 GHz) | array extracted |
 | Baseband bandwidth, trim chosen at 27 C, codes 0 and 2 | 32 to 48 MHz | 39.6 MHz (word 7) | 36.7 MHz (fast_hot, word 4) | array extracted |
 | The same at fast_hot's process and temperature on 1.62 V | 32 to 48 MHz | | 33.8 MHz (word 4) | array extracted |
 | Total power, LO drivers included | at most 30 mW | 21.8 mW | tt only | array extracted |
 | Phase margin of the Rf loop, worst LO state | at least 45 deg | 105.3 deg | 97.7 deg (slow_cold) | array extracted |
 | Start-up settling, LO running | at most 1000 ns | 18.9 ns | 23.9 ns (fast_hot) | array extracted |
-| Noise figure, estimate from .noise, source at 290 K, baseband part included (stretch) | at most 8 dB | 5.31 dB | 6.38 dB (slow_cold) | array extracted |
-| Out-of-band IIP3 (stretch) | at least -3 dBm | +4.44 dBm | tt only | array extracted |
+| Noise figure, estimate from .noise, source at 290 K, baseband part included (stretch) | at most 8 dB | 5.32 dB | 6.38 dB (slow_cold) | array extracted |
+| Out-of-band IIP3 (stretch) | at least -3 dBm | +4.88 dBm | tt only | array extracted |
 | Conversion gain, the drawn array's own row | at least 8 dB | 12.58 dB | 9.15 dB (slow_cold) | array extracted |
-| Model gain less core gain, code 0 | at most 0.5 dB | 0.028 dB | 0.157 dB (slow_cold) | array extracted, model from its block runs |
-| Model bandwidth against the core's, code 0, trim word 7 (own row) | within 4% | +1.64% | +1.64% (tt) | array extracted, model from its block runs |
-| Image rejection, worst of codes 0 to 3 (own row) | at least 30 dB | 59.7 dB | 48.0 dB (slow_cold) | array extracted |
-| Image rejection under mismatch, 10 samples (own row) | at least 30 dB | 47.1 to 56.4 dB | 47.1 dB (sample 1) | array extracted |
+| Model gain less core gain, code 0 | at most 0.5 dB | 0.030 dB | 0.153 dB (slow_cold) | array extracted, model from its block runs |
+| Model bandwidth against the core's, code 0, trim word 7 (own row) | within 4% | +1.56% | +1.56% (tt) | array extracted, model from its block runs |
+| Image rejection, worst of codes 0 to 3 (own row) | at least 30 dB | 59.3 dB | 48.6 dB (slow_cold) | array extracted |
+| Image rejection under mismatch, 10 samples (own row) | at least 30 dB | 47.1 to 56.6 dB | 47.1 dB (sample 1) | array extracted |
 | RMS phase error, all 16 codes (own row) | at most 4 deg | 1.52 deg | tt only | array extracted |
 | Gap between adjacent LO phases at the array, 0.45 V (own row) | at least 0 ps | 13.2 ps | 5.6 ps (fast_hot) | array extracted, LO driver schematic |
 | The same at fast_hot's process and supply at -40 C (own row) | at least 0 ps | | 7.3 ps | array extracted, LO driver schematic |
@@ -82,7 +81,7 @@ Rows marked "own row" are the project's own configuration, held in signoff/temra
 the specification's locked rows. The bandwidth row takes whichever of codes 0 and 2 lies farther from 40 MHz. At slow_cold the
 trim search picks word 11 and gives 39.8 MHz. The trim word of every other bench is fixed at
 7, the middle of the bank. The drawn array passes DRC (KLayout's deck and Magic's full rules)
-and LVS, meets its wiring budgets, and covers 74 925 um^2. The IIP3 and the image rejection
+and LVS, meets its wiring budgets, and covers 75 813 um^2. The IIP3 and the image rejection
 sit near the simulator's own error at its default tolerances. At tighter tolerances
 (reltol=1e-4 and 1e-5) the code of commit 3f0104b read IIP3 1.5 to 1.6 dB lower and the image
 rejection about 7 dB higher (doc/simulation_budget.md).
@@ -116,8 +115,8 @@ SIGNOFF_RUN=... SIGNOFF_LABEL=...` draws the datasheet's plots from a sign-off r
 that sweep and the model's parameter file at tt. The plots need matplotlib and numpy, which
 the target installs into build/venv from PyPI, at the versions in doc/plots_requirements.txt.
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 11fbf33
-it passed in 16.8 minutes of wall time and 93 CPU-minutes on an 8-core AMD EPYC machine, with
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit c52e372
+it passed in 16.1 minutes of wall time and 91 CPU-minutes on an 8-core AMD EPYC machine, with
 KLU as the transient benches' solver. The run of commit 392968d took 74 minutes and 468
 CPU-minutes on an 8-core Intel Xeon at 2.00 GHz, where a time point costs about four times as
 much (doc/simulation_budget.md), so the 30-minute aim is met only on the faster kind of
@@ -152,7 +151,7 @@ Magic and the kit's device generators) and passes DRC, LVS and extraction. The e
 carries capacitance only, so `make layout` ends by working out the wiring budgets (supply drop
 and current density at fast_hot, the feedback bus's resistance, the gate bus's delay and the LO
 exits' lengths, the baseband buses' resistance and the LO lines' delay) from the drawing's own dimensions, and fails if one is missed. The picture is
-generated by `make layout-png` from the layout of commit ca1f89b, without the metal5 supply
+generated by `make layout-png` from the layout of commit c52e372, without the metal5 supply
 straps so that the slices show. doc/layout.md describes the floorplan, the buses, the wiring
 budgets and the extracted wiring.
 

@@ -49,7 +49,7 @@ so the trim readings must be taken with it in place.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run (`make test`) of commit ca1f89b on a clean clone. In
+The figures come from the sign-off run (`make test`) of commit c52e372 on a clean clone. In
 every bench the array is the netlist extracted from its layout (capacitance only), and the LO
 driver, the baseband load and the wiring between the blocks are schematic. Typical is tt
 (1.80 V, 27 C). Min and max are the least and greatest of tt, slow_cold (ss, 1.62 V, -40 C,
@@ -60,29 +60,29 @@ referred to the incident wave of a 50 ohm source.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
 | Conversion gain | RF 10 MHz below the LO | 9.15 | 12.58 | 12.99 | dB | at least 8 |
-| Gain law deviation, peak-to-peak | codes 0 to 3 | 0.262 | 0.365 | 0.365 | dB | at most 1.0 |
+| Gain law deviation, peak-to-peak | codes 0 to 3 | 0.260 | 0.366 | 0.366 | dB | at most 1.0 |
 | Gain law deviation, peak-to-peak | all 16 codes, tt only | | 0.367 | | dB | at most 1.0 |
-| RMS phase error | codes 0 to 3, quantisation included | 1.45 | 1.51 | 1.62 | deg | at most 4 |
-| Gain law deviation under mismatch | tt, 10 samples | 0.337 | | 0.369 | dB | at most 1.0 |
-| RMS phase error under mismatch | tt, 10 samples | 1.48 | | 1.54 | deg | at most 4 |
-| S11, worst of 16 codes | 1.0, 1.25 and 1.5 GHz | -13.35 | -10.84 | -7.91 | dB | at most -7 |
-| Baseband -3 dB bandwidth | trim word chosen at 27 C, worse of codes 0 and 2 | 36.65 | 39.60 | 39.77 | MHz | 32 to 48 |
-| Baseband -3 dB bandwidth | fast_hot process and temperature at 1.62 V, word 4 | | 33.84 | | MHz | 32 to 48 |
+| RMS phase error | codes 0 to 3, quantisation included | 1.45 | 1.51 | 1.66 | deg | at most 4 |
+| Gain law deviation under mismatch | tt, 10 samples | 0.337 | | 0.371 | dB | at most 1.0 |
+| RMS phase error under mismatch | tt, 10 samples | 1.48 | | 1.55 | deg | at most 4 |
+| S11, worst of 16 codes | 1.0, 1.25 and 1.5 GHz | -13.32 | -10.81 | -7.89 | dB | at most -7 |
+| Baseband -3 dB bandwidth | trim word chosen at 27 C, worse of codes 0 and 2 | 36.65 | 39.60 | 39.79 | MHz | 32 to 48 |
+| Baseband -3 dB bandwidth | fast_hot process and temperature at 1.62 V, word 4 | | 33.77 | | MHz | 32 to 48 |
 | Supply power | LO drivers included | 8.65 | 21.79 | 39.67 | mW | at most 30 at tt |
 | Phase margin of the bias loop | worst LO state | 97.7 | 105.3 | 108.2 | deg | at least 45 |
 | Start-up settling | supply at 90% to every bias node within 10 mV | 17.0 | 18.9 | 23.9 | ns | at most 1000 |
-| Image rejection, +10 MHz term over its image | worst of codes 0 to 3 | 48.0 | 59.7 | 59.7 | dB | at least 30 |
-| Image rejection under mismatch | tt, 10 samples | 47.1 | | 56.4 | dB | at least 30 |
+| Image rejection, +10 MHz term over its image | worst of codes 0 to 3 | 48.6 | 59.3 | 59.3 | dB | at least 30 |
+| Image rejection under mismatch | tt, 10 samples | 47.1 | | 56.6 | dB | at least 30 |
 | RMS phase error | all 16 codes, tt only | | 1.52 | | deg | at most 4 |
-| Gap between adjacent LO phases | at the array's LO pins, through 0.45 V | 5.6 | 13.2 | 21.9 | ps | at least 0 |
+| Gap between adjacent LO phases | at the array's LO pins, through 0.45 V | 5.6 | 13.2 | 22.8 | ps | at least 0 |
 | Gap between adjacent LO phases | fast_hot process and supply at -40 C | | 7.3 | | ps | at least 0 |
-| Noise figure, estimate from .noise | source at 290 K, baseband part included | 5.31 | 5.31 | 6.38 | dB | at most 8 (stretch) |
-| Out-of-band IIP3 | tt only | | +4.44 | | dBm | at least -3 (stretch) |
+| Noise figure, estimate from .noise | source at 290 K, baseband part included | 5.32 | 5.32 | 6.38 | dB | at most 8 (stretch) |
+| Out-of-band IIP3 | tt only | | +4.88 | | dBm | at least -3 (stretch) |
 
 The image rejection, the 16-code phase error and the LO gaps are rows of the project's own, and
 the others are the specification's. The S11 typical is the worst of the three frequencies at tt. The bandwidth trim words were 7
 at tt, 11 at slow_cold and 4 at fast_hot. The noise figure is an estimate, because ngspice has
-no periodic noise analysis. Its RF part is a .noise run with the LO held in one phase, 4.07 dB
+no periodic noise analysis. Its RF part is a .noise run with the LO held in one phase, 4.08 dB
 at tt, and its baseband part is the thermal noise of the output conductance taken from a
 transient with the LO running. The source and the reference are at 290 K and the circuit at
 the corner's temperature, so the worst corner is slow_cold (6.38 dB), with fast_hot close
@@ -215,13 +215,13 @@ LO at V_inc each, and the model runs in Icarus at the same two tones. Each bandw
 one-pole fit from the responses at the two tones, as in the bandwidth bench. The core's gain
 is the +10 MHz term over the conv bench's window, with the 40 MHz terms in the fit. The array
 is extracted (capacitance only), and the LO driver and the load are schematics. The figures
-are from the sign-off run of commit ca1f89b.
+are from the sign-off run of commit c52e372.
 
 | Corner | Model gain (dB) | Core gain (dB) | Difference (dB) | Model bandwidth (MHz) | Core bandwidth (MHz) | Bandwidth error |
 |---|---|---|---|---|---|---|
-| tt | 12.614 | 12.585 | 0.028 | 40.27 | 39.62 | +1.64% |
-| slow_cold | 9.303 | 9.146 | 0.157 | 46.29 | 45.65 | +1.41% |
-| fast_hot | 13.004 | 12.978 | 0.026 | 33.11 | 32.60 | +1.56% |
+| tt | 12.612 | 12.582 | 0.030 | 40.26 | 39.64 | +1.56% |
+| slow_cold | 9.299 | 9.146 | 0.153 | 46.06 | 45.63 | +0.93% |
+| fast_hot | 13.002 | 12.975 | 0.026 | 33.10 | 32.59 | +1.56% |
 
 The limits are 0.5 dB on the gain difference, from the specification, and 4% either way on
 the bandwidth, about one trim step, which is the project's own row. In the sign-off run of
@@ -246,7 +246,7 @@ at commit f777ca5, whose circuit and S11 bench are those of 392968d, and its 1.0
 points equal the sign-off run's. The baseband response is the model's at tt with the parameter
 file in tests/cases (make typical-params at commit ba663ee), with the model run in Icarus at 10
 and 40 MHz on every word, drawn by `doc/plots.py --only baseband`. The drawn
-array is rendered from the layout of commit ca1f89b.
+array is rendered from the layout of commit c52e372.
 
 ![Sixteen codes at tt](constellation.png)
 
@@ -260,10 +260,10 @@ array is rendered from the layout of commit ca1f89b.
 
 The array of sixteen slices with their input capacitor is drawn, passes DRC and LVS, and meets
 its wiring budgets: at most 4.75 mV of supply drop to any slice at fast_hot, rf_fb 8.1 ohm,
-2.5 ps of gate-bus delay and 2.3 ps of LO-line delay between slices, LO exits of equal length
-and 7.9 ohm from the farthest slice to a baseband pin (doc/layout.md). It is one
+2.5 ps of gate-bus delay and 2.3 ps of LO-line delay between slices, LO exits of equal length,
+7.9 ohm from the farthest slice to a baseband pin and 0.76 ohm in the input's feed (doc/layout.md). It is one
 row of 25.4 um slice sites with a dummy slice at each end, with the supply pins on metal5 at
-both ends and the LO pins at the bottom edge, 555.0 by 135.0 um (74 925 um^2). The LO driver
+both ends and the LO pins at the bottom edge, 555.0 by 136.6 um (75 813 um^2). The LO driver
 and the baseband load are not drawn yet.
 
 ![temra_array](temra_array.png)

@@ -190,7 +190,7 @@ The extracted array costs about a third more per time point than the schematic. 
 
 ## Checks
 
-In the sign-off run of commit ca1f89b (`.ci/run` on a clean clone), `signoff run signoff/temra_array.toml` passed every check. DRC found no violation in the kit's KLayout deck or in Magic's full rules (17 s), LVS matched 409 devices and 77 ports (8 s), the extraction wrote 4787 fF of wiring with no resistors (7 s), the conv row gave 12.58, 9.15 and 12.99 dB at tt, slow_cold and fast_hot (39 s), and LVS caught the layout fault (7 s). The drawn area is 74 925 um^2 (555.0 by 135.0 um, from y = -4 to 131 um), where the drawing before the supply straps took 61 683 um^2 and the first drawing 52 253 um^2.
+In the sign-off run of commit c52e372 (`.ci/run` on a clean clone), `signoff run signoff/temra_array.toml` passed every check. DRC found no violation in the kit's KLayout deck or in Magic's full rules (14 s), LVS matched 409 devices and 77 ports (6 s), the extraction wrote 4792 fF of wiring with no resistors (6 s), the conv row gave 12.58, 9.15 and 12.99 dB at tt, slow_cold and fast_hot (34 s), and LVS caught the layout fault (8 s). The drawn area is 74 925 um^2 (555.0 by 135.0 um, from y = -4 to 131 um), where the drawing before the supply straps took 61 683 um^2 and the first drawing 52 253 um^2.
 
 The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via that takes each rotator source onto its baseband bus to the drain side of the gate. DRC still passes on the patched layout, and LVS fails with every baseband port short of its 64 rotator sources.
 

@@ -19,31 +19,31 @@ with their planted faults) to 400 CPU-minutes on the slowest machine measured, a
 Xeon at 2.00 GHz. A time point costs about four times as much there as on the 8-core AMD EPYC
 machine of the last run (the conv bench at tt took 160.2 CPU-seconds there on an idle machine
 and 40.0 on the AMD EPYC machine, for the same 7 559 time points), so the CPU aim is about 100
-CPU-minutes on the AMD EPYC machine. The last two runs used 103 and 93. The mute and power-down modes and the
+CPU-minutes on the AMD EPYC machine. The last three runs used 103, 93 and 91. The mute and power-down modes and the
 drawing of the LO driver and the baseband load will add about 2.3 us of transient and two
 configurations, about a sixth more, which would take it to 110 to 120 unless more is saved.
 
 ## Last sign-off run
 
-`.ci/run` on a clean clone of commit 11fbf33, with an empty HOME, on an AMD EPYC machine with 8
-cores and nothing else running, passed in 16.8 minutes of wall time and 93 CPU-minutes (5 510
-CPU-seconds of user time and 66 of system time). That meets the wall-time aim and the CPU aim
-as scaled to this machine. The element's spec check took 700 s of wall time, its three planted
-faults 240 s and the drawn array's spec check 38 s. The ngspice transients of the element's
+`.ci/run` on a clean clone of commit c52e372, with an empty HOME, on an AMD EPYC machine with 8
+cores and nothing else running, passed in 16.1 minutes of wall time and 91 CPU-minutes (5 372
+CPU-seconds of user time and 62 of system time). That meets the wall-time aim and the CPU aim
+as scaled to this machine. The element's spec check took 678 s of wall time, its three planted
+faults 227 s and the drawn array's spec check 34 s. The ngspice transients of the element's
 spec check, from the runs' own logs, are below, longest first.
 
 | bench | ngspice runs | transient each | time points | transient CPU-seconds | minutes set |
 |---|---|---|---|---|---|
-| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 526 829 | 1 889 | 60 |
-| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 363 768 | 1 389 | 30 |
-| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 125 609 | 458 | 30 |
-| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 109 274 | 418 | 90 |
-| model | 6 (three corners, block run and core) | 251 and 80 ns | 94 598 | 349 | 45 |
-| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 247 | 106 | 10 |
-| startup | 3 | 100 ns | 27 443 | 104 | 10 |
-| noise | 3 | 75 ns after the .noise points | 20 673 | 83 | 10 |
-| iip3 | 1 | 130 ns | 12 369 | 60 | 15 |
-| all | 52 | 13.4 us in all | 1 309 810 | 4 856 | |
+| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 526 767 | 1 871 | 60 |
+| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 363 789 | 1 350 | 30 |
+| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 125 621 | 448 | 30 |
+| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 109 269 | 414 | 90 |
+| model | 6 (three corners, block run and core) | 251 and 80 ns | 94 570 | 324 | 45 |
+| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 236 | 108 | 10 |
+| startup | 3 | 100 ns | 27 444 | 98 | 10 |
+| noise | 3 | 75 ns after the .noise points | 20 671 | 78 | 10 |
+| iip3 | 1 | 130 ns | 12 355 | 58 | 15 |
+| all | 52 | 13.4 us in all | 1 309 722 | 4 749 | |
 
 The planted faults rerun conv and model at the three corners, and signoff/temra_array.toml runs
 conv at the three corners, which adds 1.44 us of transient. The tone figures take 25 ns of
@@ -58,6 +58,7 @@ for S11).
 | 76297c5, KLU | AMD EPYC, 8 cores | 16.8 min | 95 | 4 993 |
 | ca1f89b, KLU, strapped baseband buses and 0.8 um LO lines | AMD EPYC, 8 cores | 18.2 min | 103 | 5 343 |
 | 11fbf33, the same circuit and benches | AMD EPYC, 8 cores | 16.8 min | 93 | 4 856 |
+| c52e372, wider rf_in bar and rf_g riser | AMD EPYC, 8 cores | 16.1 min | 91 | 4 749 |
 
 Between bedc5eb and 76297c5 the transients fell by 32% for about the same number of time points
 in all (the law and sixteen-code benches took 7 to 9% fewer with the redrawn array and the LO
