@@ -47,7 +47,16 @@ vcode3 code_3 0 pulse(0 {vdd} {8*t_step/code_step} 100p 100p {8*t_step/code_step
 * registered 1 ns after it is applied.
 vclk clk 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
-xdec clk rst_n code_0 code_1 code_2 code_3
+* power-down and mute, 50 ohm, 100 ps edges
+* en starts at en_start and changes once at t_en, mute is high from t_mute_on to t_mute_off. The
+* defaults lie past the end of every run, so en stays high and mute low.
+.param en_start=1 t_en=1 t_mute_on=1 t_mute_off=2
+ven en_s 0 pwl(0 {vdd*en_start} {t_en} {vdd*en_start} {t_en+100p} {vdd*(1-en_start)})
+vmute mute_s 0 pwl(0 0 {t_mute_on} 0 {t_mute_on+100p} {vdd} {t_mute_off} {vdd} {t_mute_off+100p} 0)
+ren en_s en 50
+rmute mute_s mute 50
+
+xdec clk rst_n en mute code_0 code_1 code_2 code_3
 + rot_0 rot_1 rot_2 rot_3 rot_4 rot_5 rot_6 rot_7 rot_8 rot_9 rot_10 rot_11 rot_12 rot_13 rot_14 rot_15
 + rot_16 rot_17 rot_18 rot_19 rot_20 rot_21 rot_22 rot_23 rot_24 rot_25 rot_26 rot_27 rot_28 rot_29 rot_30 rot_31
 + rot_32 rot_33 rot_34 rot_35 rot_36 rot_37 rot_38 rot_39 rot_40 rot_41 rot_42 rot_43 rot_44 rot_45 rot_46 rot_47
@@ -66,7 +75,7 @@ xcore rf_in lo_0 lo_90 lo_180 lo_270
 + rot_16 rot_17 rot_18 rot_19 rot_20 rot_21 rot_22 rot_23 rot_24 rot_25 rot_26 rot_27 rot_28 rot_29 rot_30 rot_31
 + rot_32 rot_33 rot_34 rot_35 rot_36 rot_37 rot_38 rot_39 rot_40 rot_41 rot_42 rot_43 rot_44 rot_45 rot_46 rot_47
 + rot_48 rot_49 rot_50 rot_51 rot_52 rot_53 rot_54 rot_55 rot_56 rot_57 rot_58 rot_59 rot_60 rot_61 rot_62 rot_63
-+ trim_0 trim_1 trim_2 trim_3 bb_ip bb_qp bb_in bb_qn vdd 0 temra_core
++ trim_0 trim_1 trim_2 trim_3 en bb_ip bb_qp bb_in bb_qn vdd 0 temra_core
 
 * next stage, the summing network
 cload_ip bb_ip 0 0.5p

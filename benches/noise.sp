@@ -37,13 +37,13 @@ rlo1 lo_90_s lo_90 50
 rlo2 lo_180_s lo_180 50
 rlo3 lo_270_s lo_270 50
 
-* code 0 and trim word 7, static
+* code 0, trim word 7 and en, static
 xcore rf_in lo_0 lo_90 lo_180 lo_270
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
-+ vdd vdd vdd 0 bb_ip bb_qp bb_in bb_qn vdd 0 temra_core
++ vdd vdd vdd 0 vdd bb_ip bb_qp bb_in bb_qn vdd 0 temra_core
 cload_ip bb_ip 0 0.5p
 cload_qp bb_qp 0 0.5p
 cload_in bb_in 0 0.5p

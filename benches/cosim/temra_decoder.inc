@@ -1,6 +1,6 @@
 * Phase-code decoder run by Icarus inside the transient
 
-.subckt temra_decoder clk rst_n code_0 code_1 code_2 code_3 rot_0 rot_1 rot_2
+.subckt temra_decoder clk rst_n en mute code_0 code_1 code_2 code_3 rot_0 rot_1 rot_2
 + rot_3 rot_4 rot_5 rot_6 rot_7 rot_8 rot_9 rot_10 rot_11 rot_12 rot_13 rot_14
 + rot_15 rot_16 rot_17 rot_18 rot_19 rot_20 rot_21 rot_22 rot_23 rot_24 rot_25
 + rot_26 rot_27 rot_28 rot_29 rot_30 rot_31 rot_32 rot_33 rot_34 rot_35 rot_36
