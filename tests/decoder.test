@@ -26,7 +26,7 @@ proc copy_with {name from to} {
 }
 
 # Lines unknown and lines known but not code 0's, at reset from unknown inputs and at
-# reset mid-run
+# reset mid-run, running, in power-down and in mute
 proc reset_counts {decoder} {
     lassign [reset_figures $decoder $::work] unknowns - mismatches -
     return [list $unknowns $mismatches]
@@ -67,22 +67,24 @@ test reset-1 {the decoder leaves no line unknown or wrong} -body {
 } -result {0 0}
 
 # A copy that resets every line but rot[0] shows it unknown from unknown inputs, and still
-# low (code 10's value) when reset comes mid-run.
+# low at each of the three resets mid-run (code 10, power-down, and mute at code 5, where
+# slice 0 sits at rotation 1).
 test reset-2 {one reset value removed} -body {
     reset_counts [copy_with one_reset_missing {rot <= CODE_ZERO_ROT;} \
         {rot[63:1] <= CODE_ZERO_ROT[63:1];}]
-} -result {1 1}
+} -result {1 3}
 
-# No reset branch at all leaves all 64 lines unknown, and mid-run keeps code 10's lines,
-# two of them wrong in every slice.
+# No reset branch at all leaves all 64 lines unknown. Mid-run it keeps the lines that were
+# clocked in: two wrong in every slice at code 10 and in mute at code 5, and rotation 0's line
+# low in every slice in power-down, so 32 + 16 + 32.
 test reset-3 {reset ignored} -body {
     reset_counts [copy_with no_reset {rot <= CODE_ZERO_ROT;} {rot <= rot;}]
-} -result {64 32}
+} -result {64 80}
 
 test reset-4 {reset taken only at a clock edge} -body {
     reset_counts [copy_with synchronous_reset {always_ff @(posedge clk or negedge rst_n)} \
         {always_ff @(posedge clk)}]
-} -result {64 32}
+} -result {64 80}
 
 # whole runs
 
@@ -109,6 +111,28 @@ test mutant-2 {slices 7 and 14 exchanged in the order} -body {
         [regexp {FAIL code 1 from 0: slices at rotation 1 centre on 8\.800} $output] \
         [regexp {FAIL code 2 from 1: slices out of the interleaved order: 7 14} $output]
 } -result {1 1 1}
+
+# Counts and centroids in mute must both see slice 15 in the wrong group, and so must the
+# model's output, which is (-2, 0) in place of zero.
+test mutant-3 {slice 15 turned with the second mute group} -body {
+    set figures [run_bench mute_slice_15_turned \
+        [patched [file join $root tests cases decoder mute_slice_15_turned.patch]]]
+    set output [dict get $figures output]
+    list [expr {[dict get $figures failures] > 0}] \
+        [regexp {FAIL mute at code 0: 7 slices at rotation 0, not 8} $output] \
+        [regexp {FAIL mute at code 5: slices at rotation 3 centre on 8\.333} $output] \
+        [regexp {FAIL mute at code 0: slices out of the mute split: 15\n} $output] \
+        [regexp {FAIL mute at code 0: output -[0-9.]+ dB of code 0's, not below -30\.0 dB} $output]
+} -result {1 1 1 1 1}
+
+test mutant-4 {mute keeps the slices on in power-down} -body {
+    set figures [run_bench mute_over_power_down \
+        [patched [file join $root tests cases decoder mute_over_power_down.patch]]]
+    set output [dict get $figures output]
+    list [expr {[dict get $figures failures] > 0}] \
+        [regexp {FAIL mute in power-down at code 0: lines not low in power-down: rot\[0\]=1 rot\[6\]=1 } $output] \
+        [regexp {FAIL power-down at code 0:} $output]
+} -result {1 1 0}
 
 # parsing
 
@@ -166,6 +190,13 @@ test icarus-3 {a construct that Icarus leaves out} -body {
 test icarus-4 {a sorry in a run's output} -body {
     check_sorry "code 1 from 0 phase 23.767 deg\nSORRY: a feature left out\n" "the run"
 } -returnCodes error -result {Icarus left out a construct in the run: SORRY: a feature left out}
+
+# An input that the benches do not drive would float and still compile.
+test icarus-5 {a decoder input left unconnected} -body {
+    run_bench spare_input [copy_with spare_input {    input  logic        mute,} \
+        "    input  logic        mute,\n    input  logic        spare,"]
+} -returnCodes error -match glob \
+    -result {decoder: Icarus warned while compiling temra_decoder_tb.vvp: *dangling input port 5 (spare) floating*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

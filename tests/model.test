@@ -313,6 +313,29 @@ test lines-9 {all slices off leave the load alone, decaying to zero} -body {
         [expr {$last < 1e-5 * $before}]
 } -result {0 ok 1}
 
+# The mute split of code 0 (slices 1 2 5 6 9 10 13 14 moved from rot[4s] to rot[4s + 2]) gives
+# z = 0 with all sixteen slices on, so there is no drive and the node keeps the array's Y_s beside
+# the load: a decay of (C_0 + k C_u + C_x + Im(Y_s) / (2 pi f_probe)) / (Re(Y_s) + 1/R_BB), about
+# half the load's own.
+test lines-10 {the mute split decays with every slice's admittance still on the node} -body {
+    set params [read_params typical.params]
+    lassign [harness typical.params +flip=0550055005500550 +break_ns=500.05] status output samples
+    set wave [temra::measure::read_wave $samples {bb_i bb_q}]
+    set level {}
+    foreach time {500e-9 510e-9 520e-9 590e-9} {
+        set index [expr {int(round(($time - [dict get $wave start]) / [dict get $wave step]))}]
+        lappend level [expr {hypot([lindex [temra::measure::column $wave bb_i] $index], \
+            [lindex [temra::measure::column $wave bb_q] $index])}]
+    }
+    lassign $level before first second last
+    set capacitance [expr {[dict get $params c_0] + 7 * [dict get $params c_u] + [dict get $params c_x] \
+        + [dict get $params ys_im] / (2 * $pi * [dict get $params f_probe])}]
+    set conductance [expr {[dict get $params ys_re] + 1.0 / [dict get $params r_bb]}]
+    set measured [expr {10e-9 / log($first / $second)}]
+    list $status [within [expr {$measured * 1e9}] [expr {$capacitance / $conductance * 1e9}] 0.001] \
+        [expr {$last < 1e-5 * $before}]
+} -result {0 ok 1}
+
 # input convention
 
 # An RF tone 10 MHz below the LO has the usual envelope exp(-j 2 pi 10 MHz t). The model takes

@@ -9,8 +9,8 @@
 + rot_59 rot_60 rot_61 rot_62 rot_63
 
 * Inputs
-aadc [clk rst_n code_3 code_2 code_1 code_0]
-+ [d_clk d_rst_n d_code_3 d_code_2 d_code_1 d_code_0] decoder_in
+aadc [clk rst_n en mute code_3 code_2 code_1 code_0]
++ [d_clk d_rst_n d_en d_mute d_code_3 d_code_2 d_code_1 d_code_0] decoder_in
 .model decoder_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 
@@ -24,7 +24,7 @@ aadc [clk rst_n code_3 code_2 code_1 code_0]
 * inverted here to undo the inversion in temra_decoder_cosim.
 * Icarus runs on 100 ps ticks and can lag ngspice's time by up to one, so the outputs leave
 * 150 ps after the tick of the clock edge, which keeps that delay positive.
-adecoder [d_clk d_rst_n d_code_3 d_code_2 d_code_1 d_code_0] [d_raw_63
+adecoder [d_clk d_rst_n d_en d_mute d_code_3 d_code_2 d_code_1 d_code_0] [d_raw_63
 + d_raw_62 d_raw_61 ~d_raw_60 d_raw_59 d_raw_58 d_raw_57 ~d_raw_56 d_raw_55
 + d_raw_54 d_raw_53 ~d_raw_52 d_raw_51 d_raw_50 d_raw_49 ~d_raw_48 d_raw_47
 + d_raw_46 d_raw_45 ~d_raw_44 d_raw_43 d_raw_42 d_raw_41 ~d_raw_40 d_raw_39

@@ -8,6 +8,8 @@
 module temra_decoder_cosim (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
+    input  logic        mute,
     input  logic [3:0]  code,
     output logic [31:0] rot_high,
     output logic [31:0] rot_low,
@@ -18,7 +20,9 @@ module temra_decoder_cosim (
 
   logic [63:0] rot;
 
-  temra_decoder decoder (.clk(clk), .rst_n(rst_n), .code(code), .rot(rot));
+  temra_decoder decoder (
+      .clk(clk), .rst_n(rst_n), .en(en), .mute(mute), .code(code), .rot(rot)
+  );
 
   // The Icarus shim carries each port in one 32-bit word, so rot leaves in
   // two halves. The lines that code 0 sets leave inverted and the subcircuit

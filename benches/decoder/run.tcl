@@ -12,13 +12,19 @@ proc check_sorry {text what} {
     }
 }
 
+# A warning is refused as well, because a decoder input that a bench leaves unconnected
+# floats and still compiles.
 proc compile {output sources} {
-    if {[catch {exec iverilog -g2012 -o $output {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -o $output {*}$sources 2>@1} message]} {
         error "Icarus failed to compile [file tail $output]: $message"
     }
     if {[catch {check_sorry $message [file tail $output]} problem]} {
         file delete $output
         error $problem
+    }
+    if {[regexp -nocase -line {^.*warning.*$} $message line]} {
+        file delete $output
+        error "Icarus warned while compiling [file tail $output]: $line"
     }
 }
 

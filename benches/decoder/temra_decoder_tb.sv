@@ -27,6 +27,17 @@ module temra_decoder_tb;
   localparam real MIDDLE = 7.5;
   localparam real CENTROID_TOLERANCE = 0.25;
 
+  // In mute and in power-down the model's drive is exactly zero, so the window holds only the
+  // decay of the state left at the mode change, far below these limits. Mute is held to the
+  // element's own row, and power-down, where no slice is on, to much less.
+  localparam real MUTE_LIMIT_DB = -30.0;
+  localparam real OFF_LIMIT_DB = -60.0;
+
+  // Power-down must leave the load alone on the node, so the output decays with
+  // R_BB (C_0 + k C_u + C_x) and not with the array's admittance still on it.
+  localparam real DECAY_NS = 10.0;
+  localparam real DECAY_TOLERANCE = 0.01;
+
   // reset asserted mid-run at this code, where every slice is away from rotation 0
   localparam int RESET_CODE = 10;
 
@@ -44,9 +55,16 @@ module temra_decoder_tb;
   // with the decoder. Groups of 5, 8 and 11 centre on 7.4, 7.5 and 7.55.
   int order [16] = '{3, 12, 6, 9, 7, 8, 0, 15, 4, 5, 14, 1, 2, 10, 11, 13};
 
+  // Mute split, typed from the design: the first group stays at rotation q and the second
+  // turns to q + 2. Both centre on 7.5.
+  int mute_stay [8] = '{0, 3, 4, 7, 8, 11, 12, 15};
+  int mute_turn [8] = '{1, 2, 5, 6, 9, 10, 13, 14};
+
   logic        clk = 1'b0;
   logic        clock_enabled = 1'b1;
   logic        rst_n;
+  logic        en;
+  logic        mute;
   logic [3:0]  code = RESET_CODE;
   logic [3:0]  trim = TRIM;
   logic [63:0] rot;
@@ -57,8 +75,11 @@ module temra_decoder_tb;
   int          failures = 0;
   int          changes = 0;
   realtime     change_time;
+  real         zero_re, zero_im;
 
-  temra_decoder decoder (.clk(clk), .rst_n(rst_n), .code(code), .rot(rot));
+  temra_decoder decoder (
+      .clk(clk), .rst_n(rst_n), .en(en), .mute(mute), .code(code), .rot(rot)
+  );
 
   temra_model #(.TIME_STEP(TIME_STEP)) model (
       .rf_re(rf_re), .rf_im(rf_im), .rot(rot), .trim(trim), .bb_i(bb_i), .bb_q(bb_q)
@@ -107,21 +128,32 @@ module temra_decoder_tb;
     return $atan2(im, re) * 180.0 / PI;
   endfunction
 
-  // lines of every slice for one code, from the bench's own order
-  function automatic logic [63:0] expected_lines(input int value);
+  // lines of every slice for one code and mode, from the bench's own order and mute split
+  function automatic logic [63:0] expected_lines(input int value, input bit enabled = 1'b1,
+                                                 input bit muted = 1'b0);
     int advanced = advance(value);
+    int quadrant = value / 4;
     int rotation;
 
     expected_lines = '0;
+    if (!enabled)
+      return expected_lines;
+    if (muted) begin
+      foreach (mute_stay[index])
+        expected_lines[4 * mute_stay[index] + quadrant] = 1'b1;
+      foreach (mute_turn[index])
+        expected_lines[4 * mute_turn[index] + (quadrant + 2) % 4] = 1'b1;
+      return expected_lines;
+    end
     for (int position = 0; position < 16; position++) begin
-      rotation = (value / 4 + (position < advanced ? 1 : 0)) % 4;
+      rotation = (quadrant + (position < advanced ? 1 : 0)) % 4;
       expected_lines[4 * order[position] + rotation] = 1'b1;
     end
   endfunction
 
   // One-hot lines for every slice, the slices at each rotation and the centre of each
-  // group, then every line against the bench's own order
-  task automatic check_lines(input int value, input string label);
+  // group, then every line against the bench's own order or mute split
+  task automatic check_lines(input int value, input bit muted, input string label);
     int counts [4];
     int sums [4];
     int wanted [4];
@@ -147,8 +179,13 @@ module temra_decoder_tb;
     end
 
     wanted = '{0, 0, 0, 0};
-    wanted[quadrant] += 16 - advanced;
-    wanted[(quadrant + 1) % 4] += advanced;
+    if (muted) begin
+      wanted[quadrant] += 8;
+      wanted[(quadrant + 2) % 4] += 8;
+    end else begin
+      wanted[quadrant] += 16 - advanced;
+      wanted[(quadrant + 1) % 4] += advanced;
+    end
     for (int r = 0; r < 4; r++) begin
       if (counts[r] != wanted[r])
         fail($sformatf("%s: %0d slices at rotation %0d, not %0d", label, counts[r], r, wanted[r]));
@@ -160,13 +197,34 @@ module temra_decoder_tb;
       end
     end
 
-    expected = expected_lines(value);
+    expected = expected_lines(value, 1'b1, muted);
     misplaced = "";
     for (int slice = 0; slice < 16; slice++)
       if (rot[4*slice +: 4] !== expected[4*slice +: 4])
         misplaced = {misplaced, $sformatf(" %0d", slice)};
-    if (misplaced != "")
+    if (misplaced != "" && muted)
+      fail($sformatf("%s: slices out of the mute split:%s", label, misplaced));
+    else if (misplaced != "")
       fail($sformatf("%s: slices out of the interleaved order:%s", label, misplaced));
+  endtask
+
+  // every line low in power-down
+  task automatic check_off(input string label);
+    string raised = "";
+
+    for (int line = 0; line < 64; line++)
+      if (rot[line] !== 1'b0)
+        raised = {raised, $sformatf(" rot[%0d]=%b", line, rot[line])};
+    if (raised != "")
+      fail($sformatf("%s: lines not low in power-down:%s", label, raised));
+  endtask
+
+  task automatic check_state(input int value, input bit enabled, input bit muted,
+                             input string label);
+    if (enabled)
+      check_lines(value, muted, label);
+    else
+      check_off(label);
   endtask
 
   // +10 MHz term of y over one tone period, starting at a step instant. Each step's output is
@@ -248,11 +306,98 @@ module temra_decoder_tb;
              $sqrt(want_re ** 2 + want_im ** 2));
   endtask
 
+  // output in mute or power-down, against code 0's
+  task automatic check_quiet(input real y_re, input real y_im, input real limit_db,
+                             input string label);
+    real level = $sqrt((y_re ** 2 + y_im ** 2) / (zero_re ** 2 + zero_im ** 2));
+    real level_db = 20.0 * $log10(level);
+
+    if (!(level_db <= limit_db))
+      fail($sformatf("%s: output %.1f dB of code 0's, not below %.1f dB", label, level_db,
+                     limit_db));
+    $display("%-12s output %.1f dB of code 0's (limit %.1f dB)", label, level_db, limit_db);
+  endtask
+
+  // R_BB (C_0 + k C_u + C_x) of the load alone, in ns
+  function automatic real load_time_constant();
+    return model.r_bb * (model.c_0 + TRIM * model.c_u + model.c_x) * 1e9;
+  endfunction
+
+  // Decay of the output over DECAY_NS from 1 ns after the edge that entered power-down. The
+  // drive is then exactly zero, so the ratio is that of the load alone.
+  task automatic check_decay(input string label);
+    real first, second, measured, wanted;
+
+    #(1.0 - 0.1 + STEP_NS / 2.0);
+    first = $sqrt(bb_i ** 2 + bb_q ** 2);
+    #(DECAY_NS);
+    second = $sqrt(bb_i ** 2 + bb_q ** 2);
+    measured = DECAY_NS / $ln(first / second);
+    wanted = load_time_constant();
+    if (!($abs(measured / wanted - 1.0) <= DECAY_TOLERANCE))
+      fail($sformatf("%s: output decays with %.3f ns, not with the load's own %.3f ns", label,
+                     measured, wanted));
+    #(0.1 - STEP_NS / 2.0);
+  endtask
+
+  // The model's output once settled, for the mode that the lines show
+  task automatic check_model(input int value, input bit enabled, input bit muted,
+                             input realtime since_edge, input string label);
+    real y_re, y_im;
+
+    #(SETTLING_NS - since_edge);
+    measure(y_re, y_im);
+    if (!enabled)
+      check_quiet(y_re, y_im, OFF_LIMIT_DB, label);
+    else if (muted)
+      check_quiet(y_re, y_im, MUTE_LIMIT_DB, label);
+    else
+      check_output(value, y_re, y_im, zero_re, zero_im, label);
+  endtask
+
+  // New inputs 2 ns after an edge. The lines must hold until the next edge and then move
+  // once, exactly at it, unless the new inputs ask for the lines already there.
+  task automatic apply(input int value, input bit enabled, input bit muted,
+                       input string label);
+    logic [63:0] held;
+    realtime edge_time;
+    bit moves;
+
+    @(posedge clk);
+    #2;
+    held = rot;
+    code = value;
+    en = enabled;
+    mute = muted;
+    changes = 0;
+
+    #7.9;
+    if (changes != 0 || rot !== held)
+      fail($sformatf("%s: lines moved %0d times before the clock edge", label, changes));
+    @(posedge clk);
+    edge_time = $realtime;
+    #0.1;
+    moves = expected_lines(value, enabled, muted) !== held;
+    if (moves && (changes != 1 || change_time != edge_time))
+      fail($sformatf("%s: lines moved %0d times, last at %.1f ns, not once at the edge at %.1f ns",
+                     label, changes, change_time, edge_time));
+    if (!moves && changes != 0)
+      fail($sformatf("%s: lines moved %0d times, though they were already right", label,
+                     changes));
+    check_state(value, enabled, muted, label);
+    changes = 0;
+  endtask
+
+  // the lines stay put while the inputs do
+  task automatic check_held(input string label);
+    if (changes != 0)
+      fail($sformatf("%s: lines moved %0d times while the inputs were held", label, changes));
+  endtask
+
   // Reset asserted at a code with the clock stopped must bring back code 0's lines at once,
   // and they must then wait for the clock.
-  task automatic reset_with_clock_stopped(input int value, input real zero_re,
-                                          input real zero_im);
-    string label = $sformatf("reset at code %0d", value);
+  task automatic reset_with_clock_stopped(input int value, input bit enabled,
+                                          input string label);
     realtime reset_time, edge_time;
     real y_re, y_im;
 
@@ -269,7 +414,7 @@ module temra_decoder_tb;
     if (changes != 1 || change_time != reset_time)
       fail($sformatf("%s: lines moved %0d times, last at %.2f ns, not once at the reset at %.2f ns",
                      label, changes, change_time, reset_time));
-    check_lines(0, label);
+    check_lines(0, 1'b0, label);
     #(SETTLING_NS - 0.01);
     measure(y_re, y_im);
     check_output(0, y_re, y_im, zero_re, zero_im, label);
@@ -280,9 +425,9 @@ module temra_decoder_tb;
     if (changes != 1)
       fail($sformatf("%s: lines moved %0d times after the release with no clock", label,
                      changes - 1));
-    check_lines(0, {label, ", released"});
+    check_lines(0, 1'b0, {label, ", released"});
 
-    // the next edge loads the code again
+    // the next edge loads the inputs again
     clock_enabled = 1'b1;
     @(posedge clk);
     edge_time = $realtime;
@@ -291,19 +436,16 @@ module temra_decoder_tb;
       fail($sformatf("%s: lines moved %0d times after the release, last at %.1f ns, not once at the edge at %.1f ns",
                      label, changes - 1, change_time, edge_time));
     label = {label, ", clock restarted"};
-    check_lines(value, label);
-    #(SETTLING_NS - 0.1);
-    measure(y_re, y_im);
-    check_output(value, y_re, y_im, zero_re, zero_im, label);
+    check_state(value, enabled, mute, label);
+    changes = 0;
+    check_model(value, enabled, mute, 0.1, label);
   endtask
 
   initial begin
     int codes [$];
     int previous;
+    int next;
     bit reset_done;
-    real zero_re, zero_im, y_re, y_im;
-    logic [63:0] held;
-    realtime edge_time;
     string label;
 
     // up through every code, both wrap-around steps, then down
@@ -316,22 +458,26 @@ module temra_decoder_tb;
 
     // Reset goes low 10 ps in, ahead of the model's first step at 100 ps. A value given at the
     // declaration makes no edge in Icarus, so the lines would stay unknown up to the first clock.
+    // en and mute stay unknown until reset is released.
     #0.01 rst_n = 1'b0;
 
     // reset held, before the first clock edge and at one with a non-zero code
     #1;
-    check_lines(0, "reset held before the first clock");
+    check_lines(0, 1'b0, "reset held before the first clock");
     @(posedge clk);
     #0.1;
-    check_lines(0, $sformatf("reset held at a clock edge with code %0d", code));
+    check_lines(0, 1'b0, $sformatf("reset held at a clock edge with code %0d, en and mute unknown",
+                                   code));
 
     // code 0 out of reset is the reference
     #6.9;
     code = 4'd0;
+    en = 1'b1;
+    mute = 1'b0;
     rst_n = 1'b1;
     @(posedge clk);
     #0.1;
-    check_lines(0, "code 0 reset");
+    check_lines(0, 1'b0, "code 0 reset");
     #(SETTLING_NS - 0.1);
     measure(zero_re, zero_im);
     if (!(zero_re ** 2 + zero_im ** 2 > 0.0))
@@ -339,44 +485,83 @@ module temra_decoder_tb;
     else
       check_output(0, zero_re, zero_im, zero_re, zero_im, "code 0 reset");
 
+    // phase codes
     previous = 0;
     reset_done = 0;
     foreach (codes[index]) begin
       label = $sformatf("code %0d from %0d", codes[index], previous);
-
-      // code moves 2 ns after an edge
-      @(posedge clk);
-      #2;
-      held = rot;
-      code = codes[index];
-      changes = 0;
-
-      // nothing before the next edge, then one change exactly at it
-      #7.9;
-      if (changes != 0 || rot !== held)
-        fail($sformatf("%s: lines moved %0d times before the clock edge", label, changes));
-      @(posedge clk);
-      edge_time = $realtime;
-      #0.1;
-      if (changes != 1 || change_time != edge_time)
-        fail($sformatf("%s: lines moved %0d times, last at %.1f ns, not once at the edge at %.1f ns",
-                       label, changes, change_time, edge_time));
-      check_lines(codes[index], label);
-
-      #(SETTLING_NS - 0.1);
-      measure(y_re, y_im);
-      check_output(codes[index], y_re, y_im, zero_re, zero_im, label);
-
-      // the lines stay put while the code does
-      if (changes != 1)
-        fail($sformatf("%s: lines moved %0d times while the code was held", label, changes));
+      apply(codes[index], 1'b1, 1'b0, label);
+      check_model(codes[index], 1'b1, 1'b0, 0.1, label);
+      check_held(label);
       previous = codes[index];
 
       if (codes[index] == RESET_CODE && !reset_done) begin
-        reset_with_clock_stopped(RESET_CODE, zero_re, zero_im);
+        reset_with_clock_stopped(RESET_CODE, 1'b1, $sformatf("reset at code %0d", RESET_CODE));
         reset_done = 1;
       end
     end
+
+    // mute entered and left at every code
+    for (int value = 0; value < 16; value++) begin
+      apply(value, 1'b1, 1'b0, $sformatf("code %0d", value));
+      label = $sformatf("mute at code %0d", value);
+      apply(value, 1'b1, 1'b1, label);
+      check_model(value, 1'b1, 1'b1, 0.1, label);
+      check_held(label);
+      label = $sformatf("mute released at code %0d", value);
+      apply(value, 1'b1, 1'b0, label);
+      check_model(value, 1'b1, 1'b0, 0.1, label);
+      check_held(label);
+    end
+
+    // Under mute the lines follow the code's quadrant alone.
+    apply(0, 1'b1, 1'b1, "mute at code 0 from 15");
+    for (int value = 1; value < 16; value++)
+      apply(value, 1'b1, 1'b1, $sformatf("code %0d under mute", value));
+    apply(6, 1'b1, 1'b0, "mute released with code 6 from 15");
+    label = "mute with code 9 from 6";
+    apply(9, 1'b1, 1'b1, label);
+    check_model(9, 1'b1, 1'b1, 0.1, label);
+
+    // power-down entered at every code, with mute and the code moving under it, and left
+    // at another code, through mute and then straight
+    for (int value = 0; value < 16; value++) begin
+      next = (value + 7) % 16;
+      apply(value, 1'b1, 1'b0, $sformatf("code %0d", value));
+      label = $sformatf("power-down at code %0d", value);
+      apply(value, 1'b0, 1'b0, label);
+      check_decay(label);
+      check_model(value, 1'b0, 1'b0, 11.1, label);
+      check_held(label);
+      apply(value, 1'b0, 1'b1, $sformatf("mute in power-down at code %0d", value));
+      apply(next, 1'b0, 1'b1, $sformatf("code %0d from %0d in power-down and mute", next, value));
+      label = $sformatf("power-up into mute at code %0d", next);
+      apply(next, 1'b1, 1'b1, label);
+      check_model(next, 1'b1, 1'b1, 0.1, label);
+      label = $sformatf("power-down from mute at code %0d", next);
+      apply(next, 1'b0, 1'b1, label);
+      check_model(next, 1'b0, 1'b1, 0.1, label);
+      label = $sformatf("power-up at code %0d", next);
+      apply(next, 1'b1, 1'b0, label);
+      check_model(next, 1'b1, 1'b0, 0.1, label);
+      check_held(label);
+    end
+
+    // both modes at one edge
+    apply(3, 1'b1, 1'b0, "code 3");
+    label = "power-down and mute together at code 3";
+    apply(3, 1'b0, 1'b1, label);
+    check_model(3, 1'b0, 1'b1, 0.1, label);
+    label = "power-up and mute released together at code 3";
+    apply(3, 1'b1, 1'b0, label);
+    check_model(3, 1'b1, 1'b0, 0.1, label);
+
+    // reset in either mode brings back code 0's lines, and the mode returns with the clock
+    apply(RESET_CODE, 1'b0, 1'b0, $sformatf("power-down at code %0d", RESET_CODE));
+    reset_with_clock_stopped(RESET_CODE, 1'b0,
+                             $sformatf("reset in power-down at code %0d", RESET_CODE));
+    apply(5, 1'b1, 1'b1, "mute at code 5");
+    reset_with_clock_stopped(5, 1'b1, "reset in mute at code 5");
 
     $display("failures=%0d", failures);
     $finish;

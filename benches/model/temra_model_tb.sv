@@ -35,7 +35,9 @@ module temra_model_tb;
 
   assign model_rot = broken ? break_lines(rot, flip, unknown, floating) : rot;
 
-  temra_decoder decoder (.clk(clk), .rst_n(rst_n), .code(code), .rot(rot));
+  temra_decoder decoder (
+      .clk(clk), .rst_n(rst_n), .en(1'b1), .mute(1'b0), .code(code), .rot(rot)
+  );
 
   temra_model #(.TIME_STEP(TIME_STEP)) model (
       .rf_re(rf_re), .rf_im(rf_im), .rot(model_rot), .trim(trim), .bb_i(bb_i), .bb_q(bb_q)
