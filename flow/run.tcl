@@ -101,6 +101,55 @@ proc check_derate {text} {
     }
 }
 
+# Input ports of the routed netlist, one name a bit as the final constraints give them
+proc input_ports {text} {
+    set ports {}
+    foreach {- high low name} [regexp -all -inline -line \
+            {^\s*input\s+(?:\[([0-9]+):([0-9]+)\]\s+)?(\w+)\s*;} $text] {
+        if {$high eq ""} {
+            lappend ports $name
+            continue
+        }
+        for {set bit $high} {$bit >= $low} {incr bit -1} {
+            lappend ports "$name\[$bit\]"
+        }
+    }
+    if {[llength $ports] == 0} {
+        error "no input ports in the routed netlist"
+    }
+    return $ports
+}
+
+# Every input but the clock must have exactly one input delay on clk and one driving cell in
+# the final constraints, because an input missing from the constraint file is not timed at all.
+proc check_inputs {text ports} {
+    set lines [lmap line [split $text \n] {string trim $line}]
+    foreach port $ports {
+        if {$port eq "clk"} {
+            continue
+        }
+        set target "\[get_ports {$port}\]"
+        set delays 0
+        set drivers 0
+        foreach line $lines {
+            if {[string range $line end-[expr {[string length $target] - 1}] end] ne $target} {
+                continue
+            }
+            if {[string match {set_input_delay *} $line]
+                && [string first {-clock [get_clocks {clk}]} $line] >= 0} {
+                incr delays
+            } elseif {[string match {set_driving_cell *} $line]} {
+                incr drivers
+            }
+        }
+        foreach {count kind} [list $delays "set_input_delay lines on clk" $drivers "set_driving_cell lines"] {
+            if {$count != 1} {
+                error "input $port: $count $kind in the final constraints, not one"
+            }
+        }
+    }
+}
+
 # Timing session on the routed design, because the flow's own reports give only the
 # worst of its corners
 set timing_session {
@@ -154,14 +203,16 @@ proc main {} {
 
     set results [file join $work results sky130hd temra_decoder base]
     set logs [file join $work logs sky130hd temra_decoder base]
-    foreach name {6_final.odb 6_final.spef 6_final.sdc} {
+    foreach name {6_final.odb 6_final.spef 6_final.sdc 6_final.v} {
         if {![file isfile [file join $results $name]]} {
             error "flow wrote no $name"
         }
     }
 
-    # the derate that the session will read
-    check_derate [read_report [file join $results 6_final.sdc]]
+    # the derate that the session will read, and every input timed
+    set constraints [read_report [file join $results 6_final.sdc]]
+    check_derate $constraints
+    check_inputs $constraints [input_ports [read_report [file join $results 6_final.v]]]
 
     # worst slack at each corner on the routed design
     set timing [file join $work timing.rpt]

@@ -113,6 +113,41 @@ test derate-7 {garbled factor} -body {
     check_derate "set_timing_derate -early 0.9.5\nset_timing_derate -late 1.0500\n"
 } -returnCodes error -result {derate line not understood: set_timing_derate -early 0.9.5}
 
+# inputs timed
+
+# the port lines of 6_final.v
+set netlist_ports " input clk;\n input en;\n input mute;\n input rst_n;\n input \[3:0\] code;\n output \[63:0\] rot;\n"
+
+test inputs-1 {one name a bit, the bus from its top} -body {
+    input_ports $netlist_ports
+} -result {clk en mute rst_n {code[3]} {code[2]} {code[1]} {code[0]}}
+
+test inputs-2 {no input in the netlist} -body {
+    input_ports " output \[63:0\] rot;\n"
+} -returnCodes error -result {no input ports in the routed netlist}
+
+test inputs-3 {the clock needs nothing, code[0] has both lines} -body {
+    check_inputs [read_report [file join $cases final.sdc]] {clk {code[0]}}
+} -result {}
+
+# An input left out of constraint.sdc leaves no line in the final constraints.
+test inputs-4 {an input with no input delay} -body {
+    check_inputs [read_report [file join $cases final.sdc]] {clk {code[0]} en}
+} -returnCodes error -result {input en: 0 set_input_delay lines on clk in the final constraints, not one}
+
+# code[1] must not be taken for code[10], nor a delay on another clock for one on clk.
+test inputs-5 {a delay on another clock, and a longer bit name} -body {
+    check_inputs [join {
+        "set_input_delay 2.0000 -clock \[get_clocks {clk}\] -add_delay \[get_ports {code\[10\]}\]"
+        "set_input_delay 2.0000 -clock \[get_clocks {spare}\] -add_delay \[get_ports {code\[1\]}\]"
+        "set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} \[get_ports {code\[1\]}\]"
+    } \n] {{code[1]}}
+} -returnCodes error -result {input code[1]: 0 set_input_delay lines on clk in the final constraints, not one}
+
+test inputs-6 {an input with no driving cell} -body {
+    check_inputs "set_input_delay 2.0000 -clock \[get_clocks {clk}\] -add_delay \[get_ports {mute}\]\n" mute
+} -returnCodes error -result {input mute: 0 set_driving_cell lines in the final constraints, not one}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$failed > 0} {
