@@ -10,6 +10,7 @@ file delete -force $work
 file mkdir $work
 
 set decoder [file join $root rtl temra_decoder.sv]
+set model [file join $root rtl temra_model.sv]
 
 proc copy_with {name from to} {
     set channel [open $::decoder r]
@@ -33,12 +34,15 @@ proc reset_counts {decoder} {
 }
 
 # the figures that the runner prints, run as signoff runs it
-proc run_bench {name decoder} {
+proc run_bench {name decoder {model ""}} {
     set folder [file join $::work $name.run]
     file delete -force $folder
     file mkdir $folder
+    if {$model eq ""} {
+        set model $::model
+    }
     set output [exec env SIGNOFF_DIR=$folder [info nameofexecutable] \
-        [file join $::root benches decoder run.tcl] --decoder $decoder 2>@1]
+        [file join $::root benches decoder run.tcl] --decoder $decoder --model $model 2>@1]
     set figures [dict create output $output]
     foreach name {failures reset_unknowns reset_mismatches} {
         set values [regexp -all -inline -line [format {^%s = ([0-9]+)$} $name] $output]
@@ -50,14 +54,17 @@ proc run_bench {name decoder} {
     return $figures
 }
 
-# A deliberate test bug applied to a copy of the decoder
-proc patched {patch} {
+# A deliberate test bug applied to a copy of the decoder or the model
+proc patched {patch {source ""}} {
+    if {$source eq ""} {
+        set source $::decoder
+    }
     set folder [file join $::work [file rootname [file tail $patch]]]
     file delete -force $folder
     file mkdir [file join $folder rtl]
-    file copy $::decoder [file join $folder rtl]
+    file copy $source [file join $folder rtl]
     exec patch --quiet --batch -p1 -d $folder < $patch
-    return [file join $folder rtl temra_decoder.sv]
+    return [file join $folder rtl [file tail $source]]
 }
 
 # reset test
@@ -134,6 +141,17 @@ test mutant-4 {mute keeps the slices on in power-down} -body {
         [regexp {FAIL power-down at code 0:} $output]
 } -result {1 1 0}
 
+# The bench must see the load alone on the node in power-down, so a model that keeps the
+# array's admittance there fails it, with a decay well under the load's own (3.97 ns in place
+# of 6.67 ns with the typical parameters).
+test mutant-5 {a model that keeps every slice's admittance with the slices cut off} -body {
+    set figures [run_bench model_admittance_kept $decoder \
+        [patched [file join $root tests cases decoder model_admittance_kept.patch] $model]]
+    set found [regexp {FAIL power-down at code 0: output decays with ([0-9.]+) ns, not with the load's own ([0-9.]+) ns} \
+        [dict get $figures output] -> measured wanted]
+    list [expr {[dict get $figures failures] > 0}] $found [expr {$found && $measured < 0.7 * $wanted}]
+} -result {1 1 1}
+
 # parsing
 
 test parse-1 {failure lines and their count} -body {
@@ -171,12 +189,12 @@ test parse-8 {both figures with their lines} -body {
 # Icarus failures
 
 test icarus-1 {a decoder that does not compile} -body {
-    bench_failures [copy_with broken {endmodule} {endmodul}] \
+    bench_failures [copy_with broken {endmodule} {endmodul}] $model \
         [file join $root tests cases model typical.params] $work
 } -returnCodes error -match glob -result {Icarus failed to compile temra_decoder_tb.vvp:*}
 
 test icarus-2 {the model stops on a missing parameter file} -body {
-    bench_failures $decoder [file join $work no_such.params] $work
+    bench_failures $decoder $model [file join $work no_such.params] $work
 } -returnCodes error -match glob -result {Icarus run temra_decoder_tb.vvp failed, see *bench.log}
 
 # Icarus warns "sorry" about a constant select in an always_comb, exits with 0 and writes

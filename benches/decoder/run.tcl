@@ -78,20 +78,21 @@ proc reset_figures {decoder work} {
     return [parse_reset [simulate $image [file join $work reset.log]]]
 }
 
-proc bench_failures {decoder params work} {
+proc bench_failures {decoder model params work} {
     set image [file join $work temra_decoder_tb.vvp]
-    compile $image [list $decoder [file join $::root rtl temra_model.sv] \
-        [file join $::bench_dir temra_decoder_tb.sv]]
+    compile $image [list $decoder $model [file join $::bench_dir temra_decoder_tb.sv]]
     return [parse_bench [simulate $image [file join $work bench.log] +temra_params=$params]]
 }
 
 proc main {arguments} {
     set params [file join $::root tests cases temra_model_tt.params]
     set decoder [file join $::root rtl temra_decoder.sv]
+    set model [file join $::root rtl temra_model.sv]
     foreach {option value} $arguments {
         switch -- $option {
             --params {set params [file normalize $value]}
             --decoder {set decoder [file normalize $value]}
+            --model {set model [file normalize $value]}
             default {error "unknown option $option"}
         }
     }
@@ -105,7 +106,7 @@ proc main {arguments} {
     file delete -force $work
     file mkdir $work
 
-    lassign [bench_failures $decoder $params $work] failures lines
+    lassign [bench_failures $decoder $model $params $work] failures lines
     lassign [reset_figures $decoder $work] unknowns unknown_lines mismatches mismatch_lines
 
     foreach line [concat $lines $unknown_lines $mismatch_lines] {

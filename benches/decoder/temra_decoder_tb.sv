@@ -323,12 +323,14 @@ module temra_decoder_tb;
     return model.r_bb * (model.c_0 + TRIM * model.c_u + model.c_x) * 1e9;
   endfunction
 
-  // Decay of the output over DECAY_NS from 1 ns after the edge that entered power-down. The
-  // drive is then exactly zero, so the ratio is that of the load alone.
+  // Decay of the output over DECAY_NS from 1 ns after the edge that entered power-down, read
+  // halfway through the model's steps. The drive is then exactly zero, so the ratio is that of
+  // the load alone. It starts where apply returns, 0.1 ns after the edge, and ends 11.1 ns
+  // after it.
   task automatic check_decay(input string label);
     real first, second, measured, wanted;
 
-    #(1.0 - 0.1 + STEP_NS / 2.0);
+    #(0.9 + STEP_NS / 2.0);
     first = $sqrt(bb_i ** 2 + bb_q ** 2);
     #(DECAY_NS);
     second = $sqrt(bb_i ** 2 + bb_q ** 2);
@@ -394,10 +396,9 @@ module temra_decoder_tb;
       fail($sformatf("%s: lines moved %0d times while the inputs were held", label, changes));
   endtask
 
-  // Reset asserted at a code with the clock stopped must bring back code 0's lines at once,
-  // and they must then wait for the clock.
-  task automatic reset_with_clock_stopped(input int value, input bit enabled,
-                                          input string label);
+  // Reset asserted with the clock stopped must bring back code 0's lines at once, whatever
+  // the mode, and the lines of the held inputs must then wait for the clock.
+  task automatic reset_with_clock_stopped(input int value, input string label);
     realtime reset_time, edge_time;
     real y_re, y_im;
 
@@ -436,9 +437,9 @@ module temra_decoder_tb;
       fail($sformatf("%s: lines moved %0d times after the release, last at %.1f ns, not once at the edge at %.1f ns",
                      label, changes - 1, change_time, edge_time));
     label = {label, ", clock restarted"};
-    check_state(value, enabled, mute, label);
+    check_state(value, en, mute, label);
     changes = 0;
-    check_model(value, enabled, mute, 0.1, label);
+    check_model(value, en, mute, 0.1, label);
   endtask
 
   initial begin
@@ -496,7 +497,7 @@ module temra_decoder_tb;
       previous = codes[index];
 
       if (codes[index] == RESET_CODE && !reset_done) begin
-        reset_with_clock_stopped(RESET_CODE, 1'b1, $sformatf("reset at code %0d", RESET_CODE));
+        reset_with_clock_stopped(RESET_CODE, $sformatf("reset at code %0d", RESET_CODE));
         reset_done = 1;
       end
     end
@@ -558,10 +559,9 @@ module temra_decoder_tb;
 
     // reset in either mode brings back code 0's lines, and the mode returns with the clock
     apply(RESET_CODE, 1'b0, 1'b0, $sformatf("power-down at code %0d", RESET_CODE));
-    reset_with_clock_stopped(RESET_CODE, 1'b0,
-                             $sformatf("reset in power-down at code %0d", RESET_CODE));
+    reset_with_clock_stopped(RESET_CODE, $sformatf("reset in power-down at code %0d", RESET_CODE));
     apply(5, 1'b1, 1'b1, "mute at code 5");
-    reset_with_clock_stopped(5, 1'b1, "reset in mute at code 5");
+    reset_with_clock_stopped(5, "reset in mute at code 5");
 
     $display("failures=%0d", failures);
     $finish;
