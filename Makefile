@@ -93,7 +93,17 @@ test: unit rtl layout
 
 unit:
 	tclsh tests/trim.test
-	tclsh tests/measure.test
+	tclsh tests/measure_terms.test
+	tclsh tests/measure_input.test
+	tclsh tests/measure_conv.test
+	tclsh tests/measure_law.test
+	tclsh tests/measure_s11.test
+	tclsh tests/measure_bandwidth.test
+	tclsh tests/measure_startup.test
+	tclsh tests/measure_stability.test
+	tclsh tests/measure_noise.test
+	tclsh tests/measure_iip3.test
+	tclsh tests/measure_agreement.test
 	tclsh tests/crossings.test
 	tclsh tests/model.test
 	tclsh tests/model_params.test
