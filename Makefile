@@ -104,6 +104,7 @@ unit:
 	tclsh tests/measure_noise.test
 	tclsh tests/measure_iip3.test
 	tclsh tests/measure_agreement.test
+	tclsh tests/measure_powerdown.test
 	tclsh tests/crossings.test
 	tclsh tests/model.test
 	tclsh tests/model_params.test

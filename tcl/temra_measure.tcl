@@ -25,6 +25,12 @@ namespace eval temra::measure {
     variable fourier_window 100e-9
     variable s11_fourier_window 40e-9
 
+    # Wake-up band about a node's final waveform. That waveform is fitted over the last window
+    # of the run, and a level that moves by more than a fifth of the band from the window
+    # before is not final yet.
+    variable wake_band 0.01
+    variable wake_drift 0.002
+
     # A code run shorter than this is a bridge edge, not a setting, and its samples count as
     # settling time of the code that follows.
     variable glitch 1e-9
@@ -51,7 +57,7 @@ proc temra::measure::fail {message} {
 # parts, from the tables to the figures of each bench
 apply {{folder} {
     foreach part {waves terms segments baseband conv law s11 bandwidth startup stability noise iip3
-            agreement} {
+            agreement powerdown} {
         uplevel #0 [list source [file join $folder $part.tcl]]
     }
 }} [file join [file dirname [file normalize [info script]]] measure]
@@ -88,7 +94,7 @@ proc temra::measure::options {arguments defaults numbers {required {}}} {
 # Command line
 
 proc temra::measure::main {arguments} {
-    set modes {conv law s11 bandwidth startup stability noise iip3 agreement}
+    set modes {conv law s11 bandwidth startup stability noise iip3 agreement powerdown}
     set usage "usage: temra_measure.tcl [join $modes |] FILE ?--option value ...?"
     if {[llength $arguments] < 2} {
         fail $usage

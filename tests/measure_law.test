@@ -129,4 +129,102 @@ test command-10 {law prints the worst image rejection after its own figures, the
     list $code [lmap line [split $output \n] {regsub { = .*} $line {}}] [lindex [split $output \n] 3]
 } -result {0 {law_pp_db phase_rms_deg codes_in_step image_rejection_db gain_db_0 law_db_0 phase_err_deg_0 gain_db_1 law_db_1 phase_err_deg_1 image_rejection_db_0 image_rejection_db_1} {image_rejection_db = 32.0000}}
 
+# Mute
+
+# Baseband tables with a v(mute) column, high in a setting that sets mute. The code bits follow
+# the setting's code as before, whatever mute does.
+proc muted_row {schedule i t} {
+    set start 0.0
+    foreach setting $schedule {
+        set end [expr {$start + [dict get $setting length] * 1e-9}]
+        if {$t < $end - 1e-15} break
+        set start $end
+    }
+    set mute [expr {[dict exists $setting mute] ? $::vdd : 0.0}]
+    return [concat [baseband_row $schedule $i $t] $mute]
+}
+
+proc muted_file {name schedule} {
+    set total 0.0
+    foreach setting $schedule {
+        set total [expr {$total + [dict get $setting length]}]
+    }
+    set count [expr {int(round($total * 1e-9 / 1e-10))}]
+    return [wave_file $name 1e-10 $count [concat $::base_columns v(mute)] [list muted_row $schedule]]
+}
+
+# A mute window of 75 ns whose +10 MHz term lies depth_db under code 0's 30 mV, with an image
+# and a DC offset for the fit to take out. The code bits show code.
+proc muted {code depth_db {length 75}} {
+    set residual [expr {0.03 * 10 ** ($depth_db / 20.0)}]
+    return [dict create code $code length $length mute 1 offset {0.004 -0.003} \
+        tones [list [list 10e6 $residual 110.0] [list -10e6 [expr {$residual * 0.7}] -40.0]]]
+}
+
+test mute-1 {a residual 40 dB under code 0 reads -40.00 dB, and the codes' figures leave the mute window out} -body {
+    set figures [temra::measure::law [muted_file mute_40.txt [concat [quantised {0 1 2 3} 0.03 -50.0] \
+        [list [muted 4 -40.0]]]]]
+    list [near [figure $figures mute_db] -40.0 0.01] [near [figure $figures law_pp_db] 0.0 1e-6] \
+        [near [figure $figures phase_rms_deg] 1.3746 1e-4] [figure $figures codes_in_step] \
+        [dict exists $figures gain_db_4]
+} -result {ok ok ok 4 0}
+
+test mute-2 {a residual twice as large reads 6.02 dB higher} -body {
+    set figures [temra::measure::law [muted_file mute_34.txt [concat [quantised {0 1 2 3} 0.03 -50.0] \
+        [list [muted 4 [expr {-40.0 + [db20 2]}]]]]]]
+    near [figure $figures mute_db] -33.979 0.01
+} -result ok
+
+test mute-3 {mute between codes with the bits at code 0 is no second code 0} -body {
+    set schedule [quantised {0 1} 0.03 -50.0]
+    lappend schedule [muted 0 -45.0] {*}[quantised {2 3} 0.03 -50.0]
+    set figures [temra::measure::law [muted_file mute_between.txt $schedule]]
+    list [near [figure $figures mute_db] -45.0 0.01] [figure $figures codes_in_step] \
+        [near [figure $figures law_pp_db] 0.0 1e-6]
+} -result {ok 4 ok}
+
+test mute-4 {the mute depth is against code 0 whatever the codes' order} -body {
+    set schedule [list [muted 4 -40.0]]
+    lappend schedule {*}[quantised {3 2 1 0} 0.03 -50.0]
+    near [figure [temra::measure::law [muted_file mute_first.txt $schedule]] mute_db] -40.0 0.01
+} -result ok
+
+test mute-5 {a v(mute) column with mute never high is refused} -body {
+    temra::measure::law [muted_file mute_never.txt [quantised {0 1 2 3} 0.03 -50.0]]
+} -returnCodes error -match glob -result {*mute_never.txt: mute is never high, so the run has no mute window}
+
+test mute-6 {a mute window shorter than 25 ns of settling and the 50 ns window is refused} -body {
+    temra::measure::law [muted_file mute_short.txt [concat [quantised {0 1} 0.03 -50.0] [list [muted 4 -40.0 60]]]]
+} -returnCodes error -match glob -result {*the mute segment from 240.000 to 300.000 ns lasts 60.000 ns, less than the 75 ns of window and settling}
+
+test mute-7 {mute applied twice is refused} -body {
+    set schedule [list [muted 4 -40.0]]
+    lappend schedule {*}[quantised {0 1} 0.03 -50.0] [muted 5 -40.0]
+    temra::measure::law [muted_file mute_twice.txt $schedule]
+} -returnCodes error -match glob -result {*mute is applied twice, at 0.000 ns and at 315.000 ns}
+
+test mute-8 {v(mute) between the rails for 2 ns is refused} -body {
+    set lines {}
+    for {set i 1500} {$i < 1520} {incr i} {
+        lappend lines $i
+    }
+    temra::measure::law [edited_copy [file join [temporaryDirectory] mute_40.txt] mute_mid_rail.txt $lines \
+        {lreplace $line 11 11 0.9}]
+} -returnCodes error -match glob -result {*v(mute) sits between the rails from 149.900 to 151.900 ns (0.9 V at the start)}
+
+test mute-9 {a table without v(mute), as the sixteen bench writes, gives no mute depth} -body {
+    set figures [temra::measure::law [file join [temporaryDirectory] law_16.txt]]
+    list [dict exists $figures mute_db] [figure $figures codes_in_step]
+} -result {0 16}
+
+test mute-10 {a mute residual of zero is refused, as is a code 0 term of zero} -body {
+    list [catch {temra::measure::mute_db {0.0 0.0} {0.03 0.0}} one] $one \
+        [catch {temra::measure::mute_db {0.001 0.0} {0.0 0.0}} two] $two
+} -result {1 {the +10 MHz term with mute high is zero, so it has no level in dB} 1 {the +10 MHz term at code 0 is zero, so the mute depth has no reference}}
+
+test mute-11 {law prints the mute depth after the worst image rejection} -body {
+    lassign [run law [file join [temporaryDirectory] mute_40.txt]] code output
+    list $code [lrange [lmap line [split $output \n] {regsub { = .*} $line {}}] 0 5] [lindex [split $output \n] 4]
+} -result {0 {law_pp_db phase_rms_deg codes_in_step image_rejection_db mute_db gain_db_0} {mute_db = -40.0000}}
+
 finish_tests

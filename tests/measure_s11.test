@@ -58,4 +58,64 @@ test command-5 {s11 prints the worst and each code} -body {
 s11_db_0 = -9.5424
 s11_db_1 = -13.9794}}
 
+# Mute
+
+# Port tables with a v(mute) column, high in a setting that sets mute, with the LO's products on
+# the port as s11-6 has them.
+proc muted_port_row {schedule frequency i t} {
+    set start 0.0
+    foreach setting $schedule {
+        set end [expr {$start + [dict get $setting length] * 1e-9}]
+        if {$t < $end - 1e-15} break
+        set start $end
+    }
+    set mute [expr {[dict exists $setting mute] ? $::vdd : 0.0}]
+    return [concat [port_row $schedule $frequency $i $t] $mute]
+}
+
+proc muted_port_file {name schedule frequency} {
+    set total 0.0
+    foreach setting $schedule {
+        set total [expr {$total + [dict get $setting length]}]
+    }
+    set count [expr {int(round($total * 1e-9 / 1e-11))}]
+    return [wave_file $name 1e-11 $count {v(rf_in) i(vrf) v(code_0) v(code_1) v(code_2) v(code_3) v(vdd) v(mute)} \
+        [list muted_port_row $schedule $frequency]]
+}
+
+proc port_setting {code z args} {
+    return [dict create code $code length 35 z $z lo 1.255e9 {*}$args]
+}
+
+test s11-mute-1 {mute worse than every code: its own figure, and the codes' worst without it} -body {
+    set schedule [list [port_setting 0 {75 0}] [port_setting 1 {100 0}] [port_setting 0 {150 0} mute 1]]
+    set figures [temra::measure::s11 [muted_port_file mute_worse.txt $schedule 1.23e9] --f_rf 1.23e9]
+    list [near [figure $figures s11_db] [db20 [expr {50.0 / 150}]] 1e-6] \
+        [near [figure $figures s11_mute_db] [db20 0.5] 1e-6] [near [figure $figures s11_db_0] -13.9794 1e-4]
+} -result {ok ok ok}
+
+test s11-mute-2 {mute better than every code, the worse code first} -body {
+    set schedule [list [port_setting 0 {100 0}] [port_setting 1 {75 0}] [port_setting 0 {60 0} mute 1]]
+    set figures [temra::measure::s11 [muted_port_file mute_better.txt $schedule 1.23e9] --f_rf 1.23e9]
+    list [near [figure $figures s11_db] [db20 [expr {50.0 / 150}]] 1e-6] \
+        [near [figure $figures s11_mute_db] [db20 [expr {10.0 / 110}]] 1e-6]
+} -result {ok ok}
+
+test s11-mute-3 {a v(mute) column with mute never high is refused} -body {
+    set schedule [list [port_setting 0 {75 0}] [port_setting 1 {100 0}]]
+    temra::measure::s11 [muted_port_file mute_never_port.txt $schedule 1.23e9] --f_rf 1.23e9
+} -returnCodes error -match glob -result {*mute is never high, so the run has no mute window}
+
+test s11-mute-4 {a mute window shorter than 15 ns of settling and the 20 ns window is refused} -body {
+    set schedule [list [port_setting 0 {75 0}] [port_setting 1 {100 0}] [port_setting 0 {60 0} mute 1 length 30]]
+    temra::measure::s11 [muted_port_file mute_short_port.txt $schedule 1.23e9] --f_rf 1.23e9
+} -returnCodes error -match glob -result {*the mute segment from 70.000 to 100.000 ns lasts 30.000 ns, less than the 35 ns*}
+
+test s11-mute-5 {s11 prints the mute window after the codes' worst} -body {
+    run s11 [file join [temporaryDirectory] mute_worse.txt] --f_rf 1.23e9
+} -result {0 {s11_db = -9.5424
+s11_mute_db = -6.0206
+s11_db_0 = -13.9794
+s11_db_1 = -9.5424}}
+
 finish_tests

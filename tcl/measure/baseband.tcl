@@ -3,7 +3,7 @@
 proc temra::measure::bb_names {} {
     variable bb_columns
     variable code_columns
-    return [concat $bb_columns $code_columns ?v(vdd)]
+    return [concat $bb_columns $code_columns ?v(vdd) ?v(mute)]
 }
 
 # The complex baseband signal y = (ip - in) + j (qp - qn) over a window, as {re im}.

@@ -6,6 +6,8 @@ proc temra::measure::ideal_law_db {code} {
     return [expr {20.0 * log10(hypot($a, $b) / 16.0)}]
 }
 
+# Gain, law deviation, phase error and image rejection of each code from its +10 MHz term, the
+# worst of each first, and mute_db where the table carries v(mute).
 proc temra::measure::law {file args} {
     variable v_inc
     variable window
@@ -29,7 +31,23 @@ proc temra::measure::law {file args} {
     # image rejection after the law's own figures, the worst code first
     set result [dict filter $figures key law_pp_db phase_rms_deg codes_in_step]
     dict set result image_rejection_db [worst_of [dict values $rejections] min]
+
+    # mute, where the table carries it
+    if {[has_column $wave v(mute)]} {
+        set segment [mute_segment $wave [dict get $option vdd]]
+        lassign [window $wave $segment $window $settling] first count
+        dict set result mute_db [mute_db [tone_term $wave $first $count] [dict get $terms 0]]
+    }
     return [dict merge $result $figures $rejections]
+}
+
+# Mute depth: the +10 MHz term with mute high over code 0's, both from the fit with DC and the
+# image, in dB.
+proc temra::measure::mute_db {muted reference} {
+    if {!([magnitude $reference] > 0)} {
+        fail "the +10 MHz term at code 0 is zero, so the mute depth has no reference"
+    }
+    return [db [expr {[magnitude $muted] / [magnitude $reference]}] "the +10 MHz term with mute high"]
 }
 
 # Law deviation and phase error from the +10 MHz term of each code, a dict of code to {re im}.

@@ -27,6 +27,8 @@ proc temra::measure::port_terms {wave first count frequencies f_rf} {
     return [list $v $i]
 }
 
+# S11 of each code from the port's voltage and current at the RF tone. s11_db is the worst code,
+# and s11_mute_db, where the table carries v(mute), is the mute window's own.
 proc temra::measure::s11 {file args} {
     variable s11_window
     variable s11_settling
@@ -36,7 +38,7 @@ proc temra::measure::s11 {file args} {
     set option [options $args [dict create f_rf {} f_off $s11_offset vdd {}] {f_rf f_off vdd} {f_rf}]
     set f_rf [dict get $option f_rf]
     set frequencies [s11_frequencies $f_rf [expr {$f_rf + [dict get $option f_off]}]]
-    set wave [read_wave $file [concat v(rf_in) i(vrf) $code_columns ?v(vdd)]]
+    set wave [read_wave $file [concat v(rf_in) i(vrf) $code_columns ?v(vdd) ?v(mute)]]
     set segments [segments $wave [dict get $option vdd]]
 
     set values {}
@@ -47,6 +49,14 @@ proc temra::measure::s11 {file args} {
         dict set values $code [reflection_db $voltage $current $reference_ohm "code $code in $file"]
     }
     set result [dict create s11_db [worst_of [dict values $values] max]]
+
+    # mute, apart from the codes' worst
+    if {[has_column $wave v(mute)]} {
+        set segment [mute_segment $wave [dict get $option vdd]]
+        lassign [window $wave $segment $s11_window $s11_settling] first count
+        lassign [port_terms $wave $first $count $frequencies $f_rf] voltage current
+        dict set result s11_mute_db [reflection_db $voltage $current $reference_ohm "mute in $file"]
+    }
     dict for {code value} $values {
         dict set result s11_db_$code $value
     }

@@ -1,33 +1,44 @@
 # Temra measurement: code segments and their windows
 
-# Splits the run where the phase code changes. A bit counts as 0 below 10% and as 1 above 90%
-# of the supply, taken from v(vdd) where the file has it and otherwise from the vdd option.
-# Returns a list of dicts with code, first and end (one past the last sample).
-proc temra::measure::segments {wave vdd} {
+# Splits the run where the phase code or mute changes. A bit counts as 0 below 10% and as 1
+# above 90% of the supply, taken from v(vdd) where the file has it and otherwise from the vdd
+# option. While v(mute) is high the setting is mute, whatever the code bits say. Returns a list
+# of dicts with code (a number, or mute), first and end (one past the last sample).
+proc temra::measure::settings {wave vdd} {
     variable code_columns
     variable glitch
     set file [dict get $wave file]
+    set count [dict get $wave count]
     set bits {}
     foreach name $code_columns {
         lappend bits [column $wave $name]
     }
+    if {[has_column $wave v(mute)]} {
+        set mute [column $wave v(mute)]
+    } else {
+        set mute [lrepeat $count 0.0]
+    }
     if {[has_column $wave v(vdd)]} {
         set supply [column $wave v(vdd)]
     } elseif {$vdd ne ""} {
-        set supply [lrepeat [dict get $wave count] $vdd]
+        set supply [lrepeat $count $vdd]
     } else {
         fail "$file: missing column v(vdd), needed to read the code bits (or give --vdd)"
     }
 
-    # code runs, -1 while a bit is between the rails
+    # runs, -1 while a bit is between the rails
     set runs {}
     set previous ""
     set index 0
     foreach b0 [lindex $bits 0] b1 [lindex $bits 1] b2 [lindex $bits 2] b3 [lindex $bits 3] \
-            level $supply {
+            m $mute level $supply {
         set low [expr {0.1 * $level}]
         set high [expr {0.9 * $level}]
-        if {($b0 > $low && $b0 < $high) || ($b1 > $low && $b1 < $high)
+        if {$m > $low && $m < $high} {
+            set code -1
+        } elseif {$m > $high} {
+            set code mute
+        } elseif {($b0 > $low && $b0 < $high) || ($b1 > $low && $b1 < $high)
                 || ($b2 > $low && $b2 < $high) || ($b3 > $low && $b3 < $high)} {
             set code -1
         } else {
@@ -42,8 +53,7 @@ proc temra::measure::segments {wave vdd} {
 
     # bit edges and passing codes settle into the next setting
     set step [dict get $wave step]
-    set count [dict get $wave count]
-    set segments {}
+    set settings {}
     set carry ""
     foreach run $runs next [lrange $runs 1 end] {
         lassign $run code first
@@ -54,8 +64,8 @@ proc temra::measure::segments {wave vdd} {
             }
             continue
         }
-        if {$code < 0} {
-            foreach name $code_columns values $bits {
+        if {$code eq "-1"} {
+            foreach name [concat $code_columns v(mute)] values [concat $bits [list $mute]] {
                 set value [lindex $values $first]
                 set level [lindex $supply $first]
                 if {$value > 0.1 * $level && $value < 0.9 * $level} break
@@ -67,8 +77,17 @@ proc temra::measure::segments {wave vdd} {
             set first $carry
             set carry ""
         }
-        lappend segments [dict create code $code first $first end $end]
+        lappend settings [dict create code $code first $first end $end]
     }
+    return $settings
+}
+
+# The settings of the phase code, one a code, with mute left out.
+proc temra::measure::segments {wave vdd} {
+    set file [dict get $wave file]
+    set segments [lmap setting [settings $wave $vdd] {
+        expr {[dict get $setting code] eq "mute" ? [continue] : $setting}
+    }]
 
     # one segment a code
     set seen {}
@@ -83,6 +102,25 @@ proc temra::measure::segments {wave vdd} {
     return $segments
 }
 
+# The one setting with mute high. A table with a v(mute) column must hold exactly one.
+proc temra::measure::mute_segment {wave vdd} {
+    set file [dict get $wave file]
+    if {![has_column $wave v(mute)]} {
+        fail "$file: missing column v(mute), needed for the mute window"
+    }
+    set found [lmap setting [settings $wave $vdd] {
+        expr {[dict get $setting code] eq "mute" ? $setting : [continue]}
+    }]
+    if {[llength $found] == 0} {
+        fail "$file: mute is never high, so the run has no mute window"
+    }
+    if {[llength $found] > 1} {
+        fail "$file: mute is applied twice, at [ns $wave [dict get [lindex $found 0] first]] ns\
+            and at [ns $wave [dict get [lindex $found 1] first]] ns"
+    }
+    return [lindex $found 0]
+}
+
 # Returns {first count} of the last seconds of a segment, after checking that the segment
 # also holds the settling time ahead of them.
 proc temra::measure::window {wave segment seconds settling} {
@@ -91,8 +129,9 @@ proc temra::measure::window {wave segment seconds settling} {
     set samples [samples $wave $seconds]
     dict with segment {}
     set length [expr {($end - $first) * $step}]
+    set name [expr {$code eq "mute" ? "mute segment" : "segment of code $code"}]
     if {$length < $seconds + $settling - 1e-3 * $step} {
-        fail "$file: the segment of code $code from [ns $wave $first] to [ns $wave $end] ns lasts\
+        fail "$file: the $name from [ns $wave $first] to [ns $wave $end] ns lasts\
             [format %.3f [expr {$length * 1e9}]] ns, less than the\
             [format %.0f [expr {($seconds + $settling) * 1e9}]] ns of window and settling"
     }
