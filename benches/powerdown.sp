@@ -1,0 +1,22 @@
+* Temra power-down and wake-up at code 0, with the LO, the clock and the RF tone running
+
+.include element.inc
+
+* en is low for the first 75 ns, 25 ns to settle and a 50 ns window for the off current and
+* isolation, then high for 175 ns, so a wake-up past the 100 ns limit still shows and the last
+* 100 ns give each node's final value. The step is a twentieth of an LO period, so the script
+* can average over whole LO periods.
+.param f_lo=1.2e9 trim=7 en_start=0 t_en=75n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) i(vvdd) v(vdd)
+tran 41.66667p 250n
+linearize v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) i(vvdd) v(vdd)
+wrdata powerdown.txt v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) i(vvdd) v(vdd)
+rusage tranpoints trantime
+.endc
+
+.end
