@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] measure_support.
 set f_lo 1.2e9
 set pd_columns {v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) i(vvdd) v(vdd)}
 
-# A run of length_ns. en follows the points of en, {ns fraction of the supply ...}, low until
+# A run of length_ns, 300 ns as the bench's. en follows the points of en, {ns fraction of the supply ...}, low until
 # 75 ns and high 100 ps later by default. The supply takes early_ma for the first 20 ns, then
 # the steps of off_ua {from_ns uA ...} until en crosses half the supply, then on_ma, all under
 # 3 mA of ripple at the LO and 1 mA at its fourth harmonic. y carries a +10 MHz tone of off_mv
@@ -91,7 +91,7 @@ proc pd_row {options i t} {
 }
 
 proc pd_file {name args} {
-    set options [dict merge {length_ns 250 en {0 0 75 0 75.1 1} early_ma 5 off_ua {20 40} on_ma 12
+    set options [dict merge {length_ns 300 en {0 0 75 0 75.1 1} early_ma 5 off_ua {20 40} on_ma 12
         off_mv 0.44 on_mv 44 extra {} sign 1} $args]
 
     # the tone and current switch where en crosses half the supply going up
@@ -195,14 +195,14 @@ test pd-11 {wake-up counts from en's 50% crossing, here 5 ns into a 10 ns rise} 
     list [near [figure $figures wake_ns] [expr {20 * log(10)}] 0.3] [near [figure $figures off_current_ua] 40.0 1e-3]
 } -result {ok ok}
 
-# With en rising at 75 ns and the run ending at 250 ns, a gate bus that falls 0.8 V with tau
-# 14 ns reads 14 ln 80 = 61.3 ns. With tau 18 ns (79 ns) it still moves by 6 mV between the last
-# two windows, so it fails as not settled within the run instead of reading short.
-test pd-12 {a long settle reads, and a longer one fails} -body {
-    set figures [powerdown [pd_file pd_long.txt off_mv 44 extra {v(xcore.rf_bus) settle {0.8 14 75.05}}]]
-    list [near [figure $figures wake_ns] [expr {14 * log(80)}] 0.3] \
-        [catch {powerdown [pd_file pd_longer.txt off_mv 44 extra {v(xcore.rf_bus) settle {0.8 18 75.05}}]} message] \
-        [string match {*v(xcore.rf_bus) moves by -6.0* mV between the last two 50 ns windows*} $message]
+# With en rising at 75 ns and the run ending at 300 ns, a gate bus that falls 0.8 V with tau
+# 22 ns reads 22 ln 80 = 96.4 ns. With tau 26 ns (114 ns) it still moves by 3 mV between the
+# last two windows, so it fails as not settled within the run instead of reading short.
+test pd-12 {a settle near the limit reads, and a longer one fails} -body {
+    set figures [powerdown [pd_file pd_long.txt off_mv 44 extra {v(xcore.rf_bus) settle {0.8 22 75.05}}]]
+    list [near [figure $figures wake_ns] [expr {22 * log(80)}] 0.3] \
+        [catch {powerdown [pd_file pd_longer.txt off_mv 44 extra {v(xcore.rf_bus) settle {0.8 26 75.05}}]} message] \
+        [string match {*v(xcore.rf_bus) moves by -3.* mV between the last two 50 ns windows*} $message]
 } -result {ok 1 1}
 
 # A node that has not settled within the run fails rather than read short.
@@ -216,8 +216,8 @@ test pd-14 {a settle of tau 200 ns is refused} -body {
 } -returnCodes error -match glob -result {*v(xcore.rf_bus) moves by -* mV between the last two 50 ns windows, so it has not settled within the run}
 
 test pd-15 {a node 50 mV off for 1 ns inside the last 50 ns is refused} -body {
-    powerdown [pd_file pd_pulse.txt off_mv 44 extra {v(bb_qp) pulse {230 1 0.05}}]
-} -returnCodes error -match glob -result {*v(bb_qp) is * mV from its final waveform at 23?.* ns, inside the last 50 ns, so it has not settled within the run}
+    powerdown [pd_file pd_pulse.txt off_mv 44 extra {v(bb_qp) pulse {280 1 0.05}}]
+} -returnCodes error -match glob -result {*v(bb_qp) is * mV from its final waveform at 28?.* ns, inside the last 50 ns, so it has not settled within the run}
 
 test pd-16 {a run that ends 75 ns after en rises is too short for two windows} -body {
     powerdown [pd_file pd_short.txt length_ns 150]
