@@ -31,12 +31,12 @@ proc temra::measure::settings {wave vdd} {
     set previous ""
     set index 0
     foreach b0 [lindex $bits 0] b1 [lindex $bits 1] b2 [lindex $bits 2] b3 [lindex $bits 3] \
-            m $mute level $supply {
+            muted $mute level $supply {
         set low [expr {0.1 * $level}]
         set high [expr {0.9 * $level}]
-        if {$m > $low && $m < $high} {
+        if {$muted > $low && $muted < $high} {
             set code -1
-        } elseif {$m > $high} {
+        } elseif {$muted > $high} {
             set code mute
         } elseif {($b0 > $low && $b0 < $high) || ($b1 > $low && $b1 < $high)
                 || ($b2 > $low && $b2 < $high) || ($b3 > $low && $b3 < $high)} {
