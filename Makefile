@@ -192,7 +192,8 @@ SIXTEEN_TABLE := $(MODEL_SIXTEEN)/sixteen/spec/sixteen/tt/sixteen.txt
 # what both signoff runs read: the decoder image for d_cosim, the drawn array that signoff
 # extracts, the element's netlists and the configuration
 SIXTEEN_INPUTS := $(DECODER) $(ARRAY) $(CONFIG) signoff/temra.limits.toml $(wildcard spice/*.sp) \
-  benches/element.inc benches/cosim/temra_decoder.inc tcl/temra_measure.tcl
+  benches/element.inc benches/cosim/temra_decoder.inc tcl/temra_measure.tcl \
+  $(wildcard tcl/measure/*.tcl)
 MODEL_INPUTS := benches/model.tcl benches/model_array.sp benches/model_load.sp benches/conv.sp \
   benches/model/temra_model_tb.sv rtl/temra_model.sv rtl/temra_decoder.sv tcl/temra_bench.tcl \
   tcl/temra_model_params.tcl tcl/temra_model_run.tcl
