@@ -39,24 +39,24 @@ vcode1 code_1 0 pulse(0 {vdd} {2*t_step/code_step} 100p 100p {2*t_step/code_step
 vcode2 code_2 0 pulse(0 {vdd} {4*t_step/code_step} 100p 100p {4*t_step/code_step-100p} {8*t_step/code_step})
 vcode3 code_3 0 pulse(0 {vdd} {8*t_step/code_step} 100p 100p {8*t_step/code_step-100p} {16*t_step/code_step})
 
-* decoder clock and reset
+* decoder clock and reset, en tied high and mute low
 vclk clk 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
-xdec clk rst_n code_0 code_1 code_2 code_3
+xdec clk rst_n vdd 0 code_0 code_1 code_2 code_3
 + rot_0 rot_1 rot_2 rot_3 rot_4 rot_5 rot_6 rot_7 rot_8 rot_9 rot_10 rot_11 rot_12 rot_13 rot_14 rot_15
 + rot_16 rot_17 rot_18 rot_19 rot_20 rot_21 rot_22 rot_23 rot_24 rot_25 rot_26 rot_27 rot_28 rot_29 rot_30 rot_31
 + rot_32 rot_33 rot_34 rot_35 rot_36 rot_37 rot_38 rot_39 rot_40 rot_41 rot_42 rot_43 rot_44 rot_45 rot_46 rot_47
 + rot_48 rot_49 rot_50 rot_51 rot_52 rot_53 rot_54 rot_55 rot_56 rot_57 rot_58 rot_59 rot_60 rot_61 rot_62 rot_63
 + temra_decoder
 
-* array and LO drivers as the core joins them
+* array and LO drivers as the core joins them, en tied high
 xarray rf_in rf_bus rf_bus lod_0 lod_1 lod_2 lod_3
 + rot_0 rot_1 rot_2 rot_3 rot_4 rot_5 rot_6 rot_7 rot_8 rot_9 rot_10 rot_11 rot_12 rot_13 rot_14 rot_15
 + rot_16 rot_17 rot_18 rot_19 rot_20 rot_21 rot_22 rot_23 rot_24 rot_25 rot_26 rot_27 rot_28 rot_29 rot_30 rot_31
 + rot_32 rot_33 rot_34 rot_35 rot_36 rot_37 rot_38 rot_39 rot_40 rot_41 rot_42 rot_43 rot_44 rot_45 rot_46 rot_47
 + rot_48 rot_49 rot_50 rot_51 rot_52 rot_53 rot_54 rot_55 rot_56 rot_57 rot_58 rot_59 rot_60 rot_61 rot_62 rot_63
-+ bb_ip bb_qp bb_in bb_qn vdd 0 temra_array
-xlo lo_0 lo_90 lo_180 lo_270 lod_0 lod_1 lod_2 lod_3 vdd 0 temra_lo_driver
++ bb_ip bb_qp bb_in bb_qn vdd vdd 0 temra_array
+xlo lo_0 lo_90 lo_180 lo_270 vdd lod_0 lod_1 lod_2 lod_3 vdd 0 temra_lo_driver
 
 * LO wire estimates of the core
 cw_lod_0 lod_0 0 4f

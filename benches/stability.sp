@@ -17,14 +17,14 @@ vlo1 lo_90 0 0
 vlo2 lo_180 0 0
 vlo3 lo_270 0 0
 
-* code 0 and trim word 7, static
+* code 0 and trim word 7, static, en tied high
 xarray rf_in rf_g rf_fb lod_0 lod_1 lod_2 lod_3
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
-+ bb_ip bb_qp bb_in bb_qn vdd 0 temra_array
-xlo lo_0 lo_90 lo_180 lo_270 lod_0 lod_1 lod_2 lod_3 vdd 0 temra_lo_driver
++ bb_ip bb_qp bb_in bb_qn vdd vdd 0 temra_array
+xlo lo_0 lo_90 lo_180 lo_270 vdd lod_0 lod_1 lod_2 lod_3 vdd 0 temra_lo_driver
 xbb bb_ip bb_qp bb_in bb_qn vdd vdd vdd 0 0 temra_bb_load
 
 * wire estimates of temra_core and the next stage

@@ -7,7 +7,7 @@
 .param f_rf=1.5e9
 
 vvdd vdd 0 {vdd}
-xslice rf_g rf_fb rf_s vdd 0 temra_gm_slice
+xslice rf_g rf_fb rf_s vdd 0 0 temra_gm_slice
 
 * Mixer and rotator seen from rf_s, about 1.7 kohm
 rmix rf_s 0 1.7k

@@ -17,10 +17,10 @@ xarray rf_in rf_bus rf_bus lod_0 lod_1 lod_2 lod_3
 + rot_16 rot_17 rot_18 rot_19 rot_20 rot_21 rot_22 rot_23 rot_24 rot_25 rot_26 rot_27 rot_28 rot_29 rot_30 rot_31
 + rot_32 rot_33 rot_34 rot_35 rot_36 rot_37 rot_38 rot_39 rot_40 rot_41 rot_42 rot_43 rot_44 rot_45 rot_46 rot_47
 + rot_48 rot_49 rot_50 rot_51 rot_52 rot_53 rot_54 rot_55 rot_56 rot_57 rot_58 rot_59 rot_60 rot_61 rot_62 rot_63
-+ bb_ip bb_qp bb_in bb_qn vdd vss temra_array
++ bb_ip bb_qp bb_in bb_qn en vdd vss temra_array
 
 * LO drivers
-xlo lo_0 lo_90 lo_180 lo_270 lod_0 lod_1 lod_2 lod_3 vdd vss temra_lo_driver
+xlo lo_0 lo_90 lo_180 lo_270 en lod_0 lod_1 lod_2 lod_3 vdd vss temra_lo_driver
 
 * baseband load
 xbb bb_ip bb_qp bb_in bb_qn trim_0 trim_1 trim_2 trim_3 vss temra_bb_load
