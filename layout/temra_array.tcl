@@ -28,13 +28,22 @@ proc mcon {x y} { centred $x $y 0.17 0.17; paint mcon }
 # The generator places a new instance by its corner. It is moved so that
 # the device's own origin lands on (x, y).
 proc device {name generator x y args} {
+    place_device $name $generator {} $x $y {*}$args
+}
+
+# the same, turned by 90 degrees, so that w or l runs along x
+proc device_turned {name generator x y args} {
+    place_device $name $generator 90 $x $y {*}$args
+}
+
+proc place_device {name generator orientation x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}$args
     set cell [instance list celldef $name]
     select cell $name
     delete
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell {*}$orientation child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
 }
@@ -56,6 +65,7 @@ set pitch 25.4
 set sites 18
 set row_x 96.0
 set row_end [expr {$row_x + $sites * $pitch}]
+set pin_x [expr {$row_end + 1.8}]
 
 # rotator columns, one for each mixer output m_k
 set column {2.6 8.9 15.2 21.5}
@@ -80,9 +90,14 @@ set vss_inv_y {86.4 87.4}
 set out_y {88.2 88.8}
 set pfet_origin {6.0 97.4}
 set nfet_origin {9.5 101.42}
-# Rf stands with its head just under rf_fb, so the long riser is on out,
-# where a few fF do not matter, rather than on the input
+# In a slice Rf lies along the row above the footer, its foot over the
+# nfet's side of the site and its head in the next site down the row, where
+# a metal4 tab rises over rf_g to rf_fb. Its long riser is on out, where a
+# few fF do not matter. The dummies keep Rf upright.
 set rf_origin {14.0 117.2}
+set rf_turned {3.97 119.9}
+set rf_head_x [expr {[lindex $rf_turned 0] - 9.9325}]
+set rf_foot_x [expr {[lindex $rf_turned 0] + 9.9325}]
 
 # Supply straps on metal5 over the inverters, and the RF buses above them
 # The straps keep off the RF buses and off Cin, because metal5 over either
@@ -104,8 +119,30 @@ set bb_stack_x 4.075
 # strip, so no strip carries its device's current lengthwise, and reaches up
 # under its own strap for the via4 cuts.
 set vdd_pad {6.205 89.22 8.005 105.22}
-set vss_pad {9.605 97.27 11.605 105.26}
-set vss_pad_riser {9.8 105.26 11.605 120.5}
+set vss_pad {9.605 97.27 12.59 105.26}
+
+# Footer under the vss strap
+# Four rows of fingers lie along the row between the inverters and Rf, two
+# fingers of 200 um a row, with the gap between them at the middle of the
+# row. From the inverters up the stripes that join them are S0, D1, S1, D2
+# and S2. The S stripes go up to the vss strap in every site. The D stripes
+# are each slice's virtual ground, and its nfet's pad rises into them on
+# metal2 to metal4 across the S stripes.
+set footer_rows {107.3 109.1 110.9 112.7}
+set footer_width 200.0
+set footer_gap 1.6
+set footer_stripes [list \
+    S0 105.905 [expr {[lindex $footer_rows 0] - 0.105}] \
+    D1 [expr {[lindex $footer_rows 0] + 0.105}] [expr {[lindex $footer_rows 1] - 0.105}] \
+    S1 [expr {[lindex $footer_rows 1] + 0.105}] [expr {[lindex $footer_rows 2] - 0.105}] \
+    D2 [expr {[lindex $footer_rows 2] + 0.105}] [expr {[lindex $footer_rows 3] - 0.105}] \
+    S2 [expr {[lindex $footer_rows 3] + 0.105}] [expr {[lindex $footer_rows 3] + 1.4}]]
+set vgnd_riser [list 9.8 105.26 12.59 [expr {[lindex $footer_rows 3] - 0.105}]]
+set en_y {114.3 114.7}
+
+# The dummies' vss pad keeps its first width and rises to the strap below the en line.
+set dummy_pad {9.605 97.27 11.605 105.26}
+set dummy_pad_riser [list 9.8 105.26 11.605 [expr {[lindex $en_y 0] - 0.4}]]
 
 # via1 from a metal1 tap onto one vss line of the LO group
 proc lo_vss_tap {x line} {
@@ -113,13 +150,17 @@ proc lo_vss_tap {x line} {
     via1 $x [expr {($low + $high) / 2}] 0.26 [expr {$high - $low - 0.2}]
 }
 
-# Devices of one slice
-proc slice_devices {} {
-    global column mixer_y row_y rs_origin cac_origin pfet_origin nfet_origin rf_origin
+# Devices of one slice, with Rf along the row or upright
+proc slice_devices {rf_along} {
+    global column mixer_y row_y rs_origin cac_origin pfet_origin nfet_origin rf_origin rf_turned
 
     device xmp sky130_fd_pr__pfet_01v8_lvt {*}$pfet_origin w 16 l 0.35 guard 1 topc 1 botc 0
     device xmn sky130_fd_pr__nfet_01v8_lvt {*}$nfet_origin w 8 l 0.15 guard 1 topc 1 botc 0
-    device xrf sky130_fd_pr__res_high_po_1p41 {*}$rf_origin l 17.87 guard 0
+    if {$rf_along} {
+        device_turned xrf sky130_fd_pr__res_high_po_1p41 {*}$rf_turned l 17.87 guard 0
+    } else {
+        device xrf sky130_fd_pr__res_high_po_1p41 {*}$rf_origin l 17.87 guard 0
+    }
     device xcac sky130_fd_pr__cap_mim_m3_1 {*}$cac_origin w 22.2 l 22.2
     device xrs sky130_fd_pr__res_high_po_2p85 {*}$rs_origin l 2.25 guard 0
 
@@ -139,9 +180,9 @@ proc slice_devices {} {
     rect metal1 0.3 0.6 0.9 57.0
 }
 
-# Wiring inside a slice that the dummy keeps as well
-proc slice_local {} {
-    global column mixer_y rf_m_y rs_origin cac_origin out_y pfet_origin nfet_origin rf_origin
+# Wiring inside a slice that the dummy keeps as well, with Rf's foot at (x, y)
+proc slice_local {foot_x foot_y} {
+    global column mixer_y rf_m_y rs_origin cac_origin out_y pfet_origin nfet_origin
 
     # mixer drains to rf_m
     lassign $rf_m_y low high
@@ -170,15 +211,13 @@ proc slice_local {} {
     set middle [expr {($low + $high) / 2}]
     lassign $pfet_origin xp yp
     lassign $nfet_origin xn yn
-    lassign $rf_origin xr yr
     rect metal2 5.5 $low 14.7 $high
     rect metal1 [expr {$xp - 0.435}] $low [expr {$xp - 0.205}] [expr {$yp - 8.0}]
     via1 [expr {$xp - 0.32}] $middle
     rect metal1 [expr {$xn - 0.335}] $low [expr {$xn - 0.105}] [expr {$yn - 4.0}]
     via1 [expr {$xn - 0.25}] $middle
-    set foot [expr {$yr - 10.5}]
-    rect metal2 [expr {$xr - 0.15}] $low [expr {$xr + 0.15}] [expr {$foot + 0.2}]
-    via1 $xr $foot
+    rect metal2 [expr {$foot_x - 0.15}] $low [expr {$foot_x + 0.15}] [expr {$foot_y + 0.2}]
+    via1 $foot_x $foot_y
 
     # out up to the Cac top plate on metal4
     via2 11.5 $middle
@@ -190,8 +229,8 @@ proc slice_local {} {
 # Wiring of a working slice onto the buses
 proc slice_buses {} {
     global column rotation_x row_y lod_y lo_vss mixer_y
-    global pfet_origin nfet_origin rf_origin rf_g_y rf_fb_y vss_inv_y
-    global vdd_pad vss_pad vss_pad_riser vdd_strap_y vss_strap_y bb_stack_x
+    global pfet_origin nfet_origin rf_turned rf_head_x rf_g_y rf_fb_y vss_inv_y
+    global vdd_pad vss_pad vgnd_riser vdd_strap_y vss_strap_y bb_stack_x
 
     # tap to the vss lines of the LO group
     foreach line $lo_vss {
@@ -255,13 +294,15 @@ proc slice_buses {} {
     }
 
     # Inverter gates joined over the top of the devices, and one riser to rf_g
-    # beside the pfet, away from the vss riser, since every fF on it loads the input
+    # beside the pfet, away from the vgnd riser, since every fF on it loads the
+    # input. The riser is metal2, so it crosses the footer's metal1.
     lassign $pfet_origin xp yp
     lassign $nfet_origin xn yn
     set gate [expr {[lindex $rf_g_y 0] + 0.6}]
+    set join [expr {$yp + 8.175}]
     rect metal1 [expr {$xp - 0.15}] [expr {$yp + 8.025}] [expr {$xn + 0.15}] [expr {$yp + 8.325}]
-    rect metal1 [expr {$xp - 0.15}] [expr {$yp + 8.1}] [expr {$xp + 0.15}] [expr {$gate + 0.13}]
-    via1 $xp $gate
+    via1 $xp $join
+    rect metal2 [expr {$xp - 0.14}] [expr {$join - 0.13}] [expr {$xp + 0.14}] [expr {$gate + 0.14}]
     via2 $xp $gate
 
     # pfet source to the vdd strap, tying the nwell ring under the pad
@@ -270,22 +311,48 @@ proc slice_buses {} {
         mcon [expr {$xp + 0.89}] $y
     }
 
-    # nfet source to the vss strap, tying the substrate ring under the pad
+    # nfet source (the virtual ground) up into the footer's D stripes on
+    # metal2 to metal4, which cross the S stripes
     supply_pad $vss_pad {}
-    supply_pad $vss_pad_riser $vss_strap_y
-    rect metal1 [expr {$xn + 0.105}] [expr {$yn - 4.85}] [expr {$xn + 0.335}] [expr {$yn - 4.0}]
-    mcon [expr {$xn + 0.22}] [expr {$yn - 4.63}]
-    foreach y {99.2 103.2} {
-        mcon [expr {$xn + 0.79}] $y
-    }
+    stack_riser $vgnd_riser
 
-    # Rf head straight up onto rf_fb
-    lassign $rf_origin xr yr
-    set head [expr {$yr + 10.4}]
-    via1 $xr $head
-    via2 $xr $head
-    via3 $xr $head
-    rect metal3 [expr {$xr - 0.3}] [expr {$head - 0.3}] [expr {$xr + 0.3}] [expr {$head + 0.3}]
+    # The nfet's substrate ring goes to vss through the footer's S0 stripe,
+    # which covers this patch, and no longer to the source.
+    set ring [expr {$yn + 4.63}]
+    foreach x {8.9 9.3} {
+        mcon $x $ring
+    }
+    rect metal1 8.755 [expr {$ring - 0.145}] 9.445 [expr {$ring + 0.145}]
+
+    # Rf head up onto rf_fb by a metal4 tab over rf_g
+    set yh [lindex $rf_turned 1]
+    via1 $rf_head_x $yh
+    via2 $rf_head_x $yh
+    via3 $rf_head_x $yh
+    rect metal3 [expr {$rf_head_x - 0.3}] [expr {$yh - 0.3}] [expr {$rf_head_x + 0.3}] [expr {$yh + 0.3}]
+    rect metal4 [expr {$rf_head_x - 0.15}] [expr {$yh - 0.3}] [expr {$rf_head_x + 0.15}] [expr {[lindex $rf_fb_y 0] + 0.4}]
+}
+
+# metal2 to metal4 over the box, with via2 and via3 along it; returns their cuts
+proc stack_riser {box {draw 1}} {
+    lassign $box x1 y1 x2 y2
+    if {$draw} {
+        foreach layer {metal2 metal3 metal4} {
+            rect $layer $x1 $y1 $x2 $y2
+        }
+    }
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    set width [expr {$x2 - $x1 - 0.2}]
+    set height [expr {$y2 - $y1 - 0.2}]
+    set cuts {}
+    foreach via {via2 via3} {
+        if {$draw} {
+            $via $x $y $width $height
+        }
+        dict set cuts $via [wiring::cuts $via $width $height]
+    }
+    return $cuts
 }
 
 # Supply pad: metal1 to metal4 over the box, via1 to via3 along its length,
@@ -363,16 +430,16 @@ proc dummy_ties {} {
 
 # Slice and dummy cells
 load temra_slice
-slice_devices
-slice_local
+slice_devices 1
+slice_local $rf_foot_x [lindex $rf_turned 1]
 slice_buses
 
 load temra_dummy
-slice_devices
-slice_local
+slice_devices 0
+slice_local [lindex $rf_origin 0] [expr {[lindex $rf_origin 1] - 10.5}]
 dummy_ties
-supply_pad $vss_pad {}
-supply_pad $vss_pad_riser $vss_strap_y
+supply_pad $dummy_pad {}
+supply_pad $dummy_pad_riser $vss_strap_y
 
 # Row of sites, slice s at site s + 1
 load temra_array
@@ -386,6 +453,158 @@ for {set site 0} {$site < $sites} {incr site} {
     }
 }
 select clear
+
+# x intervals of a stripe: from, to, less the gaps (each a pair)
+proc intervals {from to gaps} {
+    set pieces [list [list $from $to]]
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap g1 g2
+        set next {}
+        foreach piece $pieces {
+            lassign $piece a b
+            if {$g2 <= $a || $g1 >= $b} {
+                lappend next $piece
+                continue
+            }
+            if {$g1 > $a} {
+                lappend next [list $a $g1]
+            }
+            if {$g2 < $b} {
+                lappend next [list $g2 $b]
+            }
+        }
+        set pieces $next
+    }
+    return $pieces
+}
+
+proc overlap {first second} {
+    set pieces {}
+    foreach p $first {
+        foreach q $second {
+            set a [expr {max([lindex $p 0], [lindex $q 0])}]
+            set b [expr {min([lindex $p 1], [lindex $q 1])}]
+            if {$b > $a} {
+                lappend pieces [list $a $b]
+            }
+        }
+    }
+    return $pieces
+}
+
+# Footer fingers, each turned to lie along the row, with a poly contact at
+# both ends
+set footer_middle [expr {$row_x + 9 * $pitch}]
+set footer_x [list [expr {$footer_middle - ($footer_gap + $footer_width) / 2}] \
+    [expr {$footer_middle + ($footer_gap + $footer_width) / 2}]]
+set number 0
+foreach y $footer_rows {
+    foreach x $footer_x {
+        device_turned xfoot$number sky130_fd_pr__nfet_01v8 $x $y w $footer_width l 0.15 nf 1 guard 0 topc 1 botc 1
+        incr number
+    }
+}
+
+# en: a metal1 column over the poly contacts at each end of the fingers,
+# joined by a line above the footer
+set half [expr {$footer_width / 2}]
+set en_columns [list \
+    [list [expr {[lindex $footer_x 0] - $half - 0.39}] [expr {[lindex $footer_x 0] - $half - 0.16}]] \
+    [list [expr {[lindex $footer_x 0] + $half + 0.16}] [expr {[lindex $footer_x 1] - $half - 0.16}]] \
+    [list [expr {[lindex $footer_x 1] + $half + 0.16}] [expr {[lindex $footer_x 1] + $half + 0.39}]]]
+lassign $en_y en_low en_high
+foreach en_column $en_columns {
+    rect metal1 [lindex $en_column 0] [expr {[lindex $footer_rows 0] - 0.145}] [lindex $en_column 1] $en_high
+}
+set en_left [lindex $en_columns 0 0]
+set en_turn [expr {[lindex $en_columns 2 1] + 4.0}]
+rect metal1 $en_left $en_low $en_turn $en_high
+via1 [expr {$en_turn - 0.15}] [expr {($en_low + $en_high) / 2}] 0.26 0.26
+rect metal2 [expr {$en_turn - 0.3}] $en_low $pin_x $en_high
+label_on metal2 en [expr {$pin_x - 0.6}] $en_low $pin_x $en_high
+
+# Stripes
+# Every stripe breaks on every layer round each gate riser, so that the input
+# crosses no footer metal but the fingers' own. The S stripes also break on
+# metal2 to metal4 round each vgnd riser, since each piece has its own vias
+# to the strap. The fingers' D strips join the slices' D pieces into one
+# virtual ground. metal2 breaks round each Rf foot riser and metal1 round the
+# en columns. metal3 and metal4 stand 0.05 um in from a stripe's edges, for
+# their 0.3 um spacing.
+set band_from [expr {[lindex $en_columns 0 1] + 0.14}]
+set band_to [expr {[lindex $en_columns 2 0] - 0.14}]
+lassign $vgnd_riser vx1 vy1 vx2 vy2
+foreach kind {S D} {
+    foreach layer {metal1 metal2 metal3 metal4} {
+        set gaps($kind,$layer) {}
+    }
+}
+set riser_gaps {}
+for {set slice 0} {$slice < 16} {incr slice} {
+    set x [expr {$row_x + ($slice + 1) * $pitch}]
+    foreach kind {S D} {
+        foreach layer {metal1 metal2 metal3 metal4} {
+            lappend gaps($kind,$layer) [list [expr {$x + 4.0}] [expr {$x + 8.0}]]
+        }
+    }
+    foreach kind {S D} {
+        lappend gaps($kind,metal2) [list [expr {$x + $rf_foot_x - 0.3}] [expr {$x + $rf_foot_x + 0.3}]]
+    }
+    foreach layer {metal2 metal3 metal4} {
+        lappend gaps(S,$layer) [list [expr {$x + $vx1 - 0.3}] [expr {$x + $vx2 + 0.3}]]
+    }
+    lappend riser_gaps [list [expr {$x + $vx1 - 0.3}] [expr {$x + $vx2 + 0.3}]]
+}
+foreach en_column $en_columns {
+    foreach kind {S D} {
+        lappend gaps($kind,metal1) [list [expr {[lindex $en_column 0] - 0.14}] [expr {[lindex $en_column 1] + 0.14}]]
+    }
+}
+
+set footer_cuts {}
+foreach {name low high} $footer_stripes {
+    set kind [string index $name 0]
+    set layers {metal1 metal2 metal3}
+    if {$kind eq "S"} {
+        lappend layers metal4
+    }
+    foreach layer $layers {
+        set inset [expr {$layer in {metal3 metal4} ? 0.05 : 0.0}]
+        set pieces($layer) [intervals $band_from $band_to $gaps($kind,$layer)]
+        foreach piece $pieces($layer) {
+            rect $layer [lindex $piece 0] [expr {$low + $inset}] [lindex $piece 1] [expr {$high - $inset}]
+        }
+    }
+    set pairs [list via1 metal1 metal2 via2 metal2 metal3]
+    if {$kind eq "S"} {
+        lappend pairs via3 metal3 metal4
+    }
+    set height [expr {$high - $low - 0.2}]
+    foreach {via lower upper} $pairs {
+        # The D stripes leave their vias to the vgnd riser where it crosses them.
+        set via_pieces {}
+        foreach piece [overlap $pieces($lower) $pieces($upper)] {
+            lappend via_pieces {*}[intervals {*}$piece $riser_gaps]
+        }
+        foreach piece $via_pieces {
+            set width [expr {[lindex $piece 1] - [lindex $piece 0] - 0.2}]
+            if {$width < 0.4} continue
+            $via [expr {([lindex $piece 0] + [lindex $piece 1]) / 2}] [expr {($low + $high) / 2}] $width $height
+            lappend footer_cuts [list $kind $via [lindex $piece 0] [lindex $piece 1] [wiring::cuts $via $width $height]]
+        }
+    }
+    if {$kind eq "S"} {
+        set via_low [expr {max($low + 0.05, [lindex $vss_strap_y 0] + 0.12)}]
+        set via_high [expr {$high - 0.05}]
+        foreach piece $pieces(metal4) {
+            set width [expr {[lindex $piece 1] - [lindex $piece 0]}]
+            if {$width < 1.2} continue
+            via4 [expr {([lindex $piece 0] + [lindex $piece 1]) / 2}] [expr {($via_low + $via_high) / 2}] $width [expr {$via_high - $via_low}]
+            lappend footer_cuts [list $kind via4 [lindex $piece 0] [lindex $piece 1] [wiring::cuts via4 $width [expr {$via_high - $via_low}]]]
+        }
+    }
+    array unset pieces
+}
 
 # Cin, nine plates on one metal3 sheet (rf_g) left of the row
 # The rows are 29.6 um apart to keep 0.84 um between capm (capm.2a), and
@@ -431,7 +650,6 @@ foreach y $ring_y {
 
 # RF buses
 # rf_g leaves the sheet by a metal3 riser at the sheet's right edge.
-set pin_x [expr {$row_end + 1.8}]
 rect metal3 88.71 80.0 92.71 [lindex $rf_g_y 1]
 rect metal3 89.71 [lindex $rf_g_y 0] $row_end [lindex $rf_g_y 1]
 label_on metal3 rf_g $row_x [lindex $rf_g_y 0] [expr {$row_x + 0.6}] [lindex $rf_g_y 1]
@@ -497,8 +715,13 @@ rect metal5 0 [lindex $vdd_strap_y 0] $pin_x [lindex $vdd_strap_y 1]
 label_on metal5 vdd 0 [lindex $vdd_strap_y 0] 1.6 [lindex $vdd_strap_y 1]
 label_on metal5 vdd [expr {$pin_x - 1.6}] [lindex $vdd_strap_y 0] $pin_x [lindex $vdd_strap_y 1]
 rect metal5 0 [lindex $vss_strap_y 0] $pin_x [lindex $vss_strap_y 1]
-label_on metal5 vss 0 [lindex $vss_strap_y 0] 1.6 [lindex $vss_strap_y 1]
 label_on metal5 vss [expr {$pin_x - 1.6}] [lindex $vss_strap_y 0] $pin_x [lindex $vss_strap_y 1]
+# Over the Cin block nothing stands above the vss strap, so it widens up to
+# the top edge there, which takes about 0.35 mV off the worst slice's drop.
+# It keeps 1.6 um from the rf_g riser, so no metal5 lies over the input.
+set vss_widened [list 0 [lindex $vss_strap_y 0] 87.1 [lindex $rf_fb_y 1]]
+rect metal5 {*}$vss_widened
+label_on metal5 vss 0 [lindex $vss_widened 1] 1.6 [lindex $vss_widened 3]
 rect metal1 $row_x [lindex $vss_inv_y 0] $pin_x [lindex $vss_inv_y 1]
 set tie [expr {$row_end + 0.8}]
 foreach line $lo_vss {
@@ -528,25 +751,60 @@ for {set slice 0} {$slice < 16} {incr slice} {
 # (tclsh layout/wiring.tcl reads them)
 set records [open build/layout/temra_array.wiring w]
 puts $records "# written by layout/temra_array.tcl"
-foreach {rail strap x_pad} [list vdd $vdd_strap_y [expr {([lindex $vdd_pad 0] + [lindex $vdd_pad 2]) / 2}] \
-        vss $vss_strap_y [expr {([lindex $vss_pad_riser 0] + [lindex $vss_pad_riser 2]) / 2}]] {
-    set taps {}
-    for {set slice 0} {$slice < 16} {incr slice} {
-        lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + $x_pad}]]
-    }
-    lassign $strap low high
-    puts $records [list rail $rail metal5 [expr {$high - $low}] 0 $pin_x $taps]
+set taps {}
+for {set slice 0} {$slice < 16} {incr slice} {
+    lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + ([lindex $vdd_pad 0] + [lindex $vdd_pad 2]) / 2}]]
 }
+puts $records [list rail vdd metal5 [expr {[lindex $vdd_strap_y 1] - [lindex $vdd_strap_y 0]}] 0 $pin_x $taps]
 lassign [supply_pad $vdd_pad $vdd_strap_y 0] cuts span
 lassign $vdd_pad x1 y1 x2 y2
 puts $records [list pad vdd_pad vdd [format %.3f [expr {$x2 - $x1}]] $y1 $y2 {*}$span {*}[dict values $cuts]]
-lassign [supply_pad $vss_pad {} 0] lower
-lassign [supply_pad $vss_pad_riser $vss_strap_y 0] cuts span
-foreach via {via1 via2 via3} {
-    dict incr cuts $via [dict get $lower $via]
+
+# vss: each slice's footer current reaches the strap through the via4 of the
+# S stripes over its own site, so its tap is their centre. The cuts on the
+# footer's path are those of the slice that has fewest.
+set taps {}
+set counts {}
+for {set slice 0} {$slice < 16} {incr slice} {
+    set x [expr {$row_x + ($slice + 1) * $pitch}]
+    set sum 0.0
+    set weight 0
+    foreach key {D,via1 D,via2 S,via1 S,via2 S,via3 S,via4} {
+        set count($key) 0
+    }
+    foreach cut $footer_cuts {
+        lassign $cut kind via a b n
+        set centre [expr {($a + $b) / 2}]
+        if {$centre < $x || $centre >= $x + $pitch} continue
+        incr count($kind,$via) $n
+        if {$via eq "via4"} {
+            set sum [expr {$sum + $centre * $n}]
+            incr weight $n
+        }
+    }
+    lappend taps [format %.3f [expr {$sum / $weight}]]
+    foreach key [array names count] {
+        if {![dict exists $counts $key] || $count($key) < [dict get $counts $key]} {
+            dict set counts $key $count($key)
+        }
+    }
 }
-lassign $vss_pad_riser x1 y1 x2 y2
-puts $records [list pad vss_pad vss [format %.3f [expr {$x2 - $x1}]] [lindex $vss_pad 1] $y2 {*}$span {*}[dict values $cuts]]
+lassign $vss_widened x1 y1 x2 y2
+puts $records [list widened vss metal5 [format %.3f [expr {$y2 - $y1}]] $x1 $x2]
+puts $records [list rail vss metal5 [expr {[lindex $vss_strap_y 1] - [lindex $vss_strap_y 0]}] 0 $pin_x $taps]
+
+# The nfet's pad and riser carry the slice's current from the source up to
+# the lowest D stripe. Along the D stripes it spreads at most to the end of
+# the slice's own D piece.
+lassign [supply_pad $vss_pad {} 0] pad_cuts
+dict incr pad_cuts via2 [dict get [stack_riser $vgnd_riser 0] via2]
+set d_stripes [lsearch -all [lmap {name low high} $footer_stripes {set name}] D*]
+lassign [lrange $footer_stripes 4 5] d_low d_high
+set d_reach [expr {max($vx1 - 8.0, $pitch + 4.0 - $vx2)}]
+puts $records [list footer vgnd vss [format %.3f [expr {[lindex $vss_pad 2] - [lindex $vss_pad 0]}]] \
+    [lindex $vss_pad 1] $d_low [dict get $pad_cuts via1] [dict get $pad_cuts via2] \
+    [llength $d_stripes] [format %.3f [expr {$d_high - $d_low - 0.1}]] [format %.3f $d_reach] \
+    {*}[lmap key {D,via1 D,via2 S,via1 S,via2 S,via3 S,via4} {dict get $counts $key}]]
 puts $records [list signal rf_fb metal4 [format %.3f [expr {[lindex $rf_fb_y 1] - [lindex $rf_fb_y 0]}]] [format %.3f [expr {$row_end - $row_x}]] 10]
 
 # input: the rf_in bar and the three Cin columns, each plate taking a ninth, and
@@ -570,8 +828,7 @@ foreach x $cin_x {
 }
 puts $records [list feed rf_in metal4 $segments 1]
 puts $records [list feed rf_g_riser metal3 [list [list [format %.3f [expr {[lindex $rf_g_y 0] + 2.5 - 87.31}]] 4.0 1]] 1]
-lassign $rf_origin xr yr
-puts $records [list signal rf_foot_riser metal2 0.3 [format %.3f [expr {$yr - 10.5 - [lindex $out_y 0]}]] 40]
+puts $records [list signal rf_foot_riser metal2 0.3 [format %.3f [expr {[lindex $rf_turned 1] - [lindex $out_y 0]}]] 40]
 set taps {}
 for {set slice 0} {$slice < 16} {incr slice} {
     lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + [lindex $pfet_origin 0]}]]

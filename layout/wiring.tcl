@@ -139,6 +139,40 @@ proc wiring::cuts {via width height} {
     return $count
 }
 
+# Resistance of a rail from x = a to x = b, where each section (width, from,
+# to) is drawn wider than the rail's own width
+proc wiring::run_resistance {layer temp width a b sections} {
+    if {$a > $b} {
+        lassign [list $a $b] b a
+    }
+    set cuts [list $a $b]
+    foreach section $sections {
+        lassign $section wide from to
+        foreach x [list $from $to] {
+            if {$x > $a && $x < $b} {
+                lappend cuts $x
+            }
+        }
+    }
+    set cuts [lsort -real -unique $cuts]
+    set rsq [sheet $layer $temp]
+    set total 0.0
+    for {set k 1} {$k < [llength $cuts]} {incr k} {
+        set from [lindex $cuts [expr {$k - 1}]]
+        set to [lindex $cuts $k]
+        set middle [expr {($from + $to) / 2}]
+        set drawn $width
+        foreach section $sections {
+            lassign $section wide start end
+            if {$middle > $start && $middle < $end && $wide > $drawn} {
+                set drawn $wide
+            }
+        }
+        set total [expr {$total + $rsq * ($to - $from) / [effective $layer $drawn]}]
+    }
+    return $total
+}
+
 # Node drops of a chain of taps, each drawing current, fed at both ends from
 # pins held at the rail's voltage. Resistances: pin to first tap, tap to tap,
 # last tap to pin.
@@ -234,6 +268,8 @@ proc wiring::read_records {path} {
         signal {layer width length budget}
         feed {layer segments budget}
         lo_line {layer width feed taps spacing riser}
+        widened {layer width from to}
+        footer {rail pad_width pad_low entry pad_via1 pad_via2 stripes stripe_width reach d_via1 d_via2 s_via1 s_via2 s_via3 s_via4}
     }
     set file [open $path]
     set records {}
@@ -306,9 +342,28 @@ proc wiring::budgets {records current_ma load_ff mixer_ff temp} {
     set rows {}
     set misses 0
     set rails {}
+    set widened {}
     foreach record $records {
-        if {[dict get $record kind] eq "rail"} {
-            dict set rails [dict get $record name] $record
+        switch [dict get $record kind] {
+            rail {
+                dict set rails [dict get $record name] $record
+            }
+            widened {
+                dict lappend widened [dict get $record name] $record
+            }
+        }
+    }
+    dict for {name sections} $widened {
+        if {![dict exists $rails $name]} {
+            error "wiring: $name is widened but has no rail"
+        }
+        foreach section $sections {
+            if {[dict get $section layer] ne [dict get $rails $name layer]} {
+                error "wiring: $name is widened on another layer"
+            }
+            if {!([dict get $section to] > [dict get $section from])} {
+                error "wiring: $name is widened over no length"
+            }
         }
     }
 
@@ -321,14 +376,18 @@ proc wiring::budgets {records current_ma load_ff mixer_ff temp} {
                 set taps [dict get $record taps]
                 set rsq [sheet $layer $temp]
                 set weff [effective $layer $width]
+                set sections {}
+                if {[dict exists $widened $name]} {
+                    foreach section [dict get $widened $name] {
+                        lappend sections [list [dict get $section width] [dict get $section from] [dict get $section to]]
+                    }
+                }
                 set between {}
                 for {set k 1} {$k < [llength $taps]} {incr k} {
-                    lappend between [expr {$rsq * ([lindex $taps $k] - [lindex $taps [expr {$k - 1}]]) / $weff}]
+                    lappend between [run_resistance $layer $temp $width [lindex $taps [expr {$k - 1}]] [lindex $taps $k] $sections]
                 }
-                set left_length [expr {[lindex $taps 0] - [dict get $record left]}]
-                set right_length [expr {[dict get $record right] - [lindex $taps end]}]
-                set left [expr {$rsq * $left_length / $weff}]
-                set right [expr {$rsq * $right_length / $weff}]
+                set left [run_resistance $layer $temp $width [dict get $record left] [lindex $taps 0] $sections]
+                set right [run_resistance $layer $temp $width [lindex $taps end] [dict get $record right] $sections]
                 set current [expr {$current_ma * 1e-3}]
                 set drops [ladder $left $between $right [lrepeat [llength $taps] $current]]
                 dict set rails $name drops $drops
@@ -377,6 +436,69 @@ proc wiring::budgets {records current_ma load_ff mixer_ff temp} {
                 lappend rows [list "$rail pad, each slice" "metal1 to metal4, [join $note {, }]" [fmt $width 2] \
                     [fmt [expr {[dict get $record high] - [dict get $record low]}] 1] "" "" [fmt $current] \
                     "[fmt $local] mV in the pad, [fmt $total] mV from the pins" \
+                    "[fmt [expr {100 * $density_worst}] 0]% of the limit at the worst layer or cut"]
+                if {$density_worst > 1 || $total > 5.0} {
+                    incr misses
+                }
+            }
+            widened {
+                set layer [dict get $record layer]
+                set length [expr {[dict get $record to] - [dict get $record from]}]
+                lappend rows [list "$name strap, widened" $layer [fmt [dict get $record width] 1] [fmt $length 1] \
+                    [fmt [expr {$length / [dict get $record width]}] 1] [fmt [expr {[sheet $layer $temp] * 1e3}] 1] \
+                    "" "in the strap's lead from [fmt [dict get $record from] 1] to [fmt [dict get $record to] 1] um" ""]
+            }
+            footer {
+                # A slice's current through its own virtual ground to the vss strap.
+                # It runs up the nfet's pad to the lowest D stripe, along the D stripes,
+                # through the footer (whose channel is not wiring) and up the S stripes'
+                # vias. Each part is taken at its worst: the pad and the D stripes on
+                # metal3 alone, and the whole current out to the stripes' reach.
+                set rail [dict get $record rail]
+                if {![dict exists $rails $rail drops]} {
+                    error "wiring: footer $name comes before its rail $rail"
+                }
+                foreach field {pad_via1 pad_via2 d_via1 d_via2 s_via1 s_via2 s_via3 s_via4 stripes} {
+                    if {!([dict get $record $field] >= 1)} {
+                        error "wiring: footer $name has no [string map {_ { }} $field]"
+                    }
+                }
+                set current [expr {$current_ma * 1e-3}]
+                set rsq [sheet metal3 $temp]
+                set pad_width [effective metal3 [dict get $record pad_width]]
+                set run [expr {[dict get $record entry] - [dict get $record pad_low]}]
+                if {!($run > 0)} {
+                    error "wiring: footer $name enters its stripes below its pad"
+                }
+                set stripes [dict get $record stripes]
+                set stripe_width [effective metal3 [dict get $record stripe_width]]
+                set pad [expr {$rsq * $run / $pad_width \
+                    + [cut via1 $temp] / [dict get $record pad_via1] + [cut via2 $temp] / [dict get $record pad_via2]}]
+                set spread [expr {$rsq * [dict get $record reach] / ($stripes * $stripe_width) / 2 \
+                    + [cut via1 $temp] / [dict get $record d_via1] + [cut via2 $temp] / [dict get $record d_via2]}]
+                set up 0.0
+                foreach via {via1 via2 via3 via4} {
+                    set up [expr {$up + [cut $via $temp] / [dict get $record s_$via]}]
+                }
+                set local [expr {($pad + $spread + $up) * $current * 1e3}]
+                set total [expr {[max_of [dict get $rails $rail drops]] * 1e3 + $local}]
+
+                set density_worst 0.0
+                foreach layer {metal1 metal2 metal3} {
+                    set ratio [expr {$current_ma / [effective $layer [dict get $record pad_width]] / [limit $layer $temp]}]
+                    set density_worst [expr {max($density_worst, $ratio)}]
+                }
+                set ratio [expr {$current_ma / ($stripes * $stripe_width) / [limit metal3 $temp]}]
+                set density_worst [expr {max($density_worst, $ratio)}]
+                foreach field {pad_via1 pad_via2 d_via1 d_via2 s_via1 s_via2 s_via3 s_via4} {
+                    set via [lindex [split $field _] end]
+                    set ratio [expr {$current_ma / [dict get $record $field] / [limit $via $temp]}]
+                    set density_worst [expr {max($density_worst, $ratio)}]
+                }
+                lappend rows [list "$rail footer path, each slice" \
+                    "pad metal1 to metal4, $stripes D stripes on metal1 to metal3, S stripes' vias to metal5" \
+                    [fmt [dict get $record pad_width] 2] [fmt $run 1] "" "" [fmt $current_ma] \
+                    "[fmt [expr {$pad * $current * 1e3}]] mV in the pad, [fmt [expr {$spread * $current * 1e3}]] mV along the D stripes, [fmt [expr {$up * $current * 1e3}]] mV up the S stripes, [fmt $total] mV from the pins" \
                     "[fmt [expr {100 * $density_worst}] 0]% of the limit at the worst layer or cut"]
                 if {$density_worst > 1 || $total > 5.0} {
                     incr misses
