@@ -95,7 +95,7 @@ set nfet_origin {9.5 101.42}
 # a metal4 tab rises over rf_g to rf_fb. Its long riser is on out, where a
 # few fF do not matter. The dummies keep Rf upright.
 set rf_origin {14.0 117.2}
-set rf_turned {3.97 119.9}
+set rf_turned {3.97 120.4}
 set rf_head_x [expr {[lindex $rf_turned 0] - 9.9325}]
 set rf_foot_x [expr {[lindex $rf_turned 0] + 9.9325}]
 
@@ -122,27 +122,40 @@ set vdd_pad {6.205 89.22 8.005 105.22}
 set vss_pad {9.605 97.27 12.59 105.26}
 
 # Footer under the vss strap
-# Four rows of fingers lie along the row between the inverters and Rf, two
+# Eight rows of fingers lie along the row between the inverters and Rf, two
 # fingers of 200 um a row, with the gap between them at the middle of the
-# row. From the inverters up the stripes that join them are S0, D1, S1, D2
-# and S2. The S stripes go up to the vss strap in every site. The D stripes
-# are each slice's virtual ground, and its nfet's pad rises into them on
-# metal2 to metal4 across the S stripes.
-set footer_rows {107.3 109.1 110.9 112.7}
+# row. Between the rows, from the inverters up, the stripes S0, D1, S1 and
+# on to S4 join their strips. The S stripes go up to the vss strap in every
+# site. The D stripes are each slice's virtual ground, and its nfet's pad
+# rises into them on metal2 and metal3 across the S stripes. Eight rows,
+# where four would give the 10 ohm a slice of the first estimate, because
+# the extracted array lost 0.09 dB at slow_cold with four, most of it to the
+# footer's resistance in the nfets' sources.
+set footer_count 8
+set footer_pitch 1.5
+set footer_rows {}
+for {set row 0} {$row < $footer_count} {incr row} {
+    lappend footer_rows [expr {107.3 + $row * $footer_pitch}]
+}
 set footer_width 200.0
 set footer_gap 1.6
-set footer_stripes [list \
-    S0 105.905 [expr {[lindex $footer_rows 0] - 0.105}] \
-    D1 [expr {[lindex $footer_rows 0] + 0.105}] [expr {[lindex $footer_rows 1] - 0.105}] \
-    S1 [expr {[lindex $footer_rows 1] + 0.105}] [expr {[lindex $footer_rows 2] - 0.105}] \
-    D2 [expr {[lindex $footer_rows 2] + 0.105}] [expr {[lindex $footer_rows 3] - 0.105}] \
-    S2 [expr {[lindex $footer_rows 3] + 0.105}] [expr {[lindex $footer_rows 3] + 1.4}]]
-set vgnd_riser [list 9.8 105.26 12.59 [expr {[lindex $footer_rows 3] - 0.105}]]
-set en_y {114.3 114.7}
+set footer_stripes [list S0 105.905 [expr {[lindex $footer_rows 0] - 0.105}]]
+for {set row 1} {$row < $footer_count} {incr row} {
+    set kind [expr {$row % 2 ? "D" : "S"}]
+    lappend footer_stripes $kind[expr {($row + 1) / 2}] \
+        [expr {[lindex $footer_rows [expr {$row - 1}]] + 0.105}] [expr {[lindex $footer_rows $row] - 0.105}]
+}
+set top_row [lindex $footer_rows end]
+lappend footer_stripes S[expr {$footer_count / 2}] [expr {$top_row + 0.105}] [expr {$top_row + 1.4}]
+set vgnd_riser [list 9.8 105.26 12.59 [expr {$top_row - 0.105}]]
 
-# The dummies' vss pad keeps its first width and rises to the strap below the en line.
+# en runs on metal4 over D1, which has no metal4 of its own.
+set en_y [list [expr {[lindex $footer_rows 0] + 0.55}] [expr {[lindex $footer_rows 0] + 0.95}]]
+
+# The dummies' vss pad keeps its first width, and its riser reaches the
+# strap below the en line.
 set dummy_pad {9.605 97.27 11.605 105.26}
-set dummy_pad_riser [list 9.8 105.26 11.605 [expr {[lindex $en_y 0] - 0.4}]]
+set dummy_pad_riser [list 9.8 105.26 11.605 [expr {[lindex $en_y 0] - 0.35}]]
 
 # via1 from a metal1 tap onto one vss line of the LO group
 proc lo_vss_tap {x line} {
@@ -312,7 +325,7 @@ proc slice_buses {} {
     }
 
     # nfet source (the virtual ground) up into the footer's D stripes on
-    # metal2 to metal4, which cross the S stripes
+    # metal2 and metal3, which cross the S stripes
     supply_pad $vss_pad {}
     stack_riser $vgnd_riser
 
@@ -333,26 +346,19 @@ proc slice_buses {} {
     rect metal4 [expr {$rf_head_x - 0.15}] [expr {$yh - 0.3}] [expr {$rf_head_x + 0.15}] [expr {[lindex $rf_fb_y 0] + 0.4}]
 }
 
-# metal2 to metal4 over the box, with via2 and via3 along it; returns their cuts
+# metal2 and metal3 over the box, with via2 along it; returns its cuts
 proc stack_riser {box {draw 1}} {
     lassign $box x1 y1 x2 y2
-    if {$draw} {
-        foreach layer {metal2 metal3 metal4} {
-            rect $layer $x1 $y1 $x2 $y2
-        }
-    }
     set x [expr {($x1 + $x2) / 2}]
     set y [expr {($y1 + $y2) / 2}]
     set width [expr {$x2 - $x1 - 0.2}]
     set height [expr {$y2 - $y1 - 0.2}]
-    set cuts {}
-    foreach via {via2 via3} {
-        if {$draw} {
-            $via $x $y $width $height
-        }
-        dict set cuts $via [wiring::cuts $via $width $height]
+    if {$draw} {
+        rect metal2 $x1 $y1 $x2 $y2
+        rect metal3 $x1 $y1 $x2 $y2
+        via2 $x $y $width $height
     }
-    return $cuts
+    return [dict create via2 [wiring::cuts via2 $width $height]]
 }
 
 # Supply pad: metal1 to metal4 over the box, via1 to via3 along its length,
@@ -506,22 +512,32 @@ foreach y $footer_rows {
 }
 
 # en: a metal1 column over the poly contacts at each end of the fingers,
-# joined by a line above the footer
+# each with a via stack up to a metal4 line over D1 that runs out to the pin
 set half [expr {$footer_width / 2}]
 set en_columns [list \
     [list [expr {[lindex $footer_x 0] - $half - 0.39}] [expr {[lindex $footer_x 0] - $half - 0.16}]] \
     [list [expr {[lindex $footer_x 0] + $half + 0.16}] [expr {[lindex $footer_x 1] - $half - 0.16}]] \
     [list [expr {[lindex $footer_x 1] + $half + 0.16}] [expr {[lindex $footer_x 1] + $half + 0.39}]]]
 lassign $en_y en_low en_high
+set en_middle [expr {($en_low + $en_high) / 2}]
 foreach en_column $en_columns {
-    rect metal1 [lindex $en_column 0] [expr {[lindex $footer_rows 0] - 0.145}] [lindex $en_column 1] $en_high
+    lassign $en_column c1 c2
+    rect metal1 $c1 [expr {[lindex $footer_rows 0] - 0.145}] $c2 [expr {$top_row + 0.145}]
+    set x [expr {($c1 + $c2) / 2}]
+    rect metal1 [expr {$x - 0.2}] [expr {$en_low - 0.05}] [expr {$x + 0.2}] [expr {$en_high + 0.05}]
+    via1 $x $en_middle 0.3 0.4
+    via2 $x $en_middle 0.3 0.4
+    rect metal3 [expr {$x - 0.35}] $en_low [expr {$x + 0.35}] $en_high
+    via3 $x $en_middle 0.4 0.4
 }
-set en_left [lindex $en_columns 0 0]
-set en_turn [expr {[lindex $en_columns 2 1] + 4.0}]
-rect metal1 $en_left $en_low $en_turn $en_high
-via1 [expr {$en_turn - 0.15}] [expr {($en_low + $en_high) / 2}] 0.26 0.26
-rect metal2 [expr {$en_turn - 0.3}] $en_low $pin_x $en_high
-label_on metal2 en [expr {$pin_x - 0.6}] $en_low $pin_x $en_high
+rect metal4 [expr {[lindex $en_columns 0 0] - 0.1}] $en_low $pin_x $en_high
+label_on metal4 en [expr {$pin_x - 0.6}] $en_low $pin_x $en_high
+
+# Substrate tap along the top of the footer, under S4, so that every finger
+# lies within the latch-up rule's 15 um of a tap
+set tap_y [expr {$top_row + 0.865}]
+centred [expr {($row_x + $pitch + $row_end - $pitch) / 2}] $tap_y [expr {$row_end - $row_x - 2 * $pitch - 2.0}] 0.17
+sky130::subconn_draw
 
 # Stripes
 # Every stripe breaks on every layer round each gate riser, so that the input
@@ -559,6 +575,10 @@ foreach en_column $en_columns {
     foreach kind {S D} {
         lappend gaps($kind,metal1) [list [expr {[lindex $en_column 0] - 0.14}] [expr {[lindex $en_column 1] + 0.14}]]
     }
+    # D1 also clears the via stack of the column
+    foreach layer {metal1 metal2 metal3} {
+        lappend gaps(D1,$layer) [list [expr {[lindex $en_column 0] - 0.7}] [expr {[lindex $en_column 1] + 0.7}]]
+    }
 }
 
 set footer_cuts {}
@@ -570,9 +590,21 @@ foreach {name low high} $footer_stripes {
     }
     foreach layer $layers {
         set inset [expr {$layer in {metal3 metal4} ? 0.05 : 0.0}]
-        set pieces($layer) [intervals $band_from $band_to $gaps($kind,$layer)]
+        set stripe_gaps $gaps($kind,$layer)
+        if {[info exists gaps($name,$layer)]} {
+            lappend stripe_gaps {*}$gaps($name,$layer)
+        }
+        set pieces($layer) [intervals $band_from $band_to $stripe_gaps]
         foreach piece $pieces($layer) {
             rect $layer [lindex $piece 0] [expr {$low + $inset}] [lindex $piece 1] [expr {$high - $inset}]
+        }
+    }
+    if {$name eq "S[expr {$footer_count / 2}]"} {
+        foreach piece $pieces(metal1) {
+            set width [expr {[lindex $piece 1] - [lindex $piece 0] - 0.2}]
+            if {$width < 0.4} continue
+            centred [expr {([lindex $piece 0] + [lindex $piece 1]) / 2}] $tap_y $width 0.17
+            paint mcon
         }
     }
     set pairs [list via1 metal1 metal2 via2 metal2 metal3]
