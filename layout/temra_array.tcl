@@ -861,9 +861,9 @@ foreach x $cin_x {
 puts $records [list feed rf_in metal4 $segments 1]
 puts $records [list feed rf_g_riser metal3 [list [list [format %.3f [expr {[lindex $rf_g_y 0] + 2.5 - 87.31}]] 4.0 1]] 1]
 puts $records [list signal rf_foot_riser metal2 0.3 [format %.3f [expr {[lindex $rf_turned 1] - [lindex $out_y 0]}]] 40]
-set taps {}
+set gate_taps {}
 for {set slice 0} {$slice < 16} {incr slice} {
-    lappend taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + [lindex $pfet_origin 0]}]]
+    lappend gate_taps [format %.3f [expr {$row_x + ($slice + 1) * $pitch + [lindex $pfet_origin 0]}]]
 }
 foreach exit $lo_exits {
     puts $records $exit
@@ -893,7 +893,7 @@ for {set i 0} {$i < 7} {incr i} {
     set riser [expr {$mixer_y - 1.505 - [tcl::mathfunc::min {*}$lod_y] + 0.13}]
     puts $records [list lo_line $net metal2 [expr {2 * $lod_half}] [format %.3f [expr {$exit_x + ($i - 3) * $exit_pitch}]] $taps 0.6 [format %.3f $riser]]
 }
-puts $records [list gate_bus rf_g metal3 [expr {[lindex $rf_g_y 1] - [lindex $rf_g_y 0]}] 92.71 $taps]
+puts $records [list gate_bus rf_g metal3 [expr {[lindex $rf_g_y 1] - [lindex $rf_g_y 0]}] 92.71 $gate_taps]
 close $records
 
 gds write build/layout/temra_array.gds

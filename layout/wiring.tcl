@@ -460,7 +460,10 @@ proc wiring::budgets {records current_ma load_ff mixer_ff temp} {
                 }
                 foreach field {pad_via1 pad_via2 d_via1 d_via2 s_via1 s_via2 s_via3 s_via4 stripes} {
                     if {!([dict get $record $field] >= 1)} {
-                        error "wiring: footer $name has no [string map {_ { }} $field]"
+                        lassign [split $field _] part via
+                        set where [dict get {pad "in its pad" d "on its D stripes" s "on its S stripes"} $part]
+                        set what [expr {$field eq "stripes" ? "D stripe" : "$via $where"}]
+                        error "wiring: footer $name has no $what"
                     }
                 }
                 set current [expr {$current_ma * 1e-3}]

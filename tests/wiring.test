@@ -230,6 +230,102 @@ test feed-narrow {the first drawing's 1.2 um bar misses} -body {
     list $code [expr {$ohm > 1.5}]
 } -result {1 1}
 
+# rails drawn wider over part of their length
+test run-plain {a run at the rail's own width} -body {
+    near [wiring::run_resistance metal5 125.0 15.0 0 100 {}] \
+        [expr {[wiring::sheet metal5 125.0] * 100 / [wiring::effective metal5 15.0]}] 1e-9
+} -result 1
+
+test run-swapped {the same run from the other end} -body {
+    near [wiring::run_resistance metal5 125.0 15.0 100 0 {}] [wiring::run_resistance metal5 125.0 15.0 0 100 {}] 1e-12
+} -result 1
+
+test run-widened {40 um of a 100 um run at 25 um} -body {
+    set sheet [wiring::sheet metal5 125.0]
+    set expected [expr {$sheet * (60 / [wiring::effective metal5 15.0] + 40 / [wiring::effective metal5 25.0])}]
+    near [wiring::run_resistance metal5 125.0 15.0 0 100 {{25.0 20 60}}] $expected 1e-9
+} -result 1
+
+test run-narrower {a section narrower than the rail does not narrow it} -body {
+    near [wiring::run_resistance metal5 125.0 15.0 0 100 {{5.0 0 100}}] [wiring::run_resistance metal5 125.0 15.0 0 100 {}] 1e-12
+} -result 1
+
+test widened-lead {one tap between a widened left lead and a plain right lead} -body {
+    set records [list \
+        [dict create kind widened name r layer metal5 width 30.0 from 0 to 50] \
+        [dict create kind rail name r layer metal5 width 15.0 left 0 right 200 taps {100}]]
+    lassign [wiring::budgets $records 1.0 50.0 5.0 125.0] rows misses
+    set sheet [wiring::sheet metal5 125.0]
+    set left [expr {$sheet * (50 / [wiring::effective metal5 30.0] + 50 / [wiring::effective metal5 15.0])}]
+    set right [expr {$sheet * 100 / [wiring::effective metal5 15.0]}]
+    regexp {([0-9.]+) mV to the worst tap} [lindex $rows 1 7] -> drop
+    near $drop [expr {1e-3 * $left * $right / ($left + $right) * 1e3}] 0.006
+} -result 1
+
+test widened-after-rail {a widened record after its rail counts the same} -body {
+    set widened [dict create kind widened name r layer metal5 width 30.0 from 0 to 50]
+    set rail [dict create kind rail name r layer metal5 width 15.0 left 0 right 200 taps {100}]
+    lassign [wiring::budgets [list $widened $rail] 1.0 50.0 5.0 125.0] first
+    lassign [wiring::budgets [list $rail $widened] 1.0 50.0 5.0 125.0] second
+    string equal [lindex $first 1 7] [lindex $second 0 7]
+} -result 1
+
+# a slice's path through the footer
+proc footer_record {args} {
+    set record [dict create kind footer name f rail r pad_width 2.0 pad_low 0 entry 10 \
+        pad_via1 1e9 pad_via2 1e9 stripes 2 stripe_width 1.0 reach 0 \
+        d_via1 1e9 d_via2 1e9 s_via1 1e9 s_via2 1e9 s_via3 1e9 s_via4 1e9]
+    foreach {field value} $args {
+        dict set record $field $value
+    }
+    return [list [dict create kind rail name r layer metal5 width 15.0 left 0 right 200 taps {100}] $record]
+}
+
+proc footer_figures {records} {
+    lassign [wiring::budgets $records 1.0 50.0 5.0 125.0] rows misses
+    regexp {([0-9.]+) mV in the pad, ([0-9.]+) mV along the D stripes, ([0-9.]+) mV up the S stripes, ([0-9.]+) mV from the pins} \
+        [lindex $rows 1 7] -> pad spread up total
+    list $pad $spread $up $total $misses
+}
+
+test footer-pad {1 mA up 10 um of a 2 um pad on metal3} -body {
+    lassign [footer_figures [footer_record]] pad spread up
+    list [near $pad [expr {[wiring::sheet metal3 125.0] * 10 / [wiring::effective metal3 2.0]}] 0.006] $spread $up
+} -result {1 0.00 0.00}
+
+test footer-spread {1 mA out 10 um along two 1 um stripes, half of it at the far end} -body {
+    lassign [footer_figures [footer_record reach 10]] pad spread
+    near $spread [expr {[wiring::sheet metal3 125.0] * 10 / (2 * [wiring::effective metal3 1.0]) / 2}] 0.006
+} -result 1
+
+test footer-cuts {1 mA through one via4 and ten via1} -body {
+    lassign [footer_figures [footer_record s_via4 1 s_via1 10]] pad spread up
+    near $up [expr {[wiring::cut via4 125.0] + [wiring::cut via1 125.0] / 10}] 0.006
+} -result 1
+
+test footer-total {the rail's worst drop and the slice's own path add up} -body {
+    lassign [footer_figures [footer_record reach 10]] pad spread up total
+    set rail [expr {[wiring::sheet metal5 125.0] * 100 / [wiring::effective metal5 15.0] / 2}]
+    near $total [expr {$rail + $pad + $spread + $up}] 0.015
+} -result 1
+
+test footer-density {a single via4 cut carries more than its limit at 125 C} -body {
+    lindex [footer_figures [footer_record s_via4 1]] 4
+} -result 1
+
+test footer-drawn {the drawn footer's path meets the 5 mV budget} -body {
+    lassign [command_line $cases/array.wiring {*}$logs] code output
+    regexp {vss footer path, each slice[^\n]* ([0-9.]+) mV from the pins} $output -> total
+    regexp {\| vss strap \|[^\n]*\| ([0-9.]+) mV to the worst tap} $output -> strap
+    list $code [expr {$total > 4.0 && $total < 5.0}] [expr {$strap > 3.5 && $strap < 4.0}]
+} -result {0 1 1}
+
+test footer-four-rows {the first footer drawing misses its budget} -body {
+    lassign [command_line $cases/four_row_footer.wiring {*}$logs] code output
+    regexp {([0-9.]+) mV from the pins} $output -> total
+    list $code [expr {$total > 5.0}]
+} -result {1 1}
+
 foreach {name file pattern} {
     short-record short_record.wiring {*needs 4 fields*}
     unknown-record unknown_record.wiring {*unknown record strap*}
@@ -237,6 +333,11 @@ foreach {name file pattern} {
     no-via4 no_via4.wiring {*no via4 cut*}
     no-via4-strap no_via4_strap.wiring {*no via4 cut*}
     bad-segment bad_segment.wiring {*without length, width and share*}
+    footer-before-rail footer_before_rail.wiring {*footer vgnd comes before its rail vss*}
+    footer-no-via4 footer_no_via4.wiring {*has no via4 on its S stripes*}
+    footer-short footer_short.wiring {*footer vgnd needs 15 fields*}
+    widened-no-rail widened_no_rail.wiring {*vss is widened but has no rail*}
+    widened-other-layer widened_other_layer.wiring {*widened on another layer*}
     missing-file absent.wiring {*couldn't open*}
 } {
     test garbled-$name "$file fails" -body {
