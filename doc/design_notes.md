@@ -410,3 +410,21 @@ hot, about 0.17 dB of noise figure that no bench sees.
 Fix: a 4 um bar and a 4 um riser, 0.76 and 0.65 ohm against a budget of 1 ohm each, with every
 segment weighted by the square of its share of the current. Rf's foot riser on out (11.8 ohm,
 budget 40 ohm, 1% of Rf) went into the table at the same time.
+
+## Footer resistance at slow_cold
+
+The first footer had four rows of 200 um fingers (1.6 mm, about 9.5 ohm a slice at slow_cold by
+hand) and cost more than the 0.1 dB that the footer may take from the gain at slow_cold. The
+conv bench at slow_cold on the extracted array gave 8.99 dB (commit 8646c63, LO driver with its
+NAND) against 9.15 dB before the footer (commit 912c6d2). Copies of that run's netlist, run by
+ngspice with the configuration's xtrtol=7, put 0.09 dB on the footer (vgnd tied to vss in the
+copy) and 0.04 dB on the NAND's en pfet at 1 um, whose drain loads the middle node. The footer's resistance sits in the
+sources of all sixteen nfets, and its cost fell with its width (0.090, 0.046 and 0.031 dB at
+one, two and three times the width). On the schematic the same footer cost 0.02 dB, and these
+runs did not show why the extracted array loses more.
+The same drawing missed the vss wiring budget with 5.06 mV from the pins, 0.53 mV of it in the
+2 um virtual-ground pad (`make wiring`).
+
+Fix: eight rows (3.2 mm in sixteen fingers), a 3 um pad, the vss strap widened up to the top edge
+over Cin, and an en pfet of 0.42 um. The conv bench at slow_cold then gave 9.07 dB (commit
+1ceb239, array extracted), and the vss path 4.43 mV from the pins.
