@@ -116,8 +116,10 @@ set bb_stack_x 4.075
 
 # Supply pads, metal1 to metal4 with via arrays, one on the pfet source and
 # one on the nfet source of every slice. Each runs the length of its source
-# strip, so no strip carries its device's current lengthwise, and reaches up
-# under its own strap for the via4 cuts.
+# strip, so no strip carries its device's current lengthwise. The vdd pad
+# reaches up under its strap for the via4 cuts, and the nfet's pad, which
+# is the slice's virtual ground, rises into the footer. It is 3 um wide,
+# just under the wide-metal spacing rules, for the drop along it.
 set vdd_pad {6.205 89.22 8.005 105.22}
 set vss_pad {9.605 97.27 12.59 105.26}
 
@@ -127,10 +129,10 @@ set vss_pad {9.605 97.27 12.59 105.26}
 # row. Between the rows, from the inverters up, the stripes S0, D1, S1 and
 # on to S4 join their strips. The S stripes go up to the vss strap in every
 # site. The D stripes are each slice's virtual ground, and its nfet's pad
-# rises into them on metal2 and metal3 across the S stripes. Eight rows,
-# where four would give the 10 ohm a slice of the first estimate, because
-# the extracted array lost 0.09 dB at slow_cold with four, most of it to the
-# footer's resistance in the nfets' sources.
+# rises into them on metal2 and metal3 across the S stripes. Eight rows are
+# twice the first estimate of 10 ohm a slice, because with four the
+# extracted array lost 0.09 dB at slow_cold to the footer's resistance in
+# the nfets' sources.
 set footer_count 8
 set footer_pitch 1.5
 set footer_rows {}
@@ -329,8 +331,8 @@ proc slice_buses {} {
     supply_pad $vss_pad {}
     stack_riser $vgnd_riser
 
-    # The nfet's substrate ring goes to vss through the footer's S0 stripe,
-    # which covers this patch, and no longer to the source.
+    # The nfet's substrate ring ties to vss through the footer's S0 stripe,
+    # which covers this patch, and not to the source, the virtual ground.
     set ring [expr {$yn + 4.63}]
     foreach x {8.9 9.3} {
         mcon $x $ring
