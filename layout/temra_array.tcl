@@ -562,8 +562,11 @@ for {set slice 0} {$slice < 16} {incr slice} {
     set x [expr {$row_x + ($slice + 1) * $pitch}]
     foreach kind {S D} {
         foreach layer {metal1 metal2 metal3 metal4} {
-            lappend gaps($kind,$layer) [list [expr {$x + 4.0}] [expr {$x + 8.0}]]
+            lappend gaps($kind,$layer) [list [expr {$x + 3.0}] [expr {$x + 9.0}]]
         }
+    }
+    foreach layer {metal1 metal2 metal3 metal4} {
+        lappend gaps(S[expr {$footer_count / 2}],$layer) [list [expr {$x + $rf_head_x - 1.6}] [expr {$x + $rf_head_x + 1.6}]]
     }
     foreach kind {S D} {
         lappend gaps($kind,metal2) [list [expr {$x + $rf_foot_x - 0.3}] [expr {$x + $rf_foot_x + 0.3}]]
@@ -596,7 +599,10 @@ foreach {name low high} $footer_stripes {
         if {[info exists gaps($name,$layer)]} {
             lappend stripe_gaps {*}$gaps($name,$layer)
         }
-        set pieces($layer) [intervals $band_from $band_to $stripe_gaps]
+        # Slivers left between two gaps are dropped.
+        set pieces($layer) [lmap piece [intervals $band_from $band_to $stripe_gaps] {
+            expr {[lindex $piece 1] - [lindex $piece 0] < 1.0 ? [continue] : $piece}
+        }]
         foreach piece $pieces($layer) {
             rect $layer [lindex $piece 0] [expr {$low + $inset}] [lindex $piece 1] [expr {$high - $inset}]
         }
@@ -834,7 +840,7 @@ lassign [supply_pad $vss_pad {} 0] pad_cuts
 dict incr pad_cuts via2 [dict get [stack_riser $vgnd_riser 0] via2]
 set d_stripes [lsearch -all [lmap {name low high} $footer_stripes {set name}] D*]
 lassign [lrange $footer_stripes 4 5] d_low d_high
-set d_reach [expr {max($vx1 - 8.0, $pitch + 4.0 - $vx2)}]
+set d_reach [expr {max($vx1 - 9.0, $pitch + 3.0 - $vx2)}]
 puts $records [list footer vgnd vss [format %.3f [expr {[lindex $vss_pad 2] - [lindex $vss_pad 0]}]] \
     [lindex $vss_pad 1] $d_low [dict get $pad_cuts via1] [dict get $pad_cuts via2] \
     [llength $d_stripes] [format %.3f [expr {$d_high - $d_low - 0.1}]] [format %.3f $d_reach] \
