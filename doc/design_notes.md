@@ -426,5 +426,5 @@ The same drawing missed the vss wiring budget with 5.06 mV from the pins, 0.53 m
 2 um virtual-ground pad (`make wiring`).
 
 Fix: eight rows (3.2 mm in sixteen fingers), a 3 um pad, the vss strap widened up to the top edge
-over Cin, and an en pfet of 0.42 um. The conv bench at slow_cold then gave 9.07 dB (commit
-1ceb239, array extracted), and the vss path 4.43 mV from the pins.
+over Cin, and an en pfet of 0.42 um. The conv bench at slow_cold then gave 9.08 dB (commit
+2f5c1be, array extracted), and the vss path 4.45 mV from the pins.
