@@ -39,7 +39,7 @@ vcode1 code_1 0 pulse(0 {vdd} {2*t_step/code_step} 100p 100p {2*t_step/code_step
 vcode2 code_2 0 pulse(0 {vdd} {4*t_step/code_step} 100p 100p {4*t_step/code_step-100p} {8*t_step/code_step})
 vcode3 code_3 0 pulse(0 {vdd} {8*t_step/code_step} 100p 100p {8*t_step/code_step-100p} {16*t_step/code_step})
 
-* decoder clock and reset, en tied high and mute low
+* decoder clock and reset, en high and mute low
 vclk clk 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
 xdec clk rst_n vdd 0 code_0 code_1 code_2 code_3
