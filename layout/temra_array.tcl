@@ -172,9 +172,9 @@ proc slice_devices {rf_along} {
     device xmp sky130_fd_pr__pfet_01v8_lvt {*}$pfet_origin w 16 l 0.35 guard 1 topc 1 botc 0
     device xmn sky130_fd_pr__nfet_01v8_lvt {*}$nfet_origin w 8 l 0.15 guard 1 topc 1 botc 0
     if {$rf_along} {
-        device_turned xrf sky130_fd_pr__res_high_po_1p41 {*}$rf_turned l 17.87 guard 0
+        device_turned xrf sky130_fd_pr__res_high_po_1p41 {*}$rf_turned l 17.0 guard 0
     } else {
-        device xrf sky130_fd_pr__res_high_po_1p41 {*}$rf_origin l 17.87 guard 0
+        device xrf sky130_fd_pr__res_high_po_1p41 {*}$rf_origin l 17.0 guard 0
     }
     device xcac sky130_fd_pr__cap_mim_m3_1 {*}$cac_origin w 22.2 l 22.2
     device xrs sky130_fd_pr__res_high_po_2p85 {*}$rs_origin l 2.25 guard 0
