@@ -16,8 +16,14 @@ set wr_singlescale
 set wr_vecnames
 save v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) i(vvdd) v(vdd)
 tran 41.66667p 300n
-linearize v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) i(vvdd) v(vdd)
-wrdata powerdown.txt v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) i(vvdd) v(vdd)
+
+* supply charge
+* Integrated at the simulator's own points, ahead of linearize, so the LO driver's current spikes
+* at the LO edges count in full.
+let q_vvdd = integ(i(vvdd))
+
+linearize v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) q_vvdd v(vdd)
+wrdata powerdown.txt v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) q_vvdd v(vdd)
 rusage tranpoints trantime
 .endc
 

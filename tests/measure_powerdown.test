@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] measure_support.
 
 # The bench's LO and time step, twenty samples an LO period, and its columns.
 set f_lo 1.2e9
-set pd_columns {v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) i(vvdd) v(vdd)}
+set pd_columns {v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) v(en) q_vvdd v(vdd)}
 
 # A run of length_ns, 300 ns as the bench's. en follows the points of en, {ns fraction of the supply ...}, low until
 # 75 ns and high 100 ps later by default. The supply takes early_ma for the first 20 ns, then
@@ -41,20 +41,10 @@ proc pd_row {options i t} {
     }
     set high [expr {[dict get $options en_high] ne "" && $ns >= [dict get $options en_high]}]
 
-    # supply current
-    if {$high} {
-        set current [expr {[dict get $options on_ma] * 1e-3}]
-    } elseif {$ns < 20} {
-        set current [expr {[dict get $options early_ma] * 1e-3}]
-    } else {
-        foreach {from ua} [dict get $options off_ua] {
-            if {$ns >= $from} {
-                set current [expr {$ua * 1e-6}]
-            }
-        }
-    }
-    set current [expr {[dict get $options sign] * (-$current - 3e-3 * sin($omega * $t)
-        - 1e-3 * cos(4 * $omega * $t + 0.3))}]
+    # supply charge
+    set charge [expr {[dict get $options sign] * (-[pd_level_charge $options $ns] * 1e-9
+        - [pd_spike_charge $options $t] - 3e-3 * (1 - cos($omega * $t)) / $omega
+        - 1e-3 * (sin(4 * $omega * $t + 0.3) - sin(0.3)) / (4 * $omega))}]
 
     # baseband tone
     set amplitude [expr {($high ? [dict get $options on_mv] : [dict get $options off_mv]) * 1e-3}]
@@ -87,12 +77,54 @@ proc pd_row {options i t} {
         dict set nodes $node [expr {[dict get $nodes $node] + $change}]
     }
     return [list {*}[lmap name {v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus)} {dict get $nodes $name}] \
-        [expr {$en * $vdd}] $current $vdd]
+        [expr {$en * $vdd}] $charge $vdd]
+}
+
+# The supply charge as the deck's q_vvdd holds it, the exact integral of the current: its
+# levels (A, with ns as time) up to ns, and narrow spikes, spike {mA width_ps}, centred on every
+# LO edge from t = 0. Each spike covers one sample of the twenty in an LO period, so a mean of
+# current samples would read its amplitude over 20 where the charge gives amplitude times width
+# over the period.
+proc pd_level_charge {options ns} {
+    set steps [list 0 [expr {[dict get $options early_ma] * 1e-3}]]
+    foreach {from ua} [dict get $options off_ua] {
+        lappend steps [expr {max($from, 20.0)}] [expr {$ua * 1e-6}]
+    }
+    if {[dict get $options en_high] ne ""} {
+        lappend steps [dict get $options en_high] [expr {[dict get $options on_ma] * 1e-3}]
+    }
+    set total 0.0
+    foreach {from level} $steps {to next} [lrange $steps 2 end] {
+        if {$to eq "" || $to > $ns} {
+            set to $ns
+        }
+        if {$to > $from} {
+            set total [expr {$total + $level * ($to - $from)}]
+        }
+    }
+    return $total
+}
+
+proc pd_spike_charge {options t} {
+    lassign [dict get $options spike] amplitude width
+    if {$amplitude eq ""} {
+        return 0.0
+    }
+    set amplitude [expr {$amplitude * 1e-3}]
+    set width [expr {$width * 1e-12}]
+    set period [expr {1.0 / $::f_lo}]
+    set covered [expr {min($t, $width / 2)}]
+    set last [expr {int(floor(($t + $width / 2) / $period))}]
+    if {$last >= 1} {
+        set covered [expr {$covered + ($last - 1) * $width
+            + min(max($t - ($last * $period - $width / 2), 0.0), $width)}]
+    }
+    return [expr {$amplitude * $covered}]
 }
 
 proc pd_file {name args} {
     set options [dict merge {length_ns 300 en {0 0 75 0 75.1 1} early_ma 5 off_ua {20 40} on_ma 12
-        off_mv 0.44 on_mv 44 extra {} sign 1} $args]
+        off_mv 0.44 on_mv 44 extra {} sign 1 spike {}} $args]
 
     # the tone and current switch where en crosses half the supply going up
     set high ""
@@ -130,18 +162,25 @@ test pd-1 {40 uA while en is low under 3 mA of LO ripple, after 5 mA for the fir
     list [near [figure $figures off_current_ua] 40.0 1e-3] [near [figure $figures on_current_ma] 12.0 1e-6]
 } -result {ok ok}
 
-# 80 uA from 20 to 50 ns and 40 uA after, so the window from 25 to 75 ns holds 599 samples of
-# the first and 601 of the second, and the one from 50 to 100 ns only the second.
+# 80 uA from 20 to 50 ns and 40 uA after, so the window from 25 to 75 ns holds half of each, and
+# the one from 50 to 100 ns only the second.
 test pd-2 {the off window is the 50 ns before en rises, wherever en rises} -body {
     set early [powerdown [pd_file pd_steps_75.txt off_ua {20 80 50 40}]]
     set late [powerdown [pd_file pd_steps_100.txt off_ua {20 80 50 40} en {0 0 100 0 100.1 1}]]
-    list [near [figure $early off_current_ua] [expr {(599 * 80 + 601 * 40) / 1200.0}] 1e-3] \
-        [near [figure $late off_current_ua] 40.0 1e-3]
+    list [near [figure $early off_current_ua] 60.0 1e-3] [near [figure $late off_current_ua] 40.0 1e-3]
 } -result {ok ok}
 
 test pd-3 {a sign error in the supply current is refused} -body {
     powerdown [pd_file pd_sign.txt sign -1]
-} -returnCodes error -match glob -result {*pd_sign.txt: the supply takes in 12 mA with en high, so i(vvdd) has the wrong sign*}
+} -returnCodes error -match glob -result {*pd_sign.txt: the supply takes in 12 mA with en high, so q_vvdd has the wrong sign*}
+
+# 10 mA for 10 ps at every LO edge adds 120 uA to the mean, where a mean of the samples, one in
+# twenty of which falls on a spike, would add 500 uA.
+test pd-25 {spikes at the LO edges count by their charge, not by the samples that fall on them} -body {
+    set figures [powerdown [pd_file pd_spikes.txt spike {10 10}]]
+    list [near [figure $figures off_current_ua] [expr {40.0 + 10e3 * 10e-12 * 1.2e9}] 1e-3] \
+        [near [figure $figures on_current_ma] [expr {12.0 + 10 * 10e-12 * 1.2e9}] 1e-4]
+} -result {ok ok}
 
 test pd-4 {an off term 100 times under the on term reads -40.00 dB, and twice as large -33.98 dB} -body {
     set one [powerdown [file join [temporaryDirectory] pd_plain.txt]]
@@ -243,8 +282,8 @@ test pd-19 {en high from the start, never high, or rising twice is refused} -bod
 # Bad input
 
 test pd-20 {a missing column is refused} -body {
-    set path [wave_file pd_no_en.txt [expr {1.0 / (20 * $f_lo)}] 6001 {v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) i(vvdd) v(vdd)} \
-        {apply {{i t} {list 0 0 0 0 0.9 -1e-3 1.8}}}]
+    set path [wave_file pd_no_en.txt [expr {1.0 / (20 * $f_lo)}] 6001 {v(bb_ip) v(bb_qp) v(bb_in) v(bb_qn) v(xcore.rf_bus) q_vvdd v(vdd)} \
+        {apply {{i t} {list 0 0 0 0 0.9 [expr {-1e-3 * $t}] 1.8}}}]
     powerdown $path
 } -returnCodes error -match glob -result {*pd_no_en.txt: missing column v(en)}
 

@@ -16,7 +16,7 @@ proc temra::measure::powerdown {file args} {
         {f_lo v_inc} {f_lo nodes}]
     set f_lo [dict get $option f_lo]
     set nodes [string tolower [dict get $option nodes]]
-    set wave [read_wave $file [lsort -unique [concat $bb_columns $nodes v(en) i(vvdd) v(vdd)]]]
+    set wave [read_wave $file [lsort -unique [concat $bb_columns $nodes v(en) q_vvdd v(vdd)]]]
     set count [dict get $wave count]
     set samples [samples $wave $window]
     set period [lo_samples $wave $f_lo]
@@ -43,7 +43,7 @@ proc temra::measure::powerdown {file args} {
     set on_current [supply_current $wave $on $samples]
     if {!($on_current > 0)} {
         fail "$file: the supply takes in [format %.4g [expr {-$on_current * 1e3}]] mA with en high,\
-            so i(vvdd) has the wrong sign or vvdd is not the supply"
+            so q_vvdd has the wrong sign or vvdd is not the supply"
     }
     set off_current [supply_current $wave $off $samples]
 
@@ -78,13 +78,19 @@ proc temra::measure::lo_samples {wave f_lo} {
     return [expr {int(round($period))}]
 }
 
-# Mean supply current out of vvdd over a window, in A.
+# Mean supply current out of vvdd over the count steps that end at sample first + count - 1, in
+# A. It is taken from the charge q_vvdd, which the deck integrates at the simulator's own time
+# points, because the LO driver's current comes in spikes of a few ps at the LO edges, and a mean
+# of the samples misses or over-weights them. At fast_hot with en low it read 109 uA where the
+# charge gives 22 uA.
 proc temra::measure::supply_current {wave first count} {
-    set sum 0.0
-    foreach current [lrange [column $wave i(vvdd)] $first [expr {$first + $count - 1}]] {
-        set sum [expr {$sum - $current}]
+    if {$first < 1} {
+        fail "[dict get $wave file]: a supply window that starts at the first sample has no charge\
+            ahead of it"
     }
-    return [expr {$sum / $count}]
+    set charge [column $wave q_vvdd]
+    set delta [expr {[lindex $charge [expr {$first + $count - 1}]] - [lindex $charge [expr {$first - 1}]]}]
+    return [expr {-$delta / ($count * [dict get $wave step])}]
 }
 
 # en's one rise. en must start under 10% of the supply, cross 50% of it once going up and never
