@@ -428,3 +428,34 @@ The same drawing missed the vss wiring budget with 5.06 mV from the pins, 0.53 m
 Fix: eight rows (3.2 mm in sixteen fingers), a 3 um pad, the vss strap widened up to the top edge
 over Cin, and an en pfet of 0.42 um. The conv bench at slow_cold then gave 9.08 dB (commit
 2f5c1be, array extracted), and the vss path 4.45 mV from the pins.
+
+## Input match in mute at fast_hot
+
+Mute puts eight slices at rotation q and eight at q + 2, so the baseband nodes carry no signal
+and each slice's mixer sees its lowest load. The inverters then lose the last of their Miller
+gain on Rf, and the input's parallel resistance rises to its highest (about 98 ohm at fast_hot
+and 1.5 GHz against 84 ohm at code 0, from the fitted port terms, with about 1 pF beside it).
+The s11 bench at fast_hot and 1.5 GHz on the extracted array read -7.37 dB in mute before the
+footer (commit 62bed02), 0.37 dB from the limit, and the footer's input capacitance takes about
+0.1 dB more.
+
+Fix: Rf from 4.4 to 4.2 kohm a slice. Every input resistance in the table above lies over the
+45 ohm that best matches 1 pF at 1.5 GHz, so a lower Rf helps S11 at every corner. The same
+bench then read -7.60 dB in mute and -8.14 dB at the worst code, and the conv bench at
+slow_cold 8.80 dB against 9.08 dB (commit 661cc9e, array extracted with the footer). A
+schematic pair at 4.4 and 3.9 kohm (-0.94 dB of S11 in mute, -0.65 dB of gain at slow_cold)
+gave the slope, and 4.2 kohm splits the room about evenly between the two rows.
+
+## Off current read from samples of a spiky current
+
+The first powerdown run at fast_hot read 108.8 uA of off current, over the 100 uA row. The
+script took the mean of i(vvdd) on the linearized 41.7 ps grid. With en low the LO still
+toggles the NAND stage's gates, and the LO driver's supply current comes in spikes of a few ps
+at the LO edges, which the twenty samples of an LO period catch out of proportion. The same run
+with ngspice's own average over its time points gave 21.8 uA.
+
+Fix: the deck integrates i(vvdd) at the simulator's own points into q_vvdd ahead of linearize,
+and the script takes the mean current from the charge across the window (24.1 uA at fast_hot,
+`signoff sim signoff/temra.toml powerdown --corner fast_hot`). The conv bench's power has the
+same form, but its current is mostly the inverters' steady 9 mA, and there the samples and the
+integral agree within 0.05% (5.3324 against 5.3296 mA at slow_cold), so it was left as it is.
