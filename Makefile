@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/temra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conv law sixteen s11 bandwidth stability startup noise iip3 model decoder flow
+BENCHES := conv law sixteen s11 powerdown bandwidth stability startup noise iip3 model decoder flow
 
 CROSSING_CONFIG  := crossings/temra_crossings.toml
 CROSSING_CORNERS := ss_cold_rc_high ss_low_hot ff_low_hot ff_high_cold sf fs

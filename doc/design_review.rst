@@ -183,9 +183,7 @@ short Icarus runs, one reading each for the circuit and its benches, the layout 
 extraction, and the model with the logic. Two decoder faults (T5, T6) were shown by running
 the project's own decoder bench on a mutant copy of the decoder, which passed both. The plan's
 sections on the supply and wiring of the drawn array, the modes and the other drawn blocks were
-then read once more (P1 to P5). Rows marked "not built yet" belong to work that follows the
-repairs of the benches, the model and the logic, and each one stands in signoff/pending as
-long as it is open.
+then read once more (P1 to P5).
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +298,9 @@ long as it is open.
      - tests/model.test: two lines high, an unknown line, a floating line, a decoder never
        reset and lines that break mid-run each stop the model; a slice with four lines low
        leaves the gain and admittance of 15 slices, and all slices off leave the load alone
-       decaying to zero. The decoder bench drives the model only after reset.
+       decaying to zero, while the mute split keeps every slice's admittance. The decoder
+       bench drives the model only after reset, in every mode (zero in power-down, more than
+       30 dB under code 0 in mute).
    * - T10
      - The noise bench kept the 50 ohm source and the reference at the corner's temperature, so
        slow_cold read high (6.94 dB) and fast_hot low (5.24 dB).
@@ -343,7 +343,10 @@ long as it is open.
      - Wrong result
      - The tone's terms are fitted out before a node is judged, the run goes on 150 ns after en
        rises, and a known-answer test holds a slow settle under a tone.
-     - Not built yet: the powerdown bench and its measurement tests.
+     - The powerdown bench at every corner (row wake_up, 17.0 ns at worst in the sign-off run of commit 2c49532), and the
+       measurement's known-answer cases in tests/measure_powerdown.test: a settle of tau 20 ns
+       under a 22 mV tone reads tau ln 10 within 0.3 ns, steady tones read zero, and a node
+       still moving at the end of the run fails.
    * - P2
      - A footer of about 95 um in every slice site is several fingers, which Magic extracts as
        separate devices, 15 to 29% more CPU a time point, taking CI to 98 to 128 of its 120
@@ -351,7 +354,11 @@ long as it is open.
      - Threatens CI time
      - The footer drawn with few devices (at most 10% more MOSFETs in the extracted array), one
        extracted conv run timed before new benches, crossings kept out of CI.
-     - Not built yet: doc/simulation_budget.md after the footer is drawn.
+     - The footer is sixteen fingers of 200 um, so the extracted array grew from 396 to 412
+       MOSFETs (4%). The conv bench at tt on the extracted array, timed before the new benches,
+       took 7 055 and 7 251 time points and 25.1 and 25.8 CPU-seconds of transient for its two
+       points, against 6 881 and 7 201 points and 24.8 and 25.9 s without the footer
+       (doc/simulation_budget.md). The crossings stay out of CI.
    * - P3
      - Metal4 straps in the 26 um inverter band cannot hold 5 mV at fast_hot, which needs about
        15 um a rail at metal4's hot sheet resistance, and Cac's top plates use metal4.
@@ -372,4 +379,5 @@ long as it is open.
      - Wrong claim, under 1 dB of room to -7 dB
      - The claim is withdrawn, and mute's S11 is measured in a seventeenth window of the s11
        bench with its own row at -7 dB.
-     - Not built yet: s11 at every corner and frequency with the mute window.
+     - The s11 bench's seventeenth window, row mute_match, at every corner and frequency
+       (-7.60 dB at worst, fast_hot and 1.5 GHz, in the sign-off run of commit 2c49532). Rf was lowered from 4.4 to 4.2 kohm for it (design notes).

@@ -14,16 +14,21 @@ bandwidth do not move with the code while the gain follows the ideal vector law.
               +---------------------------------------------------------------+    temra_bb_load
  lo_0 lo_90 lo_180 lo_270 --> temra_lo_driver --> lod_0..lod_3 (16 mixer gates each)   R || trimmed C
  clk rst_n code[3:0] --> temra_decoder (registered) --> rot[63:0] (one-hot, 4 a slice)   trim[3:0]
+ en mute -----------------^   en also to the footer under the inverters and to the LO driver
 ```
 
-The datasheet, doc/datasheet.md, gives the ports, the electrical characteristics over the
-corners, the phase code and the trim procedure for an integrator.
+Two inputs of the decoder set the mode. Mute (mute high) splits the slices into two groups at
+opposite rotations, so the output is nulled while every slice stays on and the supply current
+does not move, and power-down (en low) turns every rotation line off, opens a footer under the
+inverters and holds the LO lines low. The datasheet, doc/datasheet.md, gives the ports, the
+modes, the electrical characteristics over the corners, the phase code and the trim procedure
+for an integrator.
 
 The circuit is hand-written SPICE on the kit's devices, one block a file in `spice/`. The
 decoder is synthesisable SystemVerilog in `rtl/`, and the benches run it inside ngspice
 through XSPICE d_cosim on Icarus, so the code steps during a transient as the chip would step
 it. The baseband capacitor trim is a Tcl procedure, `tcl/temra_trim.tcl`, and the figures are
-taken from the ngspice waveforms by `tcl/temra_measure.tcl`.
+taken from the ngspice waveforms by `tcl/temra_measure.tcl` and its parts in `tcl/measure/`.
 
 The timed real-number model, `rtl/temra_model.sv`, describes the element at baseband as a
 current I_y(m) into the array's own admittance Y_A(m) and the trimmed load, one pole in the
@@ -36,7 +41,7 @@ decoder through the kit's stock OpenROAD flow.
 ## Results
 
 Every figure below is from the sign-off run (`make test`, which runs signoff/temra.toml and
-signoff/temra_array.toml) of commit c52e372 on a clean clone. In every bench temra_array is
+signoff/temra_array.toml) of commit 2c49532 on a clean clone. In every bench temra_array is
 the netlist extracted from its layout (capacitance only), while the LO driver, the baseband
 load and the wiring between the three blocks are schematic. signoff's own table labels such
 rows "met on the schematic", because two of the three blocks are not drawn. The corners are
@@ -46,40 +51,46 @@ element and for the drawn array.
 
 | Figure | Limit | tt | Worst over the corners | Netlist |
 |---|---|---|---|---|
-| Conversion gain, code 0, 1.2 GHz LO | at least 8 dB | 12.58 dB | 9.15 dB (slow_cold) | array extracted |
-| Gain law deviation p-p, codes 0 to 3 | at most 1.0 dB | 0.366 dB | 0.366 dB (tt) | array extracted |
-| Gain law deviation p-p, all 16 codes | at most 1.0 dB | 0.367 dB | tt only | array extracted |
-| RMS phase error, codes 0 to 3 | at most 4 deg | 1.51 deg | 1.66 deg (slow_cold) | array extracted |
+| Conversion gain, code 0, 1.2 GHz LO | at least 8 dB | 12.27 dB | 8.80 dB (slow_cold) | array extracted |
+| Gain law deviation p-p, codes 0 to 3 | at most 1.0 dB | 0.331 dB | 0.331 dB (tt) | array extracted |
+| Gain law deviation p-p, all 16 codes | at most 1.0 dB | 0.332 dB | tt only | array extracted |
+| RMS phase error, codes 0 to 3 | at most 4 deg | 1.50 deg | 1.53 deg (slow_cold) | array extracted |
 | Codes in step, codes 0 to 3 | 4 of 4 | 4 | 4 (every corner) | array extracted |
 | Codes in step, all 16 codes | 16 of 16 | 16 | tt only | array extracted |
-| Gain law p-p under mismatch, 10 samples | at most 1.0 dB | 0.337 to 0.371 dB | 0.371 dB (sample 3) | array extracted |
-| RMS phase error under mismatch, 10 samples | at most 4 deg | 1.48 to 1.55 deg | 1.55 deg (sample 5) | array extracted |
-| S11, worst of 16 codes, 1.0 / 1.25 / 1.5 GHz | at most -7 dB | -11.5 / -11.2 / -10.8 dB | -7.89 dB (fast_hot, 1.5 GHz) | array extracted |
-| Baseband bandwidth, trim chosen at 27 C, codes 0 and 2 | 32 to 48 MHz | 39.6 MHz (word 7) | 36.7 MHz (fast_hot, word 4) | array extracted |
+| Gain law p-p under mismatch, 10 samples | at most 1.0 dB | 0.320 to 0.360 dB | 0.360 dB (sample 10) | array extracted |
+| RMS phase error under mismatch, 10 samples | at most 4 deg | 1.47 to 1.57 deg | 1.57 deg (sample 6) | array extracted |
+| S11, worst of 16 codes, 1.0 / 1.25 / 1.5 GHz | at most -7 dB | -11.9 / -11.5 / -11.1 dB | -8.14 dB (fast_hot, 1.5 GHz) | array extracted |
+| Baseband bandwidth, trim chosen at 27 C, codes 0 and 2 | 32 to 48 MHz | 39.9 MHz (word 7) | 36.8 MHz (fast_hot, word 4) | array extracted |
 | The same at fast_hot's process and temperature on 1.62 V | 32 to 48 MHz | | 33.8 MHz (word 4) | array extracted |
-| Total power, LO drivers included | at most 30 mW | 21.8 mW | tt only | array extracted |
-| Phase margin of the Rf loop, worst LO state | at least 45 deg | 105.3 deg | 97.7 deg (slow_cold) | array extracted |
-| Start-up settling, LO running | at most 1000 ns | 18.9 ns | 23.9 ns (fast_hot) | array extracted |
-| Noise figure, estimate from .noise, source at 290 K, baseband part included (stretch) | at most 8 dB | 5.32 dB | 6.38 dB (slow_cold) | array extracted |
-| Out-of-band IIP3 (stretch) | at least -3 dBm | +4.88 dBm | tt only | array extracted |
-| Conversion gain, the drawn array's own row | at least 8 dB | 12.58 dB | 9.15 dB (slow_cold) | array extracted |
-| Model gain less core gain, code 0 | at most 0.5 dB | 0.030 dB | 0.153 dB (slow_cold) | array extracted, model from its block runs |
-| Model bandwidth against the core's, code 0, trim word 7 (own row) | within 4% | +1.56% | +1.56% (tt) | array extracted, model from its block runs |
-| Image rejection, worst of codes 0 to 3 (own row) | at least 30 dB | 59.3 dB | 48.6 dB (slow_cold) | array extracted |
-| Image rejection under mismatch, 10 samples (own row) | at least 30 dB | 47.1 to 56.6 dB | 47.1 dB (sample 1) | array extracted |
-| RMS phase error, all 16 codes (own row) | at most 4 deg | 1.52 deg | tt only | array extracted |
-| Gap between adjacent LO phases at the array, 0.45 V (own row) | at least 0 ps | 13.2 ps | 5.6 ps (fast_hot) | array extracted, LO driver schematic |
-| The same at fast_hot's process and supply at -40 C (own row) | at least 0 ps | | 7.3 ps | array extracted, LO driver schematic |
+| Total power, LO drivers included | at most 30 mW | 21.7 mW | tt only | array extracted |
+| Phase margin of the Rf loop, worst LO state | at least 45 deg | 105.5 deg | 98.0 deg (slow_cold) | array extracted |
+| Start-up settling, LO running | at most 1000 ns | 19.0 ns | 24.3 ns (fast_hot) | array extracted |
+| Noise figure, estimate from .noise, source at 290 K, baseband part included (stretch) | at most 8 dB | 5.48 dB | 6.61 dB (slow_cold) | array extracted |
+| Out-of-band IIP3 (stretch) | at least -3 dBm | +4.82 dBm | tt only | array extracted |
+| Conversion gain, the drawn array's own row | at least 8 dB | 12.27 dB | 8.80 dB (slow_cold) | array extracted |
+| Model gain less core gain, code 0 | at most 0.5 dB | 0.032 dB | 0.068 dB (slow_cold) | array extracted, model from its block runs |
+| Model bandwidth against the core's, code 0, trim word 7 (own row) | within 4% | +1.59% | +1.59% (tt) | array extracted, model from its block runs |
+| Image rejection, worst of codes 0 to 3 (own row) | at least 30 dB | 51.8 dB | 47.2 dB (slow_cold) | array extracted |
+| Image rejection under mismatch, 10 samples (own row) | at least 30 dB | 45.8 to 59.6 dB | 45.8 dB (sample 4) | array extracted |
+| RMS phase error, all 16 codes (own row) | at most 4 deg | 1.50 deg | tt only | array extracted |
+| Gap between adjacent LO phases at the array, 0.45 V (own row) | at least 0 ps | 13.5 ps | 6.5 ps (fast_hot) | array extracted, LO driver schematic |
+| The same at fast_hot's process and supply at -40 C (own row) | at least 0 ps | | 6.3 ps | array extracted, LO driver schematic |
+| Mute depth, +10 MHz term over code 0's (own row) | at most -30 dB | -60.6 dB | -58.6 dB (fast_hot) | array extracted |
+| Mute depth under mismatch, 10 samples (own row) | at most -30 dB | -54.6 to -61.0 dB | -54.6 dB (sample 8) | array extracted |
+| S11 in mute, 1.0 / 1.25 / 1.5 GHz (own row) | at most -7 dB | -11.1 / -10.6 / -10.2 dB | -7.60 dB (fast_hot, 1.5 GHz) | array extracted |
+| Supply current in power-down, LO, clock and tone running (own row) | at most 100 uA | 2.0 uA | 24.1 uA (fast_hot) | array extracted, LO driver schematic |
+| Isolation in power-down, +10 MHz term over the running element's (own row) | at most -40 dB | -67.7 dB | -61.1 dB (fast_hot) | array extracted |
+| Wake-up, en rising to the gate bus and outputs within 10 mV (own row) | at most 100 ns | 17.0 ns | 17.0 ns (tt) | array extracted |
 | Decoder bench around the model, failed checks | 0 | 0 | no corners | RTL and model |
 | Decoder outputs unknown after reset | 0 | 0 | no corners | RTL |
 | Decoder outputs known but not code 0's at reset (own row) | 0 | 0 | no corners | RTL |
-| Decoder setup slack, worst of the three libraries, 10 ns clock, 5% derate | at least 0 ns | | 4.712 ns (ss, -40 C) | routed sky130hd |
-| Decoder hold slack, worst of the three libraries, 5% derate | at least 0 ns | | 1.336 ns (ss, -40 C) | routed sky130hd |
+| Decoder setup slack, worst of the three libraries, 10 ns clock, 5% derate | at least 0 ns | | 5.143 ns (ss, -40 C) | routed sky130hd |
+| Decoder hold slack, worst of the three libraries, 5% derate | at least 0 ns | | 0.905 ns (ss, -40 C) | routed sky130hd |
 | Decoder route and antenna violations | 0 | | 0 | routed sky130hd |
 
 Rows marked "own row" are the project's own configuration, held in signoff/temra.toml beside
 the specification's locked rows. The bandwidth row takes whichever of codes 0 and 2 lies farther from 40 MHz. At slow_cold the
-trim search picks word 11 and gives 39.8 MHz. The trim word of every other bench is fixed at
+trim search picks word 12 and gives 38.6 MHz. The trim word of every other bench is fixed at
 7, the middle of the bank. The drawn array passes DRC (KLayout's deck and Magic's full rules)
 and LVS, meets its wiring budgets, and covers 75 813 um^2. The IIP3 and the image rejection
 sit near the simulator's own error at its default tolerances. At tighter tolerances
@@ -115,8 +126,8 @@ SIGNOFF_RUN=... SIGNOFF_LABEL=...` draws the datasheet's plots from a sign-off r
 that sweep and the model's parameter file at tt. The plots need matplotlib and numpy, which
 the target installs into build/venv from PyPI, at the versions in doc/plots_requirements.txt.
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit c52e372
-it passed in 16.1 minutes of wall time and 91 CPU-minutes on an 8-core AMD EPYC machine, with
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 2c49532
+it passed in 20.0 minutes of wall time and 114 CPU-minutes on an 8-core AMD EPYC machine, with
 KLU as the transient benches' solver. The run of commit 392968d took 74 minutes and 468
 CPU-minutes on an 8-core Intel Xeon at 2.00 GHz, where a time point costs about four times as
 much (doc/simulation_budget.md), so the 30-minute aim is met only on the faster kind of
@@ -131,7 +142,7 @@ signoff/temra.toml` for the element and `signoff run signoff/temra_array.toml` f
 array, and each one's last line is its verdict. Only SIGNOFF PASS is signed off. Any item
 that is not met or not built stands in `signoff/pending` with its reason. Today it holds no
 row of the specification. It lists the LO driver and the baseband load, which are not drawn
-yet, and the mute and power-down modes.
+yet.
 
 ## Core ports
 
@@ -141,6 +152,7 @@ yet, and the mute and power-down modes.
 | lo_0, lo_90, lo_180, lo_270 | in | 25% non-overlapping LO phases, 0 to VDD |
 | rot_0 .. rot_63 | in | one-hot rotation lines, slice s at rotation r on rot_(4s+r), from the decoder |
 | trim_0 .. trim_3 | in | capacitor trim word, static, trim_0 the LSB |
+| en | in | high: the element runs; low: the footer opens the inverters' path to vss and the LO driver holds lod_0 to lod_3 low |
 | bb_ip, bb_qp, bb_in, bb_qn | out | baseband outputs, 0 V common mode |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -151,7 +163,7 @@ Magic and the kit's device generators) and passes DRC, LVS and extraction. The e
 carries capacitance only, so `make layout` ends by working out the wiring budgets (supply drop
 and current density at fast_hot, the feedback bus's resistance, the gate bus's delay and the LO
 exits' lengths, the baseband buses' resistance and the LO lines' delay) from the drawing's own dimensions, and fails if one is missed. The picture is
-generated by `make layout-png` from the layout of commit c52e372, without the metal5 supply
+generated by `make layout-png` from the layout of commit 2c49532, without the metal5 supply
 straps so that the slices show. doc/layout.md describes the floorplan, the buses, the wiring
 budgets and the extracted wiring.
 
@@ -164,7 +176,7 @@ budgets and the extracted wiring.
 | spice/ | the blocks: temra_gm_slice, temra_mixer, temra_rotator, temra_array, temra_lo_driver, temra_bb_load, temra_core |
 | rtl/ | temra_decoder.sv, and temra_model.sv, the real-number model |
 | layout/ | the Magic script that draws temra_array, the wiring budgets worked from its records, the slice deck that gives them their current and load, and the script of its picture |
-| tcl/ | the trim procedure, the measurement script, the table of the crossed corners, the model's parameter extraction and its runner, and the ngspice run that the command benches share |
+| tcl/ | the trim procedure, the measurement script (tcl/temra_measure.tcl, with its parts by concern in tcl/measure/), the table of the crossed corners, the model's parameter extraction and its runner, and the ngspice run that the command benches share |
 | benches/ | ngspice decks, the trim-search and model commands, the decoder's co-simulation harness, the model's harness and the decoder's bench |
 | flow/ | the decoder's ORFS configuration, constraints and the script that runs and reads the flow |
 | signoff/ | the configuration, the locked limits and the list of open items |

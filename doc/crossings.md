@@ -344,3 +344,8 @@ schematic, and after the change of commit 240b27d only the bandwidth bench was r
 three crossings. The second sweep ran on the extracted array, after the LO driver's change only
 the conv bench was run again, at ff_high_cold, and the third sweep ran on the extracted array
 of commit ca1f89b with every change of this round in it.
+
+The footer, the LO driver's NAND stage and the lower Rf of commit 2c49532 move the baseband a
+little (the conversion gain at tt fell from 12.58 to 12.27 dB, and the bandwidth at tt rose
+from 39.6 to 39.9 MHz), and the crossings were not run on them. They are run next on the fully
+drawn design, whose drawn load moves the bandwidth more.

@@ -28,6 +28,8 @@ bandwidth readings.
 | clk | input | decoder clock, rising edge, up to 100 MHz |
 | rst_n | input | asynchronous reset of the decoder, active low, loads code 0 |
 | code[3:0] | input | phase code m, output phase +22.5 m degrees |
+| en | input | high: the element runs; low: power-down. Registered in the decoder, and also taken straight to the footer and the LO driver |
+| mute | input | high: the output is nulled while every slice stays on. Registered in the decoder |
 | trim[3:0] | input | baseband capacitor trim word, static, trim[0] the LSB |
 | bb_ip, bb_in | output | I output, differential, 0 V common mode |
 | bb_qp, bb_qn | output | Q output, differential, 0 V common mode |
@@ -49,7 +51,7 @@ so the trim readings must be taken with it in place.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run (`make test`) of commit c52e372 on a clean clone. In
+The figures come from the sign-off run (`make test`) of commit 2c49532 on a clean clone. In
 every bench the array is the netlist extracted from its layout (capacitance only), and the LO
 driver, the baseband load and the wiring between the blocks are schematic. Typical is tt
 (1.80 V, 27 C). Min and max are the least and greatest of tt, slow_cold (ss, 1.62 V, -40 C,
@@ -59,34 +61,34 @@ referred to the incident wave of a 50 ohm source.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Conversion gain | RF 10 MHz below the LO | 9.15 | 12.58 | 12.99 | dB | at least 8 |
-| Gain law deviation, peak-to-peak | codes 0 to 3 | 0.260 | 0.366 | 0.366 | dB | at most 1.0 |
-| Gain law deviation, peak-to-peak | all 16 codes, tt only | | 0.367 | | dB | at most 1.0 |
-| RMS phase error | codes 0 to 3, quantisation included | 1.45 | 1.51 | 1.66 | deg | at most 4 |
-| Gain law deviation under mismatch | tt, 10 samples | 0.337 | | 0.371 | dB | at most 1.0 |
-| RMS phase error under mismatch | tt, 10 samples | 1.48 | | 1.55 | deg | at most 4 |
-| S11, worst of 16 codes | 1.0, 1.25 and 1.5 GHz | -13.32 | -10.81 | -7.89 | dB | at most -7 |
-| Baseband -3 dB bandwidth | trim word chosen at 27 C, worse of codes 0 and 2 | 36.65 | 39.60 | 39.79 | MHz | 32 to 48 |
-| Baseband -3 dB bandwidth | fast_hot process and temperature at 1.62 V, word 4 | | 33.77 | | MHz | 32 to 48 |
-| Supply power | LO drivers included | 8.65 | 21.79 | 39.67 | mW | at most 30 at tt |
-| Phase margin of the bias loop | worst LO state | 97.7 | 105.3 | 108.2 | deg | at least 45 |
-| Start-up settling | supply at 90% to every bias node within 10 mV | 17.0 | 18.9 | 23.9 | ns | at most 1000 |
-| Image rejection, +10 MHz term over its image | worst of codes 0 to 3 | 48.6 | 59.3 | 59.3 | dB | at least 30 |
-| Image rejection under mismatch | tt, 10 samples | 47.1 | | 56.6 | dB | at least 30 |
-| RMS phase error | all 16 codes, tt only | | 1.52 | | deg | at most 4 |
-| Gap between adjacent LO phases | at the array's LO pins, through 0.45 V | 5.6 | 13.2 | 22.8 | ps | at least 0 |
-| Gap between adjacent LO phases | fast_hot process and supply at -40 C | | 7.3 | | ps | at least 0 |
-| Noise figure, estimate from .noise | source at 290 K, baseband part included | 5.32 | 5.32 | 6.38 | dB | at most 8 (stretch) |
-| Out-of-band IIP3 | tt only | | +4.88 | | dBm | at least -3 (stretch) |
+| Conversion gain | RF 10 MHz below the LO | 8.80 | 12.27 | 12.70 | dB | at least 8 |
+| Gain law deviation, peak-to-peak | codes 0 to 3 | 0.219 | 0.331 | 0.331 | dB | at most 1.0 |
+| Gain law deviation, peak-to-peak | all 16 codes, tt only | | 0.332 | | dB | at most 1.0 |
+| RMS phase error | codes 0 to 3, quantisation included | 1.46 | 1.50 | 1.53 | deg | at most 4 |
+| Gain law deviation under mismatch | tt, 10 samples | 0.320 | | 0.360 | dB | at most 1.0 |
+| RMS phase error under mismatch | tt, 10 samples | 1.47 | | 1.57 | deg | at most 4 |
+| S11, worst of 16 codes | 1.0, 1.25 and 1.5 GHz | -13.71 | -11.13 | -8.14 | dB | at most -7 |
+| Baseband -3 dB bandwidth | trim word chosen at 27 C, worse of codes 0 and 2 | 36.85 | 39.90 | 39.90 | MHz | 32 to 48 |
+| Baseband -3 dB bandwidth | fast_hot process and temperature at 1.62 V, word 4 | | 33.79 | | MHz | 32 to 48 |
+| Supply power | LO drivers included | 8.63 | 21.71 | 39.75 | mW | at most 30 at tt |
+| Phase margin of the bias loop | worst LO state | 98.0 | 105.5 | 108.3 | deg | at least 45 |
+| Start-up settling | supply at 90% to every bias node within 10 mV | 17.1 | 19.0 | 24.3 | ns | at most 1000 |
+| Image rejection, +10 MHz term over its image | worst of codes 0 to 3 | 47.2 | 51.8 | 57.2 | dB | at least 30 |
+| Image rejection under mismatch | tt, 10 samples | 45.8 | | 59.6 | dB | at least 30 |
+| RMS phase error | all 16 codes, tt only | | 1.50 | | deg | at most 4 |
+| Gap between adjacent LO phases | at the array's LO pins, through 0.45 V | 6.5 | 13.5 | 22.0 | ps | at least 0 |
+| Gap between adjacent LO phases | fast_hot process and supply at -40 C | | 6.3 | | ps | at least 0 |
+| Noise figure, estimate from .noise | source at 290 K, baseband part included | 5.48 | 5.48 | 6.61 | dB | at most 8 (stretch) |
+| Out-of-band IIP3 | tt only | | +4.82 | | dBm | at least -3 (stretch) |
 
 The image rejection, the 16-code phase error and the LO gaps are rows of the project's own, and
 the others are the specification's. The S11 typical is the worst of the three frequencies at tt. The bandwidth trim words were 7
-at tt, 11 at slow_cold and 4 at fast_hot. The noise figure is an estimate, because ngspice has
-no periodic noise analysis. Its RF part is a .noise run with the LO held in one phase, 4.08 dB
+at tt, 12 at slow_cold and 4 at fast_hot. The noise figure is an estimate, because ngspice has
+no periodic noise analysis. Its RF part is a .noise run with the LO held in one phase, 4.21 dB
 at tt, and its baseband part is the thermal noise of the output conductance taken from a
 transient with the LO running. The source and the reference are at 290 K and the circuit at
-the corner's temperature, so the worst corner is slow_cold (6.38 dB), with fast_hot close
-behind (6.33 dB). The power limit applies at tt, and the min and
+the corner's temperature, so the worst corner is slow_cold (6.61 dB), with fast_hot close
+behind (6.51 dB). The power limit applies at tt, and the min and
 max are given for the other two corners. The IIP3 and the image rejection sit near the
 simulator's own error at its default tolerances. At tighter tolerances the code of commit
 3f0104b read IIP3 1.5 to 1.6 dB lower and the image rejection about 7 dB higher, so the IIP3
@@ -115,17 +117,60 @@ still carry the derate. Each of the 64 lines comes from a flip-flop through one 
 
 | Library | Setup slack | Hold slack |
 |---|---|---|
-| ss, 1.60 V, 100 C | 5.275 ns | 1.427 ns |
-| ss, 1.60 V, -40 C | 4.712 ns | 1.336 ns (a reset removal check) |
-| ff, 1.95 V, -40 C | 7.124 ns | 1.780 ns |
+| ss, 1.60 V, 100 C | 5.546 ns | 1.048 ns |
+| ss, 1.60 V, -40 C | 5.143 ns | 0.905 ns |
+| ff, 1.95 V, -40 C | 7.121 ns | 1.641 ns |
 
-The rows hold the worst setup and hold slack at least 0 ns, and they are met by 4.712 and
-1.336 ns, both at the cold slow library. Detailed routing and the antenna check left no
+The rows hold the worst setup and hold slack at least 0 ns, and they are met by 5.143 and
+0.905 ns, both at the cold slow library (the flow bench of the sign-off run of commit 2c49532,
+with en and mute constrained like the code bits). Detailed routing and the antenna check left no
 violation.
 
 The flip-flops are slower cold than hot at 1.60 V, so both slow libraries are timed. The kit's
 standard-cell libraries stop at 100 C, so the hot one is the hottest that the libraries
 offer, not the 125 C of the analog corners.
+
+## Modes
+
+An array calibrates its elements one at a time with the others muted, and switches unused
+elements off, so the element has two modes beside normal operation.
+
+| Mode | en | mute | What changes | What stays |
+|---|---|---|---|---|
+| normal | high | low | | |
+| mute | high | high | slices 0, 3, 4, 7, 8, 11, 12 and 15 go to rotation q and the other eight to q + 2 (q = code[3:2]), so a = b = 0 | every slice on, supply current, bandwidth |
+| power-down | low | either | every rotation line low, the footer open, lod_0 to lod_3 held low | the baseband load and its trim, the decoder's state |
+
+The decoder registers en and mute with the code, so both take effect on the first rising clk
+after they change, and a mode is left the same way. En low wins over mute, and reset loads
+code 0's lines whatever en and mute are. Inside the macro en also reaches the footer nfet
+(3.2 mm, about 4 pF of gate on the en pin) and the NAND input stage of the LO driver at once,
+without the clock. Mute keeps every slice on, so it takes one clock to enter or leave and
+moves the supply current by nothing. In power-down the inverters' outputs and the gate bus
+rise to vdd through the pfets and Rf, and nothing draws more than leakage. When en rises, the
+footer closes, the gate bus returns to its trip point through Rf against Cin's 15 pF, the LO
+restarts on its next edge, and the decoder restores the code's lines on the next clock.
+
+The figures below come from the same sign-off run as the electrical characteristics (commit
+2c49532, array extracted, LO driver and load schematic). The mute rows are read from a fifth
+75 ns window of the law bench and a seventeenth 35 ns window of the s11 bench, and the
+power-down rows from the powerdown bench, which holds en low for 75 ns with the LO, the clock
+and the RF tone running and then raises it for 225 ns.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|---|
+| Mute depth, +10 MHz term over code 0's | | -60.6 | -60.6 | -58.6 | dB | at most -30 |
+| Mute depth under mismatch | tt, 10 samples | -61.0 | | -54.6 | dB | at most -30 |
+| S11 in mute | 1.0, 1.25 and 1.5 GHz | -12.66 | -10.21 | -7.60 | dB | at most -7 |
+| Supply current in power-down | mean over whole LO periods, LO, clock and tone running | 1.9 | 2.0 | 24.1 | uA | at most 100 |
+| Isolation in power-down | +10 MHz term with en low over the term with en high | -74.3 | -67.7 | -61.1 | dB | at most -40 |
+| Wake-up | en rising to the gate bus and the four outputs within 10 mV of their final values, tones fitted out | 11.5 | 17.0 | 17.0 | ns | at most 100 |
+
+These rows are the project's own. The mute residue comes from the two groups' mismatch and from
+the LO's arrival along the row, and mute's input match is the extreme of the code-dependent
+loading, about 0.5 dB worse than the worst phase code at fast_hot and 1.5 GHz. The power-down
+current is mostly leakage of the LO driver's second stage at fast_hot. The wake-up counts only
+the analog nodes, and the decoder restores the code's lines on the first clock after en rises.
 
 ## Baseband trim
 
@@ -215,13 +260,13 @@ LO at V_inc each, and the model runs in Icarus at the same two tones. Each bandw
 one-pole fit from the responses at the two tones, as in the bandwidth bench. The core's gain
 is the +10 MHz term over the conv bench's window, with the 40 MHz terms in the fit. The array
 is extracted (capacitance only), and the LO driver and the load are schematics. The figures
-are from the sign-off run of commit c52e372.
+are from the sign-off run of commit 2c49532.
 
 | Corner | Model gain (dB) | Core gain (dB) | Difference (dB) | Model bandwidth (MHz) | Core bandwidth (MHz) | Bandwidth error |
 |---|---|---|---|---|---|---|
-| tt | 12.612 | 12.582 | 0.030 | 40.26 | 39.64 | +1.56% |
-| slow_cold | 9.299 | 9.146 | 0.153 | 46.06 | 45.63 | +0.93% |
-| fast_hot | 13.002 | 12.975 | 0.026 | 33.10 | 32.59 | +1.56% |
+| tt | 12.286 | 12.254 | 0.032 | 40.55 | 39.91 | +1.59% |
+| slow_cold | 8.838 | 8.770 | 0.068 | 46.24 | 46.09 | +0.34% |
+| fast_hot | 12.718 | 12.691 | 0.027 | 33.21 | 32.69 | +1.58% |
 
 The limits are 0.5 dB on the gain difference, from the specification, and 4% either way on
 the bandwidth, about one trim step, which is the project's own row. In the sign-off run of
@@ -259,11 +304,12 @@ array is rendered from the layout of commit c52e372.
 ## Layout
 
 The array of sixteen slices with their input capacitor is drawn, passes DRC and LVS, and meets
-its wiring budgets: at most 4.75 mV of supply drop to any slice at fast_hot, rf_fb 8.1 ohm,
+its wiring budgets: at most 4.51 mV of supply drop to any slice at fast_hot (4.45 mV on vss through the footer's wiring), rf_fb 8.1 ohm,
 2.5 ps of gate-bus delay and 2.3 ps of LO-line delay between slices, LO exits of equal length,
 7.9 ohm from the farthest slice to a baseband pin and 0.76 ohm in the input's feed (doc/layout.md). It is one
 row of 25.4 um slice sites with a dummy slice at each end, with the supply pins on metal5 at
-both ends and the LO pins at the bottom edge, 555.0 by 136.6 um (75 813 um^2). The LO driver
+both ends, the LO pins at the bottom edge and en on metal4 at the right edge, 555.0 by 136.6 um
+(75 813 um^2). The footer lies under the vss strap as sixteen fingers of 200 um. The LO driver
 and the baseband load are not drawn yet.
 
 ![temra_array](temra_array.png)

@@ -1,6 +1,6 @@
 # Layout of the array
 
-temra_array is drawn by layout/temra_array.tcl, a Magic script that places the kit's device generators (magic::gencell on the sky130 procedures) and draws straight wires. `make layout` runs it in batch mode and writes build/layout/temra_array.gds. Every device keeps the schematic's size and is drawn as one finger.
+temra_array is drawn by layout/temra_array.tcl, a Magic script that places the kit's device generators (magic::gencell on the sky130 procedures) and draws straight wires. `make layout` runs it in batch mode and writes build/layout/temra_array.gds. Every device keeps the schematic's size and is drawn as one finger, and the footer as its sixteen.
 
 ## Floorplan
 
@@ -12,9 +12,11 @@ The pitch is set by the Cac plate. The generator draws a 22.2 um MIM as a 24.06 
 |---|---|
 | 127 to 131 | rf_fb, metal4 |
 | 121.4 to 126.4 | rf_g, metal3 |
+| 119.7 to 121.1 | Rf, lying along the row, its head in the next site down the row with a metal4 tab over rf_g to rf_fb |
 | 105.8 to 120.8 | vss strap, metal5 |
+| 107.3 to 118.0 | the footer: eight rows of two 200 um nfet fingers along the row, with their S and D stripes between them and a substrate tap along the top |
 | 89.2 to 104.2 | vdd strap, metal5 |
-| 88.2 to 106.2 | inverter (pfet in its nwell ring, nfet in its substrate ring) and Rf, standing upright, with a supply pad on each source (metal1 to metal4) that reaches up under its strap |
+| 88.2 to 106.2 | inverter (pfet in its nwell ring, nfet in its substrate ring), with a supply pad on each source (metal1 to metal4); the pfet's reaches up under the vdd strap, and the nfet's, the slice's virtual ground, rises into the footer's D stripes |
 | 86.4 to 88.8 | a vss line that ties the dummies, and the out strip that joins both drains and the foot of Rf |
 | 63.2 to 85.8 | Cac, top plate on out, metal3 plate on the slice RF node (rf_s) |
 | 57 to 63.9 | series resistor at x = 11.55 um, standing upright, its head joined by two via stacks and a metal3 tab to the Cac plate |
@@ -38,6 +40,8 @@ A substrate tap runs up the left edge of every site, from the rotation pins to t
 | vdd | metal5 | 15.0 | the full width of the array, over the Cin block and the row, with a pin at each end |
 | vss | metal5 | 15.0 | the same, above the vdd strap |
 | vss tie line | metal1 | 1.0 | along the row under the inverters, joining the dummies, and at the output end the three LO-group lines |
+| footer S and D stripes | metal1 to metal3 | about 1.3 | along the row between the footer's rows, S0 to S4 on vss with via stacks to the vss strap in every site, D1 to D4 the shared virtual ground |
+| en | metal4 | 0.4 | over D1 from the footer's three poly-contact columns to the pin at the right edge |
 | lod_0 to lod_3 | metal2 | 0.8 | along the row, 0.6 um apart, in the order vss, lod_0, lod_2, vss, lod_1, lod_3, vss, with vss lines of 0.8 um outside and 0.6 um in the middle |
 | LO exit | metal4 | 0.4 | down from the LO group to the bottom edge at the middle of the row, seven strips at a pitch of 0.75 um in the same order |
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | 0.8 | along the row, one above each rotator row |
@@ -57,32 +61,38 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 | vss | metal4 | bottom edge between the LO pins, x = 323.85 um |
 | rot_(4s + r) | metal3 | bottom edge, four in the pitch of slice s |
 | bb_ip, bb_qp, bb_in, bb_qn | metal2 | right end of each bus |
-| vdd, vss | metal5 | both ends of each strap, x = 0 and x = 555 um |
+| vdd, vss | metal5 | both ends of each strap, x = 0 and x = 555 um (vss on the left edge from y = 105.8 to 131 um, where the strap widens over Cin) |
+| en | metal4 | right edge, x = 554.4 to 555 um, y = 107.85 to 108.25 um |
+
+## Footer
+
+Power-down opens the inverters' path to vss with a footer nfet of 3.2 mm (sixteen fingers of 200 um, l = 0.15 um) under the vss strap. Its fingers lie along the row in eight rows of two, with the gap between the two at the middle of the row, and the stripes between the rows alternate between vss (S0 to S4, each joined to the vss strap by a via stack in every site) and the shared virtual ground (D1 to D4). Each slice's nfet source pad rises on metal2 and metal3 across the S stripes into the D stripes, so the sixteen inverters share one virtual ground and the RF current of each slice takes the shortest way down. Magic extracts each finger as its own device, so the footer adds sixteen MOSFETs to the extracted array (412 with the dummies, 4% more than 396). The footer costs 0.07 dB of gain at slow_cold (design notes). en runs on metal4 over D1 from the three poly-contact columns to its pin at the right edge, and a substrate tap runs along the top of the footer for the latch-up rule. Rf lies along the row above the footer, its foot over the nfet's side of the site and its head in the next site down the row, where a metal4 tab rises over rf_g to rf_fb. The dummies keep Rf upright.
 
 ## Supply and RF wiring
 
-The inverters draw their current from two metal5 straps of 15 um that run the full width of the array over the inverters, vdd from y = 89.2 to 104.2 um and vss from 105.8 to 120.8 um. Each strap has a pin at both ends (x = 0 and 555 um), so the middle of the row is fed from both sides, and the left feed crosses the Cin block. Each inverter source carries a pad of metal1 to metal4 (1.8 um wide) along its whole length, with via1 to via3 arrays all along it and via4 cuts where it lies under its own strap. The nfet's pad rises beside the gate riser to the vss strap. The device's own 0.23 um source strip therefore carries its current across, never along. The dummies have the vss pad only, which also ties the metal1 vss line under the row.
+The inverters draw their current from two metal5 straps of 15 um that run the full width of the array over the inverters, vdd from y = 89.2 to 104.2 um and vss from 105.8 to 120.8 um. Each strap has a pin at both ends (x = 0 and 555 um), so the middle of the row is fed from both sides, and the left feed crosses the Cin block. Each inverter source carries a pad of metal1 to metal4 (1.8 um wide) along its whole length, with via1 to via3 arrays all along it and via4 cuts where it lies under its own strap. The nfet's pad, 3 um wide, rises beside the gate riser into the footer's D stripes, and the footer's S stripes carry the current on to the vss strap. The device's own 0.23 um source strip therefore carries its current across, never along. The dummies have the vss pad only, which also ties the metal1 vss line under the row.
 
-We kept metal5 off the RF buses and off Cin. Over a 5 um bus it would add about 45 fF (metal3) or 125 fF (metal4) to the input, and over the Cin plates about 120 fF to rf_in. Cin was therefore moved down, so that its top plates end 1.95 um below the vdd strap, and the RF buses run above the straps: rf_g on 5 um of metal3 and rf_fb on 4 um of metal4, side by side and 0.6 um apart, so their coupling stays at 24 fF and the stability bench still breaks all sixteen loops. The two gates of each inverter are joined over the devices and reach rf_g by one metal1 riser beside the pfet. Rf stands with its head just under rf_fb, and its foot reaches the out strip by a metal2 riser, so the long riser is on out and not on the input. rf_g leaves the Cin sheet by a 4 um metal3 riser at the sheet's right edge.
+We kept metal5 off the RF buses and off Cin. Over a 5 um bus it would add about 45 fF (metal3) or 125 fF (metal4) to the input, and over the Cin plates about 120 fF to rf_in. Cin was therefore moved down, so that its top plates end 1.95 um below the vdd strap, and the RF buses run above the straps: rf_g on 5 um of metal3 and rf_fb on 4 um of metal4, side by side and 0.6 um apart, so their coupling stays at 24 fF and the stability bench still breaks all sixteen loops. The two gates of each inverter are joined over the devices and reach rf_g by one metal1 riser beside the pfet. Rf lies with its head under rf_fb, and its foot reaches the out strip by a metal2 riser, so the long riser is on out and not on the input. rf_g leaves the Cin sheet by a 4 um metal3 riser at the sheet's right edge.
 
 The extraction carries capacitance only, so `make layout` ends by working the wiring budgets of the architecture out of the drawing's own dimensions and fails if one is missed. layout/temra_array.tcl writes a record of every budgeted wire (build/layout/temra_array.wiring) and layout/wiring.tcl works them out. Wires and vias take the kit's values at the fast_hot corner (rescap/res_high__cap_high.spice: sheet resistance, via resistance and width tolerance) at 125 C with the kit's temperature coefficients. The DC current limits of the kit's tech LEF hold at 90 C, so they are carried to 125 C by Black's equation with n = 2 and Ea = 0.9 eV, a factor of 0.282. Every slice draws 1.021 mA at fast_hot and loads rf_g with 54.1 fF at 1.5 GHz, the largest of the three corners. Both come from layout/slice_load.sp, which `make wiring` runs on one schematic slice with its mixer load at tt, slow_cold and fast_hot.
 
-The drop along a strap is solved as a ladder of the sixteen taps between the two pins. The pad's drop assumes the whole slice current crosses every via array and runs on metal4 alone from the far end of the pad to its via4 cuts, and its density check puts the whole current on each layer's width, so both are upper bounds. The budget for a rail is 5 mV from the pins to the worst slice, strap and pad together. The rf_g delay is the Elmore delay from the riser to each slice's gate riser, with the slice's gate load and the bus's own capacitance at every tap, and its budget is 3 ps between the first and the last slice. rf_fb must stay under 10 ohm end to end. The four LO exits must be the same length; the table gives the resistance from each pin to its line as well.
+The drop along a strap is solved as a ladder of the sixteen taps between the two pins. The pad's drop assumes the whole slice current crosses every via array and runs on metal4 alone from the far end of the pad to its via4 cuts, and its density check puts the whole current on each layer's width, so both are upper bounds. The budget for a rail is 5 mV from the pins to the worst slice, strap and pad together, and on vss the footer's pad, D stripes and S stripe vias as well, the footer's own channel aside. The rf_g delay is the Elmore delay from the riser to each slice's gate riser, with the slice's gate load and the bus's own capacitance at every tap, and its budget is 3 ps between the first and the last slice. rf_fb must stay under 10 ohm end to end. The four LO exits must be the same length; the table gives the resistance from each pin to its line as well.
 
 The signal wires are held to budgets of our own, because each one adds resistance that no bench sees. The baseband buses are 0.8 um of metal2 along the row, about 100 ohm when hot, in series between the slices and the 350 ohm R_BB of the load. Each has a 4 um metal5 strap hung below its centre line (so bb_qn's keeps 1.5 um from the LO group), joined to the bus in every slice by a via stack, and the budget is 10 ohm from the farthest slice to the pin, under 3% of R_BB. The m_k lines and the rf_m strip carry a slice's RF current in series with its 0.8 kohm of switches and resistor, and each is held under 8 ohm, 1% of it. Rf's foot riser on out is held under 40 ohm, 1% of Rf. The input's own wiring, the rf_in bar with the three Cin columns and the riser from the Cin sheet to rf_g, sits in series with the 50 ohm port, so it is held to 1 ohm, about 0.09 dB of noise figure. The bar splits the current among the columns and each column among its three plates, so each segment's resistance counts with the square of its share of the current, which is the series resistance that the port sees. The first drawing's 1.2 um bar gave about 2 ohm, so the bar and the riser are now 4 um wide. The LO lines along the row are fed at the middle by their exits, and their RC delay is held to the 3 ps between slices of rf_g. Their per-slice load is the mixer gate (4.60 fF in inversion, the largest of the three corners, from layout/slice_load.sp), the line's own area and fringe, its sidewall coupling to the vss line on one side and twice that to the anti-phase line on the other, which moves the other way, and the gate riser. The 0.5 um lines of the first LO group gave 3.3 to 3.7 ps, so the lines are now 0.8 um wide and the rows above the LO group sit 1.2 um higher.
 
-The table is the output of `make wiring` on the layout of commit c52e372, which its sign-off run drew. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of commit cdc0810, whose pads are the same, gave the same numbers.
+The table is the output of `make wiring` on the layout of commit 2c49532, which its sign-off run drew. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of commit cdc0810, whose pads are the same, gave the same numbers.
 
 | net | layer | width (um) | length (um) | squares | sheet at 125 C (mohm) | current at fast_hot (mA) | drop or delay | current density |
 |---|---|---|---|---|---|---|---|---|
 | vdd strap | metal5 | 15.0 | 555.0 | 37.0 | 44.6 | 9.39 | 4.21 mV to the worst tap | 0.63 of 2.87 mA/um |
-| vss strap | metal5 | 15.0 | 555.0 | 37.0 | 44.6 | 9.49 | 4.19 mV to the worst tap | 0.64 of 2.87 mA/um |
 | vdd pad, each slice | metal1 to metal4, 245 via1, 156 via2, 156 via3, 9 via4 | 1.80 | 16.0 |  |  | 1.02 | 0.30 mV in the pad, 4.51 mV from the pins | 72% of the limit at the worst layer or cut |
-| vss pad, each slice | metal1 to metal4, 355 via1, 224 via2, 224 via3, 9 via4 | 1.80 | 23.2 |  |  | 1.02 | 0.56 mV in the pad, 4.75 mV from the pins | 72% of the limit at the worst layer or cut |
+| vss strap, widened | metal5 | 25.2 | 87.1 | 3.5 | 44.6 |  | in the strap's lead from 0.0 to 87.1 um |  |
+| vss strap | metal5 | 15.0 | 555.0 | 37.0 | 44.6 | 9.33 | 3.80 mV to the worst tap | 0.63 of 2.87 mA/um |
+| vss footer path, each slice | pad metal1 to metal4, 4 D stripes on metal1 to metal3, S stripes' vias to metal5 | 2.98 | 10.1 |  |  | 1.02 | 0.34 mV in the pad, 0.19 mV along the D stripes, 0.12 mV up the S stripes, 4.45 mV from the pins | 43% of the limit at the worst layer or cut |
 | rf_fb | metal4 | 4.0 | 457.2 | 114.3 | 70.3 | signal | 8.12 ohm end to end (budget 10) |  |
 | rf_in | metal4 |  | 299.7 |  | 70.3 | signal | 0.76 ohm in series (budget 1.0) |  |
 | rf_g_riser | metal3 |  | 36.6 |  | 70.3 | signal | 0.65 ohm in series (budget 1.0) |  |
-| rf_foot_riser | metal2 | 0.3 | 18.5 | 61.7 | 179.8 | signal | 11.78 ohm end to end (budget 40) |  |
+| rf_foot_riser | metal2 | 0.3 | 32.2 | 107.3 | 179.8 | signal | 20.50 ohm end to end (budget 40) |  |
 | lod_0 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 9.28 ohm from the pin to the line |  |
 | lod_2 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 9.55 ohm from the pin to the line |  |
 | lod_1 exit | metal4 | 0.4 | 52.60 | 131.5 | 70.3 | LO | 10.07 ohm from the pin to the line |  |
@@ -94,11 +104,11 @@ The table is the output of `make wiring` on the layout of commit c52e372, which 
 | lod_2 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.08 ps between slices from the middle feed (11.8 fF a slice) |  |
 | lod_1 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.12 ps between slices from the middle feed (11.8 fF a slice) |  |
 | lod_3 along the row | metal2 | 0.8 | 381.0 | 476.2 | 179.8 | LO | 2.26 ps between slices from the middle feed (11.8 fF a slice) |  |
-| rf_g | metal3 | 5.0 | 430.7 | 86.1 | 70.3 | RF only | 2.50 ps between slices (57.7 fF a slice) |  |
+| rf_g | metal3 | 5.0 | 415.7 | 83.1 | 70.3 | RF only | 2.49 ps between slices (57.7 fF a slice) |  |
 
 The first drawing (supply on 2 um and 1 um of metal1 fed from one end, rf_g and rf_fb on 0.6 um of metal2) works out at 141 ohm for rf_fb and 53 ps along rf_g under the same calculation, and a baseband bus of metal2 alone at over 80 ohm (tests/cases/wiring). Its supply was not put through the ladder, because its pads were not drawn, but its 1 um vss line alone carried about 9 mA, over three times metal1's limit at 90 C.
 
-The wider buses, the risers and the Rf heads cost input capacitance. The input node (rf_g with rf_fb) carries 342 fF to vss and vdd in the extraction of this layout, where the first drawing carried 207 fF. The baseband straps pass 2.5 fF at most from an LO line to bb_qn, which lies next to the LO group, and 9.9 fF between neighbouring baseband buses.
+The wider buses, the risers and the Rf heads cost input capacitance. The input node (rf_g with rf_fb) carries 362 fF to vss and vdd in the extraction with the footer, 343 fF without it and 207 fF in the first drawing, and rf_g couples 37 fF to rf_fb (24 fF without the footer) where Rf's metal4 tab crosses rf_g. The baseband straps pass 2.5 fF at most from an LO line to bb_qn, which lies next to the LO group, and 9.9 fF between neighbouring baseband buses.
 
 ## LO lines and their exit
 
@@ -171,7 +181,7 @@ Magic also puts its metal4-over-metal3 value (84.03 aF/um^2) between the two pla
 
 ## Extracted netlist
 
-The netlist holds 459 devices and 1973 capacitors (4787 fF in all, 380 of them under 0.1 fF, and 314 fF of it between vdd and vss). The devices are the schematic's 409 and the 50 of the two dummy slices (25 each), which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. netgen then merges Cin's nine plates, which are in parallel, into one device, so its report counts 401 devices (and 77 pins, 478 in all) on each side. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (185 and 268 um^2), which join vss to vss and carry nothing.
+Before the footer (commit ca1f89b) the netlist held 459 devices and 1973 capacitors (4787 fF in all, 380 of them under 0.1 fF, and 314 fF of it between vdd and vss). The footer adds its sixteen fingers, one port (en) and the capacitance given under Checks. The devices are the schematic's 409 and the 50 of the two dummy slices (25 each), which have every terminal on vss. LVS drops the dummies as shorted, and the simulated netlist keeps them. netgen then merges Cin's nine plates, which are in parallel, into one device, so its report counts 401 devices (and 77 pins, 478 in all) on each side. Each real transistor has the schematic's junction areas and perimeters. Magic gives one dummy nfet and one dummy pfet the junctions of the substrate taps (185 and 268 um^2), which join vss to vss and carry nothing.
 
 Magic names each poly resistor by its width (res_high_po_2p85 for the series resistor, res_high_po_1p41 for Rf), and the kit's models of those names have their own head resistance. An ngspice operating point at tt and 27 C gives 425 ohm for the series resistor and 4.37 kohm for Rf in the extracted netlist, where the schematic's res_high_po gives 393 ohm and 4.30 kohm. The extracted array therefore carries about 30 ohm more series resistance in each slice than the schematic, about 4% of the slice's 0.8 kohm. LVS does not compare resistor bodies, so it does not see this.
 
@@ -190,7 +200,7 @@ The extracted array costs about a third more per time point than the schematic. 
 
 ## Checks
 
-In the sign-off run of commit c52e372 (`.ci/run` on a clean clone), `signoff run signoff/temra_array.toml` passed every check. DRC found no violation in the kit's KLayout deck or in Magic's full rules (14 s), LVS matched 409 devices and 77 ports (6 s), the extraction wrote 4792 fF of wiring with no resistors (6 s), the conv row gave 12.58, 9.15 and 12.99 dB at tt, slow_cold and fast_hot (34 s), and LVS caught the layout fault (8 s). The drawn area is 74 925 um^2 (555.0 by 135.0 um, from y = -4 to 131 um), where the drawing before the supply straps took 61 683 um^2 and the first drawing 52 253 um^2.
+In the sign-off run of commit 2c49532 (`.ci/run` on a clean clone), `signoff run signoff/temra_array.toml` passed every check. DRC found no violation in the kit's KLayout deck or in Magic's full rules (26 s), LVS matched 410 devices and 78 ports (15 s), the extraction wrote 6388 fF of wiring with no resistors (13 s), the conv row gave 12.27, 8.80 and 12.70 dB at tt, slow_cold and fast_hot (49 s), and LVS caught the layout fault (15 s). The extracted netlist holds 412 MOSFETs, the dummies included, where it held 396 before the footer. The footer's stripes account for most of the 1.6 pF of wiring added since commit c52e372 (4792 fF): the extraction puts 1.24 pF between the virtual ground and vss and 0.15 pF between en and vss. The drawn area is 75 813 um^2 (555.0 by 136.6 um), where the drawing before the supply straps took 61 683 um^2 and the first drawing 52 253 um^2.
 
 The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via that takes each rotator source onto its baseband bus to the drain side of the gate. DRC still passes on the patched layout, and LVS fails with every baseband port short of its 64 rotator sources.
 
@@ -198,4 +208,4 @@ The layout fault tests/faults/rotator_output_via_misplaced.patch moves the via t
 
 ![temra_array](temra_array.png)
 
-doc/temra_array.png is generated by `make layout-png` (layout/temra_array_png.py) from the layout drawn at commit c52e372, and its PNG comment names that commit. It shows diffusion, poly, li, metal1 to metal4, capm and nwell, with the Cin plates on the left, the inverters and the RF buses at the top, the Cac plates below them, the LO group and its exit at the middle of the row, and the rotator rows at the bottom. The metal5 straps are left out, because they would hide the inverters.
+doc/temra_array.png is generated by `make layout-png` (layout/temra_array_png.py) from the layout drawn at commit 2c49532, and its PNG comment names that commit. It shows diffusion, poly, li, metal1 to metal4, capm and nwell, with the Cin plates on the left, the RF buses, Rf and the footer at the top, the inverters below them, the Cac plates below them, the LO group and its exit at the middle of the row, and the rotator rows at the bottom. The metal5 straps are left out, because they would hide the inverters.

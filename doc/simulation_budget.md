@@ -19,31 +19,43 @@ with their planted faults) to 400 CPU-minutes on the slowest machine measured, a
 Xeon at 2.00 GHz. A time point costs about four times as much there as on the 8-core AMD EPYC
 machine of the last run (the conv bench at tt took 160.2 CPU-seconds there on an idle machine
 and 40.0 on the AMD EPYC machine, for the same 7 559 time points), so the CPU aim is about 100
-CPU-minutes on the AMD EPYC machine. The last three runs used 103, 93 and 91. The mute and power-down modes and the
-drawing of the LO driver and the baseband load will add about 2.3 us of transient and two
-configurations, about a sixth more, which would take it to 110 to 120 unless more is saved.
+CPU-minutes on the AMD EPYC machine. The runs before the modes used 103, 93 and 91, and the run
+with the modes 114. The drawing of the LO driver and the baseband load will add two
+configurations, each with a conv run at three corners.
 
 ## Last sign-off run
 
-`.ci/run` on a clean clone of commit c52e372, with an empty HOME, on an AMD EPYC machine with 8
-cores and nothing else running, passed in 16.1 minutes of wall time and 91 CPU-minutes (5 372
-CPU-seconds of user time and 62 of system time). That meets the wall-time aim and the CPU aim
-as scaled to this machine. The element's spec check took 678 s of wall time, its three planted
-faults 227 s and the drawn array's spec check 34 s. The ngspice transients of the element's
-spec check, from the runs' own logs, are below, longest first.
+`.ci/run` on a clean clone of commit 2c49532, with an empty HOME, on an AMD EPYC machine with 8
+cores and nothing else running, passed in 20.0 minutes of wall time and 114 CPU-minutes (6 738
+CPU-seconds of user time and 75 of system time). That meets the wall-time aim and misses the
+CPU aim as scaled to this machine by 14%. The element's spec check took 838 s of wall time, its
+three planted faults 242 s and the drawn array's spec check 49 s. The ngspice transients of
+the element's spec check, from the runs' own logs, are below, longest first.
 
 | bench | ngspice runs | transient each | time points | transient CPU-seconds | minutes set |
 |---|---|---|---|---|---|
-| s11 | 9 (three corners, three frequencies) | 560 ns (16 codes of 35 ns) | 526 767 | 1 871 | 60 |
-| law | 13 (three corners, ten mismatch samples at tt) | 300 ns (4 codes of 75 ns) | 363 789 | 1 350 | 30 |
-| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 125 621 | 448 | 30 |
-| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 109 269 | 414 | 90 |
-| model | 6 (three corners, block run and core) | 251 and 80 ns | 94 570 | 324 | 45 |
-| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 236 | 108 | 10 |
-| startup | 3 | 100 ns | 27 444 | 98 | 10 |
-| noise | 3 | 75 ns after the .noise points | 20 671 | 78 | 10 |
-| iip3 | 1 | 130 ns | 12 355 | 58 | 15 |
-| all | 52 | 13.4 us in all | 1 309 722 | 4 749 | |
+| s11 | 9 (three corners, three frequencies) | 595 ns (16 codes and mute, 35 ns each) | 555 313 | 2 079 | 60 |
+| law | 13 (three corners, ten mismatch samples at tt) | 375 ns (4 codes and mute, 75 ns each) | 456 914 | 1 949 | 30 |
+| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 126 666 | 528 | 30 |
+| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 111 992 | 454 | 90 |
+| model | 6 (three corners, block run and core) | 251 and 80 ns | 96 077 | 343 | 45 |
+| powerdown | 3 | 300 ns (75 ns with en low, then 225 ns) | 80 335 | 283 | 10 |
+| startup | 3 | 100 ns | 27 702 | 118 | 10 |
+| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 399 | 114 | 10 |
+| noise | 3 | 75 ns after the .noise points | 20 767 | 84 | 10 |
+| iip3 | 1 | 130 ns | 12 471 | 60 | 15 |
+| all | 55 | 15.6 us in all | 1 517 636 | 6 012 | |
+
+The modes added 2.2 us of transient (law 13 runs of 75 ns, s11 9 of 35 ns, powerdown 3 of
+300 ns) and 207 914 time points, 16% more, while the transient CPU grew by 27%. The footer,
+timed before any new bench on the conv bench at tt with the array extracted (`signoff sim
+signoff/temra.toml conv --corner tt --samples 0 -j 1`, one run on a machine shared with two
+other workers), took 7 055 and 7 251 time points and 25.1 and 25.8 CPU-seconds of transient
+for its two points (tt, and the same at -40 C for lo_gap_fast_cold), against 6 881 and 7 201
+points and 24.8 and 25.9 s without it, so its sixteen devices (412 MOSFETs in the extracted
+array against 396) cost no measurable time a point. The rest of the growth is within the 10 to
+25% that identical runs have differed by here. The whole run stays well under 100 minutes of
+wall time, so nothing was cut.
 
 The planted faults rerun conv and model at the three corners, and signoff/temra_array.toml runs
 conv at the three corners, which adds 1.44 us of transient. The tone figures take 25 ns of
@@ -59,6 +71,7 @@ for S11).
 | ca1f89b, KLU, strapped baseband buses and 0.8 um LO lines | AMD EPYC, 8 cores | 18.2 min | 103 | 5 343 |
 | 11fbf33, the same circuit and benches | AMD EPYC, 8 cores | 16.8 min | 93 | 4 856 |
 | c52e372, wider rf_in bar and rf_g riser | AMD EPYC, 8 cores | 16.1 min | 91 | 4 749 |
+| 2c49532, footer, Rf 4.2 kohm, mute and power-down benches | AMD EPYC, 8 cores | 20.0 min | 114 | 6 012 |
 
 Between bedc5eb and 76297c5 the transients fell by 32% for about the same number of time points
 in all (the law and sixteen-code benches took 7 to 9% fewer with the redrawn array and the LO
