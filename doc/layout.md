@@ -66,7 +66,7 @@ rf_g and rf_fb are kept apart. temra_core joins them, and the stability bench br
 
 ## Footer
 
-Power-down opens the inverters' path to vss with a footer nfet of 3.2 mm (sixteen fingers of 200 um, l = 0.15 um) under the vss strap. Its fingers lie along the row in eight rows of two, with the gap between the two at the middle of the row, and the stripes between the rows alternate between vss (S0 to S4, each joined to the vss strap by a via stack in every site) and the shared virtual ground (D1 to D4). Each slice's nfet source pad rises on metal2 and metal3 across the S stripes into the D stripes, so the sixteen inverters share one virtual ground and the RF current of each slice takes the shortest way down. Magic extracts each finger as its own device, so the footer adds sixteen MOSFETs to the extracted array (412 with the dummies, 4% more than 396). The footer costs 0.07 dB of gain at slow_cold (design notes). en runs on metal4 over D1 from the three poly-contact columns to its pin at the right edge, and a substrate tap runs along the top of the footer for the latch-up rule. Rf lies along the row above the footer, its foot over the nfet's side of the site and its head in the next site down the row, where a metal4 tab rises over rf_g to rf_fb. The dummies keep Rf upright.
+Power-down opens the inverters' path to vss with a footer nfet of 3.2 mm (sixteen fingers of 200 um, l = 0.15 um) under the vss strap. Its fingers lie along the row in eight rows of two, with the gap between the two at the middle of the row, and the stripes between the rows alternate between vss (S0 to S4, each joined to the vss strap by a via stack in every site) and the shared virtual ground (D1 to D4). Each slice's nfet source pad rises on metal2 and metal3 across the S stripes into the D stripes, so the sixteen inverters share one virtual ground and the RF current of each slice takes the shortest way down. Magic extracts each finger as its own device, so the footer adds sixteen MOSFETs to the extracted array (412 with the dummies, 4% more than 396). The footer costs 0.07 dB of gain at slow_cold (design notes). en runs on metal4 over D1 from the three poly-contact columns to its pin at the right edge, and a substrate tap runs along the top of the footer for the latch-up rule. en carries no current but the footer's gate charge (about 4 pF, with the extraction's 0.15 pF of wiring), and its 0.4 um line of about 430 um is about 76 ohm when hot, so even with the whole gate at the far column its RC stays under 0.4 ns by hand, against a wake-up of 17 ns. It is not in the wiring table for that reason. Rf lies along the row above the footer, its foot over the nfet's side of the site and its head in the next site down the row, where a metal4 tab rises over rf_g to rf_fb. The dummies keep Rf upright.
 
 ## Supply and RF wiring
 
