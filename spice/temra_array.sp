@@ -29,7 +29,7 @@ xcin8 rf_in rf_g sky130_fd_pr__cap_mim_m3_1 w=28.71 l=28.71
 * footer, 3.2 mm as sixteen 200 um fingers
 * It opens the inverters' path to vss when en is low. Its resistance sits in the sources of all
 * sixteen nfets, and in the extracted array half this width cost 0.09 dB of gain at slow_cold,
-* so the width is twice the first estimate of about 95 um a slice, for about 0.045 dB. Eight
+* so the width is twice the first estimate of about 95 um a slice, for 0.07 dB there. Eight
 * rows of two fingers lie along the row under the vss strap, so each slice's current reaches vss
 * beside its own inverter, and few fingers keep the extracted array's device count down.
 xfoot vgnd en vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 m=16 ad=58 as=58 pd=400.58 ps=400.58

@@ -155,16 +155,7 @@ proc temra::measure::wake_time {wave node period rise f_lo} {
     set step [dict get $wave step]
 
     # one LO period's mean, placed at the middle of its samples
-    set sums [list 0.0]
-    set sum 0.0
-    foreach value [column $wave $node] {
-        set sum [expr {$sum + $value}]
-        lappend sums $sum
-    }
-    set means {}
-    for {set i $period} {$i < [llength $sums]} {incr i} {
-        lappend means [expr {([lindex $sums $i] - [lindex $sums [expr {$i - $period}]]) / $period}]
-    }
+    set means [period_means $wave $node $period]
     set start [expr {[dict get $wave start] + 0.5 * ($period - 1) * $step}]
     set averaged [dict create file $file start $start step $step count [llength $means] columns {}]
 

@@ -39,16 +39,7 @@ proc temra::measure::startup {file args} {
     # last time any running mean is 10 mV off its final value
     set settled [expr {[dict get $wave start] + ($period - 1) * $step}]
     foreach node $nodes {
-        set sums [list 0.0]
-        set sum 0.0
-        foreach value [column $wave $node] {
-            set sum [expr {$sum + $value}]
-            lappend sums $sum
-        }
-        set means {}
-        for {set i $period} {$i <= $count} {incr i} {
-            lappend means [expr {([lindex $sums $i] - [lindex $sums [expr {$i - $period}]]) / $period}]
-        }
+        set means [period_means $wave $node $period]
         set end [lindex $means end]
         for {set i [expr {[llength $means] - 1}]} {$i >= 0} {incr i -1} {
             if {abs([lindex $means $i] - $end) > 0.01} break

@@ -110,6 +110,21 @@ proc temra::measure::column {wave name} {
     return [dict get $columns $name]
 }
 
+# Means of a column over every run of period samples, the first over samples 0 to period - 1.
+proc temra::measure::period_means {wave name period} {
+    set sums [list 0.0]
+    set sum 0.0
+    foreach value [column $wave $name] {
+        set sum [expr {$sum + $value}]
+        lappend sums $sum
+    }
+    set means {}
+    for {set i $period} {$i < [llength $sums]} {incr i} {
+        lappend means [expr {([lindex $sums $i] - [lindex $sums [expr {$i - $period}]]) / $period}]
+    }
+    return $means
+}
+
 proc temra::measure::has_column {wave name} {
     return [dict exists [dict get $wave columns] $name]
 }
