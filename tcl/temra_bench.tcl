@@ -58,3 +58,48 @@ proc check_supply {file vdd} {
         return -code error "$file ran at $supply V, not at $vdd V"
     }
 }
+
+# One run of benches/bandwidth.sp at a trim word. A reading holds code 0 at 27 C and 1.8 V, and
+# the run at the corner steps code 0 then code 2 at the corner's own temperature and supply.
+# The last .temp and .param win, so both are set after the deck, whose bench defaults would
+# otherwise hold the supply at 1.8 V at every corner. Returns the measured figures.
+proc bandwidth_response {word room} {
+    set folder [setting SIGNOFF_DIR]
+    set tag [expr {$room ? "room_$word" : "corner_$word"}]
+    set deck [file join $folder bandwidth_$tag.sp]
+    set channel [open $deck w]
+    puts $channel "* Temra baseband response, trim word $word[expr {$room ? {, 27 C and 1.8 V} : {}}]"
+    puts $channel ".include [setting SIGNOFF_HEADER]"
+    puts $channel ".include [setting SIGNOFF_NETLIST]"
+    puts -nonewline $channel [deck_text [file join $::root benches bandwidth.sp] $folder]
+    puts $channel ".param trim=$word"
+    if {$room} {
+        puts $channel ".temp 27"
+        puts $channel ".param vdd=1.8"
+    } else {
+        puts $channel ".temp [setting SIGNOFF_TEMP]"
+        puts $channel ".param vdd=[setting SIGNOFF_VDD]"
+        puts $channel ".param t_step=80n code_step=2 t_run=160n"
+    }
+    puts $channel ".end"
+    close $channel
+
+    set table [run_ngspice $folder $deck bandwidth.txt]
+    file rename -force $table [file join $folder bandwidth_$tag.txt]
+    set vdd [expr {$room ? 1.8 : [setting SIGNOFF_VDD]}]
+    check_supply [file join $folder bandwidth_$tag.txt] $vdd
+    set codes [expr {$room ? 0 : {0 2}}]
+    return [temra::measure::bandwidth [file join $folder bandwidth_$tag.txt] --vdd $vdd --codes $codes]
+}
+
+# The tester's two readings at the ends of the bank, for the corner's process, and the word
+# that the trim procedure returns for them. Prints the readings and returns {word clamped}.
+proc trimmed_word {} {
+    set readings {}
+    foreach word {0 15} {
+        set bandwidth [dict get [bandwidth_response $word 1] bw_mhz]
+        puts "bw_word${word}_mhz = [format %.4f $bandwidth]"
+        lappend readings $word [expr {$bandwidth * 1e6}]
+    }
+    return [temra::trim::solve {*}$readings]
+}
