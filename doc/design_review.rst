@@ -32,7 +32,7 @@ table and the simulation budget note name.
        of the current reaches the mixer, and slow_cold fell to 5.7 to 7.6 dB.
      - Blocks conv_gain
      - Budget from a nodal solution with R_out, r_o and the mixer's time-averaged load
-       (doc/gain_budget.md). Low-threshold inverters, R_BB of 350 ohm, and a slice series
+       (doc/gain_budget.md). Low-threshold inverters, R_BB of 390 ohm, and a slice series
        resistance of about 0.8 kohm.
      - conv at slow_cold; the nodal budget, which is compared with the simulated gain at the
        three corners.

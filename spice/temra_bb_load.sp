@@ -9,24 +9,27 @@ xqn bb_qn trim_0 trim_1 trim_2 trim_3 vss temra_bb_load_node
 
 .subckt temra_bb_load_node bb trim_0 trim_1 trim_2 trim_3 vss
 
-* R_BB = 350 ohm from four 1.4 kohm sections. The kit adds a head of about
-* 115 ohm to each w=2.85 section, so the body is 11.03 um rather than the
-* 12.3 um that the sheet resistance alone would give.
+* R_BB = 390 ohm from four 1.56 kohm sections. The kit adds a head of about
+* 115 ohm to each w=2.85 section, so the body is 12.43 um rather than the
+* 13.7 um that the sheet resistance alone would give. At slow_cold's process,
+* 125 C and 1.62 V the inverters' G is least and this resistor reads 0.90 of
+* nominal, and 350 ohm left the trimmed gain there under 8 dB.
 .param res_w = 2.85
-.param res_l = 11.03
+.param res_l = 12.43
 
-* Step Cu = 0.76 pF, 4% of the 19 pF centre that puts 40 MHz on 207 ohm.
+* Step Cu = 0.72 pF, 4% of the 18 pF centre that puts 40 MHz on 219 ohm.
 * The model grows each side by 0.15 um at 2 fF/um^2, and an off unit keeps
-* about 5.5 fF through its switch junction, so a unit is 0.766 pF.
-.param unit_side = 19.41
+* about 5.5 fF through its switch junction (0.7185 pF a unit in an ac run
+* at tt, from words 0 and 15).
+.param unit_side = 18.88
 
-* Own fixed part, 9 squares. C(0) = 0.75 of the centre is 14.25 pF, of
+* Own fixed part, 9 squares. C(0) = 0.75 of the centre is 13.5 pF, of
 * which about 1 pF is the next stage, the bus and the rotator junctions,
 * and 0.09 pF is the resistor's poly and the residue of the off units.
-.param fixed_side = 26.89
+.param fixed_side = 26.16
 
 * 6 um of switch per unit gives 127 ohm at tt and 160 ohm at fast_hot, so
-* R_on Cu 2 pi 40 MHz is 0.024 and 0.035. Every bit keeps that ratio.
+* R_on Cu 2 pi 40 MHz is 0.023 and 0.033. Every bit keeps that ratio.
 .param switch_w = 6
 
 * load resistor

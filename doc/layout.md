@@ -78,7 +78,7 @@ The extraction carries capacitance only, so `make layout` ends by working the wi
 
 The drop along a strap is solved as a ladder of the sixteen taps between the two pins. The pad's drop assumes the whole slice current crosses every via array and runs on metal4 alone from the far end of the pad to its via4 cuts, and its density check puts the whole current on each layer's width, so both are upper bounds. The budget for a rail is 5 mV from the pins to the worst slice, strap and pad together, and on vss the footer's pad, D stripes and S stripe vias as well, the footer's own channel aside. The rf_g delay is the Elmore delay from the riser to each slice's gate riser, with the slice's gate load and the bus's own capacitance at every tap, and its budget is 3 ps between the first and the last slice. rf_fb must stay under 10 ohm end to end. The four LO exits must be the same length; the table gives the resistance from each pin to its line as well.
 
-The signal wires are held to budgets of our own, because each one adds resistance that no bench sees. The baseband buses are 0.8 um of metal2 along the row, about 100 ohm when hot, in series between the slices and the 350 ohm R_BB of the load. Each has a 4 um metal5 strap hung below its centre line (so bb_qn's keeps 1.5 um from the LO group), joined to the bus in every slice by a via stack, and the budget is 10 ohm from the farthest slice to the pin, under 3% of R_BB. The m_k lines and the rf_m strip carry a slice's RF current in series with its 0.8 kohm of switches and resistor, and each is held under 8 ohm, 1% of it. Rf's foot riser on out is held under 40 ohm, 1% of Rf. The input's own wiring, the rf_in bar with the three Cin columns and the riser from the Cin sheet to rf_g, sits in series with the 50 ohm port, so it is held to 1 ohm, about 0.09 dB of noise figure. The bar splits the current among the columns and each column among its three plates, so each segment's resistance counts with the square of its share of the current, which is the series resistance that the port sees. The first drawing's 1.2 um bar gave about 2 ohm, so the bar and the riser are now 4 um wide. The LO lines along the row are fed at the middle by their exits, and their RC delay is held to the 3 ps between slices of rf_g. Their per-slice load is the mixer gate (4.60 fF in inversion, the largest of the three corners, from layout/slice_load.sp), the line's own area and fringe, its sidewall coupling to the vss line on one side and twice that to the anti-phase line on the other, which moves the other way, and the gate riser. The 0.5 um lines of the first LO group gave 3.3 to 3.7 ps, so the lines are now 0.8 um wide and the rows above the LO group sit 1.2 um higher.
+The signal wires are held to budgets of our own, because each one adds resistance that no bench sees. The baseband buses are 0.8 um of metal2 along the row, about 100 ohm when hot, in series between the slices and the 390 ohm R_BB of the load. Each has a 4 um metal5 strap hung below its centre line (so bb_qn's keeps 1.5 um from the LO group), joined to the bus in every slice by a via stack, and the budget is 10 ohm from the farthest slice to the pin, under 3% of R_BB. The m_k lines and the rf_m strip carry a slice's RF current in series with its 0.8 kohm of switches and resistor, and each is held under 8 ohm, 1% of it. Rf's foot riser on out is held under 40 ohm, 1% of Rf. The input's own wiring, the rf_in bar with the three Cin columns and the riser from the Cin sheet to rf_g, sits in series with the 50 ohm port, so it is held to 1 ohm, about 0.09 dB of noise figure. The bar splits the current among the columns and each column among its three plates, so each segment's resistance counts with the square of its share of the current, which is the series resistance that the port sees. The first drawing's 1.2 um bar gave about 2 ohm, so the bar and the riser are now 4 um wide. The LO lines along the row are fed at the middle by their exits, and their RC delay is held to the 3 ps between slices of rf_g. Their per-slice load is the mixer gate (4.60 fF in inversion, the largest of the three corners, from layout/slice_load.sp), the line's own area and fringe, its sidewall coupling to the vss line on one side and twice that to the anti-phase line on the other, which moves the other way, and the gate riser. The 0.5 um lines of the first LO group gave 3.3 to 3.7 ps, so the lines are now 0.8 um wide and the rows above the LO group sit 1.2 um higher.
 
 The table is the output of `make wiring` on the layout of commit 2c49532, which its sign-off run drew. The cuts per pad come from Magic's cut rules applied to the drawn via areas, and a count of the cuts in the GDS of commit cdc0810, whose pads are the same, gave the same numbers.
 
