@@ -8,9 +8,7 @@ source [file join $root tcl temra_bench.tcl]
 
 if {[catch {
     # readings at room conditions, trim word, then the corner at codes 0 and 2
-    lassign [trimmed_word] word clamped
-    puts "trim_code = $word"
-    puts "trim_clamped = $clamped"
+    set word [trimmed_word]
     set figures [bandwidth_response $word 0]
     foreach name {bw_mhz bw_code0_mhz bw_code2_mhz} {
         puts "$name = [format %.4f [dict get $figures $name]]"

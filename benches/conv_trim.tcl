@@ -8,9 +8,7 @@ source [file join $root tcl temra_bench.tcl]
 
 if {[catch {
     # readings at room conditions and the trim word
-    lassign [trimmed_word] word clamped
-    puts "trim_code = $word"
-    puts "trim_clamped = $clamped"
+    set word [trimmed_word]
 
     # conv deck at the corner, at that word
     set folder [setting SIGNOFF_DIR]

@@ -93,7 +93,7 @@ proc bandwidth_response {word room} {
 }
 
 # The tester's two readings at the ends of the bank, for the corner's process, and the word
-# that the trim procedure returns for them. Prints the readings and returns {word clamped}.
+# that the trim procedure returns for them. Prints the readings and the word, and returns the word.
 proc trimmed_word {} {
     set readings {}
     foreach word {0 15} {
@@ -101,5 +101,8 @@ proc trimmed_word {} {
         puts "bw_word${word}_mhz = [format %.4f $bandwidth]"
         lappend readings $word [expr {$bandwidth * 1e6}]
     }
-    return [temra::trim::solve {*}$readings]
+    lassign [temra::trim::solve {*}$readings] word clamped
+    puts "trim_code = $word"
+    puts "trim_clamped = $clamped"
+    return $word
 }
