@@ -41,7 +41,7 @@ decoder through the kit's stock OpenROAD flow.
 ## Results
 
 Every figure below is from the sign-off run (`make test`, which runs signoff/temra.toml and
-signoff/temra_array.toml) of commit 2c49532 on a clean clone. In every bench temra_array is
+signoff/temra_array.toml) of commit 24c93ce on a clean clone. In every bench temra_array is
 the netlist extracted from its layout (capacitance only), while the LO driver, the baseband
 load and the wiring between the three blocks are schematic. signoff's own table labels such
 rows "met on the schematic", because two of the three blocks are not drawn. The corners are
@@ -51,36 +51,37 @@ element and for the drawn array.
 
 | Figure | Limit | tt | Worst over the corners | Netlist |
 |---|---|---|---|---|
-| Conversion gain, code 0, 1.2 GHz LO | at least 8 dB | 12.27 dB | 8.80 dB (slow_cold) | array extracted |
-| Gain law deviation p-p, codes 0 to 3 | at most 1.0 dB | 0.331 dB | 0.331 dB (tt) | array extracted |
-| Gain law deviation p-p, all 16 codes | at most 1.0 dB | 0.332 dB | tt only | array extracted |
-| RMS phase error, codes 0 to 3 | at most 4 deg | 1.50 deg | 1.53 deg (slow_cold) | array extracted |
+| Conversion gain, code 0, 1.2 GHz LO, trim word 7 | at least 8 dB | 12.77 dB | 9.39 dB (slow_cold) | array extracted |
+| Conversion gain at slow_cold's process, resistors and capacitors, 125 C and 1.62 V, trim word 11 from the trim procedure (own row) | at least 8 dB | | 8.58 dB | array extracted |
+| Gain law deviation p-p, codes 0 to 3 | at most 1.0 dB | 0.360 dB | 0.360 dB (tt) | array extracted |
+| Gain law deviation p-p, all 16 codes | at most 1.0 dB | 0.360 dB | tt only | array extracted |
+| RMS phase error, codes 0 to 3 | at most 4 deg | 1.51 deg | 1.55 deg (slow_cold) | array extracted |
 | Codes in step, codes 0 to 3 | 4 of 4 | 4 | 4 (every corner) | array extracted |
 | Codes in step, all 16 codes | 16 of 16 | 16 | tt only | array extracted |
-| Gain law p-p under mismatch, 10 samples | at most 1.0 dB | 0.320 to 0.360 dB | 0.360 dB (sample 10) | array extracted |
-| RMS phase error under mismatch, 10 samples | at most 4 deg | 1.47 to 1.57 deg | 1.57 deg (sample 6) | array extracted |
-| S11, worst of 16 codes, 1.0 / 1.25 / 1.5 GHz | at most -7 dB | -11.9 / -11.5 / -11.1 dB | -8.14 dB (fast_hot, 1.5 GHz) | array extracted |
-| Baseband bandwidth, trim chosen at 27 C, codes 0 and 2 | 32 to 48 MHz | 39.9 MHz (word 7) | 36.8 MHz (fast_hot, word 4) | array extracted |
-| The same at fast_hot's process and temperature on 1.62 V | 32 to 48 MHz | | 33.8 MHz (word 4) | array extracted |
+| Gain law p-p under mismatch, 10 samples | at most 1.0 dB | 0.337 to 0.380 dB | 0.380 dB (samples 7 and 10) | array extracted |
+| RMS phase error under mismatch, 10 samples | at most 4 deg | 1.48 to 1.58 deg | 1.58 deg (sample 6) | array extracted |
+| S11, worst of 16 codes, 1.0 / 1.25 / 1.5 GHz | at most -7 dB | -11.9 / -11.6 / -11.2 dB | -8.17 dB (fast_hot, 1.5 GHz) | array extracted |
+| Baseband bandwidth, trim chosen at 27 C, codes 0 and 2 | 32 to 48 MHz | 39.6 MHz (word 7) | 36.7 MHz (fast_hot, word 4) | array extracted |
+| The same at fast_hot's process and temperature on 1.62 V | 32 to 48 MHz | | 33.4 MHz (word 4) | array extracted |
 | Total power, LO drivers included | at most 30 mW | 21.7 mW | tt only | array extracted |
-| Phase margin of the Rf loop, worst LO state | at least 45 deg | 105.5 deg | 98.0 deg (slow_cold) | array extracted |
-| Start-up settling, LO running | at most 1000 ns | 19.0 ns | 24.3 ns (fast_hot) | array extracted |
-| Noise figure, estimate from .noise, source at 290 K, baseband part included (stretch) | at most 8 dB | 5.48 dB | 6.61 dB (slow_cold) | array extracted |
-| Out-of-band IIP3 (stretch) | at least -3 dBm | +4.82 dBm | tt only | array extracted |
-| Conversion gain, the drawn array's own row | at least 8 dB | 12.27 dB | 8.80 dB (slow_cold) | array extracted |
-| Model gain less core gain, code 0 | at most 0.5 dB | 0.032 dB | 0.068 dB (slow_cold) | array extracted, model from its block runs |
-| Model bandwidth against the core's, code 0, trim word 7 (own row) | within 4% | +1.59% | +1.59% (tt) | array extracted, model from its block runs |
-| Image rejection, worst of codes 0 to 3 (own row) | at least 30 dB | 51.8 dB | 47.2 dB (slow_cold) | array extracted |
-| Image rejection under mismatch, 10 samples (own row) | at least 30 dB | 45.8 to 59.6 dB | 45.8 dB (sample 4) | array extracted |
-| RMS phase error, all 16 codes (own row) | at most 4 deg | 1.50 deg | tt only | array extracted |
+| Phase margin of the Rf loop, worst LO state | at least 45 deg | 105.6 deg | 98.0 deg (slow_cold) | array extracted |
+| Start-up settling, LO running | at most 1000 ns | 21.0 ns | 27.0 ns (fast_hot) | array extracted |
+| Noise figure, estimate from .noise, source at 290 K, baseband part included (stretch) | at most 8 dB | 5.38 dB | 6.47 dB (slow_cold) | array extracted |
+| Out-of-band IIP3 (stretch) | at least -3 dBm | +4.56 dBm | tt only | array extracted |
+| Conversion gain, the drawn array's own row, trim word 7 | at least 8 dB | 12.77 dB | 9.39 dB (slow_cold) | array extracted |
+| Model gain less core gain, code 0 | at most 0.5 dB | 0.030 dB | 0.067 dB (slow_cold) | array extracted, model from its block runs |
+| Model bandwidth against the core's, code 0, trim word 7 (own row) | within 4% | +1.48% | +1.62% (fast_hot) | array extracted, model from its block runs |
+| Image rejection, worst of codes 0 to 3 (own row) | at least 30 dB | 53.8 dB | 49.3 dB (slow_cold) | array extracted |
+| Image rejection under mismatch, 10 samples (own row) | at least 30 dB | 45.9 to 60.0 dB | 45.9 dB (sample 4) | array extracted |
+| RMS phase error, all 16 codes (own row) | at most 4 deg | 1.51 deg | tt only | array extracted |
 | Gap between adjacent LO phases at the array, 0.45 V (own row) | at least 0 ps | 13.5 ps | 6.5 ps (fast_hot) | array extracted, LO driver schematic |
 | The same at fast_hot's process and supply at -40 C (own row) | at least 0 ps | | 6.3 ps | array extracted, LO driver schematic |
-| Mute depth, +10 MHz term over code 0's (own row) | at most -30 dB | -60.6 dB | -58.6 dB (fast_hot) | array extracted |
-| Mute depth under mismatch, 10 samples (own row) | at most -30 dB | -54.6 to -61.0 dB | -54.6 dB (sample 8) | array extracted |
+| Mute depth, +10 MHz term over code 0's (own row) | at most -30 dB | -60.4 dB | -58.2 dB (fast_hot) | array extracted |
+| Mute depth under mismatch, 10 samples (own row) | at most -30 dB | -54.4 to -61.0 dB | -54.4 dB (sample 8) | array extracted |
 | S11 in mute, 1.0 / 1.25 / 1.5 GHz (own row) | at most -7 dB | -11.1 / -10.6 / -10.2 dB | -7.60 dB (fast_hot, 1.5 GHz) | array extracted |
 | Supply current in power-down, LO, clock and tone running (own row) | at most 100 uA | 2.0 uA | 24.1 uA (fast_hot) | array extracted, LO driver schematic |
-| Isolation in power-down, +10 MHz term over the running element's (own row) | at most -40 dB | -67.7 dB | -61.1 dB (fast_hot) | array extracted |
-| Wake-up, en rising to the gate bus and outputs within 10 mV (own row) | at most 100 ns | 17.0 ns | 17.0 ns (tt) | array extracted |
+| Isolation in power-down, +10 MHz term over the running element's (own row) | at most -40 dB | -66.4 dB | -60.2 dB (fast_hot) | array extracted |
+| Wake-up, en rising to the gate bus and outputs within 10 mV (own row) | at most 100 ns | 19.1 ns | 19.1 ns (tt) | array extracted |
 | Decoder bench around the model, failed checks | 0 | 0 | no corners | RTL and model |
 | Decoder outputs unknown after reset | 0 | 0 | no corners | RTL |
 | Decoder outputs known but not code 0's at reset (own row) | 0 | 0 | no corners | RTL |
@@ -89,13 +90,16 @@ element and for the drawn array.
 | Decoder route and antenna violations | 0 | | 0 | routed sky130hd |
 
 Rows marked "own row" are the project's own configuration, held in signoff/temra.toml beside
-the specification's locked rows. The bandwidth row takes whichever of codes 0 and 2 lies farther from 40 MHz. At slow_cold the
-trim search picks word 12 and gives 38.6 MHz. The trim word of every other bench is fixed at
-7, the middle of the bank. The drawn array passes DRC (KLayout's deck and Magic's full rules)
-and LVS, meets its wiring budgets, and covers 75 813 um^2. The IIP3 and the image rejection
-sit near the simulator's own error at its default tolerances. At tighter tolerances
-(reltol=1e-4 and 1e-5) the code of commit 3f0104b read IIP3 1.5 to 1.6 dB lower and the image
-rejection about 7 dB higher (doc/simulation_budget.md).
+the specification's locked rows. The bandwidth row takes whichever of codes 0 and 2 lies farther
+from 40 MHz. The trim search picks word 7 at tt, 11 at slow_cold (39.3 MHz) and 4 at fast_hot.
+The conv bench and every other bench but the bandwidth and conv_trim benches hold trim word 7,
+the middle of the bank. The conv_trim bench takes the readings at 27 C and 1.8 V for the
+corner's process, the word that the trim procedure returns for them, and then the conversion
+gain at that word, as a trimmed die would run. The drawn array passes DRC (KLayout's deck and
+Magic's full rules) and LVS, meets its wiring budgets, and covers 75 813 um^2. The IIP3 and the
+image rejection sit near the simulator's own error at its default tolerances. At tighter
+tolerances (reltol=1e-4 and 1e-5) the code of commit 3f0104b read IIP3 1.5 to 1.6 dB lower and
+the image rejection about 7 dB higher (doc/simulation_budget.md).
 
 ## Running it
 
@@ -126,12 +130,12 @@ SIGNOFF_RUN=... SIGNOFF_LABEL=...` draws the datasheet's plots from a sign-off r
 that sweep and the model's parameter file at tt. The plots need matplotlib and numpy, which
 the target installs into build/venv from PyPI, at the versions in doc/plots_requirements.txt.
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 2c49532
-it passed in 20.0 minutes of wall time and 114 CPU-minutes on an 8-core AMD EPYC machine, with
-KLU as the transient benches' solver. The run of commit 392968d took 74 minutes and 468
-CPU-minutes on an 8-core Intel Xeon at 2.00 GHz, where a time point costs about four times as
-much (doc/simulation_budget.md), so the 30-minute aim is met only on the faster kind of
-machine, and on a slow 2-core machine the run would not fit CI's 120 minutes.
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 24c93ce
+it passed in 77.7 minutes of wall time and 457 CPU-minutes on an 8-core Intel Xeon at 2.00 GHz.
+The run of commit 2c49532 took 20.0 minutes and 114 CPU-minutes on an 8-core AMD EPYC machine,
+where a time point costs about a quarter as much (doc/simulation_budget.md), so the 30-minute
+aim is met only on the faster kind of machine, and on a slow 2-core machine the run would not
+fit CI's 120 minutes.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, tclsh 8.6 with tcltest, GNU make
@@ -177,7 +181,7 @@ budgets and the extracted wiring.
 | rtl/ | temra_decoder.sv, and temra_model.sv, the real-number model |
 | layout/ | the Magic script that draws temra_array, the wiring budgets worked from its records, the slice deck that gives them their current and load, and the script of its picture |
 | tcl/ | the trim procedure, the measurement script (tcl/temra_measure.tcl, with its parts by concern in tcl/measure/), the table of the crossed corners, the model's parameter extraction and its runner, and the ngspice run that the command benches share |
-| benches/ | ngspice decks, the trim-search and model commands, the decoder's co-simulation harness, the model's harness and the decoder's bench |
+| benches/ | ngspice decks, the trim-search, trimmed-gain and model commands, the decoder's co-simulation harness, the model's harness and the decoder's bench |
 | flow/ | the decoder's ORFS configuration, constraints and the script that runs and reads the flow |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | crossings/ | the configuration of the crossed corners, which includes signoff/temra.toml |

@@ -51,7 +51,7 @@ so the trim readings must be taken with it in place.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run (`make test`) of commit 2c49532 on a clean clone. In
+The figures come from the sign-off run (`make test`) of commit 24c93ce on a clean clone. In
 every bench the array is the netlist extracted from its layout (capacitance only), and the LO
 driver, the baseband load and the wiring between the blocks are schematic. Typical is tt
 (1.80 V, 27 C). Min and max are the least and greatest of tt, slow_cold (ss, 1.62 V, -40 C,
@@ -61,34 +61,38 @@ referred to the incident wave of a 50 ohm source.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Conversion gain | RF 10 MHz below the LO | 8.80 | 12.27 | 12.70 | dB | at least 8 |
-| Gain law deviation, peak-to-peak | codes 0 to 3 | 0.219 | 0.331 | 0.331 | dB | at most 1.0 |
-| Gain law deviation, peak-to-peak | all 16 codes, tt only | | 0.332 | | dB | at most 1.0 |
-| RMS phase error | codes 0 to 3, quantisation included | 1.46 | 1.50 | 1.53 | deg | at most 4 |
-| Gain law deviation under mismatch | tt, 10 samples | 0.320 | | 0.360 | dB | at most 1.0 |
-| RMS phase error under mismatch | tt, 10 samples | 1.47 | | 1.57 | deg | at most 4 |
-| S11, worst of 16 codes | 1.0, 1.25 and 1.5 GHz | -13.71 | -11.13 | -8.14 | dB | at most -7 |
-| Baseband -3 dB bandwidth | trim word chosen at 27 C, worse of codes 0 and 2 | 36.85 | 39.90 | 39.90 | MHz | 32 to 48 |
-| Baseband -3 dB bandwidth | fast_hot process and temperature at 1.62 V, word 4 | | 33.79 | | MHz | 32 to 48 |
-| Supply power | LO drivers included | 8.63 | 21.71 | 39.75 | mW | at most 30 at tt |
-| Phase margin of the bias loop | worst LO state | 98.0 | 105.5 | 108.3 | deg | at least 45 |
-| Start-up settling | supply at 90% to every bias node within 10 mV | 17.1 | 19.0 | 24.3 | ns | at most 1000 |
-| Image rejection, +10 MHz term over its image | worst of codes 0 to 3 | 47.2 | 51.8 | 57.2 | dB | at least 30 |
-| Image rejection under mismatch | tt, 10 samples | 45.8 | | 59.6 | dB | at least 30 |
-| RMS phase error | all 16 codes, tt only | | 1.50 | | deg | at most 4 |
-| Gap between adjacent LO phases | at the array's LO pins, through 0.45 V | 6.5 | 13.5 | 22.0 | ps | at least 0 |
+| Conversion gain | RF 10 MHz below the LO, trim word 7 | 9.39 | 12.77 | 13.17 | dB | at least 8 |
+| Conversion gain | slow_cold's process, resistors and capacitors at 125 C and 1.62 V, trim word 11 from the trim procedure | | 8.58 | | dB | at least 8 |
+| Gain law deviation, peak-to-peak | codes 0 to 3 | 0.225 | 0.360 | 0.360 | dB | at most 1.0 |
+| Gain law deviation, peak-to-peak | all 16 codes, tt only | | 0.360 | | dB | at most 1.0 |
+| RMS phase error | codes 0 to 3, quantisation included | 1.46 | 1.51 | 1.55 | deg | at most 4 |
+| Gain law deviation under mismatch | tt, 10 samples | 0.337 | | 0.380 | dB | at most 1.0 |
+| RMS phase error under mismatch | tt, 10 samples | 1.48 | | 1.58 | deg | at most 4 |
+| S11, worst of 16 codes | 1.0, 1.25 and 1.5 GHz | -13.79 | -11.18 | -8.17 | dB | at most -7 |
+| Baseband -3 dB bandwidth | trim word chosen at 27 C, worse of codes 0 and 2 | 36.68 | 39.56 | 39.56 | MHz | 32 to 48 |
+| Baseband -3 dB bandwidth | fast_hot process and temperature at 1.62 V, word 4 | | 33.37 | | MHz | 32 to 48 |
+| Supply power | LO drivers included | 8.63 | 21.71 | 39.46 | mW | at most 30 at tt |
+| Phase margin of the bias loop | worst LO state | 98.0 | 105.6 | 108.5 | deg | at least 45 |
+| Start-up settling | supply at 90% to every bias node within 10 mV | 18.6 | 21.0 | 27.0 | ns | at most 1000 |
+| Image rejection, +10 MHz term over its image | worst of codes 0 to 3 | 49.3 | 53.8 | 57.0 | dB | at least 30 |
+| Image rejection under mismatch | tt, 10 samples | 45.9 | | 60.0 | dB | at least 30 |
+| RMS phase error | all 16 codes, tt only | | 1.51 | | deg | at most 4 |
+| Gap between adjacent LO phases | at the array's LO pins, through 0.45 V | 6.5 | 13.5 | 21.8 | ps | at least 0 |
 | Gap between adjacent LO phases | fast_hot process and supply at -40 C | | 6.3 | | ps | at least 0 |
-| Noise figure, estimate from .noise | source at 290 K, baseband part included | 5.48 | 5.48 | 6.61 | dB | at most 8 (stretch) |
-| Out-of-band IIP3 | tt only | | +4.82 | | dBm | at least -3 (stretch) |
+| Noise figure, estimate from .noise | source at 290 K, baseband part included | 5.38 | 5.38 | 6.47 | dB | at most 8 (stretch) |
+| Out-of-band IIP3 | tt only | | +4.56 | | dBm | at least -3 (stretch) |
 
-The image rejection, the 16-code phase error and the LO gaps are rows of the project's own, and
-the others are the specification's. The S11 typical is the worst of the three frequencies at tt. The bandwidth trim words were 7
-at tt, 12 at slow_cold and 4 at fast_hot. The noise figure is an estimate, because ngspice has
-no periodic noise analysis. Its RF part is a .noise run with the LO held in one phase, 4.21 dB
-at tt, and its baseband part is the thermal noise of the output conductance taken from a
+The gain at slow_cold's process and 125 C, the image rejection, the 16-code phase error and the
+LO gaps are rows of the project's own, and the others are the specification's. The S11 typical
+is the worst of the three frequencies at tt. The bandwidth trim words were 7 at tt, 11 at
+slow_cold and 4 at fast_hot. Every other row holds trim word 7 at every corner, except the
+gain at slow_cold's process and 125 C, which is taken at the word that the trim procedure
+returns for ss from its 27 C readings (63.17 and 35.84 MHz at words 0 and 15), as a trimmed die
+runs. The noise figure is an estimate, because ngspice has no periodic noise analysis. Its RF part is
+a .noise run with the LO held in one phase, 4.15 dB at tt, and its baseband part is the thermal noise of the output conductance taken from a
 transient with the LO running. The source and the reference are at 290 K and the circuit at
-the corner's temperature, so the worst corner is slow_cold (6.61 dB), with fast_hot close
-behind (6.51 dB). The power limit applies at tt, and the min and
+the corner's temperature, so the worst corner is slow_cold (6.47 dB), with fast_hot close
+behind (6.40 dB). The power limit applies at tt, and the min and
 max are given for the other two corners. The IIP3 and the image rejection sit near the
 simulator's own error at its default tolerances. At tighter tolerances the code of commit
 3f0104b read IIP3 1.5 to 1.6 dB lower and the image rejection about 7 dB higher, so the IIP3
@@ -122,7 +126,7 @@ still carry the derate. Each of the 64 lines comes from a flip-flop through one 
 | ff, 1.95 V, -40 C | 7.121 ns | 1.641 ns |
 
 The rows hold the worst setup and hold slack at least 0 ns, and they are met by 5.143 and
-0.905 ns, both at the cold slow library (the flow bench of the sign-off run of commit 2c49532,
+0.905 ns, both at the cold slow library (the flow bench of the sign-off run of commit 24c93ce,
 with en and mute constrained like the code bits). Detailed routing and the antenna check left no
 violation.
 
@@ -152,19 +156,19 @@ footer closes, the gate bus returns to its trip point through Rf against Cin's 1
 restarts on its next edge, and the decoder restores the code's lines on the next clock.
 
 The figures below come from the same sign-off run as the electrical characteristics (commit
-2c49532, array extracted, LO driver and load schematic). The mute rows are read from a fifth
+24c93ce, array extracted, LO driver and load schematic). The mute rows are read from a fifth
 75 ns window of the law bench and a seventeenth 35 ns window of the s11 bench, and the
 power-down rows from the powerdown bench, which holds en low for 75 ns with the LO, the clock
 and the RF tone running and then raises it for 225 ns.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Mute depth, +10 MHz term over code 0's | | -60.6 | -60.6 | -58.6 | dB | at most -30 |
-| Mute depth under mismatch | tt, 10 samples | -61.0 | | -54.6 | dB | at most -30 |
-| S11 in mute | 1.0, 1.25 and 1.5 GHz | -12.66 | -10.21 | -7.60 | dB | at most -7 |
+| Mute depth, +10 MHz term over code 0's | | -60.4 | -60.4 | -58.2 | dB | at most -30 |
+| Mute depth under mismatch | tt, 10 samples | -61.0 | | -54.4 | dB | at most -30 |
+| S11 in mute | 1.0, 1.25 and 1.5 GHz | -12.67 | -10.21 | -7.60 | dB | at most -7 |
 | Supply current in power-down | mean over whole LO periods, LO, clock and tone running | 1.9 | 2.0 | 24.1 | uA | at most 100 |
-| Isolation in power-down | +10 MHz term with en low over the term with en high | -74.3 | -67.7 | -61.1 | dB | at most -40 |
-| Wake-up | en rising to the gate bus and the four outputs within 10 mV of their final values, tones fitted out | 11.5 | 17.0 | 17.0 | ns | at most 100 |
+| Isolation in power-down | +10 MHz term with en low over the term with en high | -72.5 | -66.4 | -60.2 | dB | at most -40 |
+| Wake-up | en rising to the gate bus and the four outputs within 10 mV of their final values, tones fitted out | 12.3 | 19.1 | 19.1 | ns | at most 100 |
 
 These rows are the project's own. The mute residue comes from the two groups' mismatch and from
 the LO's arrival along the row, and mute's input match is the extreme of the code-dependent
@@ -175,7 +179,7 @@ the analog nodes, and the decoder restores the code's lines on the first clock a
 ## Baseband trim
 
 A fixed word would not hold the 32 to 48 MHz window. In the sign-off run a straight line
-through the room-temperature readings puts word 8 at about 34 MHz on ff and 46 MHz on ss,
+through the room-temperature readings puts word 8 at about 33 MHz on ff and 45 MHz on ss,
 which leaves no room for temperature and supply, so each die is trimmed once at room
 temperature. Measure the -3 dB bandwidth at trim words 0 and 15 at
 27 C and 1.8 V, then solve for the word with the trim procedure:
@@ -244,7 +248,7 @@ at +20 and +40 MHz, each code read over 100 ns.
 
 The array's susceptance is not a plain capacitance. Over the band it follows
 B_0 + 2 pi f C_A with a negative B_0, so Im(Y_A) / (2 pi f) grows with frequency. At tt and
-code 0 it reads 0.37 pF at 20 MHz and 0.79 pF at 40 MHz (the tt run below). A one-pole model
+code 0 it reads 0.72 pF at 20 MHz and 1.03 pF at 40 MHz (the tt run below). A one-pole model
 can carry only a capacitance, so we give it C_A + B_0 / (2 pi 50 MHz), the capacitance whose
 one-pole fit at 10 and 40 MHz matches the array's to first order in B_0, together with the
 conductance at 20 MHz. The file keeps Y_s and Y_c at f_probe = 20 MHz, and their imaginary
@@ -260,13 +264,13 @@ LO at V_inc each, and the model runs in Icarus at the same two tones. Each bandw
 one-pole fit from the responses at the two tones, as in the bandwidth bench. The core's gain
 is the +10 MHz term over the conv bench's window, with the 40 MHz terms in the fit. The array
 is extracted (capacitance only), and the LO driver and the load are schematics. The figures
-are from the sign-off run of commit 2c49532.
+are from the sign-off run of commit 24c93ce.
 
 | Corner | Model gain (dB) | Core gain (dB) | Difference (dB) | Model bandwidth (MHz) | Core bandwidth (MHz) | Bandwidth error |
 |---|---|---|---|---|---|---|
-| tt | 12.286 | 12.254 | 0.032 | 40.55 | 39.91 | +1.59% |
-| slow_cold | 8.838 | 8.770 | 0.068 | 46.24 | 46.09 | +0.34% |
-| fast_hot | 12.718 | 12.691 | 0.027 | 33.21 | 32.69 | +1.58% |
+| tt | 12.791 | 12.761 | 0.030 | 40.21 | 39.62 | +1.48% |
+| slow_cold | 9.429 | 9.362 | 0.067 | 45.35 | 45.17 | +0.40% |
+| fast_hot | 13.185 | 13.161 | 0.024 | 33.11 | 32.58 | +1.62% |
 
 The limits are 0.5 dB on the gain difference, from the specification, and 4% either way on
 the bandwidth, about one trim step, which is the project's own row. In the sign-off run of
@@ -286,11 +290,12 @@ LO's harmonics. A parameter file at tt is kept in tests/cases/temra_model_tt.par
 
 The plots are generated by `make plots` (doc/plots.py) from recorded runs, and each one names
 its run in its footer. The constellation and the law and phase plot are from the sixteen-code
-bench of the sign-off run of commit 392968d. S11 against frequency is from `make s11-sweep`
-at commit f777ca5, whose circuit and S11 bench are those of 392968d, and its 1.0 and 1.5 GHz
-points equal the sign-off run's. The baseband response is the model's at tt with the parameter
-file in tests/cases (make typical-params at commit ba663ee), with the model run in Icarus at 10
-and 40 MHz on every word, drawn by `doc/plots.py --only baseband`. The drawn
+bench of the sign-off run of commit 24c93ce. S11 against frequency is from `make s11-sweep`
+at commit f777ca5, whose circuit and S11 bench are those of commit 392968d, and its 1.0 and
+1.5 GHz points equal that commit's sign-off run. It has not been run on the present circuit. The
+baseband response is the model's at tt with the parameter file in tests/cases (make
+typical-params at commit e573cee), with the model run in Icarus at 10 and 40 MHz on every word,
+drawn by `doc/plots.py --only baseband`. The drawn
 array is rendered from the layout of commit c52e372.
 
 ![Sixteen codes at tt](constellation.png)

@@ -459,3 +459,18 @@ and the script takes the mean current from the charge across the window (24.1 uA
 `signoff sim signoff/temra.toml powerdown --corner fast_hot`). The conv bench's power has the
 same form, but its current is mostly the inverters' steady 9 mA, and there the samples and the
 integral agree within 0.05% (5.3324 against 5.3296 mA at slow_cold), so it was left as it is.
+
+## Trimmed gain under 8 dB when slow, hot and on a low supply
+
+At ss with its low resistors and capacitors, 125 C and 1.62 V, the element at the word that
+the trim procedure returns for ss from its 27 C readings (word 12) gave 7.94 dB, under the
+8 dB floor (conv_trim bench, array extracted). The inverters' G is least there and the load
+resistor reads 314 ohm, 0.90 of nominal. The locked corners take ss only at -40 C, where the
+gain is about 0.8 dB higher, and the conv bench holds word 7.
+
+Fix: R_BB from 350 to 390 ohm, with the load's capacitors scaled by 0.947 so that the trim
+words stay near the middle of the bank. The same point then gave 8.58 dB at word 11. The
+input match in mute did not move (-7.597 dB at fast_hot and 1.5 GHz), because the baseband
+nodes are nulled in mute. The bandwidth at fast_hot's process on 1.62 V fell from 33.79 to
+33.37 MHz, because the array's conductance, which falls when hot, is now a larger share of the
+node's.

@@ -17,45 +17,42 @@ reasons given under the trials below.
 CI aims at 30 minutes of wall time on 8 cores. We also hold the whole run (both configurations
 with their planted faults) to 400 CPU-minutes on the slowest machine measured, an 8-core Intel
 Xeon at 2.00 GHz. A time point costs about four times as much there as on the 8-core AMD EPYC
-machine of the last run (the conv bench at tt took 160.2 CPU-seconds there on an idle machine
+machine of earlier runs (the conv bench at tt took 160.2 CPU-seconds there on an idle machine
 and 40.0 on the AMD EPYC machine, for the same 7 559 time points), so the CPU aim is about 100
-CPU-minutes on the AMD EPYC machine. The runs before the modes used 103, 93 and 91, and the run
-with the modes 114. The drawing of the LO driver and the baseband load will add two
+CPU-minutes on the AMD EPYC machine. The runs before the modes used 103, 93 and 91 there, and the
+run with the modes 114. The run of commit 24c93ce, on the Intel Xeon, used 457. The drawing of the LO driver and the baseband load will add two
 configurations, each with a conv run at three corners.
 
 ## Last sign-off run
 
-`.ci/run` on a clean clone of commit 2c49532, with an empty HOME, on an AMD EPYC machine with 8
-cores and nothing else running, passed in 20.0 minutes of wall time and 114 CPU-minutes (6 738
-CPU-seconds of user time and 75 of system time). That meets the wall-time aim and misses the
-CPU aim as scaled to this machine by 14%. The element's spec check took 838 s of wall time, its
-three planted faults 242 s and the drawn array's spec check 49 s. The ngspice transients of
-the element's spec check, from the runs' own logs, are below, longest first.
+`.ci/run` on a clean clone of commit 24c93ce, with an empty HOME, on an 8-core Intel Xeon at
+2.00 GHz with nothing else running, passed in 77.7 minutes of wall time and 457 CPU-minutes
+(27 216 CPU-seconds of user time and 174 of system time). That misses the 30-minute aim, as the
+runs on this kind of machine have before, and is 14% over the 400 CPU-minutes held for it. The
+element's spec check took 3 432 s of wall time, its three planted faults 886 s, and the drawn
+array's configuration 331 s (DRC 68, LVS 38, extraction 33, its conv runs 157 and its layout
+fault 34). The ngspice transients of the element's spec check, from the runs' own logs, are
+below, longest first.
 
 | bench | ngspice runs | transient each | time points | transient CPU-seconds | minutes set |
 |---|---|---|---|---|---|
-| s11 | 9 (three corners, three frequencies) | 595 ns (16 codes and mute, 35 ns each) | 555 313 | 2 079 | 60 |
-| law | 13 (three corners, ten mismatch samples at tt) | 375 ns (4 codes and mute, 75 ns each) | 456 914 | 1 949 | 30 |
-| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 126 666 | 528 | 30 |
-| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 111 992 | 454 | 90 |
-| model | 6 (three corners, block run and core) | 251 and 80 ns | 96 077 | 343 | 45 |
-| powerdown | 3 | 300 ns (75 ns with en low, then 225 ns) | 80 335 | 283 | 10 |
-| startup | 3 | 100 ns | 27 702 | 118 | 10 |
-| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 399 | 114 | 10 |
-| noise | 3 | 75 ns after the .noise points | 20 767 | 84 | 10 |
-| iip3 | 1 | 130 ns | 12 471 | 60 | 15 |
-| all | 55 | 15.6 us in all | 1 517 636 | 6 012 | |
+| s11 | 9 (three corners, three frequencies) | 595 ns (16 codes and mute, 35 ns each) | 555 178 | 9 722 | 60 |
+| law | 13 (three corners, ten mismatch samples at tt) | 375 ns (4 codes and mute, 75 ns each) | 456 954 | 6 838 | 30 |
+| bandwidth | 12 (three corners and fast_hot at 1.62 V, three runs each) | 80, 80 and 160 ns | 126 575 | 2 061 | 30 |
+| sixteen | 1 | 1 200 ns (16 codes of 75 ns) | 112 024 | 1 984 | 90 |
+| model | 6 (three corners, block run and core) | 251 and 80 ns | 96 066 | 1 567 | 45 |
+| powerdown | 3 | 300 ns (75 ns with en low, then 225 ns) | 80 346 | 1 180 | 10 |
+| conv | 4 (three corners and fast_hot at -40 C) | 75 ns | 29 434 | 448 | 10 |
+| startup | 3 | 100 ns | 27 715 | 435 | 10 |
+| noise | 3 | 75 ns after the .noise points | 20 767 | 397 | 10 |
+| conv_trim | 3 (slow_cold at 125 C: two readings and the conv deck) | 80, 80 and 75 ns | 24 655 | 387 | 20 |
+| iip3 | 1 | 130 ns | 12 466 | 280 | 15 |
+| all | 58 | 15.9 us in all | 1 542 180 | 25 299 | |
 
-The modes added 2.2 us of transient (law 13 runs of 75 ns, s11 9 of 35 ns, powerdown 3 of
-300 ns) and 207 914 time points, 16% more, while the transient CPU grew by 27%. The footer,
-timed before any new bench on the conv bench at tt with the array extracted (`signoff sim
-signoff/temra.toml conv --corner tt --samples 0 -j 1`, one run on a machine shared with two
-other workers), took 7 055 and 7 251 time points and 25.1 and 25.8 CPU-seconds of transient
-for its two points (tt, and the same at -40 C for lo_gap_fast_cold), against 6 881 and 7 201
-points and 24.8 and 25.9 s without it, so its sixteen devices (412 MOSFETs in the extracted
-array against 396) cost no measurable time a point. The rest of the growth is within the 10 to
-25% that identical runs have differed by here. The whole run stays well under 100 minutes of
-wall time, so nothing was cut.
+The conv_trim bench, new in this run, added 235 ns of transient and 1.6% of the time points.
+The other benches ran within 0.2% of the time points of the run of commit 2c49532, whose
+transients took 6 012 CPU-seconds on the AMD EPYC machine against 24 912 here for the same
+benches, so a time point cost 4.1 times as much here.
 
 The planted faults rerun conv and model at the three corners, and signoff/temra_array.toml runs
 conv at the three corners, which adds 1.44 us of transient. The tone figures take 25 ns of
@@ -72,6 +69,7 @@ for S11).
 | 11fbf33, the same circuit and benches | AMD EPYC, 8 cores | 16.8 min | 93 | 4 856 |
 | c52e372, wider rf_in bar and rf_g riser | AMD EPYC, 8 cores | 16.1 min | 91 | 4 749 |
 | 2c49532, footer, Rf 4.2 kohm, mute and power-down benches | AMD EPYC, 8 cores | 20.0 min | 114 | 6 012 |
+| 24c93ce, R_BB 390 ohm, conv_trim bench | Intel Xeon 2.00 GHz, 8 cores | 77.7 min | 457 | 25 299 |
 
 Between bedc5eb and 76297c5 the transients fell by 32% for about the same number of time points
 in all (the law and sixteen-code benches took 7 to 9% fewer with the redrawn array and the LO
