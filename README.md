@@ -55,11 +55,11 @@ element and for the drawn array.
 | Conversion gain at slow_cold's process, resistors and capacitors, 125 C and 1.62 V, trim word 11 from the trim procedure (own row) | at least 8 dB | | 8.58 dB | array extracted |
 | Gain law deviation p-p, codes 0 to 3 | at most 1.0 dB | 0.360 dB | 0.360 dB (tt) | array extracted |
 | Gain law deviation p-p, all 16 codes | at most 1.0 dB | 0.360 dB | tt only | array extracted |
-| RMS phase error, codes 0 to 3 | at most 4 deg | 1.51 deg | 1.55 deg (slow_cold) | array extracted |
+| RMS phase error, codes 0 to 3, mean error removed | at most 4 deg | 1.51 deg | 1.55 deg (slow_cold) | array extracted |
 | Codes in step, codes 0 to 3 | 4 of 4 | 4 | 4 (every corner) | array extracted |
 | Codes in step, all 16 codes | 16 of 16 | 16 | tt only | array extracted |
 | Gain law p-p under mismatch, 10 samples | at most 1.0 dB | 0.337 to 0.380 dB | 0.380 dB (samples 7 and 10) | array extracted |
-| RMS phase error under mismatch, 10 samples | at most 4 deg | 1.48 to 1.58 deg | 1.58 deg (sample 6) | array extracted |
+| RMS phase error under mismatch, 10 samples, mean error removed | at most 4 deg | 1.48 to 1.58 deg | 1.58 deg (sample 6) | array extracted |
 | S11, worst of 16 codes, 1.0 / 1.25 / 1.5 GHz | at most -7 dB | -11.9 / -11.6 / -11.2 dB | -8.17 dB (fast_hot, 1.5 GHz) | array extracted |
 | Baseband bandwidth, trim chosen at 27 C, codes 0 and 2 | 32 to 48 MHz | 39.6 MHz (word 7) | 36.7 MHz (fast_hot, word 4) | array extracted |
 | The same at fast_hot's process and temperature on 1.62 V | 32 to 48 MHz | | 33.4 MHz (word 4) | array extracted |
@@ -73,7 +73,7 @@ element and for the drawn array.
 | Model bandwidth against the core's, code 0, trim word 7 (own row) | within 4% | +1.48% | +1.62% (fast_hot) | array extracted, model from its block runs |
 | Image rejection, worst of codes 0 to 3 (own row) | at least 30 dB | 53.8 dB | 49.3 dB (slow_cold) | array extracted |
 | Image rejection under mismatch, 10 samples (own row) | at least 30 dB | 45.9 to 60.0 dB | 45.9 dB (sample 4) | array extracted |
-| RMS phase error, all 16 codes (own row) | at most 4 deg | 1.51 deg | tt only | array extracted |
+| RMS phase error, all 16 codes, mean error removed (own row) | at most 4 deg | 1.51 deg | tt only | array extracted |
 | Gap between adjacent LO phases at the array, 0.45 V (own row) | at least 0 ps | 13.5 ps | 6.5 ps (fast_hot) | array extracted, LO driver schematic |
 | The same at fast_hot's process and supply at -40 C (own row) | at least 0 ps | | 6.3 ps | array extracted, LO driver schematic |
 | Mute depth, +10 MHz term over code 0's (own row) | at most -30 dB | -60.4 dB | -58.2 dB (fast_hot) | array extracted |

@@ -65,9 +65,9 @@ referred to the incident wave of a 50 ohm source.
 | Conversion gain | slow_cold's process, resistors and capacitors at 125 C and 1.62 V, trim word 11 from the trim procedure | | 8.58 | | dB | at least 8 |
 | Gain law deviation, peak-to-peak | codes 0 to 3 | 0.225 | 0.360 | 0.360 | dB | at most 1.0 |
 | Gain law deviation, peak-to-peak | all 16 codes, tt only | | 0.360 | | dB | at most 1.0 |
-| RMS phase error | codes 0 to 3, quantisation included | 1.46 | 1.51 | 1.55 | deg | at most 4 |
+| RMS phase error | codes 0 to 3, quantisation included, mean error removed | 1.46 | 1.51 | 1.55 | deg | at most 4 |
 | Gain law deviation under mismatch | tt, 10 samples | 0.337 | | 0.380 | dB | at most 1.0 |
-| RMS phase error under mismatch | tt, 10 samples | 1.48 | | 1.58 | deg | at most 4 |
+| RMS phase error under mismatch | tt, 10 samples, mean error removed | 1.48 | | 1.58 | deg | at most 4 |
 | S11, worst of 16 codes | 1.0, 1.25 and 1.5 GHz | -13.79 | -11.18 | -8.17 | dB | at most -7 |
 | Baseband -3 dB bandwidth | trim word chosen at 27 C, worse of codes 0 and 2 | 36.68 | 39.56 | 39.56 | MHz | 32 to 48 |
 | Baseband -3 dB bandwidth | fast_hot process and temperature at 1.62 V, word 4 | | 33.37 | | MHz | 32 to 48 |
@@ -76,7 +76,7 @@ referred to the incident wave of a 50 ohm source.
 | Start-up settling | supply at 90% to every bias node within 10 mV | 18.6 | 21.0 | 27.0 | ns | at most 1000 |
 | Image rejection, +10 MHz term over its image | worst of codes 0 to 3 | 49.3 | 53.8 | 57.0 | dB | at least 30 |
 | Image rejection under mismatch | tt, 10 samples | 45.9 | | 60.0 | dB | at least 30 |
-| RMS phase error | all 16 codes, tt only | | 1.51 | | deg | at most 4 |
+| RMS phase error | all 16 codes, tt only, mean error removed | | 1.51 | | deg | at most 4 |
 | Gap between adjacent LO phases | at the array's LO pins, through 0.45 V | 6.5 | 13.5 | 21.8 | ps | at least 0 |
 | Gap between adjacent LO phases | fast_hot process and supply at -40 C | | 6.3 | | ps | at least 0 |
 | Noise figure, estimate from .noise | source at 290 K, baseband part included | 5.38 | 5.38 | 6.47 | dB | at most 8 (stretch) |
@@ -185,15 +185,16 @@ temperature. Measure the -3 dB bandwidth at trim words 0 and 15 at
 27 C and 1.8 V, then solve for the word with the trim procedure:
 
 ```
-tclsh tcl/temra_trim.tcl 0 55.875e6 15 31.2686e6
-trim_code = 8
+tclsh tcl/temra_trim.tcl 0 54.0375e6 15 30.5165e6
+trim_code = 7
 trim_clamped = 0
 ```
 
 The procedure fits 1/f as a straight line in the word, because the capacitor grows by one
 unit a step, and returns the word whose bandwidth is nearest 40 MHz. trim_clamped is 1 when
 40 MHz lies outside the range of the bank and the end word was returned. The example uses the
-readings of the sign-off run at tt. The word is then held over supply and temperature, and
+readings at tt of the sign-off run of commit 24c93ce, whose bandwidth row above was measured
+at that word. The word is then held over supply and temperature, and
 the bandwidth row above is measured that way. From Tcl, `source tcl/temra_trim.tcl` and call
 `temra::trim::solve word1 f1 word2 f2 ?target_hz?`.
 
