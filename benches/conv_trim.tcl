@@ -11,23 +11,10 @@ if {[catch {
     set word [trimmed_word]
 
     # conv deck at the corner, at that word
-    set folder [setting SIGNOFF_DIR]
-    set vdd [setting SIGNOFF_VDD]
-    set deck [file join $folder conv_trim.sp]
-    set channel [open $deck w]
-    puts $channel "* Temra conversion gain at code 0, trim word $word"
-    puts $channel ".include [setting SIGNOFF_HEADER]"
-    puts $channel ".include [setting SIGNOFF_NETLIST]"
-    puts -nonewline $channel [deck_text [file join $root benches conv.sp] $folder]
-    puts $channel ".param trim=$word"
-    puts $channel ".temp [setting SIGNOFF_TEMP]"
-    puts $channel ".param vdd=$vdd"
-    puts $channel ".end"
-    close $channel
-
-    set table [run_ngspice $folder $deck conv.txt]
-    check_supply $table $vdd
-    set figures [temra::measure::conv $table --lo [file join $folder conv_lo.txt]]
+    set table [run_deck conv_trim "conversion gain at code 0, trim word $word" conv.sp conv.txt \
+        [list ".param trim=$word" {*}[corner_lines]]]
+    check_supply $table [setting SIGNOFF_VDD]
+    set figures [temra::measure::conv $table --lo [file join [file dirname $table] conv_lo.txt]]
     dict for {name value} $figures {
         puts "$name = [format %.4f $value]"
     }

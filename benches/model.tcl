@@ -11,24 +11,6 @@ set trim_word 7
 set v_inc 0.01
 set f_lo 1.2e9
 
-# Runs a project deck at the corner in the run folder and returns the path of the table it
-# writes. The last .temp and .param win, so the corner's are set after the deck.
-proc simulate {name deck table} {
-    set folder [setting SIGNOFF_DIR]
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel "* Temra model bench, $name"
-    puts $channel ".include [setting SIGNOFF_HEADER]"
-    puts $channel ".include [setting SIGNOFF_NETLIST]"
-    puts -nonewline $channel [deck_text [file join $::root benches $deck] $folder]
-    puts $channel ".temp [setting SIGNOFF_TEMP]"
-    puts $channel ".param vdd=[setting SIGNOFF_VDD]"
-    puts $channel ".end"
-    close $channel
-
-    return [run_ngspice $folder $path $table]
-}
-
 # The timed model in Icarus at a code and trim word. Returns its gain, phase and bandwidth.
 proc model_figures {params code word folder} {
     file mkdir $folder
@@ -126,9 +108,11 @@ if {[catch {
     set vdd [setting SIGNOFF_VDD]
 
     # block runs and parameters
-    set held_file [simulate model_held model_array.sp model_held.txt]
+    set held_file [run_deck model_held "model bench, model_held" model_array.sp model_held.txt \
+        [corner_lines]]
     check_supply $held_file $vdd
-    set load_file [simulate model_load model_load.sp model_load.txt]
+    set load_file [run_deck model_load "model bench, model_load" model_load.sp model_load.txt \
+        [corner_lines]]
     set held [temra::model_params::held $held_file $f_lo $vdd]
     set load [temra::model_params::load $load_file]
     set c_x [temra::model_params::fixed_capacitance [file join $root spice temra_core.sp] \
@@ -140,7 +124,8 @@ if {[catch {
 
     # model, then the core on transistors
     set model [model_figures $params 0 $trim_word $folder]
-    set core_file [simulate model_core model/core.sp model_core.txt]
+    set core_file [run_deck model_core "model bench, model_core" model/core.sp model_core.txt \
+        [corner_lines]]
     check_supply $core_file $vdd
 
     # gain first, so that a core run whose response does not fit one pole still shows it

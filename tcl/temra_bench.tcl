@@ -59,37 +59,54 @@ proc check_supply {file vdd} {
     }
 }
 
-# One run of benches/bandwidth.sp at a trim word. A reading holds code 0 at 27 C and 1.8 V, and
-# the run at the corner steps code 0 then code 2 at the corner's own temperature and supply.
-# The last .temp and .param win, so both are set after the deck, whose bench defaults would
-# otherwise hold the supply at 1.8 V at every corner. Returns the measured figures.
-proc bandwidth_response {word room} {
+# Writes a project deck from benches/ as NAME.sp in the run folder, with signoff's header and
+# netlist ahead of it and the given lines after it, runs it and returns the path of the table
+# it writes. The last .temp and .param win, so lines that must override the deck's bench
+# defaults (the corner's temperature and supply among them) go after it.
+proc run_deck {name title deck table lines} {
     set folder [setting SIGNOFF_DIR]
-    set tag [expr {$room ? "room_$word" : "corner_$word"}]
-    set deck [file join $folder bandwidth_$tag.sp]
-    set channel [open $deck w]
-    puts $channel "* Temra baseband response, trim word $word[expr {$room ? {, 27 C and 1.8 V} : {}}]"
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel "* Temra $title"
     puts $channel ".include [setting SIGNOFF_HEADER]"
     puts $channel ".include [setting SIGNOFF_NETLIST]"
-    puts -nonewline $channel [deck_text [file join $::root benches bandwidth.sp] $folder]
-    puts $channel ".param trim=$word"
-    if {$room} {
-        puts $channel ".temp 27"
-        puts $channel ".param vdd=1.8"
-    } else {
-        puts $channel ".temp [setting SIGNOFF_TEMP]"
-        puts $channel ".param vdd=[setting SIGNOFF_VDD]"
-        puts $channel ".param t_step=80n code_step=2 t_run=160n"
+    puts -nonewline $channel [deck_text [file join $::root benches $deck] $folder]
+    foreach line $lines {
+        puts $channel $line
     }
     puts $channel ".end"
     close $channel
+    return [run_ngspice $folder $path $table]
+}
 
-    set table [run_ngspice $folder $deck bandwidth.txt]
-    file rename -force $table [file join $folder bandwidth_$tag.txt]
-    set vdd [expr {$room ? 1.8 : [setting SIGNOFF_VDD]}]
-    check_supply [file join $folder bandwidth_$tag.txt] $vdd
-    set codes [expr {$room ? 0 : {0 2}}]
-    return [temra::measure::bandwidth [file join $folder bandwidth_$tag.txt] --vdd $vdd --codes $codes]
+# The corner's temperature and supply, as lines for run_deck
+proc corner_lines {} {
+    return [list ".temp [setting SIGNOFF_TEMP]" ".param vdd=[setting SIGNOFF_VDD]"]
+}
+
+# One run of benches/bandwidth.sp at a trim word. A reading holds code 0 at 27 C and 1.8 V, and
+# the run at the corner steps code 0 then code 2 at the corner's own temperature and supply,
+# which the deck's bench defaults would otherwise hold at 1.8 V at every corner. Returns the
+# measured figures.
+proc bandwidth_response {word room} {
+    if {$room} {
+        set tag room_$word
+        set title "baseband response, trim word $word, 27 C and 1.8 V"
+        set lines [list ".param trim=$word" ".temp 27" ".param vdd=1.8"]
+        set vdd 1.8
+        set codes 0
+    } else {
+        set tag corner_$word
+        set title "baseband response, trim word $word"
+        set lines [list ".param trim=$word" {*}[corner_lines] ".param t_step=80n code_step=2 t_run=160n"]
+        set vdd [setting SIGNOFF_VDD]
+        set codes {0 2}
+    }
+    set table [run_deck bandwidth_$tag $title bandwidth.sp bandwidth.txt $lines]
+    set file [file join [file dirname $table] bandwidth_$tag.txt]
+    file rename -force $table $file
+    check_supply $file $vdd
+    return [temra::measure::bandwidth $file --vdd $vdd --codes $codes]
 }
 
 # The tester's two readings at the ends of the bank, for the corner's process, and the word
