@@ -382,7 +382,7 @@ then read once more (P1 to P5).
      - The s11 bench's seventeenth window, row mute_match, at every corner and frequency
        (-7.60 dB at worst, fast_hot and 1.5 GHz, in the sign-off run of commit 2c49532). Rf was lowered from 4.4 to 4.2 kohm for it (design notes).
    * - F1
-     - At ss with low passives, 125 C and 1.62 V, the trimmed element (word 12) gave 7.94 dB.
+     - At ss with low passives, 125 C and 1.62 V, trimmed element (word 12) gave 7.94 dB extracted.
      - Misses conv_gain
      - R_BB 350 to 390 ohm, capacitors scaled to keep the words.
      - Row conv_gain_slow_hot, 8.58 dB (sign-off run of 24c93ce).

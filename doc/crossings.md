@@ -350,7 +350,7 @@ little (the conversion gain at tt fell from 12.58 to 12.27 dB, and the bandwidth
 from 39.6 to 39.9 MHz), and the crossings were not run on them. Nor was the baseband load of
 commit e573cee, whose R_BB rose from 350 to 390 ohm with its capacitors scaled by 0.947. Its
 two hardest crossings are rows of every sign-off run: the bandwidth at fast_hot's process and
-125 C on 1.62 V (33.37 MHz in the run of commit 24c93ce), and the gain at slow_cold's process
-and passives at 125 C and 1.62 V at the trimmed word, which stands in for ss_low_hot with the
-slow corner's own resistors (8.58 dB in the same run). The sweep is run next on the fully drawn
+125 C on 1.62 V (33.37 MHz in the sign-off run of commit 24c93ce, array extracted), and the
+gain at slow_cold's process and passives at 125 C and 1.62 V at the trimmed word, which stands
+in for ss_low_hot with the slow corner's own resistors (8.58 dB in the same run). The sweep is run next on the fully drawn
 design, whose drawn load moves the bandwidth more.

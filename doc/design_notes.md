@@ -465,12 +465,13 @@ integral agree within 0.05% (5.3324 against 5.3296 mA at slow_cold), so it was l
 At ss with its low resistors and capacitors, 125 C and 1.62 V, the element at the word that
 the trim procedure returns for ss from its 27 C readings (word 12) gave 7.94 dB, under the
 8 dB floor (conv_trim bench, array extracted). The inverters' G is least there and the load
-resistor reads 314 ohm, 0.90 of nominal. The locked corners take ss only at -40 C, where the
-gain is about 0.8 dB higher, and the conv bench holds word 7.
+resistor reads 314 ohm, 0.90 of nominal (an ac run of the load's schematic). The locked
+corners take ss only at -40 C, where the sign-off run of commit 2c49532 read 8.80 dB at
+word 7, and the conv bench holds word 7.
 
 Fix: R_BB from 350 to 390 ohm, with the load's capacitors scaled by 0.947 so that the trim
-words stay near the middle of the bank. The same point then gave 8.58 dB at word 11. The
-input match in mute did not move (-7.597 dB at fast_hot and 1.5 GHz), because the baseband
-nodes are nulled in mute. The bandwidth at fast_hot's process on 1.62 V fell from 33.79 to
-33.37 MHz, because the array's conductance, which falls when hot, is now a larger share of the
-node's.
+words stay near the middle of the bank. The same bench then gave 8.58 dB at word 11. The s11
+bench at fast_hot and 1.5 GHz read -7.597 dB in mute, where that sign-off run read -7.60 dB,
+because the baseband nodes are nulled in mute. The bandwidth bench at fast_hot's process on
+1.62 V read 33.37 MHz against 33.79 MHz in that run, because the array's conductance, which
+falls when hot, is now a larger share of the node's.

@@ -33,8 +33,8 @@ baseband load, and C is trim word 7. The simulated gain is the conv bench in the
 of commit 72c80bf, on the schematic. That design had R_s as switch channel alone (530 plus
 260 ohm at tt). Commit 240b27d moved half of it into a 400 ohm poly resistor with the same
 total at tt, and its conv bench on the schematic gave 13.15 dB at tt. R_BB has since risen
-from 350 to 390 ohm (0.90 of that at slow_cold's process and 125 C), for the gain where the
-process is slow, the die hot and the supply low.
+from 350 to 390 ohm (0.90 of that at slow_cold's process and 125 C, in an ac run of the load's
+schematic), for the gain where the process is slow, the die hot and the supply low.
 
 | quantity | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -47,7 +47,7 @@ below, longest first.
 | noise | 3 | 75 ns after the .noise points | 20 767 | 397 | 10 |
 | conv_trim | 3 (slow_cold at 125 C: two readings and the conv deck) | 80, 80 and 75 ns | 24 655 | 387 | 20 |
 | iip3 | 1 | 130 ns | 12 466 | 280 | 15 |
-| all | 58 | 15.9 us in all | 1 542 180 | 25 299 | |
+| all | 58 | 15.8 us in all | 1 542 180 | 25 299 | |
 
 The conv_trim bench, new in this run, added 235 ns of transient and 1.6% of the time points.
 The other benches ran within 0.2% of the time points of the run of commit 2c49532, whose
