@@ -131,7 +131,8 @@ that sweep and the model's parameter file at tt. The plots need matplotlib and n
 the target installs into build/venv from PyPI, at the versions in doc/plots_requirements.txt.
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 24c93ce
-it passed in 77.7 minutes of wall time and 457 CPU-minutes on an 8-core Intel Xeon at 2.00 GHz.
+it passed in 77.7 minutes of wall time and 457 CPU-minutes on an 8-core Intel Xeon at 2.00 GHz,
+and on commit e2fbc5d, with the same figures, in 74.5 minutes and 470 CPU-minutes.
 The run of commit 2c49532 took 20.0 minutes and 114 CPU-minutes on an 8-core AMD EPYC machine,
 where a time point costs about a quarter as much (doc/simulation_budget.md), so the 30-minute
 aim is met only on the faster kind of machine, and on a slow 2-core machine the run would not

@@ -54,6 +54,12 @@ The other benches ran within 0.2% of the time points of the run of commit 2c4953
 transients took 6 012 CPU-seconds on the AMD EPYC machine against 24 912 here for the same
 benches, so a time point cost 4.1 times as much here.
 
+`.ci/run` on a clean clone of commit e2fbc5d, whose command benches write their decks through
+one procedure (the decks are byte-identical), ran on the same machine in 74.5 minutes of wall
+time and 470 CPU-minutes (28 008 CPU-seconds of user time and 177 of system time). Every row
+figure and the 1 542 180 time points were exactly those of the run of 24c93ce, and the
+transients took 26 173 CPU-seconds, 3.5% more, which is within the spread of identical runs.
+
 The planted faults rerun conv and model at the three corners, and signoff/temra_array.toml runs
 conv at the three corners, which adds 1.44 us of transient. The tone figures take 25 ns of
 settling and a 50 ns window after each code step (30 ns in the bandwidth bench, whose slowest
@@ -70,6 +76,7 @@ for S11).
 | c52e372, wider rf_in bar and rf_g riser | AMD EPYC, 8 cores | 16.1 min | 91 | 4 749 |
 | 2c49532, footer, Rf 4.2 kohm, mute and power-down benches | AMD EPYC, 8 cores | 20.0 min | 114 | 6 012 |
 | 24c93ce, R_BB 390 ohm, conv_trim bench | Intel Xeon 2.00 GHz, 8 cores | 77.7 min | 457 | 25 299 |
+| e2fbc5d, the same circuit and benches | Intel Xeon 2.00 GHz, 8 cores | 74.5 min | 470 | 26 173 |
 
 Between bedc5eb and 76297c5 the transients fell by 32% for about the same number of time points
 in all (the law and sixteen-code benches took 7 to 9% fewer with the redrawn array and the LO
